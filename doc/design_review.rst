@@ -1,0 +1,178 @@
+Design review
+=============
+
+The plan of the amplifier was reviewed once before any design work, and a
+second set of cases was later found by reading the plan and the
+specification. Each finding is listed below with its failing case, the fix
+that the plan took, and the test or run of this project that covers it. A
+row whose covering test or run is not built yet says so, and the part
+stays on the pending list (``signoff/pending``) until it is.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 34 26 26
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covering test or run
+   * - DR1
+     - high
+     - A cascode gate bias taken from a resistor divider follows VDD. At ss
+       and 2.97 V it falls to 1.80 V, the cascode node sits at 0.32 V and
+       S21 at 7 GHz drops by 1.2 dB.
+     - The cascode gate bias comes from a cascoded replica fed by IBIAS.
+       Cell values are taken per corner and per supply, and ss at 2.97 V
+       is the named worst case.
+     - Not built yet. The sp bench at ss and 2.97 V (the locked rows) and
+       the cell extraction at 2.97 V are both pending. The gain cell bench
+       holds the cascode gate at a fixed 2.0 V, which does not follow VDD,
+       but it is not the replica.
+   * - DR2
+     - high
+     - With VDD up and IBIAS absent, a divider holds the cascode gate while
+       the common-source gate is at 0 V, and the cascode node floats to
+       1.62 V at 3.63 V, above the 1.5 V that the thin-oxide device allows.
+     - The cascode gate bias collapses when IBIAS is absent.
+     - Not built yet. The startup bench with IBIAS at zero at ff and
+       3.63 V, with a goal on the thin-oxide Vds, is pending.
+   * - DR3
+     - high
+     - At ff and 3.63 V the network solve gives K = 0.77 near 11.8 GHz and
+       a transient keeps oscillating. The cell's input conductance is
+       negative from 5 to 7 GHz and Y12 reaches 1 mS near 12 GHz.
+     - A real rsil gate resistor of a few ohm in each cell, and K at ff and
+       3.63 V from 0.1 to 20 GHz as a constraint of the sizing search.
+     - The gain cell contains the rsil resistor. The k_min rows and the
+       startup bench are not built yet.
+   * - DR4
+     - medium
+     - With rfmode = 0 the kit's lv device has about 0.5 ohm of gate
+       resistance at 40 fingers, and with rfmode = 1 a fixed 40 ohm. The
+       closed-form S21 at 7 GHz moves from 16 to 10 dB with the switch.
+     - rfmode = 0, with the finger resistance estimated by hand from the
+       finger layout.
+     - The cell netlists use the kit's default rfmode = 0. The hand
+       estimate of the finger resistance is in the note on the cells. The
+       comparison with Re Y11 is not built yet, and the second review
+       (SR2 below) changes what it must compare.
+   * - DR5
+     - high
+     - Stage 3 at half width costs only 0.56 to 0.93 dB of S21, inside the
+       margin of the design. If the schematic is drawn by hand and the
+       fault goes into the sizing record, LVS catches a size mismatch in
+       place of the electrical fault.
+     - One source of sizes writes both the schematic and the layout, and a
+       goal holds each stage's current to 0.8 to 1.2 of the mean of the
+       four.
+     - The sizing record writes the gain cell's schematic through a
+       generator and is read by its Magic script, and the record tests hold
+       the xschem netlist to it. The stage 3 fault and the current-balance
+       goal are not built yet.
+   * - DR6
+     - high
+     - The drain termination at half value reflects only -9.5 dB, and with
+       a feed sized with margin S22 with the fault still passes the -6 dB
+       row. LVS does not compare resistor bodies.
+     - A goal on the highest S22 from 2 to 7 GHz, where the feed does not
+       mask the termination, and a feed with real margin at 1 GHz.
+     - Not built yet.
+   * - DR7
+     - medium
+     - The kit checks the wide-line space TM2.bR only outside the IND
+       marker, so a spiral drawn at 3 to 5 um space with one gap cut to
+       2.5 um passes DRC.
+     - The spacing fault cuts one gap below 2.0 um, so TM2.b fails. The
+       spirals are drawn at 2.0 um space or more by choice.
+     - The line spiral is drawn at the record's space of 2.5 um, and the
+       record refuses a space below 2.0 um (tested at 1.99 and 2.0 um). The
+       spacing fault is not built yet.
+   * - DR8
+     - medium
+     - A shield with its via to VSS missing passes every check, and a ptap
+       ring with its Metal1 strap cut still reaches VSS through the
+       substrate.
+     - The own layout check traces each shield and ring to the VSS label
+       in metal, with counts from the sizing record.
+     - Not built yet.
+   * - DR9
+     - high
+     - The CI budget summed to 37 minutes before faults, the faults re-ran
+       DRC and LVS with extraction, and several steps had no line.
+     - Every step is timed on the real cells, faults run two at a time and
+       rebuild only what they touch, and 10 minutes are kept spare.
+     - The README's verification section holds the step timings for the
+       gain cell and the line spiral, from the CI log, with an estimate
+       for the whole amplifier.
+   * - DR10
+     - low
+     - A P1dB of 14 dBm needs about 19 mA per cell, which breaks the 80 mA
+       row at ff and 3.63 V with a plain diode replica. The drains sit at
+       2.92 to 3.01 V, not 3.2 V.
+     - Cascoded replica, corrected headroom figures, and the 14 dBm stretch
+       row recorded as in conflict with the 80 mA row.
+     - Not built yet. The pcomp bench is pending.
+   * - DR11
+     - medium
+     - At tt and 3.3 V with 14 dBm out the drain peaks at 4.43 V, and
+       0.33 V higher at 3.63 V, while the hv device is given for a 3.3 V
+       supply.
+     - Benches report the peak Vds, Vgs and Vgd of both device types, with
+       goals on the thin-oxide Vds and the hv Vgd.
+     - Not built yet for the large-signal benches. The gain cell bench
+       reports the cascode node, which is the thin-oxide device's Vds at
+       bias.
+
+Second review
+-------------
+
+These cases were found by reading the plan and the specification. Each was
+then checked with the shortest run that would show it, where one exists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 30 30
+
+   * - id
+     - case
+     - run
+     - outcome
+   * - SR1
+     - An open or shorted coil passes DRC, LVS, extraction and every row,
+       because the spiral is extracted as a device and simulated from its
+       model, and the own layout check looks only at shields and rings.
+     - See the note on the line spiral.
+     - Not built yet. The rule is part of the own layout check's pending
+       row: each coil is traced in metal from LA to LB, bridged turns are
+       refused, and turns, width, space and outer size are compared with
+       the sizing record.
+   * - SR2
+     - The rsil gate resistor is said to stand for the finger resistance,
+       which silicon adds again. The planned comparison of the hand
+       estimate with Re Y11 agrees exactly when the finger resistance has
+       been left out, because Re Y11 contains the rsil.
+     - See the note on the cells.
+     - The rsil is treated as damping only. The finger resistance is
+       estimated apart, and the S21, S11 and noise rows must also hold
+       with it added in series at each gate, while K is held without it.
+       The amplifier benches that do so are pending.
+   * - SR3
+     - The spiral resistance had no process corner, so the ss and ff rows
+       would run with typical metal.
+     - See the note on the line spiral.
+     - Fixed in the spiral model, which takes the TopMetal2 sheet
+       resistance at its maximum in the kit's worst-case resistor corner
+       and at its minimum in the best case.
+   * - SR4
+     - No simulation contains the mutual inductance between gate and drain
+       coils, which can raise the reverse feedback near 12 GHz by 20 to
+       40% and so move K below 1.
+     - None yet, because the amplifier is not drawn.
+     - Not built yet. The rule is part of the pending rows of the network
+       solve and of the sp and startup benches: the mutual inductance
+       between neighbouring coils, across the rows and to the feed, is
+       computed from the drawn geometry and winding sense and included.

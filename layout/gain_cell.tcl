@@ -1,0 +1,382 @@
+if {![info exists ::env(LL_RECORD)]} {
+    puts stderr "gain_cell.tcl: set LL_RECORD to the sizing record's Tcl (build/record/twa_record.tcl)"
+    quit -noprompt
+}
+source $::env(LL_RECORD)
+
+proc rec {key} {
+    global record
+    if {![info exists record($key)]} {
+        puts stderr "gain_cell.tcl: the sizing record has no $key"
+        quit -noprompt
+    }
+    return $record($key)
+}
+
+set cs_dev  [rec cell.common_source.device]
+set cs_w    [rec cell.common_source.width_um]
+set cs_l    [rec cell.common_source.length_um]
+set cs_nf   [rec cell.common_source.fingers]
+set cc_dev  [rec cell.cascode.device]
+set cc_w    [rec cell.cascode.width_um]
+set cc_l    [rec cell.cascode.length_um]
+set cc_nf   [rec cell.cascode.fingers]
+set rg_dev  [rec cell.gate_resistor.device]
+set rg_w    [rec cell.gate_resistor.width_um]
+set rg_l    [rec cell.gate_resistor.length_um]
+set cd_dev  [rec cell.cascode_decoupling.device]
+set cd_w    [rec cell.cascode_decoupling.width_um]
+set cd_l    [rec cell.cascode_decoupling.length_um]
+
+foreach {dev want} [list $cs_dev sg13_lv_nmos $cc_dev sg13_hv_nmos $rg_dev rsil $cd_dev cap_cmim] {
+    if {$dev ne $want} {
+        puts stderr "gain_cell.tcl: this layout draws $want, the record asks for $dev"
+        quit -noprompt
+    }
+}
+if {$cs_nf % 2 || $cc_nf % 2} {
+    puts stderr "gain_cell.tcl: finger counts must be even (sources on both outer strips)"
+    quit -noprompt
+}
+
+# HELPERS
+
+# Round to the 5 nm grid.
+proc g {v} { return [expr {round($v * 200.0) / 200.0}] }
+
+proc R {layer x1 y1 x2 y2} {
+    box [g $x1]um [g $y1]um [g $x2]um [g $y2]um
+    paint $layer
+}
+
+# Contact (via) region with metal painted around it by a margin on both sides.
+proc V {via below above x1 y1 x2 y2 {m 0.06}} {
+    R $below [expr {$x1 - $m}] [expr {$y1 - $m}] [expr {$x2 + $m}] [expr {$y2 + $m}]
+    R $above [expr {$x1 - $m}] [expr {$y1 - $m}] [expr {$x2 + $m}] [expr {$y2 + $m}]
+    R $via $x1 $y1 $x2 $y2
+}
+
+proc child_of {inst} {
+    select cell $inst
+    return [lindex [lindex [lindex [what -list] 2] 0] 1]
+}
+
+# Bounding boxes of some layers of an instance, in the parent's microns,
+# keyed by layer, plus "bbox".  The instance must be unrotated.
+proc measure {top inst layers} {
+    select cell $inst
+    set pb [box values]
+    set child [child_of $inst]
+    load $child
+    select top cell
+    set cb [box values]
+    set dx [expr {[lindex $pb 0] - [lindex $cb 0]}]
+    set dy [expr {[lindex $pb 1] - [lindex $cb 1]}]
+    set out [dict create bbox $pb]
+    foreach l $layers {
+        select clear
+        select top cell
+        select area $l
+        set b [select bbox]
+        dict set out $l [list [expr {[lindex $b 0] + $dx}] [expr {[lindex $b 1] + $dy}] \
+                              [expr {[lindex $b 2] + $dx}] [expr {[lindex $b 3] + $dy}]]
+    }
+    select clear
+    load $top
+    return $out
+}
+
+proc place {inst x y} {
+    select cell $inst
+    move to [g $x]um [g $y]um
+    select clear
+}
+
+proc pin {name layer x1 y1 x2 y2} {
+    box [g $x1]um [g $y1]um [g $x2]um [g $y2]um
+    label $name c $layer
+    select area label
+    port make
+    select clear
+}
+
+# DEVICES
+
+set top gain_cell
+load $top
+units microns
+snap internal
+box 0 0 0 0
+
+# Finger widths (the generators take w per finger, nf fingers in one row).
+set cs_wf [expr {$cs_w / $cs_nf}]
+set cc_wf [expr {$cc_w / $cc_nf}]
+
+# Common-source: gate contacts at the bottom only, vias on every source and drain strip.
+magic::gencell sg13g2::sg13_lv_nmos xm1 w $cs_wf l $cs_l nf $cs_nf m 1 \
+    topc 0 botc 1 conn_gates 1 guard 0 full_metal 1 \
+    viasrc 100 viadrn 100 viagate 0 doports 0
+# Cascode: gate contacts at the top only.
+box 0 0 0 0
+magic::gencell sg13g2::sg13_hv_nmos xm2 w $cc_wf l $cc_l nf $cc_nf m 1 \
+    topc 1 botc 0 conn_gates 1 guard 0 full_metal 1 \
+    viasrc 100 viadrn 100 viagate 0 doports 0
+box 0 0 0 0
+magic::gencell sg13g2::rsil xr1 w $rg_w l $rg_l m 1 bar 0 guard 0 doports 0
+box 0 0 0 0
+magic::gencell sg13g2::cap_cmim xc1 w $cd_w l $cd_l wmax $cd_w lmax $cd_l doports 0
+
+# Stable names for the generated cells.
+foreach {inst name} {xm1 gain_cell_cs xm2 gain_cell_cc xr1 gain_cell_rg xc1 gain_cell_cd} {
+    set old [child_of $inst]
+    if {$old ne $name} { cellname rename $old $name }
+}
+select clear
+
+# FLOOR PLAN
+
+set ringw  2.0     ;# ring metal band (Metal1..Metal4)
+set psdw   0.50    ;# ring diffusion
+set margin 1.0     ;# ring inner edge to devices
+
+set m1 [measure $top xm1 {nmos ndiffc polycont}]
+set m2 [measure $top xm2 {hvnmos hvndiffc polycont}]
+set mr [measure $top xr1 {npolyres}]
+set mc [measure $top xc1 {mimcc}]
+
+proc W {b} { return [expr {[lindex $b 2] - [lindex $b 0]}] }
+proc H {b} { return [expr {[lindex $b 3] - [lindex $b 1]}] }
+
+set cs_bb [dict get $m1 bbox]
+set cc_bb [dict get $m2 bbox]
+set rg_bb [dict get $mr bbox]
+set cd_bb [dict get $mc bbox]
+
+# Device x: the cascode (the wider row) starts at the ring's inner edge plus margin;
+# the common-source row and the resistor are centred under it.
+set x_in [expr {$ringw + $margin}]
+set cc_x0 $x_in
+set cc_cx [expr {$cc_x0 + [W $cc_bb] / 2.0}]
+set cs_x0 [expr {$cc_cx - [W $cs_bb] / 2.0}]
+if {$cs_x0 < $x_in} {
+    set shift [expr {$x_in - $cs_x0}]
+    set cs_x0 $x_in
+    set cc_x0 [expr {$cc_x0 + $shift}]
+    set cc_cx [expr {$cc_cx + $shift}]
+}
+set cs_cx [expr {$cs_x0 + [W $cs_bb] / 2.0}]
+
+# Resistor: centre 3.3 um up (clear of the ring), gate rail's poly contacts 1.8 um above it.
+set rg_cy 3.3
+set rg_x0 [expr {$cs_cx - [W $rg_bb] / 2.0}]
+set rg_y0 [expr {$rg_cy - [H $rg_bb] / 2.0}]
+place xr1 $rg_x0 $rg_y0
+
+# Common-source row: bottom of its poly contacts at rg_cy + 1.8.
+set off [dict get $m1 polycont]
+set cs_pc_lo [expr {$rg_cy + 1.8}]
+set cs_y0 [expr {$cs_pc_lo - ([lindex $off 1] - [lindex $cs_bb 1])}]
+place xm1 $cs_x0 $cs_y0
+set m1 [measure $top xm1 {nmos ndiffc polycont}]
+
+# Cascode row: its diffusion 2.0 um above the common-source diffusion.
+set cs_diff [dict get $m1 nmos]
+set cc_diff0 [dict get $m2 hvnmos]
+set cc_y0 [expr {[lindex $cs_diff 3] + 2.0 - ([lindex $cc_diff0 1] - [lindex $cc_bb 1])}]
+place xm2 $cc_x0 $cc_y0
+set m2 [measure $top xm2 {hvnmos hvndiffc polycont}]
+
+# Geometry of both rows after placement.
+set cs_pc [dict get $m1 polycont]
+set cs_cd [dict get $m1 ndiffc]
+set cc_pc [dict get $m2 polycont]
+set cc_cd [dict get $m2 hvndiffc]
+set cs_pitch [expr {([lindex $cs_cd 2] - [lindex $cs_cd 0] - 0.16) / $cs_nf}]
+set cc_pitch [expr {([lindex $cc_cd 2] - [lindex $cc_cd 0] - 0.16) / $cc_nf}]
+set cs_s0 [expr {[lindex $cs_cd 0] + 0.08}]   ;# centre of strip 0
+set cc_s0 [expr {[lindex $cc_cd 0] + 0.08}]
+set cs_lo [lindex $cs_cd 1] ; set cs_hi [lindex $cs_cd 3]
+set cc_lo [lindex $cc_cd 1] ; set cc_hi [lindex $cc_cd 3]
+set cs_sx0 [expr {$cs_s0 - 0.15}] ; set cs_sx1 [expr {$cs_s0 + $cs_nf * $cs_pitch + 0.15}]
+set cc_sx0 [expr {$cc_s0 - 0.15}] ; set cc_sx1 [expr {$cc_s0 + $cc_nf * $cc_pitch + 0.15}]
+
+# GATE PATH (G, RSIL, GATE RAIL)
+
+set rg_bb [dict get [measure $top xr1 {npolyres}] bbox]
+set rg_x0 [lindex $rg_bb 0] ; set rg_x1 [lindex $rg_bb 2]
+set rg_y0 [lindex $rg_bb 1] ; set rg_y1 [lindex $rg_bb 3]
+# The generator's terminal metal: Metal1 and Metal2 strips 0.29 um tall at both heads.
+set pc_lo [lindex $cs_pc 1] ; set pc_hi [lindex $cs_pc 3]
+# Gate rail: Metal1 from the resistor's upper head to the poly contact row, Metal2 over it.
+R metal1 $cs_sx0 [expr {$rg_cy + 0.70}] $cs_sx1 $pc_hi
+R metal2 $cs_sx0 [expr {$rg_cy + 0.56}] $cs_sx1 [expr {$pc_lo + 0.02}]
+R via1 [expr {$cs_sx0 + 0.06}] [expr {$pc_lo - 0.70}] [expr {$cs_sx1 - 0.06}] [expr {$pc_lo - 0.06}]
+# G strap: Metal2 from the bottom edge to the resistor's lower head.
+set g_x0 [expr {$rg_x0 + 0.07}] ; set g_x1 [expr {$rg_x1 - 0.07}]
+R metal2 $g_x0 0 $g_x1 [expr {$rg_cy - 0.60}]
+
+# MID NODE
+
+set mid_y0 [expr {$cs_hi + 0.40}]
+set mid_y1 [expr {$cc_lo - 0.40}]
+set mid_x0 [expr {min($cs_sx0, $cc_sx0)}]
+set mid_x1 [expr {max($cs_sx1, $cc_sx1)}]
+R metal1 $mid_x0 $mid_y0 $mid_x1 $mid_y1
+R metal2 $mid_x0 $mid_y0 $mid_x1 $mid_y1
+R via1 [expr {$mid_x0 + 0.06}] [expr {$mid_y0 + 0.06}] [expr {$mid_x1 - 0.06}] [expr {$mid_y1 - 0.06}]
+# Common-source drains (odd strips) up into the bus, cascode sources (odd strips) down into it.
+for {set k 1} {$k < $cs_nf} {incr k 2} {
+    set x [expr {$cs_s0 + $k * $cs_pitch}]
+    R metal1 [expr {$x - 0.15}] $cs_hi [expr {$x + 0.15}] $mid_y0
+    R metal2 [expr {$x - 0.10}] $cs_hi [expr {$x + 0.10}] $mid_y0
+}
+for {set k 1} {$k < $cc_nf} {incr k 2} {
+    set x [expr {$cc_s0 + $k * $cc_pitch}]
+    R metal1 [expr {$x - 0.15}] $mid_y1 [expr {$x + 0.15}] $cc_lo
+    R metal2 [expr {$x - 0.10}] $mid_y1 [expr {$x + 0.10}] $cc_lo
+}
+
+# VSS: SOURCES, PLANE, RING
+
+# Via2 on every common-source source strip (even strips) to the Metal3 plane.
+for {set k 0} {$k <= $cs_nf} {incr k 2} {
+    set x [expr {$cs_s0 + $k * $cs_pitch}]
+    R via2 [expr {$x - 0.10}] [expr {$cs_lo + 0.01}] [expr {$x + 0.10}] [expr {$cs_hi - 0.01}]
+}
+
+# DRAIN: STRIPS, PLANE, STRAP
+
+for {set k 0} {$k <= $cc_nf} {incr k 2} {
+    set x [expr {$cc_s0 + $k * $cc_pitch}]
+    R via2 [expr {$x - 0.10}] [expr {$cc_lo + 0.01}] [expr {$x + 0.10}] [expr {$cc_hi - 0.01}]
+}
+set d_x0 $cc_sx0 ; set d_x1 $cc_sx1
+set d_y0 [expr {$cc_lo - 0.10}] ; set d_y1 [expr {$cc_hi + 0.10}]
+foreach l {metal3 metal4 metal5} { R $l $d_x0 $d_y0 $d_x1 $d_y1 }
+R via3 [expr {$d_x0 + 0.12}] [expr {$d_y0 + 0.12}] [expr {$d_x1 - 0.12}] [expr {$d_y1 - 0.12}]
+R via4 [expr {$d_x0 + 0.12}] [expr {$d_y0 + 0.12}] [expr {$d_x1 - 0.12}] [expr {$d_y1 - 0.12}]
+# Via2 regions were painted before the plane; repaint them so the plane keeps them.
+for {set k 0} {$k <= $cc_nf} {incr k 2} {
+    set x [expr {$cc_s0 + $k * $cc_pitch}]
+    R via2 [expr {$x - 0.10}] [expr {$cc_lo + 0.01}] [expr {$x + 0.10}] [expr {$cc_hi - 0.01}]
+}
+
+# VG2: RAIL, STACK, CAP
+
+set vg_y0 [expr {$pc_lo + 0.0}]
+set cc_pc_lo [lindex $cc_pc 1] ; set cc_pc_hi [lindex $cc_pc 3]
+set rail_m2_y0 [expr {$cc_hi + 0.045 + 0.35}]
+set rail_y1 [expr {$cc_pc_hi + 0.80}]
+R metal1 $cc_sx0 $cc_pc_lo $cc_sx1 $rail_y1
+R metal2 $cc_sx0 $rail_m2_y0 $cc_sx1 $rail_y1
+R via1 [expr {$cc_sx0 + 0.06}] [expr {$cc_pc_hi + 0.06}] [expr {$cc_sx1 - 0.06}] [expr {$rail_y1 - 0.06}]
+
+# Stack Metal2..TopMetal1 at the left end, above the rail, then TopMetal1 to the cap's top plate.
+set st_x0 $cc_sx0
+set st_x1 [expr {$st_x0 + 3.0}]
+set st_y0 [expr {$d_y1 + 2.0}]
+set st_y1 [expr {$st_y0 + 3.0}]
+R metal2 $st_x0 $rail_m2_y0 $st_x1 $st_y1
+foreach l {metal3 metal4 metal5 metal6} { R $l $st_x0 $st_y0 $st_x1 $st_y1 }
+R via2 [expr {$st_x0 + 0.12}] [expr {$st_y0 + 0.12}] [expr {$st_x1 - 0.12}] [expr {$st_y1 - 0.12}]
+R via3 [expr {$st_x0 + 0.12}] [expr {$st_y0 + 0.12}] [expr {$st_x1 - 0.12}] [expr {$st_y1 - 0.12}]
+R via4 [expr {$st_x0 + 0.12}] [expr {$st_y0 + 0.12}] [expr {$st_x1 - 0.12}] [expr {$st_y1 - 0.12}]
+R via5 [expr {$st_x0 + 0.45}] [expr {$st_y0 + 0.45}] [expr {$st_x1 - 0.45}] [expr {$st_y1 - 0.45}]
+
+# Cap: Metal5 plate 1.5 um right of the stack, bottom level with the stack.
+set cd_bb [dict get $mc bbox]
+set cd_x0 [expr {$st_x1 + 1.5}]
+set cd_y0 $st_y0
+place xc1 $cd_x0 $cd_y0
+set mc [measure $top xc1 {mimcc}]
+set cd_bb [dict get $mc bbox]
+set cd_tm [dict get $mc mimcc]
+R metal6 $st_x0 $st_y0 [expr {[lindex $cd_tm 0] + 1.0}] $st_y1
+
+# RING AND OUTLINE
+
+set cell_x1 [expr {max($mid_x1, $cc_sx1, [lindex $cd_bb 2]) + $margin + $ringw}]
+set cell_y1 [expr {[lindex $cd_bb 3] + $margin + $ringw}]
+set X1 $cell_x1 ; set Y1 $cell_y1
+set rw $ringw
+
+# Diffusion ring with contacts, on the outer edge.
+R psd 0 0 $X1 $psdw
+R psd 0 [expr {$Y1 - $psdw}] $X1 $Y1
+R psd 0 0 $psdw $Y1
+R psd [expr {$X1 - $psdw}] 0 $X1 $Y1
+# Metal1 band.
+R metal1 0 0 $X1 $rw
+R metal1 0 [expr {$Y1 - $rw}] $X1 $Y1
+R metal1 0 0 $rw $Y1
+R metal1 [expr {$X1 - $rw}] 0 $X1 $Y1
+set c0 0.07 ; set c1 [expr {$psdw - 0.07}]
+R psc $c0 $c0 [expr {$X1 - $c0}] $c1
+R psc $c0 [expr {$Y1 - $c1}] [expr {$X1 - $c0}] [expr {$Y1 - $c0}]
+R psc $c0 $c1 $c1 [expr {$Y1 - $c1}]
+R psc [expr {$X1 - $c1}] $c1 [expr {$X1 - $c0}] [expr {$Y1 - $c1}]
+
+# Metal2..Metal4 on the sides and the top; Metal2 leaves a gap for G on the bottom side.
+set gap0 [expr {$g_x0 - 0.6}] ; set gap1 [expr {$g_x1 + 0.6}]
+set vi0 0.60 ; set vi1 [expr {$rw - 0.12}]
+proc band {x0 y0 x1 y1 layers} { foreach l $layers { R $l $x0 $y0 $x1 $y1 } }
+band 0 [expr {$Y1 - $rw}] $X1 $Y1 {metal2 metal3 metal4}
+band 0 0 $rw $Y1 {metal2 metal3 metal4}
+band [expr {$X1 - $rw}] 0 $X1 $Y1 {metal2 metal3 metal4}
+band 0 0 $gap0 $rw {metal2}
+band $gap1 0 $X1 $rw {metal2}
+# VSS plane (Metal3 + Metal4) over the ring's bottom side and the common-source row.
+set pl_y1 [expr {$cs_hi + 0.10}]
+band 0 0 $X1 $pl_y1 {metal3 metal4}
+# Vias in the ring band (Metal1-2-3-4): top side and both sides.
+foreach v {via1 via2 via3} {
+    R $v $vi0 [expr {$Y1 - $vi1}] [expr {$X1 - $vi0}] [expr {$Y1 - $vi0}]
+    R $v $vi0 $vi0 $vi1 [expr {$Y1 - $vi0}]
+    R $v [expr {$X1 - $vi1}] $vi0 [expr {$X1 - $vi0}] [expr {$Y1 - $vi0}]
+}
+# Bottom side: via1 and via2 beside the G gap, via3 along the whole plane.
+foreach v {via1 via2} {
+    R $v [expr {$vi1 + 0.3}] $vi0 [expr {$gap0 - 0.12}] $vi1
+    R $v [expr {$gap1 + 0.12}] $vi0 [expr {$X1 - $vi1 - 0.3}] $vi1
+}
+R via3 [expr {$vi1 + 0.3}] [expr {$vi0}] [expr {$X1 - $vi1 - 0.3}] [expr {$pl_y1 - 0.12}]
+# Common-source source vias to the plane (repaint after the plane).
+for {set k 0} {$k <= $cs_nf} {incr k 2} {
+    set x [expr {$cs_s0 + $k * $cs_pitch}]
+    R via2 [expr {$x - 0.10}] [expr {$cs_lo + 0.01}] [expr {$x + 0.10}] [expr {$cs_hi - 0.01}]
+}
+
+# Cap bottom plate (Metal5) to the ring's top side by a tab with Via4.
+R metal5 [lindex $cd_bb 0] [expr {[lindex $cd_bb 3] - 0.5}] [lindex $cd_bb 2] [expr {$Y1 - 0.1}]
+R via4 [expr {[lindex $cd_bb 0] + 0.12}] [expr {$Y1 - $vi1}] [expr {[lindex $cd_bb 2] - 0.12}] [expr {$Y1 - $vi0}]
+
+# Drain strap: TopMetal1 over the drain plane, and from the plane to the top edge beside the cap.
+set dtm_x0 [expr {[lindex $cd_tm 2] + 2.0}]
+if {$d_x1 - $dtm_x0 < 5.0} {
+    puts stderr "gain_cell.tcl: the cascode row ([g [expr {$d_x1 - $d_x0}]] um) is too narrow to pass the drain strap beside the cap; this floor plan needs a new place for the cap"
+    quit -noprompt
+}
+R metal6 $d_x0 $d_y0 $d_x1 $d_y1
+R metal6 $dtm_x0 $d_y0 $d_x1 $Y1
+R via5 [expr {$d_x0 + 0.45}] [expr {$d_y0 + 0.35}] [expr {$d_x1 - 0.45}] [expr {$d_y1 - 0.35}]
+
+# PINS
+
+pin G metal2 $g_x0 0 $g_x1 1.0
+pin D metal6 $dtm_x0 [expr {$Y1 - 2.0}] $d_x1 $Y1
+pin VG2 metal6 $st_x0 $st_y0 $st_x1 $st_y1
+# VSS on the plane at the bottom edge, beside G, where the source current leaves the cell.
+pin VSS metal4 [expr {$gap1 + 0.5}] 0 [expr {$gap1 + 5.5}] $rw
+
+# WRITE
+
+select top cell
+puts "gain_cell: width [g $X1] um, height [g $Y1] um"
+puts "gain_cell: common-source $cs_nf fingers of [g $cs_wf] um at pitch [g $cs_pitch] um, gate contacts at the bottom"
+puts "gain_cell: cascode $cc_nf fingers of [g $cc_wf] um at pitch [g $cc_pitch] um, gate contacts at the top"
+select clear
+save $top
+foreach c {gain_cell_cs gain_cell_cc gain_cell_rg gain_cell_cd} { load $c ; save $c }
+load $top
+gds write $top
+quit -noprompt

@@ -1,0 +1,1 @@
+"""Equation-based sizing of CMOS traveling wave power amplifiers."""

@@ -1,0 +1,32 @@
+
+[cell]
+drain_current_ma = 15.0             # per stage, class A
+
+[cell.common_source]
+device = "sg13_lv_nmos"
+width_um = 360.0                    # total over all fingers
+length_um = 0.13
+fingers = 72
+
+[cell.cascode]
+device = "sg13_hv_nmos"
+width_um = 120.0
+length_um = 0.45
+fingers = 24
+
+[cell.gate_resistor]
+device = "rsil"
+width_um = 5.0
+length_um = 1.0
+
+[cell.cascode_decoupling]
+device = "cap_cmim"
+width_um = 40.0
+length_um = 40.0
+
+[spiral.line]
+shape = "square"
+turns = 3
+width_um = 8.0
+space_um = 2.5
+outer_um = 110.0
