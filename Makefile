@@ -9,6 +9,10 @@ RECORD := sizing/twa.record.toml
 export PDK := ihp-sg13g2
 
 CELLS := gain_cell line_spiral
+
+# Cells that the kit's LVS deck reads as one of its own devices, and that
+# device's name, which KLayout writes on the TEXT layer.
+DEVICE_line_spiral := inductor2
 GDS := $(CELLS:%=build/gds/%.gds)
 
 .PHONY: all views netlists layout test pytest signoff clean
@@ -23,15 +27,21 @@ $(PYTHON): requirements.txt
 	touch $@
 
 # VIEWS FROM THE SIZING RECORD
-views: build/views/gain_cell.sch build/record/twa_record.tcl build/record/twa_record.param
+VIEWS := build/views/gain_cell.sch build/views/line_spiral.spice
+RECORD_VIEWS := $(VIEWS) build/record/twa_record.tcl build/record/twa_record.param
 
-build/views/gain_cell.sch build/record/twa_record.tcl build/record/twa_record.param &: $(PYTHON) $(RECORD) xschem/gain_cell.sch.in leopard_ladder/record.py leopard_ladder/views.py
+views: $(RECORD_VIEWS)
+
+$(RECORD_VIEWS) &: $(PYTHON) $(RECORD) xschem/gain_cell.sch.in xschem/line_spiral.spice.in $(wildcard leopard_ladder/*.py)
 	mkdir -p build/views build/record
-	$(PYTHON) -m leopard_ladder.cli views $(RECORD) --template xschem/gain_cell.sch.in \
-	    --schematic build/views/gain_cell.sch --tcl build/record/twa_record.tcl
+	$(PYTHON) -m leopard_ladder.cli views $(RECORD) \
+	    --schematic xschem/gain_cell.sch.in=build/views/gain_cell.sch \
+	    --schematic xschem/line_spiral.spice.in=build/views/line_spiral.spice \
+	    --tcl build/record/twa_record.tcl
 
+# NETLISTS
 # xschem needs a writable .xschem folder under HOME, so it gets one of its own.
-netlists: build/netlist/gain_cell.spice
+netlists: build/netlist/gain_cell.spice build/netlist/line_spiral.spice
 
 build/netlist/gain_cell.spice: build/views/gain_cell.sch
 	mkdir -p build/netlist build/home/.xschem
@@ -39,16 +49,36 @@ build/netlist/gain_cell.spice: build/views/gain_cell.sch
 	    --tcl 'set undo_type memory; set top_is_subckt 1' -o $(CURDIR)/build/netlist gain_cell.sch >xschem.out 2>&1
 	grep -q '^\.subckt gain_cell ' $@
 
-# LAYOUT
-layout: $(GDS)
+build/netlist/line_spiral.spice: build/views/line_spiral.spice
+	mkdir -p build/netlist
+	cp $< $@
 
-build/gds/%.gds: layout/%.tcl build/record/twa_record.tcl $(wildcard layout/*.tcl)
+# LAYOUT
+layout: $(GDS) build/own_extract/line_spiral.spice
+
+build/gds/%.gds: layout/%.tcl build/record/twa_record.tcl $(wildcard layout/*.tcl layout/*.py)
 	rm -rf build/layout/$*
 	mkdir -p build/layout/$* build/gds
 	cd build/layout/$* && LL_RECORD=../../record/twa_record.tcl \
 	    magic -dnull -noconsole -rcfile $(MAGIC_RC) ../../../layout/$*.tcl >magic.out 2>&1 \
 	    || { tail -20 magic.out; exit 1; }
+	$(if $(DEVICE_$*),cd build/layout/$* && klayout -zz -r ../../../layout/ind_marks.py \
+	    -rd gds=$*.gds -rd device=$(DEVICE_$*) >klayout.out 2>&1 || { cat klayout.out; exit 1; })
 	cp build/layout/$*/$*.gds $@
+
+# The spiral's own extracted netlist: the coil as one device from a pin-only
+# view, plus the coil's capacitance to the shield from Magic's flat extraction
+# of the drawn view.
+build/own_extract/line_spiral.spice: build/gds/line_spiral.gds layout/line_spiral_extract.tcl layout/line_spiral_cap.tcl
+	rm -rf build/layout/line_spiral_extract build/layout/line_spiral_cap
+	mkdir -p build/layout/line_spiral_extract build/layout/line_spiral_cap build/own_extract
+	cd build/layout/line_spiral_extract && LL_RECORD=../../record/twa_record.tcl \
+	    magic -dnull -noconsole -rcfile $(MAGIC_RC) ../../../layout/line_spiral_extract.tcl >magic.out 2>&1 \
+	    || { tail -20 magic.out; exit 1; }
+	cd build/layout/line_spiral_cap && \
+	    magic -dnull -noconsole -rcfile $(MAGIC_RC) ../../../layout/line_spiral_cap.tcl >magic.out 2>&1 \
+	    || { tail -20 magic.out; exit 1; }
+	cp build/layout/line_spiral_cap/line_spiral.spice $@
 
 # TESTS AND SIGN-OFF
 test: pytest signoff

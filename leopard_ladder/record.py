@@ -34,6 +34,9 @@ SCHEMA = {
             "width_um": float,
             "space_um": float,
             "outer_um": float,
+            "lead_um": float,
+            "shield_width_um": float,
+            "shield_slot_um": float,
         },
     },
 }
@@ -98,6 +101,8 @@ def _check_design(record: dict) -> None:
         raise RecordError(f"spiral.line.width_um: below the TopMetal2 width of {MIN_TM2_WIDTH_UM} um")
     if inner_diameter_um(line) <= 0:
         raise RecordError("spiral.line: the turns do not fit inside the outer size")
+    if line["lead_um"] < MIN_TM2_SPACE_UM + line["space_um"]:
+        raise RecordError("spiral.line.lead_um: shorter than the space plus 2.0 um that the leads need")
 
 
 def inner_diameter_um(line: dict) -> float:
@@ -118,6 +123,11 @@ def load(path: str | Path) -> dict:
     _check(record, SCHEMA, "")
     _check_design(record)
     return record
+
+
+def derived(record: dict) -> dict[str, object]:
+    """Values that the views need and the record does not hold itself."""
+    return {"spiral.line.inner_um": inner_diameter_um(record["spiral"]["line"])}
 
 
 def flatten(table: dict, prefix: str = "") -> dict[str, object]:

@@ -70,7 +70,7 @@ def test_schematic_follows_record(case, tmp_path):
     assert widths[0] != widths[1]
 
     schematic = tmp_path / "gain_cell.sch"
-    views.write(loaded, case, str(TEMPLATE), str(schematic), str(tmp_path / "record.tcl"))
+    views.write(loaded, case, [(str(TEMPLATE), str(schematic))], str(tmp_path / "record.tcl"))
     devices = netlist_devices(xschem_netlist(schematic, tmp_path))
 
     for device, (width, length, fingers) in expected_sizes(loaded).items():
@@ -137,6 +137,7 @@ def test_garbled_record_fails():
         ("space_um = 2.5", "space_um = 1.99", "spiral.line.space_um: below the TopMetal2 space"),
         ("width_um = 8.0", "width_um = 1.99", "spiral.line.width_um: below the TopMetal2 width"),
         ("outer_um = 110.0", "outer_um = 58.0", "spiral.line: the turns do not fit"),
+        ("lead_um = 10.0", "lead_um = 4.49", "spiral.line.lead_um: shorter than"),
         ('shape = "square"', 'shape = "circle"', "spiral.line.shape: must be one of"),
     ],
 )
@@ -148,13 +149,14 @@ def test_bad_record_fails(tmp_path, old, new, message):
 def test_limits_hold_at_their_edge(tmp_path):
     record.load(mutate(tmp_path, "space_um = 2.5", "space_um = 2.0"))
     record.load(mutate(tmp_path, "outer_um = 110.0", "outer_um = 58.01"))
+    record.load(mutate(tmp_path, "lead_um = 10.0", "lead_um = 4.5"))
 
 
 def test_command_line_reports_bad_record(tmp_path, capsys):
     from leopard_ladder import cli
 
-    status = cli.main(["views", str(CASES / "record_garbled.toml"), "--template", str(TEMPLATE),
-                       "--schematic", str(tmp_path / "x.sch"), "--tcl", str(tmp_path / "x.tcl")])
+    status = cli.main(["views", str(CASES / "record_garbled.toml"),
+                       "--schematic", f"{TEMPLATE}={tmp_path / 'x.sch'}", "--tcl", str(tmp_path / "x.tcl")])
     assert status != 0
     assert "not a readable TOML file" in capsys.readouterr().err
     assert not (tmp_path / "x.sch").exists()

@@ -30,3 +30,6 @@ turns = 3
 width_um = 8.0
 space_um = 2.5
 outer_um = 110.0
+lead_um = 10.0
+shield_width_um = 2.0
+shield_slot_um = 1.0
