@@ -15,7 +15,7 @@ CELLS := gain_cell line_spiral
 DEVICE_line_spiral := inductor2
 GDS := $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all views netlists layout test pytest signoff clean
+.PHONY: all views netlists layout test pytest coils signoff clean
 .DELETE_ON_ERROR:
 
 all: views netlists layout
@@ -81,9 +81,14 @@ build/own_extract/line_spiral.spice: build/gds/line_spiral.gds layout/line_spira
 	cp build/layout/line_spiral_cap/line_spiral.spice $@
 
 # TESTS AND SIGN-OFF
-test: pytest signoff
+test: pytest coils signoff
 
-pytest: $(PYTHON) netlists
+# The kit's LVS deck can't read a continuous coil, so this check of the drawn
+# coil against the sizing record stands in for lvs on the spiral.
+coils: $(PYTHON) build/gds/line_spiral.gds
+	$(PYTHON) -m leopard_ladder.cli coils build/gds/line_spiral.gds --record $(RECORD) --cell line_spiral --spiral line
+
+pytest: $(PYTHON) netlists layout
 	$(PYTHON) -m pytest -q
 
 signoff: all

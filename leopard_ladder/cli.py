@@ -17,6 +17,12 @@ def _pair(text: str) -> tuple[str, str]:
 
 
 def main(argv: list[str] | None = None) -> int:
+    argv = sys.argv[1:] if argv is None else argv
+    if argv[:1] == ["coils"]:
+        from . import coil_check
+
+        return coil_check.main(argv[1:])
+
     parser = argparse.ArgumentParser(prog="leopard-ladder")
     commands = parser.add_subparsers(dest="command", required=True)
 
@@ -25,6 +31,7 @@ def main(argv: list[str] | None = None) -> int:
     views_parser.add_argument("--schematic", type=_pair, action="append", required=True,
                               metavar="TEMPLATE=OUTPUT")
     views_parser.add_argument("--tcl", required=True)
+    commands.add_parser("coils", help="check each drawn coil against the sizing record (see coils --help)")
 
     args = parser.parse_args(argv)
     try:
