@@ -31,7 +31,8 @@ First review
      - Not built yet. The sp bench at ss and 2.97 V (the locked rows) and
        the cell extraction at 2.97 V are both pending. The gain cell bench
        holds the cascode gate at a fixed 2.0 V, which does not follow VDD,
-       but it is not the replica.
+       but it is not the replica. At 3.3 V it shows ss as the corner of
+       lowest gm (see the note on the cells).
    * - DR2
      - high
      - With VDD up and IBIAS absent, a divider holds the cascode gate while
@@ -47,8 +48,9 @@ First review
        negative from 5 to 7 GHz and Y12 reaches 1 mS near 12 GHz.
      - A real rsil gate resistor of a few ohm in each cell, and K at ff and
        3.63 V from 0.1 to 20 GHz as a constraint of the sizing search.
-     - The gain cell contains the rsil resistor. The k_min rows and the
-       startup bench are not built yet.
+     - The gain cell contains the rsil resistor, 3.19 ohm at the typical
+       resistor corner. The k_min rows and the startup bench are not built
+       yet.
    * - DR4
      - medium
      - With rfmode = 0 the kit's lv device has about 0.5 ohm of gate
@@ -57,9 +59,11 @@ First review
      - rfmode = 0, with the finger resistance estimated by hand from the
        finger layout.
      - The cell netlists use the kit's default rfmode = 0. The hand
-       estimate of the finger resistance is in the note on the cells. The
-       comparison with Re Y11 is not built yet, and the second review
-       (SR2 below) changes what it must compare.
+       estimate of the finger resistance (0.75 ohm for the common-source
+       device) is in the note on the cells and is printed by the cell
+       bench. The comparison with Re Y11 is part of the pending cell
+       extraction, and after SR2 below it compares the devices with the
+       rsil left out.
    * - DR5
      - high
      - Stage 3 at half width costs only 0.56 to 0.93 dB of S21, inside the
@@ -90,7 +94,8 @@ First review
        spirals are drawn at 2.0 um space or more by choice.
      - The line spiral is drawn at the record's space of 2.5 um, and the
        record refuses a space below 2.0 um (tested at 1.99 and 2.0 um). The
-       spacing fault is not built yet.
+       fault ``tm2_spacing`` narrows one gap of the line spiral to 1.9 um
+       and must fail drc of the line spiral in every ``signoff run``.
    * - DR8
      - medium
      - A shield with its via to VSS missing passes every check, and a ptap
@@ -106,8 +111,9 @@ First review
      - Every step is timed on the real cells, faults run two at a time and
        rebuild only what they touch, and 10 minutes are kept spare.
      - The README's verification section holds the step timings for the
-       gain cell and the line spiral, from the CI log, with an estimate
-       for the whole amplifier.
+       gain cell and the line spiral, from two runs of ``.ci/run`` on 8
+       and on 2 cores, with an estimate for the whole amplifier. The
+       estimate is not a measurement.
    * - DR10
      - low
      - A P1dB of 14 dBm needs about 19 mA per cell, which breaks the 80 mA
@@ -145,17 +151,23 @@ then checked with the shortest run that would show it, where one exists.
      - An open or shorted coil passes DRC, LVS, extraction and every row,
        because the spiral is extracted as a device and simulated from its
        model, and the own layout check looks only at shields and rings.
-     - See the note on the line spiral.
-     - Not built yet. The rule is part of the own layout check's pending
-       row: each coil is traced in metal from LA to LB, bridged turns are
-       refused, and turns, width, space and outer size are compared with
-       the sizing record.
+     - The faults ``coil_via_removed`` and ``coil_bridged_turn`` in every
+       ``signoff run``.
+     - Fixed for the line spiral. The coil check (``leopard-ladder
+       coils``) traces the drawn coil from LA to LB, refuses a hole or a
+       second TopVia2 contact that shorts a turn, and compares turns,
+       width, space and outer size with the sizing record. It runs in CI
+       on the built coil, and both faults make it fail. The feed spiral is
+       not drawn yet, and the own layout check's pending row says that the
+       coil check must run on it too.
    * - SR2
      - The rsil gate resistor is said to stand for the finger resistance,
        which silicon adds again. The planned comparison of the hand
        estimate with Re Y11 agrees exactly when the finger resistance has
        been left out, because Re Y11 contains the rsil.
-     - See the note on the cells.
+     - The cell bench at tt, ss and ff (see the note on the cells). The
+       estimated 0.75 ohm of finger resistance in series at the gate adds
+       about 6 mNp per section to the gate-line loss at 7 GHz.
      - The rsil is treated as damping only. The finger resistance is
        estimated apart, and the S21, S11 and noise rows must also hold
        with it added in series at each gate, while K is held without it.
@@ -163,7 +175,10 @@ then checked with the shortest run that would show it, where one exists.
    * - SR3
      - The spiral resistance had no process corner, so the ss and ff rows
        would run with typical metal.
-     - See the note on the line spiral.
+     - The spiral bench at tt, ss and ff gives 4.01, 4.72 and 3.23 ohm
+       at 7 GHz (see the note on the cells), and a tool test holds the
+       ratios of the model's DC resistance across the resistor corners to
+       those of the specification's TopMetal2 sheet resistance.
      - Fixed in the spiral model, which takes the TopMetal2 sheet
        resistance at its maximum in the kit's worst-case resistor corner
        and at its minimum in the best case.

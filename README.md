@@ -5,7 +5,7 @@ leopard-ladder sizes CMOS traveling wave (distributed) power amplifiers from clo
 | cell | what it is | views |
 |---|---|---|
 | `gain_cell` | one cascode stage: sg13_lv_nmos common source, sg13_hv_nmos cascode, rsil gate resistor, cap_cmim on the cascode gate, ptap guard ring | xschem schematic (generated from the record), Magic script |
-| `line_spiral` | one TopMetal2 line spiral of about 1.1 nH with a patterned Metal1 ground shield | Magic script, lumped model in `models/spiral.lib` |
+| `line_spiral` | one TopMetal2 line spiral of about 1.1 nH with a patterned Metal1 ground shield | Magic script, lumped model in `models/spiral.lib`, own extracted netlist |
 
 Device sizes and spiral geometry live in one place, the sizing record `sizing/twa.record.toml`. `leopard-ladder views` writes the schematic `xschem/gain_cell.sch` and the Tcl sizes that the Magic scripts read, so one change reaches both views.
 
@@ -28,4 +28,39 @@ Other tools used as installed: Magic, xschem, ngspice, netgen and KLayout, with 
 
 ## Verification
 
-See `doc/design_review.rst` for the findings of the plan's reviews and what covers each, and `doc/cells.rst` for the gain cell's small-signal figures.
+`doc/design_review.rst` lists the findings of the plan's reviews and what covers each, and `doc/cells.rst` gives both cells' figures from their benches, with the hand calculations.
+
+### Time of each step
+
+The figures below come from two runs of `.ci/run` in fresh clones of main with an empty HOME, on this project's machine (8 cores, 24 GiB). One run had all 8 cores, and the other was held to cores 0 and 1 with `taskset -c 0,1`, which stands in for a machine of 2 cores. signoff runs its groups side by side, so the whole run takes less than their sum.
+
+| step | 8 cores (s) | 2 cores (s) |
+|---|---|---|
+| installs (apt: nothing to install; pip into .venv) | 7 | 9 |
+| views, netlists and layouts from source | 4 | 4 |
+| signoff drc | 6 | 16 |
+| signoff lvs | 8 | 12 |
+| signoff pex | 4 | 10 |
+| signoff spec (cell and spiral benches at tt, ss and ff) | 6 | 18 |
+| signoff faults (three, each rebuilding what it touches) | 16 | 19 |
+| `make test` (tool tests, coil check and the whole signoff run) | 26 | 39 |
+| `.ci/run`, whole | 37 | 52 |
+
+On a machine that lacks make or patch, `.ci/run` first runs `apt-get update`, whose time is not in the table.
+
+### Estimate for the whole amplifier
+
+The estimate scales the two-cell figures on 2 cores by the content of the block (four gain cells, ten line spirals and the feed spiral). It is not measured, and the benches of the amplifier are not written yet.
+
+| step | plan's budget (min) | estimate (min) | basis |
+|---|---|---|---|
+| installs | 3 | 1 | 9 s above, plus apt-get on a new machine |
+| tool tests and own layout check | 4 | 1 | the tests take under 1 s today |
+| layouts, netlists and views | 3 | 1 | 4 s for two cells |
+| drc | 6 | 3 | 16 s for two cells, times 11 for the block's spirals |
+| lvs and extraction | 4 | 2 | 22 s for two cells, times 4 for the gain cells |
+| sp, noise and startup, 30 mismatch samples | 10 | 6 | 1.9 s for one extracted cell bench run; about 10 s for an amplifier sp run, 9 corner and supply runs of each bench and 30 samples; the startup transient is not estimated |
+| pcomp at tt and at ff 3.63 V | 6 | not estimated | no transient bench has been run |
+| faults, two at a time | 14 | 8 | seven faults, each a layout rebuild, lvs and one bench run |
+
+The sum of the estimated steps is about 22 minutes on 2 cores, before the transient benches. The figures are to be replaced by measured ones as each bench is written.
