@@ -2,13 +2,7 @@ if {[catch {
     source $env(LL_RECORD)
     source [file join [file dirname [info script]] spiral.tcl]
 
-    set fields {shape turns width_um space_um outer_um lead_um shield_width_um shield_slot_um}
-    foreach field $fields {
-        if {![info exists record(spiral.line.$field)]} {
-            error "sizing record has no spiral.line.$field"
-        }
-        set line($field) $record(spiral.line.$field)
-    }
+    array set line [spiral::from_record record spiral.line]
     set sizes [list $line(turns) $line(width_um) $line(space_um) $line(outer_um) \
         $line(lead_um) $line(shield_width_um)]
 

@@ -15,6 +15,19 @@ proc spiral::rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
+# The spiral's fields from the sizing record array, as a list for array set
+proc spiral::from_record {record_name key} {
+    upvar #0 $record_name record
+    set fields {}
+    foreach field {shape turns width_um space_um outer_um lead_um shield_width_um shield_slot_um} {
+        if {![info exists record($key.$field)]} {
+            error "sizing record has no $key.$field"
+        }
+        lappend fields $field $record($key.$field)
+    }
+    return $fields
+}
+
 # One centreline segment of width w, squared off past both ends
 proc spiral::segment {layer w x1 y1 x2 y2} {
     set h [expr {$w / 2.0}]
