@@ -165,9 +165,9 @@ The runs show the following:
   is one 80-finger instance, and the kit's hv card adds its 35 ohm gate
   resistance once per instance, so the schematic's cascode gate is far
   from an RF ground and the cell's input conductance goes negative. Magic
-  writes 80 single-finger devices, about 0.7 ohm in all. Two runs at tt on
-  copies of the netlists, made by hand and not kept in the project, show
-  it: the schematic with its cascode as 80 single-finger instances gave
+  writes 80 single-finger devices, about 0.7 ohm in all. Two runs at tt with
+  ngspice on edited copies of the bench's netlists, which are not kept in
+  the project, show it: the schematic with its cascode as 80 single-finger instances gave
   71 mNp, and the extracted cell with every wire resistance set to 1 mohm
   gave 81 mNp. The schematic is therefore no stand-in for the extracted
   cell above a few GHz until its cascode is netlisted finger by finger.
