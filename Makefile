@@ -83,8 +83,9 @@ build/own_extract/line_spiral.spice: build/gds/line_spiral.gds layout/line_spira
 # TESTS AND SIGN-OFF
 test: pytest coils signoff
 
-# The kit's LVS deck can't read a continuous coil, so this check of the drawn
-# coil against the sizing record stands in for lvs on the spiral.
+# The kit's LVS deck merges TopMetal2 and TopMetal1 and counts only TopMetal2
+# pieces, so it can't see a missing via, a bridge or merged jumpers. This
+# check traces the drawn coil and compares it with the sizing record.
 coils: $(PYTHON) build/gds/line_spiral.gds
 	$(PYTHON) -m leopard_ladder.cli coils build/gds/line_spiral.gds --record $(RECORD) --cell line_spiral --spiral line
 

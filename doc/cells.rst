@@ -238,17 +238,69 @@ rows must hold with it added, and K without it.
 Line spiral
 -----------
 
-The line spiral is a square 3-turn TopMetal2 coil, 8 um wide at 2.5 um
-space in 110 um outer size, with a TopMetal1 underpass, over a patterned
-ground shield of Metal1 strips on VSS. Its lumped model in
-``models/spiral.lib`` carries the hand calculation (modified Wheeler
-inductance, DC and skin resistance, underpass coupling) with its sources.
-The TopMetal2 and TopMetal1 sheet resistances follow the kit's resistor
-corner, at their maximum at ss and their minimum at ff.
+The line spiral is a square 3-turn coil, 8 um wide at 2.5 um space in
+110 um outer size, over a patterned ground shield of Metal1 strips on VSS.
+Each turn is a TopMetal2 ring, open at the middle of its bottom side, and
+the openings are 13 um wide and in one column. A TopMetal1 jumper of the
+coil width steps from the right end of each ring to the left end of the
+next ring in, with a TopVia2 array of 16 cuts under both ends. The inner
+end leaves on a TopMetal2 lead down through the openings, 2.5 um clear of
+the ring ends on both sides. The jumpers descend one pitch apart about the
+coil's axis (at -5.25 and +5.25 um), so that they never touch.
+
+The kit's LVS deck counts the separate TopMetal2 pieces inside IND as
+turns, so it reads this form as ``inductor w=8u s=2.5u d=52u nr_r=3``,
+which is the schematic's call, and lvs of the line spiral passes with the
+sizes compared. The continuous spiral drawn before had one TopMetal1
+underpass and read as 2 turns of 73 um inner size.
+
+Its lumped model in ``models/spiral.lib`` carries the hand calculation
+(modified Wheeler inductance, DC and skin resistance, coupling across the
+coil) with its sources. The series resistance follows the drawn path:
+rings, exit lead, jumpers and the four via arrays, with each square
+corner counted as 0.56 square. The TopMetal2 and TopMetal1 sheet
+resistances follow the kit's resistor corner, at their maximum at ss and
+their minimum at ff.
+
+The hand figures of the old and the new coil at typical metal are below.
+Those of the old coil are from the old model's formulas.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - continuous spiral
+     - ring form
+   * - L, 1 GHz (nH)
+     - 1.080
+     - 1.080
+   * - R, DC (ohm)
+     - 1.54
+     - 1.62
+   * - R, 7 GHz (ohm)
+     - 3.98
+     - 3.99
+   * - Q, 5 GHz
+     - 10.55
+     - 10.45
+   * - C to the shield (fF)
+     - 30.9
+     - 32.0
+   * - C across the coil (fF)
+     - 1.66
+     - 3.27
+
+The old model counted corners as whole squares. Counted that way the ring
+form has 1.72 ohm at DC, 12% more than the old coil, and with corners at
+0.56 square the old coil would have had 1.49 ohm. The skin term now covers
+the jumpers too (2.21 times their DC resistance at 8 GHz, against 3.10 on
+TopMetal2), which gives the same R at 7 GHz on a path with more
+resistance at DC.
 
 The runs are ``signoff sim signoff/twa.toml spiral_sp --corner C`` on the
 project's own extracted netlist (the coil's model plus Magic's capacitance
-from the coil to the shield, 29 fF in all).
+from the coil and jumpers to the shield, 31.0 fF in all). The figures of
+the continuous spiral are from the same runs before the coil was redrawn.
 
 .. list-table::
    :header-rows: 1
@@ -258,34 +310,43 @@ from the coil to the shield, 29 fF in all).
      - R, 1 GHz (ohm)
      - R, 7 GHz (ohm)
      - Q, 5 GHz
+     - Q, 5 GHz, continuous spiral
    * - tt
      - 1.079
-     - 1.63
-     - 4.01
+     - 1.71
+     - 4.04
+     - 10.25
      - 10.4
    * - ss
      - 1.078
-     - 2.08
+     - 2.13
      - 4.72
+     - 8.63
      - 8.6
    * - ff
      - 1.079
-     - 1.18
-     - 3.23
+     - 1.28
+     - 3.30
+     - 12.78
      - 13.2
 
+The ring form's Q at 5 GHz is within 3.2% of the continuous spiral's at
+every corner. The coil's series resistance costs about Rs / (2 Z0) nepers
+a section, so the change is below 0.1 dB of S21 across the line.
+
 The tests hold the model's inductance to the second closed form (current
-sheet, 1.068 nH) within 3%, and Magic's capacitance from the coil to the
-shield (29.2 fF, ``line_spiral.wiring_fF`` in ``signoff run``) to the hand
-figure of 29.0 fF within 15%.
+sheet, 1.068 nH) within 3%, its DC resistance at the three resistor
+corners to the hand count within 1%, and Magic's capacitance to the
+shield to the hand figure within 15%.
 
 The coil is extracted as one device, so its own metal is never simulated.
 The coil check (``leopard-ladder coils``) traces the drawn coil from LA to
-LB, refuses a hole or a second contact that would short a turn, and
-compares turns, width, space and outer size with the sizing record. It runs
-in CI on the built coil, and the faults ``coil_via_removed`` and
-``coil_bridged_turn`` show that it catches an open and a bridged coil.
-
-The kit's LVS deck reads this continuous coil as 2 turns with an inner
-size of 73 um, so lvs of the line spiral stays open as a 'tool:' row of
-the pending list, with the coil check standing in.
+LB through every jumper, refuses a hole or a second contact that would
+short a turn, counts the rings and the jumpers and requires each jumper to
+join exactly two adjacent rings, and refuses a TopVia2 under the exit
+lead. It compares turns, width, space, outer size and opening with the
+sizing record. It also counts the drawn path's squares and TopVia2 cuts
+and gives the DC resistance, which a test holds to the model's within 5%.
+The check runs in CI on the built coil, and the faults
+``coil_via_removed``, ``coil_bridged_turn`` and ``coil_merged_jumpers``
+show that it catches an open coil, a bridged coil and merged jumpers.

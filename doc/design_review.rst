@@ -153,13 +153,18 @@ then checked with the shortest run that would show it, where one exists.
        model, and the own layout check looks only at shields and rings.
      - The faults ``coil_via_removed`` and ``coil_bridged_turn`` in every
        ``signoff run``.
-     - Fixed for the line spiral. The coil check (``leopard-ladder
-       coils``) traces the drawn coil from LA to LB, refuses a hole or a
-       second TopVia2 contact that shorts a turn, and compares turns,
-       width, space and outer size with the sizing record. It runs in CI
-       on the built coil, and both faults make it fail. The feed spiral is
-       not drawn yet, and the own layout check's pending row says that the
-       coil check must run on it too.
+     - Fixed for the line spiral, whose coil is now drawn one TopMetal2
+       ring per turn. The kit's LVS deck reads turns, width, space and
+       inner size from that form, and lvs compares them with the
+       schematic. The deck merges TopMetal2 and TopMetal1 and counts only
+       TopMetal2, so the vias, bridges and jumpers are the coil check's
+       part (``leopard-ladder coils``). It traces the drawn coil from LA to
+       LB through every jumper, refuses a hole or a second TopVia2 contact
+       that shorts a turn, counts the rings and the jumpers, and compares
+       turns, width, space, outer size and opening with the sizing record.
+       It runs in CI on the built coil, and both faults make it fail. The
+       feed spiral is not drawn yet, and the own layout check's pending
+       row says that the coil check must run on it too.
    * - SR2
      - The rsil gate resistor is said to stand for the finger resistance,
        which silicon adds again. The planned comparison of the hand
@@ -191,3 +196,55 @@ then checked with the shortest run that would show it, where one exists.
        solve and of the sp and startup benches: the mutual inductance
        between neighbouring coils, across the rows and to the feed, is
        computed from the drawn geometry and winding sense and included.
+
+Review of the coil form and the cascode gate resistance
+-------------------------------------------------------
+
+Two changes were reviewed later: the coil drawn as one TopMetal2 ring per
+turn with TopMetal1 jumpers, so that the kit's LVS deck reads its turns,
+and the cascode's gate resistance in the two views of the gain cell.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 34 26 26
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covering test or run
+   * - CR1
+     - high
+     - With every jumper's descent in the same column, a square-cornered
+       jumper stepped one pitch per ring overlaps the next one by 8 um.
+       The two merge and short ring 2 end to end (about 0.48 nH left of
+       1.08 nH). DRC merges the shapes, the deck counts only TopMetal2,
+       the coil stays one DC net, and the model keeps 1.08 nH. A stray
+       TopVia2 where the exit lead crosses a jumper is missed the same
+       way.
+     - The descents are one pitch (10.5 um) apart about the coil's axis,
+       which leaves 2.5 um of TopMetal1 space between neighbouring
+       jumpers. The generator draws 2 to 4 turns, because with every
+       opening in one column the jumpers of 5 turns or more would meet.
+       The coil check counts turns - 1 TopMetal1 pieces, requires each to
+       join exactly two adjacent rings, and refuses a TopVia2 under the
+       exit lead.
+     - The fault ``coil_merged_jumpers`` (every descent on the axis) in
+       every ``signoff run``, which passes drc and lvs and fails the coil
+       check. The coil check tests ``test_merged_jumpers_fail``,
+       ``test_skipped_ring_fails`` and
+       ``test_topvia2_under_the_exit_lead_fails``.
+   * - CR3
+     - low
+     - The spiral model assumed one underpass and two TopVia2 arrays. The
+       ring form has 2 (turns - 1) via arrays, turns - 1 jumpers and a
+       TopMetal2 exit lead, about 1.72 ohm at DC for the line coil
+       against 1.54 ohm in the model, counting corners as whole squares.
+     - The model's series branch follows the drawn path (rings, exit lead,
+       jumpers and their vias, corners at 0.56 square), 1.62 ohm at DC.
+       The coil check counts the drawn path's squares on each layer and
+       its TopVia2 cuts, 1.64 ohm with the leads to the IND edge.
+     - ``test_model_resistance_follows_drawn_path`` holds the model's DC
+       resistance to the count within 5%, and within 1% once the leads
+       that the model leaves out are taken off, at 3 turns on the built
+       coil and at 2 and 4 turns on coils drawn in the test.

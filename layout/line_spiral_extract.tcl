@@ -26,7 +26,7 @@ if {[catch {
     erase *
     box values 0 0 0 0
     getcell $model
-    set half [lindex [spiral::outline {*}$sizes] 0]
+    set half [spiral::outline {*}$sizes]
     spiral::shield $half $line(shield_width_um) $line(shield_slot_um)
     spiral::tie $half $line(shield_width_um)
     save line_spiral.mag

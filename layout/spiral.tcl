@@ -28,13 +28,6 @@ proc spiral::from_record {record_name key} {
     return $fields
 }
 
-# One centreline segment of width w, squared off past both ends
-proc spiral::segment {layer w x1 y1 x2 y2} {
-    set h [expr {$w / 2.0}]
-    rect $layer [expr {min($x1, $x2) - $h}] [expr {min($y1, $y2) - $h}] \
-        [expr {max($x1, $x2) + $h}] [expr {max($y1, $y2) + $h}]
-}
-
 proc spiral::pin {name layer x1 y1 x2 y2} {
     rect $layer $x1 $y1 $x2 $y2
     label $name c $layer
@@ -43,21 +36,16 @@ proc spiral::pin {name layer x1 y1 x2 y2} {
     select clear
 }
 
-# Centreline corners of the coil, outer end first. Turn k runs at half-size
-# a(k) and steps in by one pitch at the lower right corner, so both ends sit
-# on the bottom side, the outer end at x = -c and the inner end at x = +c.
-proc spiral::square_path {turns width space outer c} {
-    set pitch [expr {$width + $space}]
-    set a0 [expr {$outer / 2.0 - $width / 2.0}]
-    set points [list [list [expr {-$c}] [expr {-$a0}]]]
-    for {set k 0} {$k < $turns} {incr k} {
-        set a [expr {$a0 - $k * $pitch}]
-        set next [expr {$a - $pitch}]
-        lappend points [list [expr {-$a}] [expr {-$a}]] [list [expr {-$a}] $a] \
-            [list $a $a] [list $a [expr {-$next}]]
-    }
-    lappend points [list $c [expr {-($a0 - $turns * $pitch)}]]
-    return $points
+# Centreline half-size of ring k, counted from the outside
+proc spiral::ring {width space outer k} {
+    return [expr {$outer / 2.0 - $width / 2.0 - $k * ($width + $space)}]
+}
+
+# Centre of the descent of jumper k. The descents step one pitch apart
+# about the coil's axis, so that no two jumpers come within the TopMetal1
+# space of each other.
+proc spiral::descent {turns width space k} {
+    return [expr {($k - ($turns - 2) / 2.0) * ($width + $space)}]
 }
 
 # SHIELD
@@ -106,13 +94,18 @@ proc spiral::outline {turns width space outer lead strip {marker 1}} {
     if {$lead < 2.0 + $space} {
         error "spiral: the lead of $lead um leaves no room below the IND edge"
     }
+    # With every opening in one column, the jumpers of 5 turns or more
+    # would meet at the ring ends between them.
+    if {$turns < 2 || $turns > 4} {
+        error "spiral: the ring form is drawn with 2 to 4 turns, not $turns"
+    }
     set pitch [expr {$width + $space}]
     set half [expr {$outer / 2.0 + $lead}]
     set origin $half
     set edge [expr {-$half + 2.0}]
-    set c [expr {$pitch / 2.0}]
-    set a0 [expr {$outer / 2.0 - $width / 2.0}]
-    if {$a0 - $turns * $pitch - $width / 2.0 < $c + $width / 2.0} {
+    set h [expr {$width / 2.0}]
+    set inner [ring $width $space $outer [expr {$turns - 1}]]
+    if {$inner - $h < $pitch + $width} {
         error "spiral: $turns turns do not fit inside $outer um"
     }
 
@@ -120,11 +113,10 @@ proc spiral::outline {turns width space outer lead strip {marker 1}} {
         rect inductor [expr {-$half}] $edge $half $half
     }
 
-    set h [expr {$width / 2.0}]
-    pin LA metal7 [expr {-$c - $h}] [expr {-$half}] [expr {-$c + $h}] $edge
-    pin LB metal7 [expr {$c - $h}] [expr {-$half}] [expr {$c + $h}] $edge
+    pin LA metal7 [expr {-$pitch - $h}] [expr {-$half}] [expr {-$pitch + $h}] $edge
+    pin LB metal7 [expr {-$h}] [expr {-$half}] $h $edge
     pin VSS metal1 [expr {-$half}] [expr {-$half}] [expr {-$half + $strip}] $edge
-    return [list $half $c $a0]
+    return $half
 }
 
 # SUBSTRATE TIE
@@ -140,30 +132,47 @@ proc spiral::tie {half strip} {
 }
 
 # COIL
+# One TopMetal2 ring per turn, each open at the middle of its bottom side.
+# TopMetal1 jumpers under the openings step from each ring to the next one
+# in, and the inner end leaves on TopMetal2 down through the openings.
+# The kit's LVS deck takes the number of TopMetal2 pieces as the turns.
 proc spiral::draw {shape turns width space outer lead strip slot} {
     if {$shape ne "square"} {
         error "spiral::draw: shape $shape is not drawn by this generator"
     }
-    lassign [outline $turns $width $space $outer $lead $strip] half c a0
-    set pitch [expr {$width + $space}]
-    set inner_end [expr {-($a0 - $turns * $pitch)}]
+    set half [outline $turns $width $space $outer $lead $strip]
+    set h [expr {$width / 2.0}]
+    set gap [expr {$h + $space}]
+    set last [expr {$turns - 1}]
 
-    # turns
-    set points [square_path $turns $width $space $outer $c]
-    for {set i 1} {$i < [llength $points]} {incr i} {
-        lassign [lindex $points [expr {$i - 1}]] x1 y1
-        lassign [lindex $points $i] x2 y2
-        segment metal7 $width $x1 $y1 $x2 $y2
+    # rings
+    for {set k 0} {$k < $turns} {incr k} {
+        set a [ring $width $space $outer $k]
+        rect metal7 [expr {-$a - $h}] [expr {-$a - $h}] [expr {-$a + $h}] [expr {$a + $h}]
+        rect metal7 [expr {-$a - $h}] [expr {$a - $h}] [expr {$a + $h}] [expr {$a + $h}]
+        rect metal7 [expr {$a - $h}] [expr {-$a - $h}] [expr {$a + $h}] [expr {$a + $h}]
+        rect metal7 [expr {-$a - $h}] [expr {-$a - $h}] [expr {-$gap}] [expr {-$a + $h}]
+        set start [expr {$k == $last ? -$h : $gap}]
+        rect metal7 $start [expr {-$a - $h}] [expr {$a + $h}] [expr {-$a + $h}]
     }
 
-    # underpass
-    segment metal6 $width $c $inner_end $c [expr {-$a0}]
-    segment via6 $width $c $inner_end $c $inner_end
-    segment via6 $width $c [expr {-$a0}] $c [expr {-$a0}]
-
     # leads
-    segment metal7 $width [expr {-$c}] [expr {-$a0}] [expr {-$c}] [expr {-$half + $width / 2.0}]
-    segment metal7 $width $c [expr {-$a0}] $c [expr {-$half + $width / 2.0}]
+    set outside [ring $width $space $outer 0]
+    set inside [ring $width $space $outer $last]
+    rect metal7 [expr {-$gap - $width}] [expr {-$half}] [expr {-$gap}] [expr {-$outside}]
+    rect metal7 [expr {-$h}] [expr {-$half}] $h [expr {-$inside}]
+
+    # jumpers
+    for {set k 0} {$k < $last} {incr k} {
+        set y1 [expr {-[ring $width $space $outer $k]}]
+        set y2 [expr {-[ring $width $space $outer [expr {$k + 1}]]}]
+        set x [descent $turns $width $space $k]
+        rect metal6 [expr {min($x - $h, $gap)}] [expr {$y1 - $h}] [expr {$gap + $width}] [expr {$y1 + $h}]
+        rect metal6 [expr {$x - $h}] [expr {$y1 - $h}] [expr {$x + $h}] [expr {$y2 + $h}]
+        rect metal6 [expr {-$gap - $width}] [expr {$y2 - $h}] [expr {max($x + $h, -$gap)}] [expr {$y2 + $h}]
+        rect via6 $gap [expr {$y1 - $h}] [expr {$gap + $width}] [expr {$y1 + $h}]
+        rect via6 [expr {-$gap - $width}] [expr {$y2 - $h}] [expr {-$gap}] [expr {$y2 + $h}]
+    }
 
     set strips [shield $half $strip $slot]
     tie $half $strip

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from leopard_ladder import record
+from leopard_ladder import coil_check, record
 
 ROOT = Path(__file__).resolve().parent.parent
 RECORD = record.load(ROOT / "sizing" / "twa.record.toml")
@@ -60,27 +60,53 @@ def test_coil_call_follows_record(path):
     assert values["nr_r"] == LINE["turns"]
 
 
+# HAND COUNT OF THE RING FORM
+# Centreline lengths in um from the centre of each via landing, with the
+# leads counted to the IND edge, 2 um inside the cell's bottom edge
+def hand_path(line: dict) -> dict[str, float]:
+    n = line["turns"]
+    width, space = line["width_um"], line["space_um"]
+    pitch = width + space
+    average = (line["outer_um"] + record.inner_diameter_um(line)) / 2
+    spread = (n - 1) ** 2 // 4
+    leads = 2 * (line["lead_um"] - 2)
+    landings = 2 * (n - 1)
+    return {
+        "tm2": 4 * n * average - n * pitch + width + leads,
+        "tm1": 2 * pitch * (spread + 1) + (n - 1) * pitch,
+        "tm2_corners": 4 * n + 2,
+        "tm1_corners": 2 * (n - 1),
+        "landings": landings,
+        "crossings_um2": width * pitch * ((n - 1) + spread),
+    }
+
+
 # SHIELD CAPACITANCE AGAINST A HAND CALCULATION
 def test_extracted_shield_capacitance_matches_hand_value():
     text = built("build/own_extract/line_spiral.spice")
     values = [float(value) for value in re.findall(r"^Cshield_[ab] L[AB] VSS ([0-9.]+)f$", text, re.M)]
     assert len(values) == 2
 
-    # Parallel plate under the coil, TopMetal2 bottom to Metal1 top 9.73 um in
-    # the kit's typical ITF stack, fringe field left out
-    average = (LINE["outer_um"] + record.inner_diameter_um(LINE)) / 2
-    area = LINE["width_um"] * 4 * LINE["turns"] * average * 1e-12
-    hand_ff = EPS0 * 4.1 * area / 9.73e-6 * 1e15
+    # Parallel plates to the shield in the kit's typical ITF stack, 9.73 um
+    # below TopMetal2 and 4.93 um below TopMetal1, fringe field left out.
+    # TopMetal2 over a jumper does not see the shield there.
+    width = LINE["width_um"]
+    path = hand_path(LINE)
+    landing_um2 = width**2 / 2
+    tm2 = width * path["tm2"] + path["landings"] * landing_um2
+    tm1 = width * path["tm1"] + path["landings"] * landing_um2
+    covered = 2 * path["landings"] * landing_um2 + path["crossings_um2"]
+    hand_ff = EPS0 * 4.1 * ((tm2 - covered) / 9.73 + tm1 / 4.93) * 1e-6 * 1e15
     assert 0.85 < sum(values) / hand_ff < 1.15
 
 
 # MODEL AGAINST THE SECOND CLOSED FORM AND THE METAL CORNERS
-def run_model(work: Path, corner: str) -> dict[str, float]:
+def run_model(work: Path, corner: str, netlist: str | None = None) -> dict[str, float]:
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not on PATH")
     kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
     shutil.copy(kit / ".spiceinit", work / ".spiceinit")
-    netlist = built("build/netlist/line_spiral.spice")
+    netlist = netlist or built("build/netlist/line_spiral.spice")
     deck = work / f"{corner}.sp"
     deck.write_text("\n".join([
         "* line spiral model at one resistor corner",
@@ -119,7 +145,67 @@ def test_metal_resistance_follows_resistor_corner(tmp_path):
     figures = {corner: run_model(tmp_path, corner)["rdc"] for corner in ("res_bcs", "res_typ", "res_wcs")}
     assert figures["res_bcs"] < figures["res_typ"] < figures["res_wcs"]
 
-    # TopMetal2 carries most of it, 7.5, 11 and 14.5 mohm/sq in the process
-    # specification. The vias and the underpass spread less, which the 8% allows.
-    assert figures["res_wcs"] / figures["res_typ"] == pytest.approx(14.5 / 11, rel=0.08)
-    assert figures["res_bcs"] / figures["res_typ"] == pytest.approx(7.5 / 11, rel=0.08)
+    # TopMetal2 at 7.5, 11 and 14.5 mohm/sq and TopMetal1 at 15, 18 and 21
+    # mohm/sq in the process specification, the vias held at 1.1 ohm a cut
+    path = hand_path(LINE)
+    width = LINE["width_um"]
+    squares_tm2 = (path["tm2"] - 2 * (LINE["lead_um"] - 2)) / width - 0.44 * path["tm2_corners"]
+    squares_tm1 = path["tm1"] / width - 0.44 * path["tm1_corners"]
+    vias = path["landings"] * 1.1 / 16
+
+    def hand(tm2: float, tm1: float) -> float:
+        return squares_tm2 * tm2 + squares_tm1 * tm1 + vias
+
+    assert figures["res_typ"] == pytest.approx(hand(11e-3, 18e-3), rel=0.01)
+    assert figures["res_wcs"] / figures["res_typ"] == pytest.approx(hand(14.5e-3, 21e-3) / hand(11e-3, 18e-3), rel=0.01)
+    assert figures["res_bcs"] / figures["res_typ"] == pytest.approx(hand(7.5e-3, 15e-3) / hand(11e-3, 18e-3), rel=0.01)
+
+
+# MODEL AGAINST THE DRAWN PATH
+def draw_coil(work: Path, turns: int, outer_um: float) -> Path:
+    if shutil.which("magic") is None:
+        pytest.fail("magic is not on PATH")
+    source = built("build/record/twa_record.tcl")
+    changed = re.sub(r"spiral\.line\.turns \{\d+\}", f"spiral.line.turns {{{turns}}}", source)
+    changed = re.sub(r"spiral\.line\.outer_um \{[0-9.]+\}", f"spiral.line.outer_um {{{outer_um}}}", changed)
+    assert changed.count(f"{{{turns}}}") >= 1 and f"{{{outer_um}}}" in changed
+    (work / "record.tcl").write_text(changed)
+    rc = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "magic" / "ihp-sg13g2.magicrc"
+    result = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rc), str(ROOT / "layout" / "line_spiral.tcl")],
+                            cwd=work, capture_output=True, text=True, timeout=120,
+                            env=dict(os.environ, LL_RECORD=str(work / "record.tcl"), PDK="ihp-sg13g2"))
+    gds = work / "line_spiral.gds"
+    if result.returncode != 0 or not gds.is_file():
+        pytest.fail(f"magic failed on {turns} turns:\n{result.stdout[-2000:]}\n{result.stderr[-2000:]}")
+    return gds
+
+
+def test_generator_refuses_five_turns(tmp_path):
+    with pytest.raises(pytest.fail.Exception, match="drawn with 2 to 4 turns, not 5"):
+        draw_coil(tmp_path, 5, 170.0)
+
+
+def model_rdc(work: Path, line: dict) -> float:
+    call = (f"inductor2 w={line['width_um']}u s={line['space_um']}u "
+            f"d={record.inner_diameter_um(line)}u nr_r={line['turns']}")
+    work.mkdir(exist_ok=True)
+    (work / "coil.spice").write_text(f".subckt line_spiral LA LB VSS\nX1 LA LB VSS {call}\n.ends\n")
+    return run_model(work, "res_typ", netlist=(work / "coil.spice").read_text())["rdc"]
+
+
+# The model leaves out the two straight leads from the coil's outline to the
+# IND edge, one square each here, which the count holds.
+@pytest.mark.parametrize("turns, outer_um", [(3, None), (2, 110.0), (4, 140.0)])
+def test_model_resistance_follows_drawn_path(tmp_path, turns, outer_um):
+    if outer_um is None:
+        gds, line = ROOT / "build" / "gds" / "line_spiral.gds", LINE
+        if not gds.is_file():
+            pytest.fail("build/gds/line_spiral.gds is missing; run make")
+    else:
+        gds = draw_coil(tmp_path, turns, outer_um)
+        line = dict(LINE, turns=turns, outer_um=outer_um)
+    counted = coil_check.resistance(gds, {"spiral": {"line": line}}, "line_spiral", "line")
+    model = model_rdc(tmp_path / "model", line)
+    assert model == pytest.approx(counted.ohms, rel=0.05)
+    leads = counted.lead_squares * coil_check.TOP_METAL2_OHM_PER_SQUARE
+    assert model == pytest.approx(counted.ohms - leads, rel=0.01)
