@@ -36,15 +36,15 @@ The figures below come from two runs of `.ci/run` in fresh clones of main with a
 
 | step | 8 cores (s) | 2 cores (s) |
 |---|---|---|
-| installs (apt: nothing to install; pip into .venv) | 7 | 9 |
-| views, netlists and layouts from source | 4 | 4 |
-| signoff drc | 6 | 16 |
-| signoff lvs | 8 | 12 |
-| signoff pex | 4 | 10 |
-| signoff spec (cell and spiral benches at tt, ss and ff) | 6 | 18 |
-| signoff faults (three, each rebuilding what it touches) | 16 | 19 |
-| `make test` (tool tests, coil check and the whole signoff run) | 26 | 39 |
-| `.ci/run`, whole | 37 | 52 |
+| installs (apt: nothing to install; pip into .venv) | 7 | 7 |
+| views, netlists and layouts from source | 3 | 3 |
+| signoff drc | 7 | 14 |
+| signoff lvs | 4 | 8 |
+| signoff pex | 3 | 9 |
+| signoff spec (cell and spiral benches at tt, ss and ff) | 6 | 16 |
+| signoff faults (four, each rebuilding what it touches) | 17 | 18 |
+| `make test` (tool tests, coil check and the whole signoff run) | 26 | 38 |
+| `.ci/run`, whole | 36 | 48 |
 
 On a machine that lacks make or patch, `.ci/run` first runs `apt-get update`, whose time is not in the table.
 
@@ -54,11 +54,11 @@ The estimate scales the two-cell figures on 2 cores by the content of the block 
 
 | step | plan's budget (min) | estimate (min) | basis |
 |---|---|---|---|
-| installs | 3 | 1 | 9 s above, plus apt-get on a new machine |
-| tool tests and own layout check | 4 | 1 | the tests take under 1 s today |
-| layouts, netlists and views | 3 | 1 | 4 s for two cells |
-| drc | 6 | 3 | 16 s for two cells, times 11 for the block's spirals |
-| lvs and extraction | 4 | 2 | 22 s for two cells, times 4 for the gain cells |
+| installs | 3 | 1 | 7 s above, plus apt-get on a new machine |
+| tool tests and own layout check | 4 | 1 | the tests take under 2 s today |
+| layouts, netlists and views | 3 | 1 | 3 s for two cells |
+| drc | 6 | 3 | 14 s for two cells, times 11 for the block's spirals |
+| lvs and extraction | 4 | 2 | 17 s for two cells, times 4 for the gain cells |
 | sp, noise and startup, 30 mismatch samples | 10 | 6 | 1.9 s for one extracted cell bench run; about 10 s for an amplifier sp run, 9 corner and supply runs of each bench and 30 samples; the startup transient is not estimated |
 | pcomp at tt and at ff 3.63 V | 6 | not estimated | no transient bench has been run |
 | faults, two at a time | 14 | 8 | seven faults, each a layout rebuild, lvs and one bench run |
