@@ -80,6 +80,11 @@ build/own_extract/line_spiral.spice: build/gds/line_spiral.gds layout/line_spira
 	    || { tail -20 magic.out; exit 1; }
 	cp build/layout/line_spiral_cap/line_spiral.spice $@
 
+# The gain cell as signoff extracts it, which the cell comparison test holds
+# the schematic against
+build/extracted/gain_cell.spice: build/gds/gain_cell.gds build/netlist/gain_cell.spice signoff/twa.toml
+	signoff extract signoff/twa.toml gain_cell
+
 # TESTS AND SIGN-OFF
 test: pytest coils signoff
 
@@ -89,7 +94,7 @@ test: pytest coils signoff
 coils: $(PYTHON) build/gds/line_spiral.gds
 	$(PYTHON) -m leopard_ladder.cli coils build/gds/line_spiral.gds --record $(RECORD) --cell line_spiral --spiral line
 
-pytest: $(PYTHON) netlists layout
+pytest: $(PYTHON) netlists layout build/extracted/gain_cell.spice
 	$(PYTHON) -m pytest -q
 
 signoff: all

@@ -56,11 +56,12 @@ echo id_ma = $&id_ma
 echo vgs_v = $&vgs_v
 echo vmid_v = $&vmid_v
 
-* Y PARAMETERS AT 1 TO 7 GHZ
-sp lin 7 1e9 7e9
+* Y PARAMETERS AT 1 TO 12 GHZ
+sp lin 12 1e9 12e9
 let z0 = 50
 let den = (1 + s_1_1) * (1 + s_2_2) - s_1_2 * s_2_1
 let y11 = ((1 - s_1_1) * (1 + s_2_2) + s_1_2 * s_2_1) / den / z0
+let y12 = -2 * s_1_2 / den / z0
 let y21 = -2 * s_2_1 / den / z0
 let omega = 2 * pi * frequency
 let gm_ms = real(y21) * 1e3
@@ -74,6 +75,8 @@ echo gm_1ghz_ms = $&gm_1ghz_ms
 echo gm_7ghz_ms = $&gm_7ghz_ms
 echo cin_1ghz_ff = $&cin_1ghz_ff
 echo cin_7ghz_ff = $&cin_7ghz_ff
+let y12_12ghz_ms = mag(y12[11]) * 1e3
+echo y12_12ghz_ms = $&y12_12ghz_ms
 
 * GATE LINE LOSS PER SECTION
 * A shunt admittance Y on a line of Z0 costs Re(Y) Z0 / 2 nepers. The second

@@ -33,11 +33,24 @@ The cell is one cascode stage:
 The cell is closed by a ptap guard ring on VSS, and its ports (G, D, VG2,
 VSS) are labelled in metal in the top cell.
 
+Magic writes one device for every gate stripe, so the extracted cell holds
+80 sg13_lv_nmos of 2.5 um and 80 sg13_hv_nmos of 5 um, each with
+pre_layout = 0. The schematic netlists both transistors the same way, as
+xschem instance vectors of one single-finger device each, written from the
+record's total width and finger count. The kit's hv card adds a fixed
+35 ohm of gate resistance to every instance, so a single 80-finger cascode
+would put about 35 ohm at the cascode gate, against 0.70 ohm for the 80
+devices that the layout has (see the gate resistance below). The
+schematic's devices also carry pre_layout = 0, because the kit's
+pre-layout estimate of parasitics is made per instance. Over 80 instances
+it put the input capacitance at 494 fF against 418 fF extracted, while
+the devices alone give 380 fF and the extracted wiring adds the rest.
+
 Bench
 ~~~~~
 
 ``benches/cell_sp.sp`` biases the cell at the record's drain current and
-prints its small-signal figures at 1 and 7 GHz. The replica bias is not drawn
+prints its small-signal figures from 1 to 12 GHz. The replica bias is not drawn
 yet, so the bench finds the gate voltage for 15 mA by bisection in a fixed 40
 steps, holds the cascode gate at 2.0 V, feeds the drain from VDD through
 1 mH and couples the 50 ohm ports through 1 F. These ideal elements are in
@@ -56,6 +69,8 @@ the bench only. The figures are:
      - abs Y21 at 7 GHz
    * - ``cin_1ghz_ff``, ``cin_7ghz_ff``
      - Im Y11 / omega, with the output port on 50 ohm
+   * - ``y12_12ghz_ms``
+     - abs Y12 at 12 GHz, near the lines' cutoff
    * - ``finger_resistance_ohm``
      - hand estimate of the common-source finger resistance (see below)
    * - ``gate_loss_7ghz_mnp``
@@ -126,30 +141,55 @@ with ``--schematic``. All are at 3.3 V and 27 C.
    * - tt
      - 0.745
      - 0.784
-     - 87.6
-     - 79.9
-     - 369
-     - 415
-     - -3.0
-     - 4.7
+     - 87.7
+     - 81.7
+     - 380
+     - 355
+     - 80.6
+     - 85.0
    * - ss
      - 0.806
-     - 0.711
-     - 84.1
-     - 76.4
-     - 366
-     - 410
-     - 3.8
-     - 11.3
+     - 0.710
+     - 84.2
+     - 77.8
+     - 378
+     - 351
+     - 82.2
+     - 86.5
    * - ff
      - 0.681
      - 0.857
-     - 90.5
-     - 82.8
-     - 373
-     - 421
-     - -9.2
-     - -1.2
+     - 90.6
+     - 84.8
+     - 383
+     - 360
+     - 79.1
+     - 83.7
+
+The reverse transfer at 12 GHz, where the lines approach cutoff, is below.
+The single-instance schematic's figures come from the same bench, run
+with ``--schematic`` on a clone of the commit before the split (its gate
+loss at 7 GHz was -3.0, 3.8 and -9.2 mNp at tt, ss and ff).
+
+.. list-table:: abs Y12 at 12 GHz (mS)
+   :header-rows: 1
+
+   * - corner
+     - schematic, one cascode instance
+     - schematic, one device per finger
+     - extracted
+   * - tt
+     - 1.56
+     - 0.124
+     - 0.746
+   * - ss
+     - 1.52
+     - 0.118
+     - 0.745
+   * - ff
+     - 1.62
+     - 0.131
+     - 0.749
 
 The runs show the following:
 
@@ -159,25 +199,115 @@ The runs show the following:
   3.63 V) come with the replica bias and the cell extraction of the tool.
 - The cascode node stays between 0.71 and 0.86 V, inside the cell's own
   rows of 0.5 to 1.5 V.
-- gm agrees between the views within 2%. The input capacitance at 1 GHz
-  is 13% higher in the extracted cell. Its causes were not separated.
-- The input conductance at 7 GHz differs in sign. The schematic's cascode
-  is one 80-finger instance, and the kit's hv card adds its 35 ohm gate
-  resistance once per instance, so the schematic's cascode gate is far
-  from an RF ground and the cell's input conductance goes negative. Magic
-  writes 80 single-finger devices, about 0.7 ohm in all. Two runs at tt with
-  ngspice on edited copies of the bench's netlists, which are not kept in
-  the project, show it: the schematic with its cascode as 80 single-finger instances gave
-  71 mNp, and the extracted cell with every wire resistance set to 1 mohm
-  gave 81 mNp. The schematic is therefore no stand-in for the extracted
-  cell above a few GHz until its cascode is netlisted finger by finger.
+- gm agrees between the views within 2%. The schematic holds no wiring,
+  so its input capacitance is 10% below the extracted cell's and its gate
+  loss 17% below. With the extracted netlist's capacitance between nets
+  added to it, the schematic comes within 4% of the extracted Y11 (see
+  the comparison of the views below).
+- The extracted cell's abs Y12 at 12 GHz is six times the schematic's.
+  Most of it is wiring: 74 fF between D and mid and 82 fF between mid and
+  VSS in the extracted netlist carry the drain back around the cascode.
+  With those capacitances added, the schematic gives 0.53 mS, and the
+  resistance of the VG2 and VSS wiring makes up the rest. The single
+  cascode instance gave 1.56 mS for another reason, its 35 ohm of gate
+  resistance.
 - The extracted cell loads the gate line with about 0.1 Np per section at
   7 GHz, far above the 0.0005 Np that DR4 found for the bare device with
   rfmode = 0. Of the 97 mNp at tt, the rsil accounts for about 23 mNp by
   hand (omega^2 C in^2 R Z0 / 2 with 391 fF and 3.19 ohm) and the wiring
-  resistance for 15 mNp (the run with 1 mohm wires above). The rest comes
-  from the devices. The sizing tool must take this loss from the extracted
-  netlist, not from the schematic.
+  resistance for 15 mNp (the extracted cell with every wire resistance set
+  to 1 mohm gave 81 mNp). The rest comes from the devices. The sizing tool
+  must take this loss from the extracted netlist.
+
+Comparison of the views
+~~~~~~~~~~~~~~~~~~~~~~~
+
+``tests/test_cell_views.py`` runs ``benches/cell_views.sp`` at tt on the
+schematic netlist and on the netlist of ``signoff extract``, with ideal
+sources on G, D and VG2 and the gate voltage set for 15 mA. It compares
+Y11, Y12 and Y21 at 1, 7 and 12 GHz, and the impedance from the cascode
+gate (VG2, with the decoupling capacitor taken out of both netlists) to
+VSS at 7 GHz. The schematic holds no wiring, so the test adds the
+extracted netlist's capacitance between nets, lumped per pair of nets, to
+the schematic. What is left is the wiring resistance. The bounds and the
+figures of the last run of the test are:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - bound
+     - one device per finger
+     - one cascode instance (kept copy)
+   * - Y11 at 1, 7, 12 GHz, complex difference
+     - 10%
+     - 1.0, 1.4, 3.8%
+     - 4.5, 23, 30%
+   * - Y21 at 1, 7, 12 GHz, complex difference
+     - 10%
+     - 1.8, 1.6, 6.8%
+     - 1.9, 8.0, 32%
+   * - abs Y12 at 1, 7, 12 GHz
+     - 40%
+     - -3.5, -23, -29%
+     - +65, +188, +218%
+   * - cascode gate at 7 GHz, complex difference
+     - 20%
+     - 8.5%
+     - 29%
+
+The Y12 bound is wide because the VG2 and VSS wiring resistance raises
+abs Y12 at 12 GHz by 36% in the extracted cell (0.549 to 0.746 mS with
+every wiring resistor at 1 mohm). The Y11 and Y21 bound lies between the
+largest difference of the per-finger schematic and the smallest miss of
+the single instance at 7 and 12 GHz. The kept copy of the single-instance
+schematic (``tests/cases/gain_cell_single_instance.sch``) fails the test
+on Y11, Y21, Y12 and the cascode gate.
+
+Gate resistance of the cascode
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The cascode's 80 fingers of 5 um are contacted at the top only, one Cont
+a finger. By hand:
+
+- poly: 7.0 ohm/sq (salicided gate poly, process specification,
+  Section 2.7) x 5 / 0.45 / 3 = 25.9 ohm a finger
+- contact: 15 ohm (RCM1NPLY, Section 2.14)
+- 80 fingers in parallel: (25.9 + 15) / 80 = 0.51 ohm
+
+The kit's card gives, from the ``rg`` that ngspice shows for each
+instance at tt:
+
+.. list-table::
+   :header-rows: 1
+
+   * - netlist
+     - cascode gate resistance
+   * - schematic, one 80-finger instance (before)
+     - 35.3 ohm (rgo = 35 ohm once, the sheet term divided by 80)
+   * - schematic, 80 single-finger instances
+     - 55.8 ohm each, 0.70 ohm in all
+   * - extracted, 80 devices as Magic writes them
+     - 0.70 ohm in the devices, with the VG2 wiring in series
+
+The card's sheet term (20 ohm/sq) takes each finger as contacted at both
+ends, and its fixed rgo adds 0.44 ohm over 80 instances, so it gives
+0.70 ohm where the hand count for this layout gives 0.51 ohm. The common-source device has
+no fixed term at rfmode = 0: its gate resistance is 0.50 ohm as one
+80-finger instance and as 80 single-finger ones, so the split changes
+only its pre-layout estimate.
+
+The rsil was given to the cell in DR3 to damp an input conductance that
+went negative from 5 to 7 GHz. With the cascode one device per finger the
+conductance stays positive with the rsil shorted: Re Y11 at 7 GHz is 2.19,
+2.25 and 2.14 mS at tt, ss and ff on the schematic, and 3.17, 3.22 and
+3.12 mS on the extracted cell, against -1.13, -0.95 and -1.28 mS for the
+single-instance schematic (runs of ``benches/cell_views.sp`` on copies of
+the netlists with the rsil replaced by 1 mohm, not kept). The negative
+conductance was therefore the single instance's gate resistance, and the
+rsil no longer has that job. Whether K of the whole amplifier still needs
+it, with the extracted abs Y12 of 0.75 mS at 12 GHz, is for the network
+solve, which is not written yet. The rsil stays in the cell until then.
 
 Hand calculation at tt
 ~~~~~~~~~~~~~~~~~~~~~~

@@ -49,8 +49,12 @@ First review
      - A real rsil gate resistor of a few ohm in each cell, and K at ff and
        3.63 V from 0.1 to 20 GHz as a constraint of the sizing search.
      - The gain cell contains the rsil resistor, 3.19 ohm at the typical
-       resistor corner. The k_min rows and the startup bench are not built
-       yet.
+       resistor corner. The negative input conductance came from the
+       schematic's single cascode instance (CR2 below). With the cascode
+       one device per finger, Re Y11 at 7 GHz stays positive at tt, ss
+       and ff with the rsil shorted, on the schematic and on the extracted
+       cell. The rsil stays until K is re-solved. The k_min rows and the
+       startup bench are not built yet.
    * - DR4
      - medium
      - With rfmode = 0 the kit's lv device has about 0.5 ohm of gate
@@ -234,6 +238,27 @@ and the cascode's gate resistance in the two views of the gain cell.
        check. The coil check tests ``test_merged_jumpers_fail``,
        ``test_skipped_ring_fails`` and
        ``test_topvia2_under_the_exit_lead_fails``.
+   * - CR2
+     - medium
+     - Magic writes one sg13_hv_nmos per gate stripe, so the signed-off
+       netlist has 80 devices of 5 um and about 0.7 ohm at the cascode
+       gate, against 35.3 ohm for the schematic's single 80-finger instance,
+       because the kit's hv card adds its gate resistance once per
+       instance. LVS merges parallel fingers, so no check held the views
+       together, and the pre-layout K and S12 were judged on a circuit that
+       neither signoff nor silicon has.
+     - The schematic netlists both transistors as Magic extracts them, one
+       single-finger device per finger with pre_layout = 0, as xschem
+       instance vectors written from the record. LVS still matches, with
+       162 devices. The rsil is judged against this netlist (see the note
+       on the cells).
+     - ``tests/test_cell_views.py`` compares Y11, Y12 and Y21 at 1, 7 and
+       12 GHz and the cascode gate impedance at 7 GHz of the schematic and
+       the ``signoff extract`` netlist at tt, and fails on the kept copy of
+       the single-instance schematic. The cell bench at tt, ss and ff gives
+       abs Y12 at 12 GHz of 0.12 to 0.13 mS on the schematic (1.52 to
+       1.62 mS before) and 0.75 mS extracted. The K solve is not re-run,
+       because the network solve is not written yet.
    * - CR3
      - low
      - The spiral model assumed one underpass and two TopVia2 arrays. The

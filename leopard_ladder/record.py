@@ -127,7 +127,12 @@ def load(path: str | Path) -> dict:
 
 def derived(record: dict) -> dict[str, object]:
     """Values that the views need and the record does not hold itself."""
-    return {"spiral.line.inner_um": inner_diameter_um(record["spiral"]["line"])}
+    values: dict[str, object] = {"spiral.line.inner_um": inner_diameter_um(record["spiral"]["line"])}
+    for part in ("common_source", "cascode"):
+        table = record["cell"][part]
+        values[f"cell.{part}.finger_width_um"] = table["width_um"] / table["fingers"]
+        values[f"cell.{part}.last_finger"] = table["fingers"] - 1
+    return values
 
 
 def flatten(table: dict, prefix: str = "") -> dict[str, object]:

@@ -15,15 +15,21 @@ XSCHEM_RC = "/ihp-sg13g2/libs.tech/xschem/xschemrc"
 
 
 # HELPERS
-def netlist_devices(text: str) -> dict[str, dict[str, str]]:
-    devices = {}
+def netlist_devices(text: str) -> dict[str, dict[str, object]]:
+    """Each model's instances, with the transistors' widths and fingers summed."""
+    devices: dict[str, dict[str, object]] = {}
     for line in text.splitlines():
         fields = line.split()
         if not fields or not fields[0].upper().startswith("X"):
             continue
         model = next(field for field in fields if "=" not in field and field.startswith(("sg13", "rsil", "cap_")))
         sizes = dict(field.split("=", 1) for field in fields if "=" in field)
-        devices[model] = sizes
+        entry = devices.setdefault(model, {"instances": [], "w": 0.0, "ng": 0, "l": set()})
+        entry["instances"].append(sizes)
+        if "ng" in sizes:
+            entry["w"] += microns(sizes["w"]) * int(sizes.get("m", "1"))
+            entry["ng"] += int(sizes["ng"]) * int(sizes.get("m", "1"))
+            entry["l"].add(microns(sizes["l"]))
     return devices
 
 
@@ -74,10 +80,14 @@ def test_schematic_follows_record(case, tmp_path):
     devices = netlist_devices(xschem_netlist(schematic, tmp_path))
 
     for device, (width, length, fingers) in expected_sizes(loaded).items():
-        assert microns(devices[device]["w"]) == pytest.approx(width), device
-        assert microns(devices[device]["l"]) == pytest.approx(length), device
+        sizes = devices[device]
         if fingers:
-            assert devices[device]["ng"] == fingers, device
+            assert sizes["w"] == pytest.approx(width), device
+            assert len(sizes["l"]) == 1 and sizes["l"].pop() == pytest.approx(length), device
+            assert sizes["ng"] == int(fingers), device
+        else:
+            assert microns(sizes["instances"][0]["w"]) == pytest.approx(width), device
+            assert microns(sizes["instances"][0]["l"]) == pytest.approx(length), device
 
 
 @pytest.mark.parametrize("case", ["record_wide_common_source.toml", "record_wide_cascode.toml"])
@@ -96,8 +106,31 @@ def test_built_netlist_matches_record():
         pytest.fail("build/netlist/gain_cell.spice is missing; run make netlists")
     devices = netlist_devices(netlist.read_text())
     for device, (width, length, fingers) in expected_sizes(record.load(RECORD)).items():
-        assert microns(devices[device]["w"]) == pytest.approx(width), device
-        assert microns(devices[device]["l"]) == pytest.approx(length), device
+        sizes = devices[device]
+        if fingers:
+            assert sizes["w"] == pytest.approx(width), device
+            assert len(sizes["l"]) == 1 and sizes["l"].pop() == pytest.approx(length), device
+            assert sizes["ng"] == int(fingers), device
+        else:
+            assert microns(sizes["instances"][0]["w"]) == pytest.approx(width), device
+            assert microns(sizes["instances"][0]["l"]) == pytest.approx(length), device
+
+
+# The kit's hv card adds its gate resistance once per instance, and Magic
+# extracts one device per gate stripe, so the schematic must do the same.
+def test_transistors_are_one_device_per_finger():
+    netlist = ROOT / "build" / "netlist" / "gain_cell.spice"
+    if not netlist.exists():
+        pytest.fail("build/netlist/gain_cell.spice is missing; run make netlists")
+    devices = netlist_devices(netlist.read_text())
+    loaded = record.load(RECORD)
+    for part in ("common_source", "cascode"):
+        table = loaded["cell"][part]
+        instances = devices[table["device"]]["instances"]
+        assert len(instances) == table["fingers"], part
+        for sizes in instances:
+            assert sizes["ng"] == "1" and sizes["m"] == "1" and sizes["pre_layout"] == "0", sizes
+            assert microns(sizes["w"]) == pytest.approx(table["width_um"] / table["fingers"]), part
 
 
 def test_generated_schematic_says_so():
