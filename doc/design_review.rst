@@ -204,9 +204,10 @@ then checked with the shortest run that would show it, where one exists.
 Review of the coil form and the cascode gate resistance
 -------------------------------------------------------
 
-Two changes were reviewed later: the coil drawn as one TopMetal2 ring per
-turn with TopMetal1 jumpers, so that the kit's LVS deck reads its turns,
-and the cascode's gate resistance in the two views of the gain cell.
+These cases concern two later changes of the plan: the coil drawn as one
+TopMetal2 ring per turn with TopMetal1 jumpers, so that the kit's LVS deck
+reads its turns, and the cascode's gate resistance in the two views of the
+gain cell.
 
 .. list-table::
    :header-rows: 1

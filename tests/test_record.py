@@ -68,6 +68,18 @@ def expected_sizes(loaded: dict) -> dict[str, tuple[float, float, str]]:
     }
 
 
+def assert_sizes(devices: dict[str, dict[str, object]], loaded: dict) -> None:
+    for device, (width, length, fingers) in expected_sizes(loaded).items():
+        sizes = devices[device]
+        if fingers:
+            assert sizes["w"] == pytest.approx(width), device
+            assert len(sizes["l"]) == 1 and sizes["l"].pop() == pytest.approx(length), device
+            assert sizes["ng"] == int(fingers), device
+        else:
+            assert microns(sizes["instances"][0]["w"]) == pytest.approx(width), device
+            assert microns(sizes["instances"][0]["l"]) == pytest.approx(length), device
+
+
 # SIZES REACH THE SCHEMATIC
 @pytest.mark.parametrize("case", ["record_wide_common_source.toml", "record_wide_cascode.toml"])
 def test_schematic_follows_record(case, tmp_path):
@@ -79,15 +91,7 @@ def test_schematic_follows_record(case, tmp_path):
     views.write(loaded, case, [(str(TEMPLATE), str(schematic))], str(tmp_path / "record.tcl"))
     devices = netlist_devices(xschem_netlist(schematic, tmp_path))
 
-    for device, (width, length, fingers) in expected_sizes(loaded).items():
-        sizes = devices[device]
-        if fingers:
-            assert sizes["w"] == pytest.approx(width), device
-            assert len(sizes["l"]) == 1 and sizes["l"].pop() == pytest.approx(length), device
-            assert sizes["ng"] == int(fingers), device
-        else:
-            assert microns(sizes["instances"][0]["w"]) == pytest.approx(width), device
-            assert microns(sizes["instances"][0]["l"]) == pytest.approx(length), device
+    assert_sizes(devices, loaded)
 
 
 @pytest.mark.parametrize("case", ["record_wide_common_source.toml", "record_wide_cascode.toml"])
@@ -105,15 +109,7 @@ def test_built_netlist_matches_record():
     if not netlist.exists():
         pytest.fail("build/netlist/gain_cell.spice is missing; run make netlists")
     devices = netlist_devices(netlist.read_text())
-    for device, (width, length, fingers) in expected_sizes(record.load(RECORD)).items():
-        sizes = devices[device]
-        if fingers:
-            assert sizes["w"] == pytest.approx(width), device
-            assert len(sizes["l"]) == 1 and sizes["l"].pop() == pytest.approx(length), device
-            assert sizes["ng"] == int(fingers), device
-        else:
-            assert microns(sizes["instances"][0]["w"]) == pytest.approx(width), device
-            assert microns(sizes["instances"][0]["l"]) == pytest.approx(length), device
+    assert_sizes(devices, record.load(RECORD))
 
 
 # The kit's hv card adds its gate resistance once per instance, and Magic
