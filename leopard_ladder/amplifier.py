@@ -137,6 +137,9 @@ class FeedSplit:
         return self.load / self.total
 
 
+PASSIVE_TOLERANCE = 1e-12               # of abs(Z), rounding of a lossless element
+
+
 def feed_split(z_dc, z_load, voltage=1.0) -> FeedSplit:
     """P = Re(|V1|^2 / (2 Z*)) for Z_DC, Z_L and Z_TOT = Z_DC || Z_L, with V1 the peak voltage
     at the output node."""
@@ -153,6 +156,11 @@ def feed_split(z_dc, z_load, voltage=1.0) -> FeedSplit:
             raise SectionError(f"{name}: holds a value that is not a finite number")
         if name != "voltage" and np.any(array == 0):
             raise SectionError(f"{name}: is zero, a short at the output node")
+        # A feed or load with a negative real part gives power back, and the shares would pass 1
+        if name != "voltage" and np.any(array.real < -PASSIVE_TOLERANCE * np.abs(array)):
+            index = int(np.flatnonzero(array.real < -PASSIVE_TOLERANCE * np.abs(array))[0])
+            raise SectionError(f"{name}: {array[index]:.4g} ohm at point {index + 1} has a negative real part, "
+                               "so it is not passive")
         values[name] = array
     total = 1 / (1 / values["z_dc"] + 1 / values["z_load"])
     square = np.abs(values["voltage"]) ** 2

@@ -15,6 +15,7 @@ import numpy as np
 
 from . import ngspice
 from . import record as record_module
+from . import textfile
 from .network import Cell
 
 KIT = "ihp-sg13g2"
@@ -510,7 +511,7 @@ def load_summary(folder) -> list[dict]:
     if not path.is_file():
         raise CellError(f"{path}: no such summary ({COMMAND} writes it)")
     try:
-        data = tomllib.loads(path.read_text())
+        data = tomllib.loads(textfile.read(path, CellError, "the cell summary"))
     except tomllib.TOMLDecodeError as error:
         raise CellError(f"{path}: not a readable TOML file ({error})") from None
     entries = data.get("case")

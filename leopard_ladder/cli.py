@@ -7,7 +7,7 @@ import sys
 from pathlib import Path
 
 from . import record as record_module
-from . import views
+from . import textfile, views
 from .section import SectionError
 
 
@@ -38,6 +38,8 @@ def main(argv: list[str] | None = None) -> int:
                               metavar="TEMPLATE=OUTPUT")
     views_parser.add_argument("--tcl", required=True)
     commands.add_parser("coils", help="check each drawn coil against the sizing record (see coils --help)")
+    commands.add_parser("layouts", help="check the drawn shields and guard rings, traced to VSS in metal, against "
+                        "the sizing record (see layouts --help)")
     line_parser = commands.add_parser("line", help="print alpha, beta and the N-stage gain of a line described in TOML")
     line_parser.add_argument("file")
     line_parser.add_argument("--loss-terms", action="store_true",
@@ -128,8 +130,12 @@ def main(argv: list[str] | None = None) -> int:
                 print(text, end="")
                 if args.record:
                     path = Path(args.record)
-                    path.write_text(sizing.write_line_geometry(path.read_text(), line.coil))
-                    print(f"line coil written to {path}")
+                    text = sizing.write_line_geometry(textfile.read(path, record_module.RecordError,
+                                                                    "the sizing record"), line.coil)
+                    if textfile.write(path, text):
+                        print(f"line coil written to {path}")
+                    else:
+                        print(f"{path} already holds this line coil, left as it was")
             except (sizing.SizingError, spiral.SpiralError, stack.StackError) as error:
                 print(f"leopard-ladder: {error}", file=sys.stderr)
                 return 2

@@ -12,6 +12,7 @@ import skrf
 
 from . import mutual
 from . import record as record_module
+from . import textfile
 from .amplifier import Floorplan, Ladder
 from .network import Cell, Coupling, Spiral
 from .section import Section, SectionError, Substrate
@@ -384,12 +385,14 @@ def parse(data: dict, base: Path = Path(".")) -> LineFile:
 
 def load(path: str | Path) -> LineFile:
     path = Path(path)
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise SectionError(f"{path}: can't be read ({error.strerror})") from None
+    text = textfile.read(path, SectionError, "the line file")
     try:
         data = tomllib.loads(text)
     except tomllib.TOMLDecodeError as error:
         raise SectionError(f"{path}: not valid TOML ({error})") from None
+    cell = data.get("cell")
+    if "gate" not in data and ("spiral" in data or isinstance(cell, dict) and "common_source" in cell):
+        raise SectionError(f"{path}: is a sizing record, and the command reads a line file ([frequency], [gate] and "
+                           "[drain] tables, with [cell] and [network] for network and stages), whose format is "
+                           "given in doc/line_model.rst and doc/network.rst under 'Command line'")
     return parse(data, path.parent)

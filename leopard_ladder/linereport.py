@@ -77,6 +77,20 @@ def highest_with_at_least(frequency: np.ndarray, optimum: np.ndarray, stages: in
     return float(frequency[below[0] - 1])
 
 
+def _runs(frequency: np.ndarray, chosen: np.ndarray) -> list[tuple[float, float]]:
+    """The first and last frequency of each run of chosen points."""
+    runs = []
+    start = None
+    for index, flag in enumerate(chosen):
+        if flag and start is None:
+            start = index
+        if start is not None and (not flag or index == chosen.size - 1):
+            end = index if flag else index - 1
+            runs.append((float(frequency[start]), float(frequency[end])))
+            start = None
+    return runs
+
+
 def stages_report(path, most: int = 10, plot: str | None = None) -> str:
     if isinstance(most, bool) or not isinstance(most, int) or most < 1:
         raise SectionError(f"--most: {most!r} is not a whole number of at least 1")
@@ -92,6 +106,13 @@ def stages_report(path, most: int = 10, plot: str | None = None) -> str:
     for index, frequency in enumerate(sweep.frequency):
         gains = (f"{value:8.3f}" for value in sweep.weighted_db[:, index])
         out.append("  ".join([f"{frequency / 1e9:8.4g}", *gains, f"{sweep.optimum[index]:5d}"]))
+
+    at_top = sweep.optimum == sweep.counts[-1]
+    if most > 1 and at_top.any():
+        spans = ", ".join(f"{low / 1e9:g} to {high / 1e9:g} GHz" if low != high else f"{low / 1e9:g} GHz"
+                          for low, high in _runs(sweep.frequency, at_top))
+        out.append(f"# best = {sweep.counts[-1]} at {spans} is the top of the range searched (--most "
+                   f"{sweep.counts[-1]}), so more stages may be better there")
 
     ladder = line.ladder
     for count in sweep.counts:
@@ -146,6 +167,31 @@ def _plot(sweep, title: str, path: str) -> None:
 
 
 # NETWORK
+UNILATERAL_DB = -200.0                  # S12 below this is taken as zero
+
+
+def unilateral_points(s: np.ndarray) -> np.ndarray:
+    return np.abs(s[:, 0, 1]) < 10 ** (UNILATERAL_DB / 20)
+
+
+def _unilateral_bounds(s: np.ndarray, unilateral: np.ndarray) -> list[str]:
+    """K as a bound where S12 is below the unilateral bound. K = N / (2 |S12 S21|), so with
+    |S12| under the bound, K lies beyond N / (2 |S21| bound) on the side of N's sign."""
+    numerator = (1 - np.abs(s[:, 0, 0]) ** 2 - np.abs(s[:, 1, 1]) ** 2
+                 + np.abs(s[:, 0, 0] * s[:, 1, 1] - s[:, 0, 1] * s[:, 1, 0]) ** 2)
+    forward = np.abs(s[:, 1, 0])
+    texts = []
+    for index in range(s.shape[0]):
+        if not unilateral[index]:
+            texts.append("")
+        elif forward[index] == 0 or numerator[index] == 0:
+            texts.append("undefined")
+        else:
+            limit = numerator[index] / (2 * forward[index] * 10 ** (UNILATERAL_DB / 20))
+            texts.append(f">{limit:.3g}" if limit > 0 else f"<{limit:.3g}")
+    return texts
+
+
 def network_report(path, touchstone: str | None = None, stages: int | None = None) -> str:
     line = linefile.load(path)
     ladder = _ladder(line, path)
@@ -154,9 +200,8 @@ def network_report(path, touchstone: str | None = None, stages: int | None = Non
     z_dc, z_load = network.feed_impedances(ladder.amplifier(count), line.frequency)
     split = feed_split(z_dc, z_load)
     s = solution.s
+    unilateral = unilateral_points(s)
 
-    # A unilateral network (no Cgd, no coupling) can have S12 of exactly zero, which
-    # prints as -inf dB with an unbounded K.
     def db(value):
         with np.errstate(divide="ignore"):
             return 20 * np.log10(np.abs(value))
@@ -170,8 +215,16 @@ def network_report(path, touchstone: str | None = None, stages: int | None = Non
     rows = [line.frequency / 1e9, db(s[:, 0, 0]), db(s[:, 1, 0]), db(s[:, 0, 1]), db(s[:, 1, 1]),
             solution.k, solution.delta, split.load_fraction]
     out.append("  ".join(f"{name:>10}" for name in columns))
+    bounds = _unilateral_bounds(s, unilateral)
     for index in range(line.frequency.size):
-        out.append("  ".join(f"{row[index]:10.4g}" for row in rows))
+        texts = [f"{row[index]:10.4g}" for row in rows]
+        if unilateral[index]:
+            texts[3] = f"{'<' + format(UNILATERAL_DB, 'g'):>10}"
+            texts[5] = f"{bounds[index]:>10}"
+        out.append("  ".join(texts))
+    if unilateral.any():
+        out.append(f"# S12 below {UNILATERAL_DB:g} dB is rounding noise of a unilateral network, so S12 is printed "
+                   "as that bound and K as the bound that follows from it")
     missing = ladder.left_out(count)
     if missing:
         names = ", ".join(f"{item.first}-{item.second}" for item in missing)

@@ -6,6 +6,8 @@ import math
 import tomllib
 from pathlib import Path
 
+from . import textfile
+
 
 class RecordError(ValueError):
     """A sizing record that is missing, unreadable or out of range."""
@@ -112,10 +114,7 @@ def inner_diameter_um(line: dict) -> float:
 
 def load(path: str | Path) -> dict:
     path = Path(path)
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise RecordError(f"{path}: cannot read the sizing record ({error.strerror})") from error
+    text = textfile.read(path, RecordError, "the sizing record")
     try:
         record = tomllib.loads(text)
     except tomllib.TOMLDecodeError as error:

@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import spiral
+from . import spiral, textfile
 from .stack import Stack
 
 
@@ -71,10 +71,9 @@ def _steps(values: list, name: str) -> np.ndarray:
 
 def load_targets(path) -> dict:
     path = Path(path)
+    text = textfile.read(path, SizingError, "the spiral targets file")
     try:
-        data = tomllib.loads(path.read_text())
-    except OSError as error:
-        raise SizingError(f"{path}: can't be read ({error.strerror})") from None
+        data = tomllib.loads(text)
     except tomllib.TOMLDecodeError as error:
         raise SizingError(f"{path}: not valid TOML ({error})") from None
     for key in data:
@@ -140,8 +139,7 @@ def size_line(target: dict, stack: Stack) -> Pick:
     the outer size within its bound and the self-resonance above its bound."""
     inductance = target["inductance_nh"] * 1e-9
     frequency = target["quality_ghz"] * 1e9
-    best = None
-    count = 0
+    candidates = []
     for turns in _steps(target["turns"], "line.turns"):
         for width in _steps(target["width_um"], "line.width_um"):
             for space in _steps(target["space_um"], "line.space_um"):
@@ -159,17 +157,35 @@ def size_line(target: dict, stack: Stack) -> Pick:
                 end = model.ends(shielded=True)[0]
                 if model.self_resonance(end=end) < target["resonance_min_ghz"] * 1e9:
                     continue
-                quality = float(model.quality([frequency], end=end)[0])
-                count += 1
-                # Ties go to the smaller coil
-                if best is None or quality > best.figure + 1e-9 or (
-                        abs(quality - best.figure) <= 1e-9 and coil.outer_um < best.coil.outer_um):
-                    best = Pick(coil, model, quality, 0)
-    if best is None:
+                candidates.append(Pick(coil, model, float(model.quality([frequency], end=end)[0]), 0))
+    if not candidates:
         raise SizingError(f"line: no coil of {target['inductance_nh']:g} nH within {target['tolerance']:.0%} "
                           f"fits {target['outer_max_um']:g} um with its self-resonance above "
                           f"{target['resonance_min_ghz']:g} GHz")
-    return Pick(best.coil, best.model, best.figure, count)
+    return best_line(candidates)
+
+
+def best_line(candidates: list[Pick]) -> Pick:
+    """The candidate of highest Q, a tie going to the smaller coil, with the count compared."""
+    best = None
+    for candidate in candidates:
+        if best is None or candidate.figure > best.figure + 1e-9 or (
+                abs(candidate.figure - best.figure) <= 1e-9 and candidate.coil.outer_um < best.coil.outer_um):
+            best = candidate
+    if best is None:
+        raise SizingError("line: no candidate to pick from")
+    return Pick(best.coil, best.model, best.figure, len(candidates))
+
+
+def best_feed(candidates: list[Pick]) -> Pick:
+    """The candidate of least DC resistance, a tie going to the first, with the count compared."""
+    best = None
+    for candidate in candidates:
+        if best is None or candidate.figure < best.figure - 1e-12:
+            best = candidate
+    if best is None:
+        raise SizingError("feed: no candidate to pick from")
+    return Pick(best.coil, best.model, best.figure, len(candidates))
 
 
 def feed_impedance(model: spiral.Model, frequency) -> np.ndarray:
@@ -185,8 +201,7 @@ def size_feed(target: dict, stack: Stack) -> Pick:
         raise SizingError(f"feed.band_ghz: {band} is not [low, high] in GHz")
     grid = np.linspace(band[0], band[1], BAND_POINTS) * 1e9
     step = target["outer_step_um"]
-    best = None
-    count = 0
+    candidates = []
     for turns in _steps(target["turns"], "feed.turns"):
         for width in _steps(target["width_um"], "feed.width_um"):
             for space in _steps(target["space_um"], "feed.space_um"):
@@ -201,16 +216,13 @@ def size_feed(target: dict, stack: Stack) -> Pick:
                         continue
                     if np.abs(feed_impedance(model, grid)).min() < target["impedance_min_ohm"]:
                         break                               # a larger coil only adds capacitance
-                    count += 1
-                    resistance = model.dc_resistance()
-                    if best is None or resistance < best.figure - 1e-12:
-                        best = Pick(coil, model, resistance, 0)
+                    candidates.append(Pick(coil, model, model.dc_resistance(), 0))
                     break                                   # the smallest outer that meets L is the least R
-    if best is None:
+    if not candidates:
         raise SizingError(f"feed: no coil of {target['inductance_min_nh']:g} nH or more keeps abs(Z) above "
                           f"{target['impedance_min_ohm']:g} ohm from {band[0]:g} to {band[1]:g} GHz within "
                           f"{target['outer_max_um']:g} um")
-    return Pick(best.coil, best.model, best.figure, count)
+    return best_feed(candidates)
 
 
 # RECORD

@@ -11,6 +11,8 @@ import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from . import textfile
+
 KIT = "ihp-sg13g2"
 ITF = Path("libs.tech/parasitics/itf/sg13g2_typ.itf")
 SPECIFICATION = Path("libs.doc/doc/SG13G2_os_process_spec.pdf")
@@ -478,10 +480,7 @@ def _load_spread(table: dict, prefix: str, where: str) -> Spread | None:
 def load(path: str | Path) -> Stack:
     """A stack from the file that render wrote."""
     path = Path(path)
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise StackError(f"{path}: can't read the stack file ({error.strerror})") from None
+    text = textfile.read(path, StackError, "the stack file")
     try:
         data = tomllib.loads(text)
     except tomllib.TOMLDecodeError as error:
@@ -530,5 +529,6 @@ def load(path: str | Path) -> Stack:
 
 def command(pdk_root: str | None, kit: str, output: str) -> str:
     stack = read(pdk_root, kit)
-    Path(output).write_text(render(stack))
-    return f"{output}: {len(stack.dielectrics)} dielectrics, {len(stack.conductors)} conductors, {len(stack.vias)} vias\n"
+    written = textfile.write(output, render(stack))
+    return (f"{output}: {len(stack.dielectrics)} dielectrics, {len(stack.conductors)} conductors, "
+            f"{len(stack.vias)} vias{'' if written else ', unchanged'}\n")

@@ -128,7 +128,7 @@ def test_garbled_and_missing_files(tmp_path, capsys):
     assert code != 0 and "not valid TOML" in err
 
     code = cli.main(["line", str(tmp_path / "absent.toml")])
-    assert code != 0 and "can't be read" in capsys.readouterr().err
+    assert code != 0 and "the line file is missing" in capsys.readouterr().err
 
 
 # JUST INSIDE EACH LIMIT

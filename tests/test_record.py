@@ -173,7 +173,7 @@ def mutate(tmp_path: Path, old: str, new: str) -> Path:
 
 
 def test_missing_record_fails(tmp_path):
-    with pytest.raises(record.RecordError, match="cannot read the sizing record"):
+    with pytest.raises(record.RecordError, match="the sizing record is missing"):
         record.load(tmp_path / "absent.toml")
 
 

@@ -74,13 +74,27 @@ def test_line_pick_beats_its_neighbours(targets, line_pick):
 
 
 def test_line_pick_in_both_orders_of_two_candidates(targets):
-    """Two widths alone: the better Q wins whichever is listed first in the grid's range."""
+    """Two widths alone: the better Q wins whether it is compared first or second."""
     target = dict(targets["line"], turns=[3, 3], space_um=[2.0, 2.0, 0.5])
     narrow = sizing.size_line(dict(target, width_um=[6.0, 6.0, 1.0]), STACK)
     wide = sizing.size_line(dict(target, width_um=[10.0, 10.0, 1.0]), STACK)
-    assert narrow.figure != wide.figure
+    assert narrow.candidates == wide.candidates == 1
+    assert wide.figure > narrow.figure + 0.1
+    for order in ([narrow, wide], [wide, narrow]):
+        pick = sizing.best_line(order)
+        assert pick.coil == wide.coil and pick.candidates == 2
     both = sizing.size_line(dict(target, width_um=[6.0, 10.0, 4.0]), STACK)
-    assert both.figure == pytest.approx(max(narrow.figure, wide.figure))
+    assert both.coil == wide.coil and both.candidates == 2
+
+
+def test_line_tie_goes_to_the_smaller_coil_in_both_orders(targets):
+    target = dict(targets["line"], turns=[3, 3], space_um=[2.0, 2.0, 0.5])
+    narrow = sizing.size_line(dict(target, width_um=[6.0, 6.0, 1.0]), STACK)
+    wide = sizing.size_line(dict(target, width_um=[10.0, 10.0, 1.0]), STACK)
+    assert narrow.coil.outer_um < wide.coil.outer_um
+    tied = sizing.Pick(wide.coil, wide.model, narrow.figure + 0.5e-9, 0)
+    for order in ([narrow, tied], [tied, narrow]):
+        assert sizing.best_line(order).coil == narrow.coil
 
 
 def test_outer_bound_just_below_the_pick(targets, line_pick):
@@ -114,6 +128,27 @@ def test_feed_impedance_bound_just_past_the_pick(targets, feed_pick):
     assert tighter.figure >= feed_pick.figure
 
 
+def test_feed_pick_in_both_orders_of_two_candidates(targets):
+    """Two widths alone: the lower DC resistance wins whether it is compared first or second."""
+    target = dict(targets["feed"], turns=[7, 7], space_um=[2.0, 2.0, 0.5])
+    narrow = sizing.size_feed(dict(target, width_um=[6.0, 6.0, 1.0]), STACK)
+    wide = sizing.size_feed(dict(target, width_um=[10.0, 10.0, 1.0]), STACK)
+    assert narrow.candidates == wide.candidates == 1
+    assert wide.figure < narrow.figure - 0.1
+    for order in ([narrow, wide], [wide, narrow]):
+        pick = sizing.best_feed(order)
+        assert pick.coil == wide.coil and pick.candidates == 2
+    both = sizing.size_feed(dict(target, width_um=[6.0, 10.0, 4.0]), STACK)
+    assert both.coil == wide.coil and both.candidates == 2
+
+
+def test_no_candidate_to_pick_from():
+    with pytest.raises(sizing.SizingError, match="^line: no candidate"):
+        sizing.best_line([])
+    with pytest.raises(sizing.SizingError, match="^feed: no candidate"):
+        sizing.best_feed([])
+
+
 def test_unreachable_feed_fails(targets):
     with pytest.raises(sizing.SizingError, match="^feed: no coil of 9.1 nH or more keeps abs"):
         sizing.size_feed(dict(targets["feed"], impedance_min_ohm=5000.0), STACK)
@@ -144,7 +179,7 @@ def test_garbled_and_missing_targets(tmp_path):
     (tmp_path / "garbled.toml").write_text("[line\n")
     with pytest.raises(sizing.SizingError, match="not valid TOML"):
         sizing.load_targets(tmp_path / "garbled.toml")
-    with pytest.raises(sizing.SizingError, match="can't be read"):
+    with pytest.raises(sizing.SizingError, match="the spiral targets file is missing"):
         sizing.load_targets(tmp_path / "absent.toml")
 
 

@@ -304,7 +304,7 @@ def test_garbled_resistor_corners(tmp_path, old, new, message):
 
 # STACK FILE MISSING OR GARBLED
 def test_missing_stack_file(tmp_path):
-    with pytest.raises(stack.StackError, match="can't read the stack file"):
+    with pytest.raises(stack.StackError, match="the stack file is missing"):
         stack.load(tmp_path / "stack.toml")
 
 

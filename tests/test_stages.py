@@ -70,10 +70,20 @@ def test_feed_split_scales_with_voltage():
     ([5 + 100j, 5 + 100j], [50.0], "differ in shape"),
     ([0.0], [50.0], r"^z_dc: is zero"),
     ([5 + 100j], [np.nan], r"^z_load: holds a value that is not a finite number"),
+    ([-5 + 30j], [50.0], r"^z_dc: .* has a negative real part"),
+    ([5 + 100j, 5 + 100j], [50.0, -1e-9 + 50j], r"^z_load: .* at point 2 has a negative real part"),
 ])
 def test_feed_split_bad_input(z_dc, z_load, words):
     with pytest.raises(SectionError, match=words):
         feed_split(z_dc, z_load)
+
+
+def test_feed_split_takes_a_lossless_feed():
+    """A real part of zero is passive, and a lossless feed takes no power; -1e-9 ohm just
+    past it is refused by the case above."""
+    split = feed_split(0 + 100j, 50.0)
+    assert split.feed[0] == 0.0
+    assert split.load_fraction[0] == pytest.approx(1.0, rel=1e-12)
 
 
 # OPTIMUM STAGE COUNT
