@@ -287,6 +287,22 @@ def skin_factor(sheet_ohm: float, thickness_um: float, frequency: float) -> floa
     return ratio / (1 - math.exp(-ratio))
 
 
+def skin_ladder(added_ohm: float, internal_h: float, corner_hz: float) -> tuple[float, float]:
+    """ohm and H, Rx and Lx of the ladder Rx || Lx with its corner at corner_hz.
+
+    Lx is 2 dR / (2 pi corner_hz), so that the ladder adds dR at its corner,
+    but at most the conductor's internal inductance, because the skin effect
+    can't take more than that out of the coil. An Rx || Lx ladder adds at
+    most pi f Lx at any f whatever Rx is, so where the bound holds Lx the
+    ladder adds only pi corner_hz Lx at its corner, less than dR.
+    """
+    added = _number("skin ladder dR", added_ohm, inclusive=True)
+    internal = _number("skin ladder internal inductance", internal_h)
+    omega = 2 * math.pi * _number("skin ladder corner", corner_hz)
+    inductance = min(2 * added / omega, internal)
+    return omega * inductance, inductance
+
+
 # MODEL
 @dataclass(frozen=True)
 class Model:
@@ -324,12 +340,18 @@ class Model:
     def dc_resistance(self, corner: str = "typical") -> float:
         return sum(self.metal_resistance(layer, corner) for layer in LAYERS) + self.via_resistance()
 
+    def skin_resistance(self, corner: str = "typical") -> float:
+        """ohm, the skin effect's dR at the ladder's corner."""
+        return sum((skin_factor(self._sheet(layer, corner), self.thickness_um[layer], self.skin_hz) - 1)
+                   * self.metal_resistance(layer, corner) for layer in LAYERS)
+
+    def internal_inductance(self) -> float:
+        """H, mu0 l / 8 pi of a round wire over the drawn path, the most that the skin effect can remove."""
+        return MU0 * sum(self.path.length_um.values()) * 1e-6 / (8 * math.pi)
+
     def skin_ladder(self, corner: str = "typical") -> tuple[float, float]:
-        """Rx and Lx of the ladder Rx || Lx, which adds half the skin effect's dR at its corner."""
-        added = sum((skin_factor(self._sheet(layer, corner), self.thickness_um[layer], self.skin_hz) - 1)
-                    * self.metal_resistance(layer, corner) for layer in LAYERS)
-        resistance = 2 * added
-        return resistance, resistance / (2 * math.pi * self.skin_hz)
+        """Rx and Lx of the ladder Rx || Lx, from skin_ladder() at the skin corner."""
+        return skin_ladder(self.skin_resistance(corner), self.internal_inductance(), self.skin_hz)
 
     def series(self, frequency, corner: str = "typical") -> np.ndarray:
         """ohm, Z of the series branch, Rdc + (Rx || j w Lx) + j w (L - Lx)."""
@@ -521,7 +543,7 @@ def model_values(stack: Stack, record: dict) -> dict[str, str]:
     added = {layer: (factor[layer] - 1) * line.metal_resistance(layer) for layer in LAYERS}
     rx, lx = line.skin_ladder()
     ratio = (7e9 / line.skin_hz) ** 2
-    at_five = line.series(5e9)[0]
+    at_one, at_five, at_seven = line.series([1e9, 5e9, 7e9])
     exit_lead = (n - 1) * p + w / 2
     cross_formula = w * p * ((n - 1) + spread)
     open_tm2 = path.area_um2["TopMetal2"] - path.covered_um2
@@ -562,8 +584,13 @@ def model_values(stack: Stack, record: dict) -> dict[str, str]:
         "skin_tm2": _fixed(factor["TopMetal2"], 2), "skin_tm1": _fixed(factor["TopMetal1"], 2),
         "dr_tm2": _fixed(added["TopMetal2"], 2), "dr_tm1": _fixed(added["TopMetal1"], 2),
         "dr": _fixed(sum(added.values()), 2), "rx": _fixed(rx, 2), "lx": _fixed(lx * 1e9, 3),
-        "lx_share": f"{lx / 2 / line.inductance * 100:.0f}",
-        "ladder_7": _fixed(ratio / (1 + ratio), 3), "r_7": _fixed(line.series(7e9)[0].real, 2),
+        "lx_wanted": _fixed(2 * line.skin_resistance() / (2 * math.pi * line.skin_hz) * 1e9, 3),
+        "length_total": f"{sum(path.length_um.values()):g}",
+        "l_internal": _fixed(line.internal_inductance() * 1e9, 3), "ladder_dr": _fixed(rx / 2, 2),
+        "lx_share": f"{lx / 2 / line.inductance * 100:.1f}",
+        "ladder_7": _fixed(ratio / (1 + ratio), 3), "r_7": _fixed(at_seven.real, 2),
+        "l_1": _fixed(at_one.imag / (2 * math.pi * 1e9) * 1e9, 3),
+        "l_7": _fixed(at_seven.imag / (2 * math.pi * 7e9) * 1e9, 3),
         "l_5": _fixed(at_five.imag / (2 * math.pi * 5e9) * 1e9, 3), "r_5": _fixed(at_five.real, 3),
         "q_5": _fixed(at_five.imag / at_five.real, 2),
         "tm2_pieces": _pieces(stack, top.bottom_um, shield.top_um), "tm2_depth": f"{depth['TopMetal2']:.2f}",
@@ -623,11 +650,23 @@ def write_model(stack_path: str, record_path: str, template_path: str, output: s
     from . import stack as stack_module
 
     try:
-        template = Path(template_path).read_text()
+        template = Path(template_path).read_text(encoding="utf-8")
     except OSError as error:
         raise SpiralError(f"{template_path}: can't read the template ({error.strerror})") from None
+    except UnicodeDecodeError as error:
+        raise SpiralError(f"{template_path}: the template is not UTF-8 text (byte {error.object[error.start]:#04x} "
+                          f"at offset {error.start})") from None
     stack = stack_module.load(stack_path)
     record = record_module.load(record_path)
     text = fill_model(template, stack, record, f"{stack_path}, {record_path} and {template_path}")
-    Path(output).write_text(text)
-    return f"{output}: inductor2 from {stack_path} and the line spiral of {record_path}\n"
+
+    # An unchanged file keeps its time, so that make does not rebuild what reads it
+    target = Path(output)
+    try:
+        unchanged = target.read_bytes() == text.encode("utf-8")
+    except OSError:
+        unchanged = False
+    if unchanged:
+        return f"{output}: unchanged, inductor2 from {stack_path} and the line spiral of {record_path}\n"
+    target.write_text(text, encoding="utf-8")
+    return f"{output}: written, inductor2 from {stack_path} and the line spiral of {record_path}\n"

@@ -7,6 +7,8 @@ from pathlib import Path
 
 import pytest
 
+from leopard_ladder import ngspice
+
 ROOT = Path(__file__).resolve().parent.parent
 BENCH = ROOT / "benches" / "cell_views.sp"
 SCHEMATIC = ROOT / "build" / "netlist" / "gain_cell.spice"
@@ -99,23 +101,22 @@ def single_instance_netlist(work: Path) -> str:
 
 # SIMULATION
 def simulate(netlist: str, work: Path) -> dict[tuple[str, int], complex]:
-    if shutil.which("ngspice") is None:
-        raise BenchError("ngspice is not on PATH")
+    """The bench's figures, from a run in the folder work/run with the netlist beside it."""
     work.mkdir(parents=True, exist_ok=True)
-    shutil.copy(KIT / "ngspice" / ".spiceinit", work / ".spiceinit")
-    (work / "cell.spice").write_text(netlist)
+    cell = work / "cell.spice"
+    cell.write_text(netlist)
     header = [f".lib {KIT / 'ngspice' / 'models' / library} {section}" for library, section in CORNER]
     deck = "\n".join(["* cell views at tt, 3.3 V, 27 C", *header, ".temp 27", ".param vdd=3.3",
-                      ".include cell.spice", BENCH.read_text().replace("$ROOT", str(ROOT))])
-    (work / "run.sp").write_text(deck)
-    # ngspice starts a second OpenMP thread even with one asked for, and
-    # parallel runs spin against each other unless it waits passively.
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=work, capture_output=True, text=True, timeout=300,
-                            env=dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1", OMP_WAIT_POLICY="passive"))
-    return parse(result.stdout, result.returncode)
+                      f".include {cell}", BENCH.read_text().replace("$ROOT", str(ROOT))])
+    try:
+        run = ngspice.run(deck, work / "run", timeout_s=300, spiceinit=KIT / "ngspice" / ".spiceinit",
+                          pdk="ihp-sg13g2", pdk_root=KIT.parent.parent)
+    except ngspice.SpiceError as error:
+        raise BenchError(str(error)) from None
+    return parse(run.output)
 
 
-def parse(output: str, returncode: int = 0) -> dict[tuple[str, int], complex]:
+def parse(output: str) -> dict[tuple[str, int], complex]:
     figures = {}
     for name, frequency, real, imaginary in re.findall(
             r"^(y11_ms|y12_ms|y21_ms|z_vg2_ohm) ([0-9.]+) ([-0-9.eE+]+) ([-0-9.eE+]+)$", output, re.M):
@@ -123,8 +124,8 @@ def parse(output: str, returncode: int = 0) -> dict[tuple[str, int], complex]:
     expected = [(name, f) for name in ("y11_ms", "y12_ms", "y21_ms") for f in FREQUENCIES] + [("z_vg2_ohm", 7)]
     missing = [key for key in expected if key not in figures]
     current = re.search(r"^id_ma = ([-0-9.eE+]+)$", output, re.M)
-    if returncode != 0 or missing or current is None or abs(float(current.group(1)) - 15.0) > 0.1:
-        raise BenchError(f"ngspice run incomplete (exit {returncode}, missing {missing}, "
+    if missing or current is None or abs(float(current.group(1)) - 15.0) > 0.1:
+        raise BenchError(f"ngspice run incomplete (missing {missing}, "
                          f"drain current {current.group(1) if current else 'none'})\n{output[-2000:]}")
     return figures
 
@@ -210,15 +211,21 @@ def test_missing_figure_fails():
 
 def test_garbled_output_fails():
     with pytest.raises(BenchError):
-        parse("id_ma = 15\ny11_ms 1 nan 1\n", 0)
+        parse("id_ma = 15\ny11_ms 1 nan 1\n")
 
 
-def test_failed_run_fails():
-    output = "id_ma = 15\n" + "\n".join(f"{name} {f} 1 1" for name in ("y11_ms", "y12_ms", "y21_ms")
-                                          for f in FREQUENCIES) + "\nz_vg2_ohm 7 1 1\n"
-    assert parse(output)
-    with pytest.raises(BenchError, match="exit 1"):
-        parse(output, 1)
+# A dropped element line leaves a run that exits with 0 and prints every
+# figure, and so does a .control command on a vector that does not exist
+@pytest.mark.parametrize("change, message", [
+    (lambda text: text.replace("\n.ends", "\nRdropped G VSS\n.ends"), "instance line, ignored"),
+    (lambda text: text.replace("\n.ends", "\n.ends\n.control\nlet nothing = nosuch * 2\n.endc"),
+     r'RHS "nosuch \* 2" invalid'),
+])
+def test_run_with_an_error_line_fails(tmp_path, change, message):
+    if not SCHEMATIC.is_file():
+        pytest.fail(f"{SCHEMATIC} is missing; run make netlists")
+    with pytest.raises(BenchError, match=message):
+        simulate(change(SCHEMATIC.read_text()), tmp_path)
 
 
 # ngspice writes small values as -6.167E-05.

@@ -7,9 +7,10 @@ from pathlib import Path
 
 import pytest
 
-from leopard_ladder import coil_check, record
+from leopard_ladder import coil_check, ngspice, record
 
 ROOT = Path(__file__).resolve().parent.parent
+KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 RECORD = record.load(ROOT / "sizing" / "twa.record.toml")
 LINE = RECORD["spiral"]["line"]
 MU0 = 4e-7 * math.pi
@@ -102,38 +103,46 @@ def test_extracted_shield_capacitance_matches_hand_value():
 
 # MODEL AGAINST THE SECOND CLOSED FORM AND THE METAL CORNERS
 def run_model(work: Path, corner: str, netlist: str | None = None) -> dict[str, float]:
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not on PATH")
-    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
-    shutil.copy(kit / ".spiceinit", work / ".spiceinit")
+    """DC resistance and L at 1 GHz of the line spiral with LB and VSS grounded, run in the folder work/corner."""
     netlist = netlist or built("build/netlist/line_spiral.spice")
-    deck = work / f"{corner}.sp"
-    deck.write_text("\n".join([
+    # The DC source of 0 V would give no current, so the DC resistance is taken with 1 mV.
+    deck = "\n".join([
         "* line spiral model at one resistor corner",
         f".lib cornerRES.lib {corner}",
         f".include {ROOT / 'models' / 'spiral.lib'}",
         netlist,
         "Xdut la 0 0 line_spiral",
-        "Vin la 0 dc 0 ac 1",
+        "Vin la 0 dc 1m ac 1",
         ".control",
         "op",
-        "let rdc = -1 / vin#branch",
+        "let rdc = -1m / vin#branch",
         "echo rdc = $&rdc",
         "ac lin 1 1e9 1e9",
         "let l = imag(-1 / vin#branch) / (2 * pi * 1e9) * 1e9",
         "echo l_nh = $&l",
         ".endc",
         ".end",
-    ]))
-    # The DC source of 0 V gives no current, so the DC resistance is taken with 1 mV.
-    deck.write_text(deck.read_text().replace("Vin la 0 dc 0 ac 1", "Vin la 0 dc 1m ac 1")
-                    .replace("let rdc = -1 / vin#branch", "let rdc = -1m / vin#branch"))
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=work, capture_output=True, text=True,
-                            timeout=120, env=dict(os.environ, PDK="ihp-sg13g2"))
-    figures = dict(re.findall(r"^(rdc|l_nh) = ([-0-9.e+]+)$", result.stdout, re.M))
-    if result.returncode != 0 or len(figures) != 2:
-        pytest.fail(f"ngspice run at {corner} failed:\n{result.stdout[-2000:]}\n{result.stderr[-2000:]}")
+    ]) + "\n"
+    try:
+        run = ngspice.run(deck, work / corner, timeout_s=120, spiceinit=KIT / "libs.tech" / "ngspice" / ".spiceinit",
+                          pdk="ihp-sg13g2", pdk_root=KIT.parent)
+    except ngspice.SpiceError as error:
+        pytest.fail(f"ngspice run at {corner} failed: {error}")
+    figures = dict(re.findall(r"^(rdc|l_nh) = ([-0-9.e+]+)$", run.output, re.M))
+    if len(figures) != 2:
+        pytest.fail(f"ngspice run at {corner} gave {sorted(figures)}, not rdc and l_nh:\n{run.output[-2000:]}")
     return {key: float(value) for key, value in figures.items()}
+
+
+# A dropped element line leaves a run that exits with 0 and prints every
+# figure, and so does a .control command on a vector that does not exist
+@pytest.mark.parametrize("change, message", [
+    (lambda text: text.replace("\n.ends", "\nRdropped LA LB\n.ends"), "instance line, ignored"),
+    (lambda text: text + "\n.control\nlet nothing = nosuch * 2\n.endc\n", r'RHS "nosuch \* 2" invalid'),
+])
+def test_run_with_an_error_line_fails(tmp_path, change, message):
+    with pytest.raises(pytest.fail.Exception, match=message):
+        run_model(tmp_path, "res_typ", change(built("build/netlist/line_spiral.spice")))
 
 
 def test_model_inductance_matches_current_sheet_form(tmp_path):
@@ -176,7 +185,7 @@ def draw_coil(work: Path, turns: int, outer_um: float) -> Path:
     changed = re.sub(r"spiral\.line\.outer_um \{[0-9.]+\}", f"spiral.line.outer_um {{{outer_um}}}", changed)
     assert changed.count(f"{{{turns}}}") >= 1 and f"{{{outer_um}}}" in changed
     (work / "record.tcl").write_text(changed)
-    rc = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "magic" / "ihp-sg13g2.magicrc"
+    rc = KIT / "libs.tech" / "magic" / "ihp-sg13g2.magicrc"
     result = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rc), str(ROOT / "layout" / "line_spiral.tcl")],
                             cwd=work, capture_output=True, text=True, timeout=120,
                             env=dict(os.environ, LL_RECORD=str(work / "record.tcl"), PDK="ihp-sg13g2"))

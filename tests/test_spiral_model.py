@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from leopard_ladder import cli, record, spiral, stack, views
+from leopard_ladder import cli, ngspice, record, spiral, stack, views
 from leopard_ladder.section import Substrate
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -38,14 +38,13 @@ FEED = spiral.Coil.from_outer("square", 5, 8.0, 2.5, 250.0)
 # HELPERS
 def run_subcircuit(work: Path, corner: str, coil: spiral.Coil = LINE,
                    model_file: Path = ROOT / "models" / "spiral.lib") -> dict[str, float]:
-    """DC resistance, and L, R and Q at 1, 5 and 7 GHz, of a model file's subcircuit with LB and VSS grounded."""
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not on PATH")
+    """DC resistance, and L, R and Q at 1, 5 and 7 GHz, of a model file's subcircuit with LB and VSS grounded.
+
+    The run goes in the folder work/corner.
+    """
     if not model_file.is_file():
         pytest.fail(f"{model_file} is missing")
-    shutil.copy(KIT / "libs.tech" / "ngspice" / ".spiceinit", work / ".spiceinit")
-    deck = work / f"{corner}.sp"
-    deck.write_text("\n".join([
+    deck = "\n".join([
         "* generated spiral model at one resistor corner",
         f".lib cornerRES.lib {corner}",
         f".include {model_file}",
@@ -68,12 +67,15 @@ def run_subcircuit(work: Path, corner: str, coil: spiral.Coil = LINE,
         "echo r7 = $&r7",
         ".endc",
         ".end",
-    ]) + "\n")
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=work, capture_output=True, text=True, timeout=60,
-                            env=dict(os.environ, PDK_ROOT=str(KIT.parent), PDK="ihp-sg13g2"))
-    figures = dict(re.findall(r"^(rdc|l1|q5|r7) = ([-0-9.eE+]+)$", result.stdout, re.M))
-    if result.returncode != 0 or len(figures) != 4:
-        pytest.fail(f"ngspice at {corner} failed:\n{result.stdout[-2000:]}\n{result.stderr[-2000:]}")
+    ]) + "\n"
+    try:
+        run = ngspice.run(deck, work / corner, spiceinit=KIT / "libs.tech" / "ngspice" / ".spiceinit",
+                          pdk="ihp-sg13g2", pdk_root=KIT.parent)
+    except ngspice.SpiceError as error:
+        pytest.fail(f"ngspice at {corner} failed: {error}")
+    figures = dict(re.findall(r"^(rdc|l1|q5|r7) = ([-0-9.eE+]+)$", run.output, re.M))
+    if len(figures) != 4:
+        pytest.fail(f"ngspice at {corner} gave {sorted(figures)}, not rdc, l1, q5 and r7:\n{run.output[-2000:]}")
     return {key: float(value) for key, value in figures.items()}
 
 
@@ -158,6 +160,37 @@ def test_command_refuses_a_garbled_stack(tmp_path, monkeypatch, capsys):
     assert not (tmp_path / "spiral.lib").exists()
 
 
+def test_unchanged_model_file_keeps_its_time(tmp_path, monkeypatch, capsys):
+    monkeypatch.chdir(ROOT)
+    output = tmp_path / "spiral.lib"
+    assert cli.main(["spiral-model", "--output", str(output)]) == 0
+    assert capsys.readouterr().out.startswith(f"{output}: written, ")
+    os.utime(output, ns=(1_000_000_000_000_000_000, 1_000_000_000_000_000_000))
+
+    assert cli.main(["spiral-model", "--output", str(output)]) == 0
+    assert capsys.readouterr().out.startswith(f"{output}: unchanged, ")
+    assert output.stat().st_mtime_ns == 1_000_000_000_000_000_000
+
+    output.write_text(output.read_text() + "* one line more\n")
+    assert cli.main(["spiral-model", "--output", str(output)]) == 0
+    assert capsys.readouterr().out.startswith(f"{output}: written, ")
+    assert output.read_text() == (ROOT / "models" / "spiral.lib").read_text()
+    assert output.stat().st_mtime_ns != 1_000_000_000_000_000_000
+
+
+def test_template_that_is_not_utf8(tmp_path, monkeypatch, capsys):
+    monkeypatch.chdir(ROOT)
+    template = tmp_path / "spiral.lib.in"
+    text = (ROOT / "models" / "spiral.lib.in").read_bytes()
+    template.write_bytes(text.replace(b"Lumped models", b"Lumped \xb5 models"))
+    output = tmp_path / "spiral.lib"
+    with pytest.raises(spiral.SpiralError, match=re.escape(f"{template}: the template is not UTF-8 text (byte 0xb5")):
+        spiral.write_model("sizing/stack.toml", "sizing/twa.record.toml", str(template), str(output))
+    assert cli.main(["spiral-model", "--template", str(template), "--output", str(output)]) == 2
+    assert f"{template}: the template is not UTF-8 text" in capsys.readouterr().err
+    assert not output.exists()
+
+
 def test_template_naming_an_unknown_value():
     with pytest.raises(spiral.SpiralError, match="names @k3@"):
         spiral.fill_model("* @generated@\n.param k3 = @k3@\n", STACK, RECORD, "x")
@@ -181,23 +214,28 @@ def test_hand_file_fixture():
 
 
 # The hand file was written for the first cut's coil, so the comparison is
-# made there, with the model file generated from the first cut's record
+# made there, with the model file generated from the first cut's record. The
+# hand file's skin ladder took Lx = 2 dR / (2 pi fskin), and the generated one
+# holds Lx to the internal inductance. Rx follows Lx with the corner kept, so
+# the ladder's part of R at 7 GHz scales by the ratio of the two Lx.
 def test_generated_file_matches_the_hand_file(tmp_path, monkeypatch):
     monkeypatch.chdir(ROOT)
     generated = tmp_path / "spiral.lib"
     assert cli.main(["spiral-model", "--record", str(FIRST_CUT_PATH), "--output", str(generated)]) == 0
     assert "* Figures for nr_r = 3, w = 8, s = 2.5, outer = 110 (pitch p = 10.5), from the tool's" \
         in generated.read_text().splitlines()
-    (tmp_path / "hand").mkdir()
-    (tmp_path / "generated").mkdir()
     hand = run_subcircuit(tmp_path / "hand", "res_typ", FIRST_CUT, HAND_MODEL)
     assert hand["l1"] * 1e9 == pytest.approx(HAND_FILE["l_1ghz_nh"], rel=1e-5)
     assert hand["rdc"] == pytest.approx(HAND_FILE["rdc"], rel=1e-5)
     assert hand["r7"] == pytest.approx(HAND_FILE["r_7ghz"], rel=1e-5)
 
     figures = run_subcircuit(tmp_path / "generated", "res_typ", FIRST_CUT, generated)
-    for key in ("l1", "rdc", "r7", "q5"):
+    for key in ("l1", "rdc"):
         assert figures[key] == pytest.approx(hand[key], rel=0.005), key
+    line = spiral.model(FIRST_CUT, STACK)
+    scale = line.skin_ladder()[1] / (2 * line.skin_resistance() / (2 * math.pi * line.skin_hz))
+    assert scale < 0.6
+    assert figures["r7"] == pytest.approx(hand["rdc"] + (hand["r7"] - hand["rdc"]) * scale, rel=0.005)
 
 
 # PYTHON MODEL AGAINST THE SPICE MODEL
@@ -224,16 +262,38 @@ def test_python_model_against_spice(tmp_path, coil):
     assert line.dc_resistance() == pytest.approx(figures["rdc"], rel=1e-4)
 
 
-def test_python_model_with_the_files_crossing_count_against_spice(tmp_path):
-    n, w, p = LINE.turns, LINE.width_um, LINE.pitch_um
+# The record's coil has its skin ladder held by the internal inductance, and
+# the wide coil of 20 um has it below, so the model file's min() is held on
+# both sides
+WIDE = spiral.Coil.from_outer("square", 2, 20.0, 2.0, 180.0)
+
+
+@pytest.mark.parametrize("coil, bound", [(LINE, True), (WIDE, False)], ids=["record", "wide"])
+def test_python_model_with_the_files_crossing_count_against_spice(tmp_path, coil, bound):
+    n, w, p = coil.turns, coil.width_um, coil.pitch_um
     counted = w * p * ((n - 1) + (n - 1) ** 2 // 4)
-    line = spiral.model(LINE, STACK)
+    line = spiral.model(coil, STACK)
     line = dataclasses.replace(line, crossing=spiral.crossing_capacitance(counted, STACK))
-    figures = run_subcircuit(tmp_path, "res_typ")
+    wanted = 2 * line.skin_resistance() / (2 * math.pi * line.skin_hz)
+    assert (wanted > line.internal_inductance()) == bound
+    figures = run_subcircuit(tmp_path, "res_typ", coil)
     assert line.impedance(1e9).imag[0] / (2 * math.pi * 1e9) == pytest.approx(figures["l1"], rel=0.001)
     assert line.impedance(7e9).real[0] == pytest.approx(figures["r7"], rel=0.001)
     assert line.quality(5e9)[0] == pytest.approx(figures["q5"], rel=0.001)
     assert line.dc_resistance() == pytest.approx(figures["rdc"], rel=1e-4)
+
+
+# A dropped element line leaves a run that exits with 0 and prints every
+# figure, and so does a .control command on a vector that does not exist
+@pytest.mark.parametrize("change, message", [
+    (lambda text: text.replace("\n.ends inductor2", "\nrdropped LA LB\n.ends inductor2"), "instance line, ignored"),
+    (lambda text: text + ".control\nlet nothing = nosuch * 2\n.endc\n", r'RHS "nosuch \* 2" invalid'),
+])
+def test_run_with_an_error_line_fails(tmp_path, change, message):
+    model_file = tmp_path / "spiral.lib"
+    model_file.write_text(change((ROOT / "models" / "spiral.lib").read_text()))
+    with pytest.raises(pytest.fail.Exception, match=message):
+        run_subcircuit(tmp_path, "res_typ", model_file=model_file)
 
 
 def test_python_corners_against_spice(tmp_path):
@@ -249,6 +309,106 @@ def test_python_path_against_spice_at_other_turns(tmp_path, turns, outer_um):
     coil = spiral.Coil.from_outer("square", turns, 8.0, 2.5, outer_um)
     figures = run_subcircuit(tmp_path, "res_typ", coil)
     assert spiral.model(coil, STACK).dc_resistance() == pytest.approx(figures["rdc"], rel=1e-4)
+
+
+# SKIN LADDER
+def kit_default(device: str) -> spiral.Coil:
+    """The default geometry of the kit's inductor2 or inductor3 PCell, an octagon."""
+    code = (PCELLS / "inductors_code.py").read_text()
+    own = (PCELLS / f"{device}_code.py").read_text()
+    parts = code.split("if 'inductor2' in self.model :", 1)
+    if len(parts) != 2 or "else :" not in parts[1]:
+        pytest.fail("the kit's inductor PCell code has no branch for inductor2")
+    first, rest = parts[1].split("else :", 1)
+    branch = first if device == "inductor2" else rest.split("grid", 1)[0]
+    turns = re.search(r"defNr_t\s*=\s*(\d+)", branch)
+    count = re.search(r"^\s*NR\s*=\s*(\d+)", own, re.M)
+    if turns is None or count is None or turns.group(1) != count.group(1):
+        pytest.fail(f"the kit's {device} PCell gives no default turns, or two different ones")
+    return spiral.Coil("octagon", int(turns.group(1)), si(pcell_default(code, "defW")) * 1e6,
+                       si(pcell_default(code, "defS")) * 1e6, si(pcell_default(own, "DMIN")) * 1e6, where=device)
+
+
+@pytest.mark.parametrize("device, geometry", [("inductor2", (1, 2.0, 2.1, 15.48)),
+                                              ("inductor3", (2, 2.0, 2.1, 25.84))])
+def test_kit_default_geometry(device, geometry):
+    coil = kit_default(device)
+    assert (coil.turns, coil.width_um, coil.space_um, coil.inner_um) == pytest.approx(geometry)
+
+
+def test_internal_inductance_by_hand():
+    """The kit's default inductor2, one octagonal turn of 2 um with d = 15.48 um.
+
+    The centreline runs 8 tan(pi / 8) (15.48 + 2) = 57.92 um, so the
+    internal inductance is 4 pi e-7 * 57.92e-6 / (8 pi) = 2.896 pH.
+    """
+    model = spiral.model(kit_default("inductor2"), STACK)
+    assert sum(model.path.length_um.values()) == pytest.approx(57.92, abs=0.01)
+    assert model.internal_inductance() * 1e12 == pytest.approx(2.896, abs=0.001)
+
+
+@pytest.mark.parametrize("coil", [LINE, FIRST_CUT, WIDE, kit_default("inductor2"), kit_default("inductor3")],
+                         ids=["record", "first_cut", "wide", "inductor2", "inductor3"])
+def test_skin_ladder_within_internal_inductance(coil):
+    model = spiral.model(coil, STACK)
+    rx, lx = model.skin_ladder()
+    assert lx <= model.internal_inductance() * (1 + 1e-12)
+    assert rx == pytest.approx(2 * math.pi * model.skin_hz * lx)
+
+
+# The 1-turn coil's internal inductance is 8.2% of its L. With the ladder's
+# corner at 8 GHz, 61% of it is gone at 10 GHz, 5.02% of L.
+ONE_TURN_AT_10_GHZ = ("inductor2 is one turn of 2 um, whose internal inductance is 8.2% of L, and the ladder "
+                      "with its corner at 8 GHz takes 61% of that out at 10 GHz, 5.02% of L")
+
+
+@pytest.mark.parametrize("device, frequency", [
+    ("inductor2", 1e9), ("inductor2", 5e9),
+    pytest.param("inductor2", 10e9, marks=pytest.mark.xfail(strict=True, raises=AssertionError,
+                                                             reason=ONE_TURN_AT_10_GHZ)),
+    ("inductor3", 1e9), ("inductor3", 5e9), ("inductor3", 10e9),
+])
+def test_kit_default_inductance_follows_wheeler(device, frequency):
+    """L of the series branch at 1, 5 and 10 GHz within 5% of modified Wheeler.
+
+    The octagon is taken as the model's concentric turns, with the crossings
+    as bridges, which only sets the drawn path and so the resistance and the
+    internal inductance. The model file holds the square ring form only, so
+    these coils run on the Python model.
+    """
+    model = spiral.model(kit_default(device), STACK)
+    inductance = model.series(frequency).imag[0] / (2 * math.pi * frequency)
+    assert inductance == pytest.approx(model.inductance, rel=0.05)
+
+
+@pytest.mark.parametrize("share, bound", [(1 - 1e-6, False), (1 + 1e-6, True)])
+def test_skin_ladder_just_inside_and_past_the_bound(share, bound):
+    """Lx wanted at share times the internal inductance of 50 pH, at 8 GHz."""
+    omega = 2 * math.pi * 8e9
+    internal = 50e-12
+    added = share * internal * omega / 2
+    rx, lx = spiral.skin_ladder(added, internal, 8e9)
+    assert lx == pytest.approx(internal if bound else share * internal, rel=1e-12)
+    assert rx == pytest.approx(omega * lx, rel=1e-12)
+    ladder = rx * 1j * omega * lx / (rx + 1j * omega * lx)
+    assert ladder.real == pytest.approx(omega * internal / 2 if bound else added, rel=1e-9)
+    assert (ladder.real < added) == bound
+
+
+def test_skin_ladder_without_skin_loss():
+    assert spiral.skin_ladder(0.0, 50e-12, 8e9) == (0.0, 0.0)
+
+
+@pytest.mark.parametrize("added, internal, corner, message", [
+    (float("nan"), 50e-12, 8e9, "skin ladder dR: nan is not a finite number"),
+    (-0.1, 50e-12, 8e9, "skin ladder dR: -0.1 must be at least 0"),
+    (1.0, 0.0, 8e9, "skin ladder internal inductance: 0.0 must be above 0"),
+    (1.0, None, 8e9, "skin ladder internal inductance: None is not a number"),
+    (1.0, 50e-12, 0.0, "skin ladder corner: 0.0 must be above 0"),
+])
+def test_skin_ladder_refuses_a_garbled_input(added, internal, corner, message):
+    with pytest.raises(spiral.SpiralError, match=re.escape(message)):
+        spiral.skin_ladder(added, internal, corner)
 
 
 # CLOSED FORMS
