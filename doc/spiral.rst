@@ -130,10 +130,137 @@ at every corner, because Section 2.14 gives limits and not corners.
 The skin effect takes the form of Yue and Wong, "Physical Modeling of
 Spiral Inductors on Silicon" (IEEE Trans. Electron Devices, 2000), the
 section on the series resistance: R(f) / Rdc = (t / delta) / (1 - exp(-t /
-delta)), 3.10 on TopMetal2 and 2.21 on TopMetal1 at 8 GHz. As in the model
-file, a ladder Rx || Lx with its corner at 8 GHz carries twice that added
-resistance, and Lx is taken out of the main inductance. The Python model
-uses the same ladder, so that it and the SPICE file give the same figures.
+delta)), 3.10 on TopMetal2 and 2.21 on TopMetal1 at 8 GHz. For the line
+coil that adds dR = 2.29 ohm at 8 GHz.
+
+Skin ladder
+-----------
+
+The model carries the skin effect in a ladder Rx || Lx in series with the
+main inductance L - Lx, so that the inductance is L at low frequency and
+L - Lx far above the ladder's corner. The Python model and the model file
+compute the same ladder:
+
+- The corner is at 8 GHz, the top of the band, where the ladder adds
+  Rx / 2.
+- Lx would be 2 dR / (2 pi 8 GHz) for the ladder to add dR at its corner.
+- Lx is held to the conductor's internal inductance, because the skin
+  effect only removes the inductance of the field inside the conductor.
+  It is taken as a round wire's, mu0 l / (8 pi), over the drawn path on
+  both layers from outline to outline (the leads left out).
+- Rx = 2 pi 8 GHz Lx, which keeps the corner at 8 GHz.
+
+A ladder Rx || Lx adds at most pi f Lx at any frequency f, whatever Rx is,
+and a chain of such ladders adds at most pi f times the sum of their Lx.
+So where the internal inductance holds Lx, no choice of Rx brings the
+ladder up to dR, and the part of the skin loss above pi 8 GHz Lx is left
+out of the model. With 3 um of TopMetal2 at typical metal that is the case
+for widths below about 17 um. Because Lx is then set by the path length
+alone, the ladder is the same at every metal corner, and the spread of R
+at 7 GHz comes from Rdc. Below the corner the ladder's dR grows as f^2, not
+as sqrt(f), so it reads low at the bottom of the band.
+
+.. list-table::
+   :header-rows: 1
+
+   * - coil
+     - path (um)
+     - internal inductance (pH)
+     - 2 dR / (2 pi 8 GHz) (pH)
+     - Lx / L, before
+     - Lx / L, now
+   * - line coil, 3 turns, 10 / 2.0 um, 119.5 um
+     - 1072
+     - 53.6
+     - 91.0
+     - 8.4%
+     - 5.0%
+   * - kit's inductor2 default, octagon, 1 turn, 2 / 2.1 um, d = 15.48 um
+     - 57.9
+     - 2.90
+     - 26.6
+     - 76%
+     - 8.2%
+   * - kit's inductor3 default, octagon, 2 turns, 2 / 2.1 um, d = 25.84 um
+     - 211.7
+     - 10.6
+     - 97.1
+     - 45%
+     - 4.9%
+
+A figure below that names the figures command comes from this command,
+run in the project's folder at the commit named. It prints each coil's path
+length, mu0 l / (8 pi), L and the ladder's Rx and Lx, then at 1, 5, 7 and
+10 GHz the one port's R and L, the series branch's L and Q with each end,
+and the square coils' self-resonance with each end.
+
+::
+
+    .venv/bin/python -c '
+    import math
+    from leopard_ladder import record, spiral, stack
+    layers = stack.load("sizing/stack.toml")
+    coils = [spiral.Coil.from_record(record.load(path))
+             for path in ("sizing/twa.record.toml", "tests/cases/record_line_110.toml")]
+    coils += [spiral.Coil("octagon", 1, 2.0, 2.1, 15.48), spiral.Coil("octagon", 2, 2.0, 2.1, 25.84)]
+    for coil in coils:
+        model = spiral.model(coil, layers)
+        length = sum(model.path.length_um.values())
+        print(coil, length, spiral.MU0 * length * 1e-6 / (8 * math.pi), model.inductance, model.skin_ladder())
+        ends = (None, model.ends()[0], model.ends(shielded=False)[0])
+        for f in (1e9, 5e9, 7e9, 10e9):
+            z, series = model.impedance(f)[0], model.series(f)[0]
+            print(f / 1e9, z.real, z.imag / (2 * math.pi * f), series.imag / (2 * math.pi * f),
+                  *(model.quality(f, end=end)[0] for end in ends))
+        if coil.shape == "square":
+            print(*(model.self_resonance(end=end) for end in ends))
+    '
+
+The tables of this section give it at 7b9cb7c (before) and at f9c7b6d
+(now). For the line coil the ladder now adds 1.35 ohm at 8 GHz against the
+2.29 ohm of dR. Before, Lx followed dR alone, so that on the kit's narrow
+coils the ladder took most of the inductance out by the top of the band.
+
+The kit's default inductor2 and inductor3 are read from its PCell code,
+and are test cases of the ladder. Both are octagons. The Python model
+takes an octagon as concentric turns with each crossing as a TopMetal1
+bridge, which sets only the drawn path, so the resistance and the internal
+inductance, while L comes from the modified Wheeler form for octagons. The
+model file holds the square ring form only, so these coils run on the
+Python model alone. The test holds L of the series branch at 1, 5 and
+10 GHz within 5% of modified Wheeler. inductor2 misses at 10 GHz, where
+its L is 5.02% low. Its one turn of 2 um has an internal inductance of
+8.2% of L, and the ladder has taken 61% of that out at 10 GHz. The test
+keeps that case as an expected failure.
+
+.. list-table::
+   :header-rows: 1
+
+   * - coil
+     - modified Wheeler (pH)
+     - L, 1 GHz (pH)
+     - L, 5 GHz (pH)
+     - L, 10 GHz (pH)
+   * - inductor2, before
+     - 35.15
+     - 34.74
+     - 27.67
+     - 18.92
+   * - inductor2, now
+     - 35.15
+     - 35.10
+     - 34.33
+     - 33.38 (5.02% low, a listed miss)
+   * - inductor3, before
+     - 215.3
+     - 213.8
+     - 188.0
+     - 156.1
+   * - inductor3, now
+     - 215.3
+     - 215.1
+     - 212.3
+     - 208.8
 
 Capacitances and the line model's ends
 --------------------------------------
@@ -177,7 +304,7 @@ Q and self-resonance
 ``Model.impedance()`` gives the one port at LA with LB grounded, with the
 crossing capacitance across the coil and an end's branch at LA.
 ``Model.quality()`` and ``Model.self_resonance()`` follow from it. At
-typical metal the line spiral has:
+typical metal the line spiral has (figures command at f9c7b6d):
 
 .. list-table::
    :header-rows: 1
@@ -189,26 +316,49 @@ typical metal the line spiral has:
      - Q, shield end
      - Q, substrate end
    * - 1
-     - 1.38
+     - 1.35
      - 1.080
-     - 4.93
-     - 4.92
-     - 4.92
+     - 5.03
+     - 5.03
+     - 5.03
    * - 5
-     - 2.62
-     - 1.061
-     - 12.73
-     - 12.44
-     - 12.21
+     - 2.09
+     - 1.072
+     - 16.14
+     - 15.78
+     - 15.34
    * - 7
-     - 3.36
-     - 1.052
-     - 13.78
-     - 13.18
-     - 12.88
+     - 2.53
+     - 1.069
+     - 18.60
+     - 17.78
+     - 17.08
 
-The self-resonance is 71 GHz with the crossing capacitance alone, 31 GHz
-with half the shield capacitance at LA, and 44 GHz with the substrate end.
+The self-resonance is 69 GHz with the crossing capacitance alone, 30.5 GHz
+with half the shield capacitance at LA, and 43 GHz with the substrate end.
+
+The skin ladder's bound changed the line coil's figures as below (coil
+only, at typical metal, figures command at 7b9cb7c and at f9c7b6d). The
+resistance at 7 GHz fell by 25%, and Q at 5 GHz rose by 27%.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - before, 7b9cb7c
+     - now, f9c7b6d
+   * - L, 1 GHz (nH)
+     - 1.0796
+     - 1.0802
+   * - R, 7 GHz (ohm)
+     - 3.358
+     - 2.527
+   * - L, 7 GHz (nH)
+     - 1.0522
+     - 1.0688
+   * - Q, 5 GHz
+     - 12.73
+     - 16.14
 
 Spiral sizing
 -------------
@@ -237,7 +387,8 @@ stops at 4 turns, which can't reach 9 nH in 260 um, so the feed is sized as
 the model's octagonal coil with one underpass, 4 to 8 turns, 6 to 20 um
 wide, and its form is still to be drawn.
 
-The run of 2026-12-22 gave:
+``leopard-ladder spirals`` at f9c7b6d gives the same picks as the run of
+2026-12-22 before the skin ladder's bound, with these figures:
 
 .. list-table::
    :header-rows: 1
@@ -258,11 +409,11 @@ The run of 2026-12-22 gave:
      - 1.31 (1.65)
      - 5.09 (6.51)
    * - Q at 5 GHz over the shield
-     - 12.44
+     - 15.78
      -
    * - self-resonance over the shield (GHz)
-     - 31.0
-     - 5.81
+     - 30.5
+     - 5.79
    * - lowest abs(Z) from 1 to 8 GHz (ohm)
      -
      - 59.7
@@ -270,9 +421,10 @@ The run of 2026-12-22 gave:
      -
      - 0.305 (0.391)
 
-The first cut of the line coil (8 um wide, 2.5 um space, 110 um) had
-Q = 10.24 at 5 GHz. The feed's drop is close to the plan's estimate
-(0.29 V at typical and 0.48 V at the maximum sheet resistance). The feed
+The first cut of the line coil (8 um wide, 2.5 um space, 110 um) has
+Q = 14.05 at 5 GHz over the shield (figures command at f9c7b6d). The
+feed's drop is close to the plan's estimate (0.29 V at typical and 0.48 V
+at the maximum sheet resistance). The feed
 resonates at 5.8 GHz, inside the band. Its lowest impedance in the band is
 at 1 GHz, and above the resonance it stays above 500 ohm up to 8 GHz.
 
@@ -286,7 +438,10 @@ name, ports and parameters that the kit's LVS deck reads (inductor2 with
 w, s, d and nr_r). The header keeps the reasoning of the hand-written file,
 with its figures computed for the record's line spiral. The writer refuses
 the record if the subcircuit's own count of the path differs from the drawn
-centreline.
+centreline. The writer leaves ``models/spiral.lib`` as it is when the new
+text is the same, so that make does not rebuild what reads it, and it says
+whether it wrote the file or left it unchanged. A template that is not
+UTF-8 text is refused with its name.
 
 The hand-written file was worked out for the first cut's coil (3 turns of
 8 um at 2.5 um in 110 um). For that coil the generated file differs from it
@@ -300,11 +455,16 @@ in these points:
 - The header's oxide figure counts the leads to the cell edge (7876 um^2
   of TopMetal2, 32.2 fF) where the hand file counted them to the IND edge
   (7844 um^2, 32.0 fF), because Magic extracts the whole cell.
+- The skin ladder's Lx is held to the internal inductance, 50.6 pH for
+  this coil against the hand file's 108.6 pH, and Rx follows Lx with the
+  corner kept at 8 GHz.
 
-At res_typ ngspice gives the file generated from the first cut's record,
-called with the first cut's coil, L = 1.078628 nH at 1 GHz against
-1.078630 nH, R = 1.621497 ohm at DC as before and 4.04129 ohm at 7 GHz as
-before, so the two agree to 2 ppm.
+The hand file gives 1.078630 nH at 1 GHz, 1.621497 ohm at DC and
+4.04129 ohm at 7 GHz at res_typ in ngspice. The generated file agrees with
+it at 1 GHz and at DC. At 7 GHz its ladder adds 0.466 times as much, and
+the Python model gives 2.760 ohm (figures command at f9c7b6d). The test
+holds the generated file's R at 7 GHz to the hand file's ladder scaled by
+that ratio.
 
 Checks
 ------
@@ -318,16 +478,40 @@ Checks
    * - ``sizing/stack.toml`` and ``models/spiral.lib`` are current
      - equal text
      - ``test_stack_file_is_current``, ``test_model_file_is_current``
+   * - writer leaves an unchanged file and its time, refuses a template
+       with a Latin-1 byte
+     - equal time, SpiralError naming the file
+     - ``test_unchanged_model_file_keeps_its_time``,
+       ``test_template_that_is_not_utf8``
    * - generated file against the hand file, ngspice at res_typ, first
-       cut's coil
+       cut's coil (L at 1 GHz and DC, and R at 7 GHz against the hand
+       file's scaled ladder)
      - 0.5%
      - ``test_generated_file_matches_the_hand_file``
    * - Python model against the SPICE file (L at 1 GHz, R at 7 GHz, Q at
-       5 GHz), first cut's coil, and the record's coil with the file's
-       count of the crossings
+       5 GHz), first cut's coil, and with the file's count of the
+       crossings the record's coil (ladder held by the internal
+       inductance) and a 2-turn coil of 20 um (ladder below it)
      - 0.1%
      - ``test_python_model_against_spice``,
        ``test_python_model_with_the_files_crossing_count_against_spice``
+   * - skin ladder's Lx at most mu0 l / (8 pi) of the drawn path, five
+       coils
+     - 1e-12
+     - ``test_skin_ladder_within_internal_inductance``
+   * - skin ladder with the wanted Lx 1 ppm below and 1 ppm above the
+       internal inductance, and a garbled input
+     - 1e-12
+     - ``test_skin_ladder_just_inside_and_past_the_bound``,
+       ``test_skin_ladder_refuses_a_garbled_input``
+   * - internal inductance of the kit's inductor2 against a hand
+       calculation (2.896 pH)
+     - 0.001 pH
+     - ``test_internal_inductance_by_hand``
+   * - L of the kit's default inductor2 and inductor3 at 1, 5 and 10 GHz
+       against modified Wheeler (inductor2 at 10 GHz a listed miss)
+     - 5%
+     - ``test_kit_default_inductance_follows_wheeler``
    * - modified Wheeler against current sheet
      - 3%
      - ``test_closed_forms_agree``
@@ -348,7 +532,11 @@ The hand calculations of the tests (closed forms, oxide, crossing and
 substrate capacitance, Q well below the skin corner) are worked out for the
 first cut's coil, which a copy of the sizing record among the test cases
 keeps. The checks of the built coil and of the model file follow the
-record.
+record. The tests' ngspice runs of the spiral model and of the gain cell's
+views go through the tool's runner, which fails a run on an error line in
+its output as well as on its exit status. A test of each of their helpers
+feeds it a dropped element line and a .control command on a vector that
+does not exist.
 
 The kit's default inductor3 (2 turns of 2 um at 2.1 um, d = 25.84 um) has
 a PCell estimate of 221.5 pH and 1.386 ohm. Our octagonal model gives
