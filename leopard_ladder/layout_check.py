@@ -1,6 +1,7 @@
 from __future__ import annotations
 
 import argparse
+import math
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -15,10 +16,22 @@ from .coil_check import IND, TOP_METAL2, read_cell
 ACTIV = (1, 0)
 GATPOLY = (5, 0)
 CONT = (6, 0)
+NSD = (7, 0)
 PSD = (14, 0)
+RES = (24, 0)
+SALBLOCK = (28, 0)
 NWELL = (31, 0)
 MIM = (36, 0)
+THICK_GATE_OX = (44, 0)
+POLY_RES = (128, 0)
 VMIM = (129, 0)
+
+# GUARD RING BOUNDS
+# SG13G2 Layout Rules, section 3.1 (grid), 5.14 (Cont) and 5.19 (Via1).
+# layout/gain_cell.tcl draws 0.50 um of diffusion under a 2.0 um strap.
+RING_DIFFUSION_MIN_UM = 0.30            # one contact row: Cnt.a 0.16 and Cnt.c 0.07 on both sides
+RING_STRAP_MIN_UM = 0.25                # one Via1 row: V1.a 0.19, V1.c 0.01 and the endcap V1.c1 0.05
+DEVICE_TOLERANCE_UM = 0.005             # the drawing grid; a difference of this much or more fails
 
 
 @dataclass(frozen=True)
@@ -351,12 +364,161 @@ def check_shield(gds_path: str | Path, record: dict, cell_name: str) -> Result:
 
 
 # GUARD RING
-def _ring_figures(ring: db.Polygon, dbu: float) -> tuple[db.Box, float]:
-    """The ring's outer box and its narrowest side, from its hull and its hole."""
+def _ring_figures(ring: db.Polygon) -> tuple[db.Box, int]:
+    """The ring's outer box and its least width anywhere along it, in database units."""
     outer = ring.bbox()
     hole = db.Polygon([point for point in ring.each_point_hole(0)]).bbox()
-    narrowest = min(hole.left - outer.left, outer.right - hole.right, hole.bottom - outer.bottom, outer.top - hole.top)
-    return outer, narrowest * dbu
+    across = min(hole.left - outer.left, outer.right - hole.right, hole.bottom - outer.bottom, outer.top - hole.top)
+    pairs = db.Region(ring).width_check(across + 1)
+    return outer, min([across] + [pair.distance() for pair in pairs.each()])
+
+
+def _narrow(ring: db.Polygon, bound_um: float, dbu: float) -> db.EdgePairs:
+    """The places where a ring is narrower than a bound."""
+    return db.Region(ring).width_check(int(round(bound_um / dbu)))
+
+
+# RECORD DEVICES
+# Each device of the record's [cell] table is found as the kit's LVS deck
+# derives it: an nmos gate is GatPoly over Activ outside pSD, thick-oxide for
+# sg13_hv_nmos, an rsil body is PolyRes in RES outside pSD, nSD and SalBlock,
+# and a cap_cmim is its MIM plate, whose W runs along x as the kit's Magic
+# generator draws it.
+@dataclass(frozen=True)
+class Device:
+    part: str
+    device: str
+    count: int                          # gates for a transistor, else one
+    width: int                          # of one gate, body or plate, in database units
+    length: int
+
+
+UNITS = {"sg13_lv_nmos": ("gate", "gates"), "sg13_hv_nmos": ("gate", "gates"), "rsil": ("body", "bodies"),
+         "cap_cmim": ("MIM plate", "MIM plates")}
+FINGERED = ("sg13_lv_nmos", "sg13_hv_nmos")
+
+
+def _record_devices(record: dict, dbu: float) -> list[Device]:
+    devices = []
+    seen = {}
+    for part, table in record["cell"].items():
+        if not isinstance(table, dict) or "device" not in table:
+            continue
+        where = f"sizing record's cell.{part}"
+        device = table["device"]
+        if device not in UNITS:
+            raise LayoutCheckError(f"{where}.device {device!r} is not a device that the ring check can find, "
+                                   f"expected one of {', '.join(UNITS)}")
+        if device in seen:
+            raise LayoutCheckError(f"{where} and cell.{seen[device]} are both {device}, which the ring check cannot "
+                                   "tell apart")
+        seen[device] = part
+        fields = ("width_um", "length_um", "fingers") if device in FINGERED else ("width_um", "length_um")
+        values = {}
+        for field in fields:
+            value = table.get(field)
+            whole = field == "fingers"
+            if (isinstance(value, bool) or not isinstance(value, int if whole else (int, float))
+                    or not math.isfinite(value) or value <= 0):
+                kind = "a whole number of at least 1" if whole else "a finite number above zero"
+                raise LayoutCheckError(f"{where}.{field} is {value!r}, not {kind}, so the devices inside the "
+                                       "guard ring are not checked")
+            values[field] = value
+        count = values.get("fingers", 1)
+        devices.append(Device(part, device, count, int(round(values["width_um"] / count / dbu)),
+                              int(round(values["length_um"] / dbu))))
+    if not devices:
+        raise LayoutCheckError("sizing record's [cell] table names no device, so the devices inside the guard ring "
+                               "are not checked")
+    return devices
+
+
+def _counted(count: int, device: str) -> str:
+    singular, plural = UNITS[device]
+    return f"{count} {singular if count == 1 else plural}"
+
+
+def _drawn(layout: db.Layout, cell: db.Cell, device: str) -> tuple[db.Region, db.Region]:
+    """A device's shapes, and what lies at its ends: source and drain, or the resistor's heads."""
+    activ = _region(layout, cell, ACTIV)
+    poly = _region(layout, cell, GATPOLY)
+    if device in FINGERED:
+        gates = (activ & poly) - _region(layout, cell, PSD)
+        thick = _region(layout, cell, THICK_GATE_OX)
+        return (gates & thick if device == "sg13_hv_nmos" else gates - thick), activ - poly
+    if device == "rsil":
+        excluded = _region(layout, cell, PSD) + _region(layout, cell, NSD) + _region(layout, cell, SALBLOCK)
+        body = (_region(layout, cell, POLY_RES) & _region(layout, cell, RES)) - excluded
+        return body, poly.interacting(body) - body
+    return _region(layout, cell, MIM), db.Region()
+
+
+def _size(polygon: db.Polygon, ends: db.Region, device: str) -> tuple[int, int] | None:
+    """W and L of one gate, body or plate, or None where the shape gives no single pair."""
+    if not polygon.is_box():
+        return None
+    box = polygon.bbox()
+    if device == "cap_cmim":
+        return box.width(), box.height()
+
+    def touched(edge: db.Box) -> bool:
+        return not (ends & db.Region(edge)).is_empty()
+
+    along_x = (touched(db.Box(box.left - 1, box.bottom, box.left, box.top))
+               or touched(db.Box(box.right, box.bottom, box.right + 1, box.top)))
+    along_y = (touched(db.Box(box.left, box.bottom - 1, box.right, box.bottom))
+               or touched(db.Box(box.left, box.top, box.right, box.top + 1)))
+    if along_x == along_y:
+        return None
+    return (box.height(), box.width()) if along_x else (box.width(), box.height())
+
+
+def _devices_in_ring(layout: db.Layout, cell: db.Cell, ring: db.Polygon, devices: list[Device]) -> tuple[list[str], str]:
+    dbu = layout.dbu
+    name = cell.name
+    tolerance = int(round(DEVICE_TOLERANCE_UM / dbu))
+    within = _hull(ring) - db.Region(ring)
+
+    failures = []
+    found = []
+    for device in devices:
+        unit = UNITS[device.device][0]
+        label = f"the record's cell.{device.part} ({device.device})"
+        shapes, ends = _drawn(layout, cell, device.device)
+        if shapes.is_empty():
+            failures.append(f"{name}: no {unit} of {label} is drawn")
+            continue
+        inside = shapes.inside(within)
+        outside = shapes - inside
+        if not outside.is_empty():
+            failures.append(f"{name}: {_counted(outside.count(), device.device)} of {label} near "
+                            f"{_where(outside, dbu)} outside the guard ring")
+        if inside.count() != device.count:
+            failures.append(f"{name}: {_counted(inside.count(), device.device)} of {label} inside the guard ring, "
+                            f"the record gives {device.count}")
+
+        odd = []
+        off = []
+        for polygon in inside.each():
+            size = _size(polygon, ends, device.device)
+            if size is None:
+                odd.append(polygon)
+            elif abs(size[0] - device.width) >= tolerance or abs(size[1] - device.length) >= tolerance:
+                off.append((polygon, size))
+        if odd:
+            shape = "is not a rectangle" if len(odd) == 1 else "are not rectangles"
+            failures.append(f"{name}: {len(odd)} of {_counted(inside.count(), device.device)} of {label} {shape} "
+                            "with ends on two opposite sides, so W and L are not measured, one near "
+                            f"{_where(odd[0].bbox(), dbu)}")
+        if off:
+            polygon, (width, length) = off[0]
+            verb = "is" if len(off) == 1 else "are"
+            failures.append(f"{name}: {len(off)} of {_counted(inside.count(), device.device)} of {label} {verb} off "
+                            f"the record's {device.width * dbu:.3f} by {device.length * dbu:.3f} um (W by L) by "
+                            f"{DEVICE_TOLERANCE_UM} um or more, one is {width * dbu:.3f} by {length * dbu:.3f} um near "
+                            f"{_where(polygon.bbox(), dbu)}")
+        found.append(f"{_counted(inside.count(), device.device)} of cell.{device.part}")
+    return failures, ", ".join(found)
 
 
 def check_ring(gds_path: str | Path, record: dict, cell_name: str) -> Result:
@@ -365,6 +527,7 @@ def check_ring(gds_path: str | Path, record: dict, cell_name: str) -> Result:
     layout, cell = _read(gds_path, cell_name)
     dbu = layout.dbu
     name = cell.name
+    recorded = _record_devices(record, dbu)
 
     activ = _region(layout, cell, ACTIV)
     poly = _region(layout, cell, GATPOLY)
@@ -391,7 +554,15 @@ def check_ring(gds_path: str | Path, record: dict, cell_name: str) -> Result:
     if len(rings) > 1:
         failures.append(f"{name}: {len(rings)} ptap rings around the devices, the record gives one for each gain cell")
     ring = rings[0]
-    outer, diffusion_um = _ring_figures(ring, dbu)
+    outer, diffusion = _ring_figures(ring)
+    narrow = _narrow(ring, RING_DIFFUSION_MIN_UM, dbu)
+    if not narrow.is_empty():
+        failures.append(f"{name}: the guard ring's diffusion is {diffusion * dbu:.3f} um wide near "
+                        f"{_where(narrow.bbox(), dbu)}, below the {RING_DIFFUSION_MIN_UM:.3f} um of one contact row")
+
+    # RECORD DEVICES
+    device_failures, inside = _devices_in_ring(layout, cell, ring, recorded)
+    failures += device_failures
 
     # CONTACTS
     contacts = _region(layout, cell, CONT).inside(db.Region(ring))
@@ -410,14 +581,18 @@ def check_ring(gds_path: str | Path, record: dict, cell_name: str) -> Result:
     if not bare.is_empty():
         failures.append(f"{name}: guard ring contacts near {_where(bare, dbu)} have no Metal1 over them")
     band = metal1.interacting(contacts)
-    band_um = 0.0
+    band_width = 0
     if band.count() > 1:
         failures.append(f"{name}: the guard ring's contacts sit on {band.count()} separate Metal1 pieces, so its "
                         "metal band is not one closed loop")
     elif band.count() == 1:
         piece = next(iter(band.each()))
         if _encloses(piece, devices):
-            band_um = _ring_figures(piece, dbu)[1]
+            band_width = _ring_figures(piece)[1]
+            narrow = _narrow(piece, RING_STRAP_MIN_UM, dbu)
+            if not narrow.is_empty():
+                failures.append(f"{name}: the guard ring's Metal1 band is {band_width * dbu:.3f} um wide near "
+                                f"{_where(narrow.bbox(), dbu)}, below the {RING_STRAP_MIN_UM:.3f} um of one Via1 row")
         else:
             failures.append(f"{name}: the guard ring's Metal1 band near {_where(band, dbu)} is open, not one closed "
                             "loop around the devices")
@@ -433,8 +608,9 @@ def check_ring(gds_path: str | Path, record: dict, cell_name: str) -> Result:
 
     sides = ", ".join(f"{per_side[side]} {side}" for side in SIDES)
     summary = (f"{name}: one ptap guard ring of {outer.width() * dbu:.3f} by {outer.height() * dbu:.3f} um around "
-               f"the devices, diffusion {diffusion_um:.3f} um wide with {contacts.count()} contacts ({sides}), "
-               f"Metal1 band {band_um:.3f} um wide and closed, joined in metal to the {GROUND} label")
+               f"{inside}, diffusion {diffusion * dbu:.3f} um wide (bound {RING_DIFFUSION_MIN_UM:.3f}) with "
+               f"{contacts.count()} contacts ({sides}), Metal1 band {band_width * dbu:.3f} um wide (bound "
+               f"{RING_STRAP_MIN_UM:.3f}) and closed, joined in metal to the {GROUND} label")
     return Result(failures, summary)
 
 

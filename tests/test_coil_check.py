@@ -390,6 +390,114 @@ def test_record_mismatch_fails(built, sizing, field, step, words):
     assert any(words in failure for failure in failures), failures
 
 
+# LIMITS OF THE RECORD COMPARISON
+# A difference of 0.010 um or more fails. The built GDS is written in
+# database units of 0.001 um, so the offsets of 9, 10 and 11 nm below are
+# whole database units that the edits can draw. They are off the kit's 5 nm
+# drawing grid, which the check does not need.
+LIMIT_CASES = [(0.009, True), (0.010, False), (0.011, False)]
+
+
+def test_built_spiral_database_unit(built):
+    layout = db.Layout()
+    layout.read(str(built))
+    assert layout.dbu == pytest.approx(0.001)
+
+
+# The record's outer size or inner diameter moved alone. The inner diameter
+# follows the turn width 2 n times over, so a width change of step / 2n,
+# far inside the width limit, moves it alone or keeps it.
+@pytest.mark.parametrize("size", ["outer size", "inner diameter"])
+@pytest.mark.parametrize("sign", [1, -1])
+@pytest.mark.parametrize("step, passes", LIMIT_CASES)
+def test_size_limit(built, sizing, size, sign, step, passes):
+    line = sizing["spiral"]["line"]
+    nudge = sign * step / (2 * line["turns"])
+    if size == "outer size":
+        changed = with_line(sizing, outer_um=line["outer_um"] + sign * step, width_um=line["width_um"] + nudge)
+    else:
+        changed = with_line(sizing, width_um=line["width_um"] - nudge)
+    assert record.inner_diameter_um(changed["spiral"]["line"]) == pytest.approx(
+        record.inner_diameter_um(line) + (0 if size == "outer size" else sign * step), abs=1e-9)
+
+    failures = failures_of(built, changed)
+    if passes:
+        assert failures == []
+    else:
+        other = "inner diameter" if size == "outer size" else "outer size"
+        assert any(f"the {size} across is" in failure for failure in failures), failures
+        assert any(f"the {size} up is" in failure for failure in failures), failures
+        assert not any(other in failure for failure in failures), failures
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+@pytest.mark.parametrize("step, passes", LIMIT_CASES)
+def test_outer_size_limit_of_the_record(built, sizing, sign, step, passes):
+    line = sizing["spiral"]["line"]
+    failures = failures_of(built, with_line(sizing, outer_um=line["outer_um"] + sign * step))
+    if passes:
+        assert failures == []
+    else:
+        for size in ("outer size across", "outer size up", "inner diameter across", "inner diameter up"):
+            assert any(size in failure for failure in failures), failures
+
+
+# The innermost turn widened into the coil's middle (sign +1) or notched
+# from it (sign -1) where the ray crosses it. The bottom ray runs halfway
+# between the innermost ring's inner edge and the outer lead's left edge. A
+# widening is 12 um long and a notch 3 um, because the width check takes a
+# shorter widening and the space check a shorter notch as a fault of its own.
+def ray_edit(ring: Ring, side: str, sign: int, step: float):
+    edge = ring.a(ring.turns - 1) - ring.h
+    down_x = (-(ring.g + ring.w) - edge) / 2
+    if sign > 0:
+        box = {"left": (-edge, -6, -edge + step, 6),
+               "right": (edge - step, -6, edge, 6),
+               "top": (-6, edge - step, 6, edge),
+               "bottom": (-edge, -edge, -edge + 12, -edge + step)}[side]
+        return add_at(coil_check.TOP_METAL2, box)
+    box = {"left": (-edge - step, -1.5, -edge + 0.1, 1.5),
+           "right": (edge - 0.1, -1.5, edge + step, 1.5),
+           "top": (-1.5, edge - 0.1, 1.5, edge + step),
+           "bottom": (down_x - 1.5, -edge - step, down_x + 1.5, -edge + 0.1)}[side]
+    return cut_at(coil_check.TOP_METAL2, box)
+
+
+@pytest.mark.parametrize("side", ["left", "right", "top", "bottom"])
+@pytest.mark.parametrize("sign", [1, -1])
+@pytest.mark.parametrize("step, passes", LIMIT_CASES)
+def test_turn_width_limit(built, sizing, ring, tmp_path, side, sign, step, passes):
+    failures = failures_of(edited(built, tmp_path, ray_edit(ring, side, sign, step)), sizing)
+    if passes:
+        assert failures == []
+    else:
+        drawn = ring.w + sign * step
+        words = f"on the {side} side turn {ring.turns} is {drawn:.3f} um wide, the record {ring.w:.3f}"
+        assert any(words in failure for failure in failures), failures
+
+
+# A notch 3 um long in the inner edge of the outer ring's top side, away
+# from the top ray, or in the top edge of jumper 0's run under the outer
+# ring, away from the bottom ray
+@pytest.mark.parametrize("layer, label", [
+    (coil_check.TOP_METAL2, "the coil's TopMetal2"),
+    (coil_check.TOP_METAL1, "the jumpers' TopMetal1"),
+])
+@pytest.mark.parametrize("depth, passes", [(0.009, True), (0.010, False)])
+def test_narrowing_limit(built, sizing, ring, tmp_path, layer, label, depth, passes):
+    if layer == coil_check.TOP_METAL2:
+        edge = ring.a(0) - ring.h
+        box = (20, edge - 0.1, 23, edge + depth)
+    else:
+        edge = -ring.a(0) + ring.h
+        box = (1, edge - depth, 4, edge + 0.1)
+    failures = failures_of(edited(built, tmp_path, cut_at(layer, box)), sizing)
+    if passes:
+        assert failures == []
+    else:
+        assert len(failures) == 1 and f"{label} is narrower than {ring.w:.3f} um" in failures[0], failures
+
+
 @pytest.mark.parametrize("shift", [0.5, -0.5])
 def test_opening_against_the_record(built, sizing, ring, tmp_path, shift):
     # Ring 1's right end moved by half a micron, the opening narrower or wider

@@ -23,6 +23,7 @@ VIA1 = layout_check.METAL1.via_above
 NO_SHIELD = "has no patterned ground shield"
 NO_RING = "has no closed guard ring"
 NOT_JOINED = "not joined in metal to the VSS label"
+SIDES = ("bottom", "right", "top", "left")
 ALONG = "run along the coil current"
 
 
@@ -192,8 +193,8 @@ def test_built_spiral_passes(spiral, sizing):
 def test_built_gain_cell_passes(gain_cell, sizing):
     result = layout_check.check(gain_cell, sizing, GAIN_CELL)
     assert result.failures == []
-    assert "diffusion 0.500 um wide" in result.summary
-    assert "Metal1 band 2.000 um wide and closed" in result.summary
+    assert "diffusion 0.500 um wide (bound 0.300)" in result.summary
+    assert "Metal1 band 2.000 um wide (bound 0.250) and closed" in result.summary
 
 
 def test_main_passes_both_layouts(spiral, gain_cell, capsys):
@@ -630,6 +631,221 @@ def test_ring_width_when_every_side_is_wider(gain_cell, sizing, tmp_path):
     boxes = band(cell_box(gain_cell).enlarged(-0.5, -0.5), 0.2)
     path = edited(gain_cell, tmp_path, both(add(layout_check.ACTIV, *boxes), add(layout_check.PSD, *boxes)))
     assert "diffusion 0.700 um wide" in layout_check.check(path, sizing, GAIN_CELL).summary
+
+
+# RING WIDTH BOUNDS
+# A stretch of one side, 5 um long at a third of the side, narrowed from the
+# ring's inner edge to the width given. Its contacts and Via1 cuts are taken
+# out, so that only the width differs. The bound is held to one database
+# unit (0.001 um): width_check sees the width on the database grid, not on
+# the kit's 5 nm drawing grid.
+DIFFUSION_UM = 0.5                      # as layout/gain_cell.tcl draws the ring
+STRAP_UM = 2.0
+
+
+def stretch(outline: db.DBox, side: str, depth: float) -> db.DBox:
+    """The stretch of one side from depth inside the cell's edge to its inner edge at the given depth."""
+    x = outline.left + outline.width() / 3
+    y = outline.bottom + outline.height() / 3
+    return {
+        "bottom": db.DBox(x, outline.bottom, x + 5, outline.bottom + depth),
+        "top": db.DBox(x, outline.top - depth, x + 5, outline.top),
+        "left": db.DBox(outline.left, y, outline.left + depth, y + 5),
+        "right": db.DBox(outline.right - depth, y, outline.right, y + 5),
+    }[side]
+
+
+def narrowed(path: Path, layer: tuple[int, int], side: str, drawn: float, width: float):
+    outline = cell_box(path)
+    whole = stretch(outline, side, drawn)
+    kept = stretch(outline, side, width)
+    taken = {"bottom": db.DBox(whole.left, kept.top, whole.right, whole.top),
+             "top": db.DBox(whole.left, whole.bottom, whole.right, kept.bottom),
+             "left": db.DBox(kept.right, whole.bottom, whole.right, whole.top),
+             "right": db.DBox(whole.left, whole.bottom, kept.left, whole.top)}[side]
+    clear = whole.enlarged(0.5, 0.5)
+    return both(cut(layer, taken), erase_inside(layout_check.CONT, clear), erase_inside(VIA1, clear))
+
+
+@pytest.mark.parametrize("side", SIDES)
+@pytest.mark.parametrize("width, passes", [(0.300, True), (0.299, False)])
+def test_ring_diffusion_limit(gain_cell, sizing, tmp_path, side, width, passes):
+    path = edited(gain_cell, tmp_path, narrowed(gain_cell, layout_check.ACTIV, side, DIFFUSION_UM, width))
+    result = layout_check.check(path, sizing, GAIN_CELL)
+    if passes:
+        assert result.failures == []
+        assert f"diffusion {width:.3f} um wide (bound 0.300)" in result.summary
+    else:
+        assert len(result.failures) == 1, result.failures
+        assert f"the guard ring's diffusion is {width:.3f} um wide near" in result.failures[0]
+        assert "below the 0.300 um of one contact row" in result.failures[0]
+
+
+@pytest.mark.parametrize("side", SIDES)
+@pytest.mark.parametrize("width, passes", [(0.250, True), (0.249, False)])
+def test_ring_strap_limit(gain_cell, sizing, tmp_path, side, width, passes):
+    path = edited(gain_cell, tmp_path, narrowed(gain_cell, METAL1, side, STRAP_UM, width))
+    result = layout_check.check(path, sizing, GAIN_CELL)
+    if passes:
+        assert result.failures == []
+        assert f"Metal1 band {width:.3f} um wide (bound 0.250) and closed" in result.summary
+    else:
+        assert len(result.failures) == 1, result.failures
+        assert f"the guard ring's Metal1 band is {width:.3f} um wide near" in result.failures[0]
+        assert "below the 0.250 um of one Via1 row" in result.failures[0]
+
+
+def test_ring_bounds_from_the_layout_rules():
+    # Cnt.a + 2 Cnt.c and V1.a + V1.c + V1.c1, below what the generator draws
+    assert layout_check.RING_DIFFUSION_MIN_UM == pytest.approx(0.16 + 2 * 0.07)
+    assert layout_check.RING_STRAP_MIN_UM == pytest.approx(0.19 + 0.01 + 0.05)
+    assert layout_check.RING_DIFFUSION_MIN_UM < DIFFUSION_UM and layout_check.RING_STRAP_MIN_UM < STRAP_UM
+
+
+# RECORD DEVICES IN THE RING
+PARTS = {
+    "common_source": ("sg13_lv_nmos", "gates"),
+    "cascode": ("sg13_hv_nmos", "gates"),
+    "gate_resistor": ("rsil", "body"),
+    "cascode_decoupling": ("cap_cmim", "MIM plate"),
+}
+
+
+def test_built_gain_cell_holds_the_record_devices(gain_cell, sizing):
+    cell = sizing["cell"]
+    summary = layout_check.check(gain_cell, sizing, GAIN_CELL).summary
+    assert (f"around {cell['common_source']['fingers']} gates of cell.common_source, {cell['cascode']['fingers']} "
+            "gates of cell.cascode, 1 body of cell.gate_resistor, 1 MIM plate of cell.cascode_decoupling,") in summary
+
+
+# The record's size moved against the built cell: a transistor's by the
+# step on each finger, the resistor's and the capacitor's by the step.
+@pytest.mark.parametrize("part", PARTS)
+@pytest.mark.parametrize("field", ["width_um", "length_um"])
+@pytest.mark.parametrize("sign", [1, -1])
+@pytest.mark.parametrize("step, passes", [(0.004, True), (0.005, False)])
+def test_record_device_size_limit(gain_cell, sizing, part, field, sign, step, passes):
+    table = sizing["cell"][part]
+    fingers = table.get("fingers", 1) if field == "width_um" else 1
+    changed = with_fields(sizing, f"cell.{part}", **{field: table[field] + sign * step * fingers})
+    failures = failures_of(gain_cell, changed)
+    if passes:
+        assert failures == []
+    else:
+        device = PARTS[part][0]
+        verb = "are" if "fingers" in table else "is"
+        assert len(failures) == 1, failures
+        assert f"of the record's cell.{part} ({device}) {verb} off the record's" in failures[0]
+
+
+@pytest.mark.parametrize("part", ["common_source", "cascode"])
+@pytest.mark.parametrize("change", [-1, 1])
+def test_finger_count_against_the_record(gain_cell, sizing, part, change):
+    # The width a finger kept, so that only the count differs
+    table = sizing["cell"][part]
+    fingers = table["fingers"] + change
+    changed = with_fields(sizing, f"cell.{part}", fingers=fingers, width_um=table["width_um"] / table["fingers"] * fingers)
+    failures = failures_of(gain_cell, changed)
+    device = PARTS[part][0]
+    assert failures == [f"{GAIN_CELL}: {table['fingers']} gates of the record's cell.{part} ({device}) inside the "
+                        f"guard ring, the record gives {fingers}"]
+
+
+@pytest.mark.parametrize("part, layers", [
+    ("cascode_decoupling", [layout_check.MIM]),
+    ("gate_resistor", [layout_check.POLY_RES, layout_check.RES]),
+])
+def test_record_device_outside_the_ring(gain_cell, sizing, tmp_path, part, layers):
+    # A second plate or body 3 um left of the cell, which the ring's search
+    # for transistors and resistors (Activ and GatPoly) does not look at
+    outline = cell_box(gain_cell)
+    box = db.DBox(outline.left - 8, 20, outline.left - 3, 21)
+    path = edited(gain_cell, tmp_path, both(*(add(layer, box) for layer in layers)))
+    failures = failures_of(path, sizing)
+    device, unit = PARTS[part]
+    assert failures == [f"{GAIN_CELL}: 1 {unit} of the record's cell.{part} ({device}) near {box} outside the guard ring"]
+
+
+def test_plate_across_the_ring_is_outside(gain_cell, sizing, tmp_path):
+    outline = cell_box(gain_cell)
+    box = db.DBox(outline.left - 1, 20, outline.left + 1, 21)
+    failures = failures_of(edited(gain_cell, tmp_path, add(layout_check.MIM, box)), sizing)
+    assert failures == [f"{GAIN_CELL}: 1 MIM plate of the record's cell.cascode_decoupling (cap_cmim) near {box} "
+                        "outside the guard ring"]
+
+
+def test_gate_that_is_not_a_rectangle_fails(gain_cell, sizing, tmp_path):
+    # GatPoly along the bottom half of one common-source gate's right edge
+    layout = db.Layout()
+    layout.read(str(gain_cell))
+    cell = layout.cell(GAIN_CELL)
+    activ = db.Region(cell.begin_shapes_rec(layout.layer(*layout_check.ACTIV)))
+    poly = db.Region(cell.begin_shapes_rec(layout.layer(*layout_check.GATPOLY)))
+    thick = db.Region(cell.begin_shapes_rec(layout.layer(*layout_check.THICK_GATE_OX)))
+    gate = min(((activ & poly) - thick).merged().each(), key=lambda polygon: polygon.bbox().left).bbox()
+    gate = gate.to_dtype(layout.dbu)
+    stub = db.DBox(gate.right, gate.bottom, gate.right + 0.05, gate.center().y)
+    failures = failures_of(edited(gain_cell, tmp_path, add(layout_check.GATPOLY, stub)), sizing)
+    assert len(failures) == 1, failures
+    assert failures[0].startswith(f"{GAIN_CELL}: 1 of 80 gates of the record's cell.common_source (sg13_lv_nmos) is "
+                                  "not a rectangle"), failures
+
+
+@pytest.mark.parametrize("layer, words", [
+    (layout_check.MIM, "no MIM plate of the record's cell.cascode_decoupling (cap_cmim) is drawn"),
+    (layout_check.POLY_RES, "no body of the record's cell.gate_resistor (rsil) is drawn"),
+    (layout_check.THICK_GATE_OX, "no gate of the record's cell.cascode (sg13_hv_nmos) is drawn"),
+])
+def test_missing_record_device_layer_fails(gain_cell, sizing, tmp_path, layer, words):
+    def change(layout, cell):
+        layout.delete_layer(layout.find_layer(*layer))
+
+    failures = failures_of(edited(gain_cell, tmp_path, change), sizing)
+    assert f"{GAIN_CELL}: {words}" in failures, failures
+
+
+@pytest.mark.parametrize("part, field, value", [
+    ("common_source", "fingers", "eighty"),
+    ("common_source", "fingers", 0),
+    ("common_source", "fingers", 80.0),
+    ("cascode", "fingers", True),
+    ("cascode", "width_um", "wide"),
+    ("gate_resistor", "length_um", -1.0),
+    ("cascode_decoupling", "width_um", float("nan")),
+    ("cascode_decoupling", "length_um", float("inf")),
+    ("gate_resistor", "width_um", None),
+])
+def test_garbled_record_device_fails(gain_cell, sizing, part, field, value):
+    changed = with_fields(sizing, f"cell.{part}", **{field: value})
+    if value is None:
+        del changed["cell"][part][field]
+    with pytest.raises(layout_check.LayoutCheckError, match=rf"cell\.{part}\.{field} is .*, not "):
+        layout_check.check(gain_cell, changed, GAIN_CELL)
+
+
+def test_unknown_record_device_fails(gain_cell, sizing):
+    with pytest.raises(layout_check.LayoutCheckError, match="'nokit_nmos' is not a device that the ring check can find"):
+        layout_check.check(gain_cell, with_fields(sizing, "cell.cascode", device="nokit_nmos"), GAIN_CELL)
+
+
+def test_two_parts_of_one_device_fail(gain_cell, sizing):
+    with pytest.raises(layout_check.LayoutCheckError, match="cannot tell apart"):
+        layout_check.check(gain_cell, with_fields(sizing, "cell.cascode", device="sg13_lv_nmos"), GAIN_CELL)
+
+
+def test_record_without_devices_fails(gain_cell, sizing):
+    changed = copy.deepcopy(sizing)
+    changed["cell"] = {"drain_current_ma": 15.0}
+    with pytest.raises(layout_check.LayoutCheckError, match="names no device"):
+        layout_check.check(gain_cell, changed, GAIN_CELL)
+
+
+def test_garbled_record_file_fails_the_gain_cell(gain_cell, tmp_path, capsys):
+    path = tmp_path / "record.toml"
+    path.write_text(RECORD.read_text().replace("fingers = 80", 'fingers = "eighty"', 1))
+    assert path.read_text() != RECORD.read_text()
+    assert layout_check.main([str(gain_cell), "--record", str(path)]) == 2
+    assert "cell.common_source.fingers" in capsys.readouterr().err
 
 
 def test_missing_vss_label_on_the_gain_cell_fails(gain_cell, sizing, tmp_path):
