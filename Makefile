@@ -1,6 +1,7 @@
 # Every run works in its own folder under build/.
 
 PYTHON ?= .venv/bin/python
+TOOL := .venv/bin/leopard-ladder
 PDK_ROOT ?= /opt/pdk
 MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 XSCHEM_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
@@ -15,15 +16,25 @@ CELLS := gain_cell line_spiral
 DEVICE_line_spiral := inductor2
 GDS := $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all views netlists layout test pytest coils layouts signoff bench cells clean
+.PHONY: all venv views netlists layout test pytest coils layouts signoff bench cells clean
 .DELETE_ON_ERROR:
 
 all: views netlists layout
+	@echo "make: built the views in build/views, the netlists in build/netlist and the layouts in build/gds"
+	@echo "make: the command line is .venv/bin/leopard-ladder; make test runs the tests and signoff"
 
 # PYTHON ENVIRONMENT
-$(PYTHON): requirements.txt
+# The stamp is the project's own file. Touching .venv/bin/python would follow
+# its link and set the time of the interpreter that every clone shares.
+ENV := .venv/installed
+
+venv: $(ENV)
+
+$(ENV): requirements.txt pyproject.toml
+	@echo "make: installing the pinned packages and leopard-ladder into .venv (about 30 s)"
 	python3.11 -m venv .venv
 	.venv/bin/pip install -q --disable-pip-version-check -r requirements.txt
+	.venv/bin/pip install -q --disable-pip-version-check --no-deps --no-build-isolation -e .
 	touch $@
 
 # VIEWS FROM THE SIZING RECORD
@@ -32,9 +43,9 @@ RECORD_VIEWS := $(VIEWS) build/record/twa_record.tcl build/record/twa_record.par
 
 views: $(RECORD_VIEWS)
 
-$(RECORD_VIEWS) &: $(PYTHON) $(RECORD) xschem/gain_cell.sch.in xschem/replica_bias.sch.in xschem/line_spiral.spice.in $(wildcard leopard_ladder/*.py)
+$(RECORD_VIEWS) &: $(ENV) $(RECORD) xschem/gain_cell.sch.in xschem/replica_bias.sch.in xschem/line_spiral.spice.in $(wildcard leopard_ladder/*.py)
 	mkdir -p build/views build/record
-	$(PYTHON) -m leopard_ladder.cli views $(RECORD) \
+	$(TOOL) views $(RECORD) \
 	    --schematic xschem/gain_cell.sch.in=build/views/gain_cell.sch \
 	    --schematic xschem/replica_bias.sch.in=build/views/replica_bias.sch \
 	    --schematic xschem/line_spiral.spice.in=build/views/line_spiral.spice \
@@ -92,17 +103,19 @@ test: pytest coils layouts signoff
 # The kit's LVS deck merges TopMetal2 and TopMetal1 and counts only TopMetal2
 # pieces, so it can't see a missing via, a bridge or merged jumpers. This
 # check traces the drawn coil and compares it with the sizing record.
-coils: $(PYTHON) build/gds/line_spiral.gds
-	$(PYTHON) -m leopard_ladder.cli coils build/gds/line_spiral.gds --record $(RECORD) --cell line_spiral --spiral line
+coils: $(ENV) build/gds/line_spiral.gds
+	$(TOOL) coils build/gds/line_spiral.gds --record $(RECORD) --cell line_spiral --spiral line
 
 # The kit's LVS deck reads the spiral as a device whose shield is grounded,
 # and a guard ring with its metal strap cut still reaches VSS through the
 # substrate. This check traces the shield and the ring to the VSS label in
-# metal and measures them against the sizing record.
-layouts: $(PYTHON) $(GDS)
-	$(PYTHON) -m leopard_ladder.cli layouts $(GDS) --record $(RECORD)
+# metal. It measures the shield's strips against the sizing record, holds
+# the ring's diffusion and Metal1 band to one contact row and one Via1 row,
+# and requires every device of the record's cell inside the ring at its size.
+layouts: $(ENV) $(GDS)
+	$(TOOL) layouts $(GDS) --record $(RECORD)
 
-pytest: $(PYTHON) netlists layout build/extracted/gain_cell.spice
+pytest: $(ENV) netlists layout build/extracted/gain_cell.spice
 	$(PYTHON) -m pytest -q
 
 signoff: all
@@ -110,15 +123,15 @@ signoff: all
 
 # SPEED OF THE SIZING TOOL
 # Not part of test, and not run in CI.
-bench: $(PYTHON)
+bench: $(ENV)
 	$(PYTHON) tools/bench_line.py
 	$(PYTHON) tools/bench_network.py
 
 # SMALL-SIGNAL VALUES OF THE GAIN CELL
 # Not part of test. The files it writes under tests/cases/cell are checked in,
 # and the cell tests hold a fresh run to them.
-cells: $(PYTHON) build/netlist/gain_cell.spice build/netlist/replica_bias.spice
-	$(PYTHON) -m leopard_ladder.cli cell --extract --record $(RECORD) --pdk-root $(PDK_ROOT)
+cells: $(ENV) build/netlist/gain_cell.spice build/netlist/replica_bias.spice
+	$(TOOL) cell --extract --record $(RECORD) --pdk-root $(PDK_ROOT)
 
 clean:
 	rm -rf build

@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 from scipy import constants, optimize
 
-from . import mutual
+from . import mutual, textfile
 from .section import Substrate
 from .stack import Spread, Stack, StackError
 
@@ -649,24 +649,9 @@ def write_model(stack_path: str, record_path: str, template_path: str, output: s
     from . import record as record_module
     from . import stack as stack_module
 
-    try:
-        template = Path(template_path).read_text(encoding="utf-8")
-    except OSError as error:
-        raise SpiralError(f"{template_path}: can't read the template ({error.strerror})") from None
-    except UnicodeDecodeError as error:
-        raise SpiralError(f"{template_path}: the template is not UTF-8 text (byte {error.object[error.start]:#04x} "
-                          f"at offset {error.start})") from None
+    template = textfile.read(template_path, SpiralError, "the template")
     stack = stack_module.load(stack_path)
     record = record_module.load(record_path)
     text = fill_model(template, stack, record, f"{stack_path}, {record_path} and {template_path}")
-
-    # An unchanged file keeps its time, so that make does not rebuild what reads it
-    target = Path(output)
-    try:
-        unchanged = target.read_bytes() == text.encode("utf-8")
-    except OSError:
-        unchanged = False
-    if unchanged:
-        return f"{output}: unchanged, inductor2 from {stack_path} and the line spiral of {record_path}\n"
-    target.write_text(text, encoding="utf-8")
-    return f"{output}: written, inductor2 from {stack_path} and the line spiral of {record_path}\n"
+    state = "written" if textfile.write(output, text) else "unchanged"
+    return f"{output}: {state}, inductor2 from {stack_path} and the line spiral of {record_path}\n"

@@ -184,7 +184,7 @@ def test_template_that_is_not_utf8(tmp_path, monkeypatch, capsys):
     text = (ROOT / "models" / "spiral.lib.in").read_bytes()
     template.write_bytes(text.replace(b"Lumped models", b"Lumped \xb5 models"))
     output = tmp_path / "spiral.lib"
-    with pytest.raises(spiral.SpiralError, match=re.escape(f"{template}: the template is not UTF-8 text (byte 0xb5")):
+    with pytest.raises(spiral.SpiralError, match=re.escape(f"{template}: the template is not UTF-8 text (byte 0xb5 on line")):
         spiral.write_model("sizing/stack.toml", "sizing/twa.record.toml", str(template), str(output))
     assert cli.main(["spiral-model", "--template", str(template), "--output", str(output)]) == 2
     assert f"{template}: the template is not UTF-8 text" in capsys.readouterr().err
