@@ -145,22 +145,28 @@ class Elements:
         return [name for name in dict.fromkeys(names) if name != GROUND]
 
 
-def _spiral(elements: Elements, name: str, a: str, b: str, spiral: Spiral) -> None:
+def _spiral(elements: Elements, name: str, a: str, b: str, spiral: Spiral, seen: set) -> None:
+    """Adds a spiral's elements. A spiral object met before in ``seen`` is not checked again."""
     points = elements.frequency.size
-    checked(f"{name}.inductance", spiral.inductance, points, "positive")
-    checked(f"{name}.resistance", spiral.resistance, points, "non-negative")
+    check = id(spiral) not in seen
+    seen.add(id(spiral))
+    if check:
+        checked(f"{name}.inductance", spiral.inductance, points, "positive")
+        checked(f"{name}.resistance", spiral.resistance, points, "non-negative")
     elements.coils.append((name, a, b, spiral.inductance, spiral.resistance))
     if spiral.winding is not None:
-        checked(f"{name}.winding", spiral.winding, points, "positive")
+        if check:
+            checked(f"{name}.winding", spiral.winding, points, "positive")
         elements.capacitors.append((f"{name}_winding", a, b, spiral.winding))
     for side, node in (("left", a), ("right", b)):
         branch = getattr(spiral, side)
         if branch is None or node == GROUND:
             continue
-        checked(f"{name}.{side}.oxide", branch.oxide, points, "positive")
-        if not branch.shielded:
-            checked(f"{name}.{side}.capacitance", branch.capacitance, points, "positive")
-            checked(f"{name}.{side}.resistance", branch.resistance, points, "positive")
+        if check:
+            checked(f"{name}.{side}.oxide", branch.oxide, points, "positive")
+            if not branch.shielded:
+                checked(f"{name}.{side}.capacitance", branch.capacitance, points, "positive")
+                checked(f"{name}.{side}.resistance", branch.resistance, points, "positive")
         elements.substrates.append((f"{name}_{side}", node, branch.oxide, branch.capacitance, branch.resistance))
 
 
@@ -185,13 +191,14 @@ def elements_of(amplifier: Amplifier, frequency) -> Elements:
             checked(name, getattr(amplifier, name), 1, "positive")
 
     elements = Elements(grid, ports=("in", "out"))
+    seen = set()
     add_r = elements.resistors.append
     add_c = elements.capacitors.append
 
     # GATE LINE
     add_c(("input_block", "in", "g0", amplifier.input_block))
     for k, spiral in enumerate(amplifier.gate_spirals, start=1):
-        _spiral(elements, f"g{k}", f"g{k - 1}", f"g{k}", spiral)
+        _spiral(elements, f"g{k}", f"g{k - 1}", f"g{k}", spiral, seen)
     end = f"g{stages + 1}"
     elements.returns.append(("gate_termination", end, amplifier.gate_termination,
                              amplifier.gate_termination_block))
@@ -200,15 +207,15 @@ def elements_of(amplifier: Amplifier, frequency) -> Elements:
     elements.returns.append(("drain_termination", "d0", amplifier.drain_termination,
                              amplifier.drain_termination_block))
     for k, spiral in enumerate(amplifier.drain_spirals, start=1):
-        _spiral(elements, f"d{k}", f"d{k - 1}", f"d{k}", spiral)
+        _spiral(elements, f"d{k}", f"d{k - 1}", f"d{k}", spiral, seen)
     output = f"d{stages + 1}"
     add_c(("output_block", output, "out", amplifier.output_block))
 
     # FEED
     if amplifier.decoupling is None:
-        _spiral(elements, "feed", output, GROUND, amplifier.feed)
+        _spiral(elements, "feed", output, GROUND, amplifier.feed, seen)
     else:
-        _spiral(elements, "feed", output, "supply", amplifier.feed)
+        _spiral(elements, "feed", output, "supply", amplifier.feed, seen)
         add_c(("decoupling", "supply", GROUND, amplifier.decoupling))
 
     # CELLS AT THE TAPS
@@ -249,7 +256,8 @@ def _check_inductance_matrix(elements: Elements) -> None:
     if not coupled:
         return
     position = {name: number for number, name in enumerate(coupled)}
-    points = elements.frequency.size
+    inductances = [item[3] for item in elements.coils if item[0] in position]
+    points = 1 if all(np.ndim(value) == 0 for value in inductances) else elements.frequency.size
     matrix = np.zeros((points, len(coupled), len(coupled)))
     for name, _, _, inductance, _ in elements.coils:
         if name in position:
@@ -282,90 +290,196 @@ class Solution:
         return np.abs(s[:, 0, 0] * s[:, 1, 1] - s[:, 0, 1] * s[:, 1, 0])
 
 
-def nodal_matrix(elements: Elements) -> tuple[np.ndarray, list[str]]:
-    """Y of every node but ground, (points, nodes, nodes), the ports first."""
-    nodes = elements.nodes()
-    index = {name: number for number, name in enumerate(nodes)}
-    omega = 2 * math.pi * elements.frequency
-    points = omega.size
+# The elimination takes each pivot in a fixed order at every point at once,
+# so it can't pick its pivot row. A point where a pivot falls below this
+# share of the largest entry under it in its column is solved again with
+# LAPACK's partial pivoting. ngspice's own pivrel has the same role.
+PIVOT_THRESHOLD = 1e-3
 
-    # Stamped with frequency as the last axis, where each entry's points lie
-    # next to each other, and turned round for the solver at the end.
-    stamps = np.zeros((len(nodes), len(nodes), points), dtype=complex)
+
+@dataclass(frozen=True)
+class NodalSystem:
+    matrix: np.ndarray                  # (unknowns, unknowns, points), each entry's points side by side
+    unknowns: list[str]                 # node voltages, the ports first, then the coupled coils' currents
+    links: frozenset                    # (row, column) of every entry off the diagonal that an element fills
+    currents: int                       # coupled coils, whose currents are the last unknowns
+
+
+def nodal_system(elements: Elements, rows=None) -> NodalSystem:
+    """The modified nodal equations at every point, or at the point indices ``rows``.
+
+    A coil that is coupled to no other is one admittance. The coupled coils
+    keep their branch currents as unknowns, so their impedance matrix with
+    j w M off the diagonal is never inverted on its own.
+    """
+    nodes = elements.nodes()
+    coupled = {name for pair in elements.couplings for name in pair[:2]}
+    group = [item for item in elements.coils if item[0] in coupled]
+    unknowns = nodes + [f"i({item[0]})" for item in group]
+    index = {name: number for number, name in enumerate(nodes)}
+    frequency = elements.frequency if rows is None else elements.frequency[rows]
+    omega = 2 * math.pi * frequency
+    matrix = np.zeros((len(unknowns), len(unknowns), omega.size), dtype=complex)
+    links = set()
+
+    def at_points(value):
+        array = np.asarray(value, dtype=float)
+        return array if array.ndim == 0 or rows is None else array[rows]
 
     def stamp(a: str, b: str, admittance) -> None:
         if a != GROUND:
-            stamps[index[a], index[a]] += admittance
+            matrix[index[a], index[a]] += admittance
         if b != GROUND:
-            stamps[index[b], index[b]] += admittance
+            matrix[index[b], index[b]] += admittance
         if a != GROUND and b != GROUND:
-            stamps[index[a], index[b]] -= admittance
-            stamps[index[b], index[a]] -= admittance
+            matrix[index[a], index[b]] -= admittance
+            matrix[index[b], index[a]] -= admittance
+            links.update(((index[a], index[b]), (index[b], index[a])))
 
+    # TWO-TERMINAL ELEMENTS
     for _, a, b, value in elements.resistors:
-        stamp(a, b, 1.0 / np.asarray(value, dtype=float))
+        stamp(a, b, 1.0 / at_points(value))
     for _, a, b, value in elements.capacitors:
-        stamp(a, b, 1j * omega * np.asarray(value, dtype=float))
+        stamp(a, b, 1j * omega * at_points(value))
     for _, node, oxide, capacitance, resistance in elements.substrates:
         if capacitance is None:
-            stamp(node, GROUND, 1j * omega * oxide)
+            stamp(node, GROUND, 1j * omega * at_points(oxide))
             continue
-        ground = 1.0 / np.asarray(resistance, dtype=float) + 1j * omega * capacitance
-        stamp(node, GROUND, 1.0 / (1.0 / (1j * omega * oxide) + 1.0 / ground))
+        ground = 1.0 / at_points(resistance) + 1j * omega * at_points(capacitance)
+        stamp(node, GROUND, 1.0 / (1.0 / (1j * omega * at_points(oxide)) + 1.0 / ground))
     for _, node, resistance, capacitance in elements.returns:
         stamp(node, GROUND, 1.0 / (resistance + 1.0 / (1j * omega * capacitance)))
-
-    # Coils: an uncoupled coil is one admittance. The coupled ones share a
-    # branch impedance matrix with j w M off the diagonal, which is inverted
-    # at each point and stamped through the coils' incidence.
-    coupled = {name for pair in elements.couplings for name in pair[:2]}
-    group = [item for item in elements.coils if item[0] in coupled]
     for name, a, b, inductance, resistance in elements.coils:
         if name not in coupled:
-            stamp(a, b, 1.0 / (np.asarray(resistance, dtype=float) + 1j * omega * inductance))
-    # Cells: Y21 is the current into the drain per volt at the gate
+            stamp(a, b, 1.0 / (at_points(resistance) + 1j * omega * at_points(inductance)))
+
+    # CELLS
+    # Y21 is the current into the drain per volt at the gate
     for _, gate, drain, cell in elements.cells:
         g, d = index[gate], index[drain]
-        stamps[g, g] += cell.y[:, 0, 0]
-        stamps[g, d] += cell.y[:, 0, 1]
-        stamps[d, g] += cell.y[:, 1, 0]
-        stamps[d, d] += cell.y[:, 1, 1]
-    matrix = np.ascontiguousarray(stamps.transpose(2, 0, 1))
+        y = cell.y if rows is None else cell.y[rows]
+        matrix[g, g] += y[:, 0, 0]
+        matrix[g, d] += y[:, 0, 1]
+        matrix[d, g] += y[:, 1, 0]
+        matrix[d, d] += y[:, 1, 1]
+        links.update(((g, d), (d, g)))
 
-    if group:
-        position = {item[0]: number for number, item in enumerate(group)}
-        branch = np.zeros((points, len(group), len(group)), dtype=complex)
-        for number, (_, _, _, inductance, resistance) in enumerate(group):
-            branch[:, number, number] = np.asarray(resistance, dtype=float) + 1j * omega * inductance
-        for first, second, mutual in elements.couplings:
-            i, j = position[first], position[second]
-            branch[:, i, j] += 1j * omega * mutual
-            branch[:, j, i] += 1j * omega * mutual
-        incidence = np.zeros((len(nodes), len(group)))
-        for number, (_, a, b, _, _) in enumerate(group):
-            if a != GROUND:
-                incidence[index[a], number] = 1.0
-            if b != GROUND:
-                incidence[index[b], number] = -1.0
-        matrix += incidence @ np.linalg.inv(branch) @ incidence.T
-    return matrix, nodes
+    # COUPLED COILS
+    # The current leaves node a, and its own row is
+    # V(a) - V(b) - (R + j w L) I - j w M I(other) = 0.
+    position = {item[0]: len(nodes) + number for number, item in enumerate(group)}
+    for name, a, b, inductance, resistance in group:
+        branch = position[name]
+        for node, sign in ((a, 1.0), (b, -1.0)):
+            if node != GROUND:
+                matrix[index[node], branch] += sign
+                matrix[branch, index[node]] += sign
+                links.update(((index[node], branch), (branch, index[node])))
+        matrix[branch, branch] -= at_points(resistance) + 1j * omega * at_points(inductance)
+    for first, second, mutual in elements.couplings:
+        i, j = position[first], position[second]
+        matrix[i, j] -= 1j * omega * mutual
+        matrix[j, i] -= 1j * omega * mutual
+        links.update(((i, j), (j, i)))
+    return NodalSystem(matrix, unknowns, frozenset(links), len(group))
+
+
+def elimination_order(system: NodalSystem, kept: int) -> list[tuple[int, list[int], list[int]]]:
+    """Each step's pivot with the rows and columns it updates, for every unknown but the first ``kept``.
+
+    The coil currents go first, because their pivots hold R + j w L. The
+    nodes follow, each time the one of the fewest updates (Markowitz), which
+    keeps the fill low.
+    """
+    size = len(system.unknowns)
+    rows = [set() for _ in range(size)]             # rows with an entry in each column
+    columns = [set() for _ in range(size)]          # columns with an entry in each row
+    for i, j in system.links:
+        rows[j].add(i)
+        columns[i].add(j)
+    currents = list(range(size - system.currents, size))
+    nodes = set(range(kept, size - system.currents))
+
+    steps = []
+    while currents or nodes:
+        if currents:
+            pivot = currents.pop(0)
+        else:
+            pivot = min(sorted(nodes), key=lambda k: len(rows[k]) * len(columns[k]))
+            nodes.remove(pivot)
+        below, right = sorted(rows[pivot]), sorted(columns[pivot])
+        steps.append((pivot, below, right))
+
+        # Fill, and the pivot leaves the pattern
+        for i in below:
+            columns[i].discard(pivot)
+            columns[i].update(j for j in right if j != i)
+        for j in right:
+            rows[j].discard(pivot)
+            rows[j].update(i for i in below if i != j)
+    return steps
+
+
+def _pivoted_admittance(matrix: np.ndarray, kept: int) -> np.ndarray:
+    """The port Y by LAPACK with partial pivoting: unit currents into the ports give Z, whose inverse is Y."""
+    stack = matrix.transpose(2, 0, 1)
+    currents = np.zeros((stack.shape[0], stack.shape[1], kept), dtype=complex)
+    currents[:, range(kept), range(kept)] = 1.0
+    return np.linalg.inv(np.linalg.solve(stack, currents)[:, :kept, :])
+
+
+def eliminated(system: NodalSystem, kept: int) -> tuple[np.ndarray, np.ndarray]:
+    """Y of the first ``kept`` unknowns, (points, kept, kept), and the largest multiplier at each point.
+
+    Every other unknown is eliminated at all points at once, each step one
+    set of numpy operations. The system's matrix is used up.
+    """
+    matrix = system.matrix
+    largest = np.zeros(matrix.shape[2])
+    with np.errstate(divide="ignore", invalid="ignore", over="ignore"):
+        for pivot, below, right in elimination_order(system, kept):
+            if not below:
+                continue
+            factor = matrix[below, pivot] / matrix[pivot, pivot]
+            np.maximum(largest, np.abs(factor).max(axis=0), out=largest)
+            matrix[np.ix_(below, right)] -= factor[:, None, :] * matrix[pivot, right][None, :, :]
+    return np.ascontiguousarray(matrix[:kept, :kept].transpose(2, 0, 1)), largest
 
 
 def port_admittance(elements: Elements) -> np.ndarray:
-    """The two-port Y at the ports: unit currents into each port give Z, whose inverse is Y."""
-    matrix, nodes = nodal_matrix(elements)
-    count = len(elements.ports)
-    currents = np.zeros((matrix.shape[0], len(nodes), count), dtype=complex)
-    currents[:, range(count), range(count)] = 1.0
-    impedance = np.linalg.solve(matrix, currents)[:, :count, :]
-    return np.linalg.inv(impedance)
+    """The two-port Y at the ports, (points, 2, 2)."""
+    kept = len(elements.ports)
+    y, largest = eliminated(nodal_system(elements), kept)
+
+    # A multiplier that is not a number fails the comparison too
+    unsure = ~(largest * PIVOT_THRESHOLD <= 1)
+    if unsure.any():
+        where = np.flatnonzero(unsure)
+        y[where] = _pivoted_admittance(nodal_system(elements, where).matrix, kept)
+    return y
+
+
+def s_parameters(y: np.ndarray, reference: float) -> np.ndarray:
+    """S of a two-port from its Y, against one real reference impedance at both ports.
+
+    S = (1 - z Y)(1 + z Y)^-1, with the 2 by 2 inverse written out.
+    """
+    a = reference * y
+    p, q, r, t = 1 + a[:, 0, 0], a[:, 0, 1], a[:, 1, 0], 1 + a[:, 1, 1]
+    determinant = p * t - q * r
+    s = np.empty_like(y)
+    s[:, 0, 0] = ((2 - p) * t + q * r) / determinant
+    s[:, 0, 1] = -2 * q / determinant
+    s[:, 1, 0] = -2 * r / determinant
+    s[:, 1, 1] = ((2 - t) * p + q * r) / determinant
+    return s
 
 
 def solve(amplifier: Amplifier, frequency) -> Solution:
     elements = elements_of(amplifier, frequency)
     y = port_admittance(elements)
     network = skrf.Network(frequency=skrf.Frequency.from_f(elements.frequency, unit="hz"),
-                           s=skrf.network.y2s(y, z0=amplifier.reference), z0=amplifier.reference)
+                           s=s_parameters(y, amplifier.reference), z0=amplifier.reference)
     return Solution(network)
 
 
