@@ -40,14 +40,33 @@ It is either built from linear elements (Cgs, Ggs, Cgd, Cds, Gds and a gm
 that may be complex) or read from a two-port Touchstone file, which is
 interpolated linearly onto the sweep and must span it.
 
-The nodal matrix is built with frequency as a batch axis. A spiral end and a
-termination with its return capacitor are stamped as one admittance each,
-so they need no inner node. Coupled coils share a branch impedance matrix
-with j omega M off the diagonal, which is inverted at each point and stamped
-through the coils' incidence. Unit currents into the two ports give their
-Z matrix, whose inverse is the port Y. scikit-rf turns Y into S against the
-reference impedance (50 ohm unless given) and gives K, and |delta| is
-|S11 S22 - S12 S21|.
+The network is written as modified nodal equations with frequency as a
+batch axis. There is one unknown for each node but ground, the two ports
+first, and one for the branch current of each coupled coil. A spiral end, a
+termination with its return capacitor and a coil that is coupled to no other
+are stamped as one admittance each, so they need no inner node. The row of a
+coupled coil's current holds R + j omega L on the diagonal and j omega M
+towards each coil that it is coupled to, so the coils' impedance matrix is
+never inverted on its own.
+
+Every unknown but the two ports is then eliminated at all points at once,
+and what remains is the port Y. The coil currents go first, and the nodes
+follow in Markowitz order (each time the node of the fewest updates). Each
+entry of the matrix holds its points side by side, and each step is a few
+numpy operations on the rows and columns that its pivot touches.
+
+The order is the same at every point, so a step can't choose its pivot row
+as LAPACK does. Where a multiplier exceeds 1,000 at a point (a pivot below
+1e-3 of an entry under it in its column, the role of ngspice's pivrel), that
+point is solved again by LAPACK with partial pivoting, as every point was
+before. A series LC at its resonance gives such a pivot
+(``test_small_pivot_is_solved_again_with_pivoting``), and without the second
+solve its Y11 is 0.0802 S against the 0.08 S of the hand calculation. None
+of the test cases in ``tests/cases/`` needs the second solve.
+
+S = (1 - z Y)(1 + z Y)^-1 is written out for the two-port against the
+reference impedance z (50 ohm unless given), and scikit-rf gives K from S.
+|delta| is |S11 S22 - S12 S21|.
 
 Couplings between the coils
 ---------------------------
@@ -71,7 +90,10 @@ inductance matrix, because each pair's abs(k) < 1 alone does not ensure it,
 and the tool refuses any other.
 
 For the record's line coil (3 turns, 10 um wide, 2.0 um space, 119.5 um
-outer size), the filament sum gives the following:
+outer size), the filament sum gives the following. These figures and the
+others of this section come from ``.venv/bin/python -m pytest -q
+tests/test_network_figures.py`` at 77f7a3e, which holds each of them as it
+is printed here.
 
 .. list-table::
    :header-rows: 1
@@ -94,13 +116,13 @@ outer size), the filament sum gives the following:
 
 Each filament path ends at the coil's pins, which are one pitch apart, and
 the routing that joins a coil to the line is not in the sum. Closing each
-coil at its pins moves M by about 4% for neighbours in a row and by about
-20% for facing rows, so the far couplings hold only to that degree. In the
-floorplan test case (``tests/cases/amplifier_floorplan.toml``, 19 couplings
-from the floorplan and one given pair to the feed)
-the couplings move S21 by at most 0.15 dB from 1 to 10 GHz and lower abs(S12)
-by 0.35 to 0.72 dB. The feed is not drawn yet, so its coupling can only be
-given as a pair.
+coil with a straight piece between its pins moves M by 3.6% for neighbours
+in a row, and by 82% for facing rows (from 1.21 to 2.20 pH), so the far
+couplings hold only to that degree. In the floorplan test case
+(``tests/cases/amplifier_floorplan.toml``, 19 couplings from the floorplan
+and one given pair to the feed) the couplings move S21 by at most 0.155 dB
+from 1 to 10 GHz and lower abs(S12) by 0.35 to 0.72 dB. The feed is not
+drawn yet, so its coupling can only be given as a pair.
 
 Weighting, feed split and stage count
 -------------------------------------
@@ -135,8 +157,8 @@ says it begins to block RF. These placements are our reading, because the
 table does not give them.
 
 The runs ``.venv/bin/python -m leopard_ladder.cli stages FILE`` on both
-files give this optimum stage count (printed for reading only, not a
-check):
+files at ca6052c give this optimum stage count (printed for reading only,
+not a check):
 
 .. list-table::
    :header-rows: 1
@@ -189,9 +211,21 @@ Checks
    * - S parameters of the network
      - ngspice .sp (ngspice-45) on the same lumped network, written by the
        tool as a SPICE subcircuit with K elements for the couplings, at
-       1,001 points from 0.1 to 20 GHz. The largest difference is 4e-8 dB
-       and 2e-7 degrees, against 0.05 dB and 0.5 degrees allowed.
+       1,001 points from 0.1 to 20 GHz. The largest difference is 3.8e-8 dB
+       and 2.2e-7 degrees (``make bench`` at ca6052c, whose network is the
+       test's), against 0.05 dB and 0.5 degrees allowed.
      - ``tests/test_network_spice.py``
+   * - S parameters against the solve of 7b9cb7c
+     - the Touchstone files in ``tests/cases/network_reference/``, written
+       at 7b9cb7c by the ``network`` command from four line files (the
+       network test case, its floorplan, shielded ends with the feed at AC
+       ground, and lossless lines), to 1e-9 of each entry
+     - ``tests/test_network_reference.py``
+   * - elimination
+     - LAPACK with partial pivoting at every point, to 1e-9; the series LC
+       at resonance by hand; the threshold of the second solve just past and
+       just within the largest multiplier
+     - ``tests/test_network_elimination.py``
    * - S21 at one point
      - hand calculation, one ideal stage at 1 MHz, S21 = -gm x 25 ohm
      - ``test_single_stage_at_low_frequency``
@@ -218,7 +252,8 @@ One case is kept as a listed miss, marked xfail:
 ``test_far_drawn_coils_meet_the_dipole_limit``. At ten outer sizes apart the
 drawn coils' mutual inductance lies 23% below the dipole limit, because each
 path is open between its pins and that gap's term falls only as 1/r. The
-same coils closed at their pins meet the limit within 2%.
+same coils closed at their pins lie 1.9% above it, within the 3% that the
+test allows (``tests/test_network_figures.py`` at 77f7a3e).
 
 The comparison with ngspice uses cells built from linear elements, which
 ngspice can hold. A cell read from Touchstone is checked against the same
@@ -227,16 +262,99 @@ cell built from elements instead (``test_measured_cell_gives_the_lumped_answer``
 Speed
 -----
 
-``make bench`` times the network solution of a four-stage amplifier with
-three couplings at 1,001 points against ngspice .sp on the same netlist,
-including ngspice's start, in the same run. On this project's machine
-(8 cores, six runs of 2026-12-22) the tool took 19 to 33 ms and ngspice 27
-to 37 ms, a ratio of 1.1 to 1.5, with 4e-8 dB between them. The aim of a tool
-100 times faster is not met. Most of the tool's time is numpy's batched
-solves of about a thousand small matrices (15 nodes after the spiral ends
-and returns are folded in, and the 11 by 11 branch matrix of the coupled
-coils), at several microseconds each. A faster tool would need its own
-elimination vectorised across frequency, which is not written.
+``make bench`` solves the four-stage amplifier of
+``tests/cases/amplifier_bench.toml`` (three couplings, 1,001 points from 0.1
+to 20 GHz) and runs ngspice .sp on the netlist that the tool writes for the
+same network. In one run it makes two comparisons:
+
+- the tool's solve, timed inside the bench's own process, against ngspice's
+  own time for the analysis ("Total analysis time", printed by ``rusage
+  time`` after the run), which leaves out the start of ngspice, the reading
+  of the deck and the writing of its data;
+- the ``network`` command (``.venv/bin/python -m leopard_ladder.cli network
+  FILE --touchstone OUT``) against ``ngspice -b`` on the deck, each as a
+  process timed from its start to its exit.
+
+Each of the four times is the best of seven runs after one that is not
+counted, and the two processes take turns. All four are wall-clock times.
+The bench prints its figures, then one verdict for each comparison, which
+says whether the aim of a tool 100 times as fast as ngspice is met. It exits
+with 1 when a figure can't be read (an ngspice run that does not print its
+analysis time exactly once, for example), when a run fails, or when the two
+answers differ by more than 0.05 dB or 0.5 degrees. Otherwise it exits with
+0, whether or not the aim is met.
+
+We ran ``make bench`` five times at 362befa, which holds the solve of
+7b9cb7c with the new bench, and five times at ca6052c, with the solve by
+elimination, one run after the other on this project's machine (8 cores,
+shared with other work). Each ratio is ngspice's time over the tool's.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - 362befa (ms)
+     - ca6052c (ms)
+   * - tool's solve
+     - 18.1 to 20.6
+     - 3.6 to 5.3
+   * - ngspice's analysis
+     - 10.6 to 11.1
+     - 10.4 to 13.2
+   * - ratio
+     - 0.52 to 0.60
+     - 1.96 to 3.11
+   * - ``network`` command as a process
+     - 225 to 246
+     - 216 to 268
+   * - ``ngspice -b`` as a process
+     - 19.6 to 20.7
+     - 19.5 to 29.4
+   * - ratio
+     - 0.083 to 0.092
+     - 0.073 to 0.124
+
+The aim of 100 times is met in neither comparison. The solve is now 2 to 3
+times as fast as ngspice's analysis, where it was about half as fast. As a
+process the tool takes 8 to 14 times as long as ngspice, and most of that is
+the start of Python and its imports. Five runs of ``.venv/bin/python -X
+importtime -m leopard_ladder.cli network tests/cases/amplifier_bench.toml``
+at ca6052c put the imports alone at 180 to 300 ms.
+
+The profile of the solve, from ``.venv/bin/python -m cProfile -s tottime
+tools/bench_network.py --repeats 20`` at each commit, shows where the time
+went. The times are per solve and include the profiler's own cost.
+
+.. list-table::
+   :header-rows: 1
+
+   * - part
+     - 362befa (ms)
+     - ca6052c (ms)
+   * - elements and their checks
+     - 3.7
+     - 1.2
+   * - nodal matrix (stamps, the coupled coils' products, the transposed copy)
+     - 12.3
+     - 1.8
+   * - port Y (LAPACK solves and inverses, or the elimination)
+     - 4.7
+     - 2.3
+   * - S from Y
+     - 1.2
+     - 0.1
+   * - whole solve
+     - 23.0
+     - 5.7
+
+Before, the nodal matrix was stamped with frequency as its last axis and
+copied into the solver's layout (3.5 ms of the 12.3 ms), the coupled coils'
+inverse was stamped through products with their incidence matrix, and the
+element checks ran again for every copy of the same spiral. Now the
+elimination works in the stamping's own layout, the coupled coils' currents
+are unknowns of the same elimination, each spiral object is checked once,
+and the inductance matrix of coils with one value each is checked once
+rather than at every point.
 
 Command line
 ------------
