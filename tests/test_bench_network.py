@@ -130,10 +130,11 @@ def test_bench_prints_its_figures_then_its_verdicts(tmp_path, capsys):
 
 def test_bench_states_no_speed_for_different_answers(tmp_path, capsys, monkeypatch):
     # A netlist with another gm gives ngspice another answer
-    def netlist(elements, title):
-        return bench_netlist(elements, title).replace(" 0.083\n", " 0.09\n")
+    written = bench.spice_netlist
 
-    bench_netlist = bench.spice_netlist
+    def netlist(elements, title):
+        return written(elements, title).replace(" 0.083\n", " 0.09\n")
+
     monkeypatch.setattr(bench, "spice_netlist", netlist)
     assert bench.main(["--repeats", "1", "--folder", str(tmp_path)]) == 1
     lines = capsys.readouterr().out.splitlines()
