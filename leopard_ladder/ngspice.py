@@ -24,11 +24,13 @@ S_VECTORS = ("S_1_1", "S_2_1", "S_1_2", "S_2_2")
 S_COLUMNS = ("frequency",) + tuple(f"{part}({name})" for name in S_VECTORS for part in ("real", "imag"))
 
 # Lines of a failed run. ngspice exits with 0 after an error in a .control
-# command, after it drops an element line that lacks its value, and after it
-# finds the coils' inductance matrix not positive definite (a K of 1 or more),
-# so the output is read as well as the exit status.
+# command, after an unknown .control command, after it drops an element line
+# that lacks its value, and after it finds the coils' inductance matrix not
+# positive definite (a K of 1 or more), so the output is read as well as the
+# exit status.
 FAILURES = (
     re.compile(r"\berror\b", re.IGNORECASE),
+    re.compile(r"no such command available", re.IGNORECASE),
     re.compile(r"\bfatal\b", re.IGNORECASE),
     re.compile(r"instance line, ignored", re.IGNORECASE),
     re.compile(r"not positive definite", re.IGNORECASE),

@@ -193,16 +193,17 @@ def test_runner_without_ngspice(tmp_path, monkeypatch):
     ("* bad\nR1 a 0 1k\nL1 a 0 1n\nK1 L1 L2 0.5\nV1 a 0 1\n.control\nop\n.endc\n.end\n", "exited with 1"),
     (SMALL_DECK.format(extra="quit 3"), "exited with 3"),
     (SMALL_DECK.format(extra="wrdata more.txt v(nowhere)"), "Error: no such vector nowhere"),
-    (SMALL_DECK.replace("R2 b 0 1k", "R2 b 0"), "instance line, ignored"),
-    (SMALL_DECK.replace("R2 b 0 1k", "R2 b 0 1k\nL1 a 0 1n\nL2 b 0 1n\nK1 L1 L2 1.5"), "not positive definite"),
-], ids=["bad-line", "missing-inductor", "exit-status", "error-with-exit-0", "dropped-element", "coupling-above-one"])
+    (SMALL_DECK.format(extra="frobnicate"), "frobnicate: no such command available"),
+    (SMALL_DECK.format(extra="").replace("R2 b 0 1k", "R2 b 0"), "instance line, ignored"),
+    (SMALL_DECK.format(extra="").replace("R2 b 0 1k", "R2 b 0 1k\nL1 a 0 1n\nL2 b 0 1n\nK1 L1 L2 1.5"), "not positive definite"),
+], ids=["bad-line", "missing-inductor", "exit-status", "error-with-exit-0", "unknown-command", "dropped-element", "coupling-above-one"])
 def test_runner_rejects(tmp_path, deck, message):
     with pytest.raises(SpiceError, match=message):
         ngspice.run(deck, tmp_path / "run", data=("data.txt",))
 
 
 def test_runner_without_data_file(tmp_path):
-    deck = SMALL_DECK.replace("wrdata data.txt v(b)", "print v(b)")
+    deck = SMALL_DECK.format(extra="").replace("wrdata data.txt v(b)", "print v(b)")
     with pytest.raises(SpiceError, match="wrote no data file data.txt"):
         ngspice.run(deck, tmp_path / "run", data=("data.txt",))
 
