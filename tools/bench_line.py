@@ -1,16 +1,12 @@
 import sys
 import time
-from pathlib import Path
 
 import numpy as np
 import skrf
 from skrf.media import DefinedGammaZ0
 
-# The package is not installed in the environment, so it is imported from the checkout
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-
-from leopard_ladder.amplifier import stage_gain  # noqa: E402
-from leopard_ladder.section import Section, Substrate, propagate  # noqa: E402
+from leopard_ladder.amplifier import stage_gain
+from leopard_ladder.section import Section, Substrate, propagate
 
 # SWEEP AND LINE
 # Scalar values of the kind in the Table 2 line files

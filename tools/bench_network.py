@@ -11,13 +11,11 @@ from pathlib import Path
 import numpy as np
 import skrf
 
-# The package is not installed in the environment, so it is imported from the checkout
-ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT))
+from leopard_ladder import linefile, ngspice
+from leopard_ladder.network import elements_of, solve, spice_netlist
+from leopard_ladder.section import SectionError
 
-from leopard_ladder import linefile, ngspice  # noqa: E402
-from leopard_ladder.network import elements_of, solve, spice_netlist  # noqa: E402
-from leopard_ladder.section import SectionError  # noqa: E402
+ROOT = Path(__file__).resolve().parent.parent
 
 # BENCH
 LINE_FILE = ROOT / "tests" / "cases" / "amplifier_bench.toml"
