@@ -361,8 +361,8 @@ Command line
 
 .. code-block:: none
 
-   .venv/bin/python -m leopard_ladder.cli network FILE [--touchstone OUT.s2p] [--stages N]
-   .venv/bin/python -m leopard_ladder.cli stages FILE [--most N] [--plot OUT.png]
+   .venv/bin/leopard-ladder network FILE [--touchstone OUT.s2p] [--stages N]
+   .venv/bin/leopard-ladder stages FILE [--most N] [--plot OUT.png]
 
 Both read a line file with a ``[network]`` table:
 
@@ -392,4 +392,14 @@ Both read a line file with a ``[network]`` table:
 A missing or garbled Touchstone or TOML file, arrays of different lengths,
 a stage count below 1 or not whole, a missing Z_DC or Z_L, a non-positive
 frequency and a coupling pair given twice each stop the tool with a message
-that names the field, and a non-zero exit.
+that names the field, and a non-zero exit. A file that is not UTF-8 text, or
+a sizing record given where a line file is expected, stops it with a message
+that names the file and exit 2.
+
+A network without Cgd and without couplings between the lines is
+unilateral, and its S12 is rounding noise near -310 dB. Where S12 is below
+-200 dB, ``network`` prints S12 as ``<-200`` and K as the bound that follows
+from it (K = N / (2 abs(S12 S21)), so ``>`` a number for a positive N).
+Where the best stage count of ``stages`` is the top of the range searched
+(``--most``), a line after the table says so, because more stages may be
+better there.

@@ -1,0 +1,35 @@
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def dry_run(*targets: str) -> list[str]:
+    if shutil.which("make") is None:
+        pytest.fail("make is not on PATH")
+    result = subprocess.run(["make", "-n", "-B", *targets], cwd=ROOT, capture_output=True, text=True, timeout=60)
+    assert result.returncode == 0, result.stderr
+    return result.stdout.splitlines()
+
+
+def test_environment_stamp_is_the_projects_own():
+    """.venv/bin/python links to the interpreter that every clone shares, so touching it would
+    set that file's time; the stamp must be a file of the project's."""
+    lines = dry_run("venv")
+    touched = [line.split()[1:] for line in lines if line.startswith("touch ")]
+    assert touched == [[".venv/installed"]]
+    assert not any(".venv/bin/python" in line for line in lines if line.startswith(("touch", "cp", "ln")))
+
+
+def test_environment_installs_the_command():
+    lines = dry_run("venv")
+    assert any(line.startswith("echo ") and "installing" in line for line in lines)
+    assert any("pip install" in line and "-e ." in line for line in lines)
+
+
+def test_all_says_what_it_built():
+    lines = dry_run("all")
+    assert any("built the views in build/views" in line for line in lines[-3:])

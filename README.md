@@ -23,23 +23,34 @@ make test   # the tool's tests, then signoff run signoff/twa.toml on what make b
 
 `.ci/run` installs the Debian packages that the flow uses and then runs both.
 
-The sizing tool runs from the Python environment that `make` sets up (numpy, scipy, scikit-rf and sympy from PyPI, pinned in `requirements.txt`):
+`make` installs the tool into the Python environment `.venv` (numpy, scipy, scikit-rf and sympy from PyPI, pinned in `requirements.txt`), so its command line is `.venv/bin/leopard-ladder`, and `.venv/bin/leopard-ladder --help` lists every command:
 
 ```
-.venv/bin/python -m leopard_ladder.cli line FILE       # alpha, beta and the N-stage gain of a line file
-.venv/bin/python -m leopard_ladder.cli network FILE    # S parameters, K and the feed split; --touchstone OUT.s2p
-.venv/bin/python -m leopard_ladder.cli stages FILE     # weighted gain of 1 to 10 stages and the best count; --plot OUT.png
-.venv/bin/python -m leopard_ladder.cli cell --corner ss --vdd 2.97   # the gain cell's small-signal values from tests/cases/cell/
-.venv/bin/python -m leopard_ladder.cli spirals --record sizing/twa.record.toml   # size the line and feed spirals, write the line coil
-.venv/bin/python -m leopard_ladder.cli stack           # rewrite sizing/stack.toml from the kit's ITF file and process specification
-.venv/bin/python -m leopard_ladder.cli spiral-model    # rewrite models/spiral.lib from the stack and the record
-make cells                                             # run the cell on its replica bias at 3 corners and 3 supplies, rewrite tests/cases/cell/
-make bench                                             # speed against scikit-rf and ngspice, not run in CI
+.venv/bin/leopard-ladder line FILE        # alpha, beta and the N-stage gain of a line file
+.venv/bin/leopard-ladder network FILE     # S parameters, K and the feed split; --touchstone OUT.s2p
+.venv/bin/leopard-ladder stages FILE      # weighted gain of 1 to 10 stages and the best count; --plot OUT.png
+.venv/bin/leopard-ladder cell --corner ss --vdd 2.97   # the gain cell's small-signal values from tests/cases/cell/
+.venv/bin/leopard-ladder spirals --record sizing/twa.record.toml   # size the line and feed spirals, write the line coil
+.venv/bin/leopard-ladder stack            # rewrite sizing/stack.toml from the kit's ITF file and process specification
+.venv/bin/leopard-ladder spiral-model     # rewrite models/spiral.lib from the stack and the record
+.venv/bin/leopard-ladder coils GDS ...    # the drawn coil against the sizing record (make coils)
+.venv/bin/leopard-ladder layouts GDS ...  # shields and guard rings traced to VSS in metal (make layouts)
+make cells                                # run the cell on its replica bias at 3 corners and 3 supplies, rewrite tests/cases/cell/
+make bench                                # speed against scikit-rf and ngspice, not run in CI
 ```
 
-`tests/fixtures/carls_table2_vgs055.toml` is a line file with the published 180 nm values of the traveling wave paper (Table 2).
+A line file is the TOML description of a gate and a drain line, and of the whole amplifier for `network` and `stages`. Its tables are listed in `doc/line_model.rst` and `doc/network.rst` under "Command line". `tests/fixtures/carls_table2_vgs055.toml` is a line file with the published 180 nm values of the traveling wave paper (Table 2). `stack`, `spirals` and `spiral-model` write a committed file only when its text changes, so an unchanged run does not make `make` rebuild the views and layouts.
 
-`make bench` measured the network solution of a four-stage amplifier at 1,001 points at 1.1 to 1.5 times the speed of ngspice .sp on the same netlist (six runs of 2026-12-22 on this project's machine), with 4e-8 dB between the two. The aim of 100 times is not met, and `doc/network.rst` says why.
+The schematics open in xschem with the kit's rcfile, which needs PDK_ROOT and PDK:
+
+```
+cd xschem
+PDK_ROOT=/opt/pdk PDK=ihp-sg13g2 xschem --rcfile /opt/pdk/ihp-sg13g2/libs.tech/xschem/xschemrc gain_cell.sch
+```
+
+The committed schematics are written by `leopard-ladder views` from the sizing record, so a change of size goes into the record, not into the schematic.
+
+`make bench` compares the network solve of a four-stage amplifier at 1,001 points with ngspice .sp on the same netlist in two ways, and prints its figures before its verdicts. In three runs of `make bench` at e997028 on this project's machine (8 cores), the tool's solve took 3.2 to 3.7 ms against 10.4 to 10.7 ms of ngspice's own analysis time, so the solve is 2.9 to 3.4 times as fast as ngspice's analysis. As whole processes, the `network` command took 0.23 to 0.24 s against 20 ms for `ngspice -b`, so the tool takes 11 to 12 times as long, most of it Python's start and the imports of numpy and scikit-rf. The two answers differ by at most 3.8e-8 dB. The aim of a tool 100 times as fast as ngspice is met in neither comparison. `doc/network.rst` (section Speed) gives the figures from before the solve by elimination and the profile.
 
 ## Tools
 
