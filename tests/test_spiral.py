@@ -7,7 +7,9 @@ from pathlib import Path
 
 import pytest
 
-from leopard_ladder import coil_check, ngspice, record
+from leopard_ladder import coil_check, record
+
+import kit_decks
 
 ROOT = Path(__file__).resolve().parent.parent
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
@@ -123,15 +125,7 @@ def run_model(work: Path, corner: str, netlist: str | None = None) -> dict[str, 
         ".endc",
         ".end",
     ]) + "\n"
-    try:
-        run = ngspice.run(deck, work / corner, timeout_s=120, spiceinit=KIT / "libs.tech" / "ngspice" / ".spiceinit",
-                          pdk="ihp-sg13g2", pdk_root=KIT.parent)
-    except ngspice.SpiceError as error:
-        pytest.fail(f"ngspice run at {corner} failed: {error}")
-    figures = dict(re.findall(r"^(rdc|l_nh) = ([-0-9.e+]+)$", run.output, re.M))
-    if len(figures) != 2:
-        pytest.fail(f"ngspice run at {corner} gave {sorted(figures)}, not rdc and l_nh:\n{run.output[-2000:]}")
-    return {key: float(value) for key, value in figures.items()}
+    return kit_decks.figures(deck, work / corner, ("rdc", "l_nh"), timeout_s=120)
 
 
 # A dropped element line leaves a run that exits with 0 and prints every

@@ -9,8 +9,10 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from leopard_ladder import cli, ngspice, record, spiral, stack, views
+from leopard_ladder import cli, record, spiral, stack, views
 from leopard_ladder.section import Substrate
+
+import kit_decks
 
 ROOT = Path(__file__).resolve().parent.parent
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
@@ -68,15 +70,7 @@ def run_subcircuit(work: Path, corner: str, coil: spiral.Coil = LINE,
         ".endc",
         ".end",
     ]) + "\n"
-    try:
-        run = ngspice.run(deck, work / corner, spiceinit=KIT / "libs.tech" / "ngspice" / ".spiceinit",
-                          pdk="ihp-sg13g2", pdk_root=KIT.parent)
-    except ngspice.SpiceError as error:
-        pytest.fail(f"ngspice at {corner} failed: {error}")
-    figures = dict(re.findall(r"^(rdc|l1|q5|r7) = ([-0-9.eE+]+)$", run.output, re.M))
-    if len(figures) != 4:
-        pytest.fail(f"ngspice at {corner} gave {sorted(figures)}, not rdc, l1, q5 and r7:\n{run.output[-2000:]}")
-    return {key: float(value) for key, value in figures.items()}
+    return kit_decks.figures(deck, work / corner, ("rdc", "l1", "q5", "r7"))
 
 
 def pcell_default(text: str, name: str) -> str:
