@@ -1,0 +1,78 @@
+import re
+import sys
+import tempfile
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+
+# The first cut's coil is drawn and extracted by the spiral model test's own
+# helper, in the folders that make gives the built coil.
+sys.path.insert(0, str(ROOT / "tests"))
+
+from leopard_ladder import cell, ngspice, record, spiral, stack  # noqa: E402
+import test_spiral_model as spiral_test  # noqa: E402
+
+KIT = cell.default_kit()
+STACK = ROOT / "sizing" / "stack.toml"
+MODEL_FILE = ROOT / "models" / "spiral.lib"
+BENCH = ROOT / "benches" / "spiral_sp.sp"
+BUILT = ROOT / "build" / "own_extract" / "line_spiral.spice"
+COILS = {"first cut": ROOT / "tests" / "cases" / "record_line_110.toml",
+         "sized coil": ROOT / "sizing" / "twa.record.toml"}
+CORNERS = ("tt", "ss", "ff")
+
+
+# PYTHON MODEL AT TYPICAL METAL
+def model_table() -> None:
+    layers = stack.load(str(STACK))
+    print("# Python model at typical metal")
+    for label, path in COILS.items():
+        coil = spiral.Coil.from_record(record.load(path))
+        model = spiral.model(coil, layers)
+        shield_end = model.ends()[0]
+        print(f"{label}: {coil.width_um:g} / {coil.space_um:g} / {coil.outer_um:g} um")
+        print(f"  L modified Wheeler {model.inductance * 1e9:.4f} nH, current sheet {model.inductance_sheet * 1e9:.4f} nH")
+        print(f"  R at DC {model.dc_resistance():.4f} ohm, series branch R at 7 GHz {model.series(7e9)[0].real:.4f} ohm")
+        print(f"  Q at 5 GHz with the shield end {model.quality(5e9, end=shield_end)[0]:.3f}")
+        print(f"  C to the shield {model.oxide_shield * 1e15:.2f} fF, across the coil {model.crossing * 1e15:.3f} fF")
+
+
+# BENCH ON THE EXTRACTED COILS
+def bench_deck(netlist: str, corner: str) -> str:
+    entry = cell.corner(corner)
+    header = [f".lib {KIT.models / library} {getattr(entry, kind)}" for library, kind in cell.LIBRARIES]
+    return "\n".join([f"* spiral_sp at {corner}, 27 C", *header, ".temp 27", f".include {MODEL_FILE}",
+                      netlist.strip(), BENCH.read_text()])
+
+
+def bench(label: str, netlist: Path, work: Path) -> None:
+    text = netlist.read_text()
+    shield = [float(value) for value in re.findall(r"^Cshield_[ab] L[AB] VSS ([0-9.]+)f$", text, re.M)]
+    device = re.search(r"^X\S+ LA LB VSS inductor2 (.+)$", text, re.M)
+    if len(shield) != 2 or device is None:
+        raise SystemExit(f"{netlist}: no inductor2 from LA to LB or not two shield capacitors")
+    print(f"{label}: {device.group(1)}, shield {shield[0]:.2f} + {shield[1]:.2f} = {sum(shield):.2f} fF")
+    for corner in CORNERS:
+        output = ngspice.run(bench_deck(text, corner), work / f"{label.replace(' ', '_')}_{corner}", timeout_s=120,
+                             spiceinit=KIT.spiceinit, pdk=KIT.name, pdk_root=KIT.root).output
+        figures = dict(re.findall(r"^(l_1ghz_nh|r_1ghz_ohm|r_7ghz_ohm|q_5ghz) = ([-0-9.eE+]+)$", output, re.M))
+        if len(figures) != 4:
+            raise SystemExit(f"{label} at {corner}: the bench gave {sorted(figures)}\n{output[-2000:]}")
+        print(f"  {corner} " + " ".join(f"{name}={float(value):.6g}" for name, value in figures.items()))
+
+
+def main() -> None:
+    model_table()
+    if not BUILT.is_file():
+        raise SystemExit(f"{BUILT} is missing; run make")
+    work = Path(tempfile.mkdtemp(prefix="spiral_figures_"))
+    print("\n# benches/spiral_sp.sp on the coil and Magic's capacitance to the shield")
+    bench("sized coil", BUILT, work)
+    drawn = work / "first_cut"
+    drawn.mkdir()
+    bench("first cut", spiral_test.extract_first_cut(drawn), work)
+    print(f"\nruns in {work}")
+
+
+if __name__ == "__main__":
+    main()
