@@ -27,8 +27,12 @@ The cell is one cascode stage:
      - w = 5 um, l = 1 um, 3.19 ohm at res_typ
      - series gate resistor (damping, DR3)
    * - cap_cmim
-     - 40 x 40 um, about 2.4 pF
+     - 40 x 40 um, 2.41 pF at cap_typ
      - RF ground of the cascode gate
+
+The resistor and capacitor values are ngspice's for the schematic's two
+elements alone (``.venv/bin/python tools/cell_figures.py`` at 55dc79b,
+called the cell figures script below).
 
 The cell is closed by a ptap guard ring on VSS, and its ports (G, D, VG2,
 VSS) are labelled in metal in the top cell.
@@ -44,7 +48,10 @@ devices that the layout has (see the gate resistance below). The
 schematic's devices also carry pre_layout = 0, because the kit's
 pre-layout estimate of parasitics is made per instance. Over 80 instances
 it put the input capacitance at 494 fF against 418 fF extracted, while
-the devices alone give 380 fF and the extracted wiring adds the rest.
+the devices alone give 380 fF and the extracted wiring adds the rest
+(C in at 1 GHz of the cell bench at tt, the 494 fF on the schematic with
+pre_layout = 1 from the cell figures script at 55dc79b, the others from
+the signoff runs below).
 
 Bench
 ~~~~~
@@ -82,9 +89,12 @@ the bench only. The figures are:
 Results
 ~~~~~~~
 
-The runs below are ``signoff sim signoff/twa.toml cell_sp --corner C`` on
-the extracted netlist, which is what ``signoff run`` simulates, and the same
-with ``--schematic``. All are at 3.3 V and 27 C.
+The runs below are ``signoff sim signoff/twa.toml cell_sp --corner
+tt,ss,ff`` at b6d0b74 on the extracted netlist, which is what ``signoff
+run`` simulates, and the same with ``--schematic``. All are at 3.3 V and
+27 C. The cell figures script runs the same bench through the tool's
+ngspice runner, and on these two netlists it prints the same figures to
+the five digits shown.
 
 .. list-table:: Extracted cell
    :header-rows: 1
@@ -167,9 +177,11 @@ with ``--schematic``. All are at 3.3 V and 27 C.
      - 83.7
 
 The reverse transfer at 12 GHz, where the lines approach cutoff, is below.
-The single-instance schematic's figures come from the same bench, run
-with ``--schematic`` on a clone of the commit before the split (its gate
-loss at 7 GHz was -3.0, 3.8 and -9.2 mNp at tt, ss and ff).
+The single-instance column is the same bench on the kept copy of that
+schematic (``tests/cases/gain_cell_single_instance.sch``, the schematic of
+6654007, the commit before the split), run by the cell figures script at
+55dc79b. Its gate loss at 7 GHz is -3.0, 3.8 and -9.2 mNp at tt, ss and
+ff. The other two columns are the signoff runs above.
 
 .. list-table:: abs Y12 at 12 GHz (mS)
    :header-rows: 1
@@ -199,24 +211,26 @@ The runs show the following:
   3.63 V) come with the replica bias and the cell extraction of the tool.
 - The cascode node stays between 0.71 and 0.86 V, inside the cell's own
   rows of 0.5 to 1.5 V.
-- gm agrees between the views within 2%. The schematic holds no wiring,
-  so its input capacitance is 10% below the extracted cell's and its gate
-  loss 17% below. With the extracted netlist's capacitance between nets
-  added to it, the schematic comes within 4% of the extracted Y11 (see
-  the comparison of the views below).
+- Re Y21 at 1 GHz agrees between the views within 2.1%, and abs Y21 at
+  7 GHz within 4.7%, the schematic being higher. The schematic holds no
+  wiring, so its input capacitance is 9% below the extracted cell's and
+  its gate loss 17% below. With the extracted netlist's capacitance
+  between nets added to it, the schematic comes within 4% of the
+  extracted Y11 (see the comparison of the views below).
 - The extracted cell's abs Y12 at 12 GHz is six times the schematic's.
   Most of it is wiring: 74 fF between D and mid and 82 fF between mid and
   VSS in the extracted netlist carry the drain back around the cascode.
-  With those capacitances added, the schematic gives 0.53 mS, and the
-  resistance of the VG2 and VSS wiring makes up the rest. The single
-  cascode instance gave 1.56 mS for another reason, its 35 ohm of gate
-  resistance.
+  With those capacitances added, the schematic gives 0.53 mS at tt, and
+  the resistance of the VG2 and VSS wiring makes up the rest (both from
+  the cell figures script at 55dc79b). The single cascode instance gives
+  1.56 mS for another reason, its 35 ohm of gate resistance.
 - The extracted cell loads the gate line with about 0.1 Np per section at
-  7 GHz, far above the 0.0005 Np that DR4 found for the bare device with
-  rfmode = 0. Of the 97 mNp at tt, the rsil accounts for about 23 mNp by
-  hand (omega^2 C in^2 R Z0 / 2 with 391 fF and 3.19 ohm) and the wiring
-  resistance for 15 mNp (the extracted cell with every wire resistance set
-  to 1 mohm gave 81 mNp). The rest comes from the devices. The sizing tool
+  7 GHz, far above the 0.0005 Np that the plan's design review (DR4) gave
+  for the bare device with rfmode = 0. Of the 97 mNp at tt, the rsil
+  accounts for about 23 mNp by hand (omega^2 C in^2 R Z0 / 2 with 391 fF
+  and 3.19 ohm) and the wiring resistance for 15 mNp (the extracted cell
+  with every wiring resistor set to 1 mohm gives 81 mNp, cell figures
+  script at 55dc79b). The rest comes from the devices. The sizing tool
   must take this loss from the extracted netlist.
 
 Comparison of the views
@@ -229,8 +243,10 @@ Y11, Y12 and Y21 at 1, 7 and 12 GHz, and the impedance from the cascode
 gate (VG2, with the decoupling capacitor taken out of both netlists) to
 VSS at 7 GHz. The schematic holds no wiring, so the test adds the
 extracted netlist's capacitance between nets, lumped per pair of nets, to
-the schematic. What is left is the wiring resistance. The bounds and the
-figures of the last run of the test are:
+the schematic. What is left is the wiring resistance. The test prints
+only the misses, so the figures below come from the cell figures script
+at 55dc79b, which runs the test's own netlist changes and comparison on
+the same netlists:
 
 .. list-table::
    :header-rows: 1
@@ -257,8 +273,9 @@ figures of the last run of the test are:
      - 29%
 
 The Y12 bound is wide because the VG2 and VSS wiring resistance raises
-abs Y12 at 12 GHz by 36% in the extracted cell (0.549 to 0.746 mS with
-every wiring resistor at 1 mohm). The Y11 and Y21 bound lies between the
+abs Y12 at 12 GHz by 36% in the extracted cell (0.549 mS with every wiring
+resistor at 1 mohm against 0.746 mS, cell bench at tt from the cell
+figures script at 55dc79b). The Y11 and Y21 bound lies between the
 largest difference of the per-finger schematic and the smallest miss of
 the single instance at 7 and 12 GHz. The kept copy of the single-instance
 schematic (``tests/cases/gain_cell_single_instance.sch``) fails the test
@@ -275,15 +292,18 @@ a finger. By hand:
 - contact: 15 ohm (RCM1NPLY, Section 2.14)
 - 80 fingers in parallel: (25.9 + 15) / 80 = 0.51 ohm
 
-The kit's card gives, from the ``rg`` that ngspice shows for each
-instance at tt:
+The kit's card gives the following. The figures are the ``rg`` that
+ngspice's ``show`` gives for each instance at the tt bias of
+``benches/cell_views.sp`` (cell figures script at 55dc79b). For an instance
+of ng fingers ngspice shows ng times the resistance at its gate, so the
+script divides by ng.
 
 .. list-table::
    :header-rows: 1
 
    * - netlist
      - cascode gate resistance
-   * - schematic, one 80-finger instance (before)
+   * - schematic, one 80-finger instance (kept copy)
      - 35.3 ohm (rgo = 35 ohm once, the sheet term divided by 80)
    * - schematic, 80 single-finger instances
      - 55.8 ohm each, 0.70 ohm in all
@@ -292,28 +312,31 @@ instance at tt:
 
 The card's sheet term (20 ohm/sq) takes each finger as contacted at both
 ends, and its fixed rgo adds 0.44 ohm over 80 instances, so it gives
-0.70 ohm where the hand count for this layout gives 0.51 ohm. The common-source device has
-no fixed term at rfmode = 0: its gate resistance is 0.50 ohm as one
-80-finger instance and as 80 single-finger ones, so the split changes
-only its pre-layout estimate.
+0.70 ohm where the hand count for this layout gives 0.51 ohm. The
+common-source device has no fixed term at rfmode = 0. Its gate resistance
+is 0.50 ohm as one 80-finger instance and as 80 single-finger ones (the
+same script), so the split changes only its pre-layout estimate.
 
 The rsil was given to the cell in DR3 to damp an input conductance that
 went negative from 5 to 7 GHz. With the cascode one device per finger the
 conductance stays positive with the rsil shorted: Re Y11 at 7 GHz is 2.19,
 2.25 and 2.14 mS at tt, ss and ff on the schematic, and 3.17, 3.22 and
 3.12 mS on the extracted cell, against -1.13, -0.95 and -1.28 mS for the
-single-instance schematic (runs of ``benches/cell_views.sp`` on copies of
-the netlists with the rsil replaced by 1 mohm, not kept). The negative
+single-instance schematic (``benches/cell_views.sp`` on the netlists with
+the rsil replaced by 1 mohm, cell figures script at 55dc79b). The negative
 conductance was therefore the single instance's gate resistance, and the
 rsil no longer has that job. Whether K of the whole amplifier still needs
-it, with the extracted abs Y12 of 0.75 mS at 12 GHz, is for the network
-solve, which is not written yet. The rsil stays in the cell until then.
+it, with the extracted abs Y12 of 0.75 mS at 12 GHz, is for a K solve of
+the amplifier with this cell in the network solution (see the note on the
+amplifier network), which these notes do not give yet. The rsil stays in
+the cell until then.
 
 Hand calculation at tt
 ~~~~~~~~~~~~~~~~~~~~~~
 
-The hand figures use the extracted tt run above (Id = 15 mA,
-Vgs = 0.748 V, cascode node 0.784 V, VG2 = 2.0 V).
+These are hand calculations. Their bias is that of the extracted tt run
+above (Id = 15 mA, Vgs = 0.748 V, cascode node 0.784 V, VG2 = 2.0 V,
+``signoff sim`` at b6d0b74).
 
 gm of the common-source device, from the square law:
 
@@ -324,8 +347,9 @@ gm of the common-source device, from the square law:
 - The bench gives Re Y21 = 86.0 mS at 1 GHz, so hand / bench = 1.24. The
   square law reads high at L = 0.13 um because of velocity saturation, and
   the cell's Y21 is lowered further by the source and gate resistances.
-  The model's own gm of the device at this bias is 94.0 mS (ngspice
-  ``show`` on the schematic at tt).
+  The model's own gm of the device is 94.0 mS (the sum of ngspice's
+  ``show`` over the 80 devices at the schematic's tt bias, cell figures
+  script at 55dc79b).
 
 Input capacitance:
 
@@ -338,9 +362,10 @@ Input capacitance:
 - Intrinsic Cgs in saturation = 2/3 W (L - 2 lov) Cox = 183 fF, so
   Cgs = 246 fF and Cgd = Cov = 62.9 fF.
 - The cascode's gm sets the Miller factor. VTNHV10x045 is 0.70 V (Section
-  2.4), lowered by 15 mV/V of DIBL at Vds = 2.5 V to 0.664 V, so
-  Vov2 = 2.0 - 0.784 - 0.664 = 0.552 V and gm2 = 2 Id / Vov2 = 54 mS.
-  The gain from gate to cascode node is gm1 / gm2 = 1.96.
+  2.4), lowered by 15 mV/V of DIBL at Vds = 3.3 - 0.784 = 2.52 V to
+  0.662 V, so Vov2 = 2.0 - 0.784 - 0.662 = 0.554 V and
+  gm2 = 2 Id / Vov2 = 54 mS. The gain from gate to cascode node is
+  gm1 / gm2 = 1.96.
 - C in = Cgs + Cgd (1 + gm1 / gm2) = 246 + 62.9 x 2.96 = 432 fF.
 - The bench gives 418 fF at 1 GHz, so hand / bench = 1.03.
 
@@ -408,9 +433,12 @@ cap_wcs at ss, res_bcs and cap_bcs at ff). Each case is one ngspice run in
 its own folder, with .sp from 0.1 to 20 GHz in 0.1 GHz steps. The bias tee
 and DC blocks of the bench are ideal (1 H and 1 uF). The results are the
 Touchstone files and the summary in ``tests/cases/cell/``, written by that
-command, which a line file names in ``[cell] touchstone``. The run of
-2026-12-22 gave (Cgs, Cds and Cgd at 1 GHz, with Cgd = -Im Y12 / w and Cgs
-and Cds the rest of Im Y11 and Im Y22):
+command, which a line file names in ``[cell] touchstone``. The files were
+written at c443401. ``leopard-ladder cell --extract --cases DIR`` at
+b6d0b74, with DIR a folder outside the checkout, wrote files equal byte
+for byte to the committed ones and printed the table below (Cgs, Cds and
+Cgd at 1 GHz, with Cgd = -Im Y12 / w and Cgs and Cds the rest of Im Y11
+and Im Y22):
 
 .. list-table::
    :header-rows: 1
@@ -539,24 +567,29 @@ The runs show the following:
   The common-source device's own Cgd, times the Miller factor, is part of
   Cgs here.
 - Re Y11 is slightly negative below about 0.2 GHz (-2.4 uS at 0.1 GHz, tt
-  and 3.3 V). It turns positive when VG2 is held at AC ground, so it comes
-  from the impedance at the cascode gate (the cap_cmim and the replica).
-  The network solution takes the full Y and so sees it.
+  and 3.3 V). It turns positive when VG2 is held at AC ground (+0.70 uS
+  at 0.1 GHz), so it comes from the impedance at the cascode gate (the
+  cap_cmim and the replica). Both figures are from the cell figures
+  script at 55dc79b, which runs the case as the cell command does. The
+  network solution takes the full Y and so sees it.
 
 ``tests/test_cell.py`` runs tt at 3.3 V again and holds every Y entry to
 the committed file within 0.1%. It also checks the .sp result against .ac
-with a small-signal source at the same bias (within 4.4e-8 at 1, 7 and
-12 GHz, against 1% allowed), and gm and the input capacitance against the
-hand calculation above with the oxide thickness and overlap read from the
-kit's card (108.0 mS by hand against 87.1 mS, and 433.8 fF by hand against
-396.5 fF, both within the test's 30%).
+with a small-signal source at the same bias, and gm and the input
+capacitance against the hand calculation above with the oxide thickness
+and overlap read from the kit's card. The test prints none of these
+figures, so the cell figures script at 55dc79b prints them with the
+test's own functions: .sp and .ac agree within 4.4e-8 at 1, 7 and 12 GHz,
+against 1% allowed, and the hand figures are 108.0 mS against 87.1 mS and
+433.8 fF against 396.5 fF, both within the test's 30%.
 
 The gate resistance (DR4) is checked with the rsil shorted. The kit's card
 (rfmode = 0) gives the common-source device its rint term only, 0.501 ohm
 over 80 fingers by hand. With the cascode node held at AC ground,
-Re(1/Y11) at 7 GHz is 0.502 ohm. With the cascode in place it is 9.4 ohm,
-because the cascode node lags the gate and the current through the
-common-source device's Cgd gains a part in phase with the gate voltage.
+Re(1/Y11) at 7 GHz is 0.502 ohm. With the cascode in place it is 9.4 ohm
+(both from the same script), because the cascode node lags the gate and
+the current through the common-source device's Cgd gains a part in phase
+with the gate voltage.
 That share is about 18 times the gate resistance, and no hand figure of it
 is close enough to leave Rg. That comparison is kept as a listed miss (a
 strict xfail, ``test_gate_resistance_of_cell_as_it_stands``), and a
@@ -574,8 +607,8 @@ spirals``, targets in ``sizing/spirals.toml``, see the note on the spiral
 model), which writes it into the sizing record: the coil of best Q at
 5 GHz for 1.08 nH within 2%, 120 um outer size and a self-resonance above
 16 GHz, with 2 to 4 turns, 4 to 16 um width and 2.0 to 4.0 um space (71
-coils met every bound). The first cut was 8 um wide at 2.5 um space in
-110 um.
+coils met every bound in ``leopard-ladder spirals`` at b6d0b74). The first
+cut was 8 um wide at 2.5 um space in 110 um.
 
 Each turn is a TopMetal2 ring, open at the middle of its bottom side, and
 the openings are 14 um wide and in one column. A TopMetal1 jumper of the
@@ -601,8 +634,15 @@ via arrays, with each square corner counted as 0.56 square. The TopMetal2
 and TopMetal1 sheet resistances follow the kit's resistor corner, at their
 maximum at ss and their minimum at ff.
 
-The model's figures at typical metal, for the first cut and for the sized
-coil:
+The skin effect's ladder in the model is held to the conductor's internal
+inductance (see the note on the spiral model, section Skin ladder). On
+both coils the bound holds the ladder, which then adds at most pi f Lx of
+resistance at f, so part of the skin effect's loss is left out of the
+model's R at 7 GHz and of every Q below. The model's figures at typical
+metal, for the first cut and for the sized coil, are those that
+``.venv/bin/python tools/spiral_figures.py`` at 55dc79b prints (called the
+spiral figures script below). R at 7 GHz is that of the series branch, and
+Q is that of the one port with the shield's end at LA:
 
 .. list-table::
    :header-rows: 1
@@ -620,11 +660,11 @@ coil:
      - 1.62
      - 1.31
    * - R, 7 GHz (ohm)
-     - 3.99
-     - 3.29
+     - 2.72
+     - 2.47
    * - Q, 5 GHz, with the shield
-     - 10.24
-     - 12.44
+     - 14.05
+     - 15.78
    * - C to the shield (fF)
      - 32.2
      - 42.6
@@ -632,11 +672,15 @@ coil:
      - 3.24
      - 5.13
 
-The runs are ``signoff sim signoff/twa.toml spiral_sp --corner C`` on the
-project's own extracted netlist (the coil's model plus Magic's capacitance
-from the coil and jumpers to the shield, 41.0 fF in all for the sized
-coil, 31.0 fF for the first cut). The first cut's figures are from the
-same runs before the record changed.
+The sized coil's runs are ``signoff sim signoff/twa.toml spiral_sp
+--corner tt,ss,ff`` at b6d0b74 on the project's own extracted netlist (the
+coil's model plus Magic's capacitance from the coil and jumpers to the
+shield, 41.0 fF in all). ``signoff`` runs only the record's coil, so the first
+cut's column comes from the spiral figures script at 55dc79b. It draws and
+extracts the first cut's coil with the spiral model test's helper (31.0 fF
+to the shield) and runs ``benches/spiral_sp.sp`` on it with the same model
+file and resistor corners. On the sized coil the script gives the signoff
+figures to the six digits that signoff prints.
 
 .. list-table::
    :header-rows: 1
@@ -649,27 +693,32 @@ same runs before the record changed.
      - Q, 5 GHz, first cut
    * - tt
      - 1.080
-     - 1.38
-     - 3.35
-     - 12.46
-     - 10.25
+     - 1.35
+     - 2.52
+     - 15.80
+     - 14.05
    * - ss
      - 1.080
-     - 1.73
-     - 3.92
-     - 10.47
-     - 8.63
+     - 1.69
+     - 2.87
+     - 13.54
+     - 11.95
    * - ff
      - 1.080
-     - 1.02
-     - 2.73
-     - 15.61
-     - 12.78
+     - 1.00
+     - 2.17
+     - 18.97
+     - 17.06
 
-The sized coil's Q at 5 GHz is 20 to 22% above the first cut's at every
+The sized coil's Q at 5 GHz is 11 to 13% above the first cut's at every
 corner, for 32% more capacitance to the shield in Magic's extraction
 (20.5 fF at each end instead of 15.5 fF), which adds to each line's shunt
-capacitance.
+capacitance. Before the ladder was bounded the gap was 20 to 22% (the
+figures of this note at 7f66626), because the ladder then added the skin
+effect's whole dR, which is larger on the narrower first cut. The R at
+7 GHz and Q of both coils are therefore optimistic by the skin loss that
+the ladder leaves out, and the spread of R at 7 GHz across the corners
+now comes from the DC resistance alone.
 
 The tests hold the model's inductance to the second closed form (current
 sheet) within 3%, its DC resistance at the three resistor corners to the
@@ -682,8 +731,13 @@ LB through every jumper, refuses a hole or a second contact that would
 short a turn, counts the rings and the jumpers and requires each jumper to
 join exactly two adjacent rings, and refuses a TopVia2 under the exit
 lead. It compares turns, width, space, outer size and opening with the
-sizing record. It also counts the drawn path's squares and TopVia2 cuts
-and gives the DC resistance, which a test holds to the model's within 5%.
+sizing record, and fails a difference of 0.010 um or more. Its tests move
+the record's outer size and inner diameter, and widen or notch a drawn
+turn where the check measures it, by 0.009, 0.010 and 0.011 um, and notch
+a turn or a jumper elsewhere by 0.009 and 0.010 um. Only the 0.009 um
+cases pass. It also counts the drawn path's squares and TopVia2 cuts and
+gives the DC resistance (1.324 ohm for the built coil in ``make coils`` at
+b6d0b74), which a test holds to the model's within 5%.
 The check runs in CI on the built coil, and the faults
 ``coil_via_removed``, ``coil_bridged_turn`` and ``coil_merged_jumpers``
 show that it catches an open coil, a bridged coil and merged jumpers.

@@ -8,6 +8,17 @@ that the plan took, and the test or run of this project that covers it. A
 row whose covering test or run is not built yet says so, and the part
 stays on the pending list (``signoff/pending``) until it is.
 
+The figures of the failing cases in the first review and in the review of
+the coil form are those of the plan's design review (Design review of the
+TWA plan). They came from its hand calculations, small ngspice runs of the
+plan's cell, a lumped network solve and a Magic extraction of four
+fingers, and no command of this project makes them. SR4's 20 to 40% is an
+estimate from reading, written at a3a6093, and no run made it either.
+Every other figure names the command and the commit that made it. Two
+scripts print most of them, ``.venv/bin/python tools/cell_figures.py``
+(the cell figures script) and ``.venv/bin/python tools/spiral_figures.py``
+(the spiral figures script), both run at 55dc79b.
+
 First review
 ------------
 
@@ -30,10 +41,12 @@ First review
        is the named worst case.
      - The replica bias has its schematic, and the cell extraction
        (``leopard-ladder cell --extract``) runs the cell on it at tt, ss
-       and ff and at 2.97, 3.3 and 3.63 V (see the note on the cells). At
-       ss and 2.97 V the cascode node is at 0.821 V, not 0.32 V, and ss at
-       2.97 V is the worst case for abs gm at 7 GHz (77.0 mS, 4% below tt
-       at 3.3 V). The lowest cascode node is at ff and 2.97 V (0.715 V).
+       and ff and at 2.97, 3.3 and 3.63 V (see the note on the cells). In
+       that command's run at b6d0b74, whose files equal the committed
+       ones, the cascode node at ss and 2.97 V is at 0.821 V, not 0.32 V,
+       and ss at 2.97 V is the worst case for abs gm at 7 GHz (77.0 mS, 4%
+       below tt at 3.3 V). The lowest cascode node is at ff and 2.97 V
+       (0.715 V).
        ``tests/test_cell.py`` re-runs one case against the committed
        files. The sp bench at ss and 2.97 V (the locked rows) is pending.
    * - DR2
@@ -52,12 +65,14 @@ First review
      - A real rsil gate resistor of a few ohm in each cell, and K at ff and
        3.63 V from 0.1 to 20 GHz as a constraint of the sizing search.
      - The gain cell contains the rsil resistor, 3.19 ohm at the typical
-       resistor corner. The negative input conductance came from the
-       schematic's single cascode instance (CR2 below). With the cascode
-       one device per finger, Re Y11 at 7 GHz stays positive at tt, ss
-       and ff with the rsil shorted, on the schematic and on the extracted
-       cell. The rsil stays until K is re-solved. The k_min rows and the
-       startup bench are not built yet.
+       resistor corner (ngspice on the resistor alone, cell figures
+       script). The negative input conductance came from the schematic's
+       single cascode instance (CR2 below). With the cascode one device
+       per finger, Re Y11 at 7 GHz stays positive at tt, ss and ff with
+       the rsil shorted, 2.14 to 3.22 mS on the schematic and on the
+       extracted cell (cell figures script). The rsil stays until K is
+       re-solved. The k_min rows and the startup bench are not built
+       yet.
    * - DR4
      - medium
      - With rfmode = 0 the kit's lv device has about 0.5 ohm of gate
@@ -68,12 +83,15 @@ First review
      - The cell netlists use the kit's default rfmode = 0. The hand
        estimate of the finger resistance for the layout (0.75 ohm for the
        common-source device) is in the note on the cells and is printed by
-       the cell bench. ``tests/test_cell.py`` shorts the rsil (SR2) and
-       holds the card's gate resistance by hand (0.501 ohm) to Re(1/Y11)
-       at 7 GHz with the cascode node at AC ground (0.502 ohm). With the
-       cascode in place, Re(1/Y11) is 9.4 ohm, mostly the cascode's effect
-       through the common-source Cgd, so that comparison is kept as a
-       listed miss and the cascode's share is held between 5 and 15 ohm.
+       the cell bench (``signoff sim`` at b6d0b74). ``tests/test_cell.py``
+       shorts the rsil (SR2) and holds the card's gate resistance by hand
+       (0.501 ohm) to Re(1/Y11) at 7 GHz with the cascode node at AC
+       ground (0.502 ohm). With the cascode in place, Re(1/Y11) is
+       9.4 ohm, mostly the cascode's effect through the common-source Cgd,
+       so that comparison is kept as a listed miss and the cascode's share
+       is held between 5 and 15 ohm. The test prints none of these
+       figures. The cell figures script prints them with the test's own
+       functions.
    * - DR5
      - high
      - Stage 3 at half width costs only 0.56 to 0.93 dB of S21, inside the
@@ -120,11 +138,22 @@ First review
        a well does not count. It checks the shield's coverage of the coil
        and the direction of its strips under each side, and the ring's
        diffusion, contacts and closed Metal1 band, with the strip count
-       and ring from the sizing record. ``tests/test_layout_check.py``
-       removes the shield, floats it, turns its strips, removes the ring,
-       cuts its strap, and garbles or drops the GDS, and each fails. The
-       faults ``shield_removed`` and ``guard_ring_removed`` make the check
-       fail in every ``signoff run``. The feed spiral is not drawn yet.
+       and ring from the sizing record. The ring's diffusion must be at
+       least 0.30 um wide everywhere (one contact row) and its Metal1 band
+       at least 0.25 um (one Via1 row), from the kit's layout rules for
+       Cont and Via1. Every device of the record's cell must lie inside
+       the ring in the record's count, and a W or L that differs from the
+       record's by 0.005 um (the drawing grid) or more fails.
+       ``tests/test_layout_check.py`` removes the shield, floats it, turns
+       its strips, removes the ring, cuts its strap, and garbles or drops
+       the GDS, and each fails. It narrows the ring's diffusion to 0.300
+       and 0.299 um and its band to 0.250 and 0.249 um on each side, and
+       moves each device's W and L in the record by 0.004 and 0.005 um.
+       Only 0.300 um, 0.250 um and 0.004 um pass. A finger count off by
+       one, a device moved out of the ring, a missing device layer and a
+       garbled or missing device in the record each fail. The faults
+       ``shield_removed`` and ``guard_ring_removed`` make the check fail
+       in every ``signoff run``. The feed spiral is not drawn yet.
    * - DR9
      - high
      - The CI budget summed to 37 minutes before faults, the faults re-ran
@@ -183,17 +212,21 @@ then checked with the shortest run that would show it, where one exists.
        LB through every jumper, refuses a hole or a second TopVia2 contact
        that shorts a turn, counts the rings and the jumpers, and compares
        turns, width, space, outer size and opening with the sizing record.
-       It runs in CI on the built coil, and both faults make it fail. The
-       feed spiral is not drawn yet, and the own layout check's pending
-       row says that the coil check must run on it too.
+       It fails a difference of 0.010 um or more from the record, which
+       its tests show with cases at 0.009, 0.010 and 0.011 um. It runs in
+       CI on the built coil, and both faults make it fail. The feed spiral
+       is not drawn yet, and the own layout check's pending row says that
+       the coil check must run on it too.
    * - SR2
      - The rsil gate resistor is said to stand for the finger resistance,
        which silicon adds again. The planned comparison of the hand
        estimate with Re Y11 agrees exactly when the finger resistance has
        been left out, because Re Y11 contains the rsil.
-     - The cell bench at tt, ss and ff (see the note on the cells). The
-       estimated 0.75 ohm of finger resistance in series at the gate adds
-       about 6 mNp per section to the gate-line loss at 7 GHz.
+     - The cell bench at tt, ss and ff (``signoff sim signoff/twa.toml
+       cell_sp --corner tt,ss,ff`` at b6d0b74, see the note on the
+       cells). The estimated 0.75 ohm of finger resistance in series at
+       the gate adds 5.7 to 6.1 mNp per section to the gate-line loss at
+       7 GHz.
      - The rsil is treated as damping only. The finger resistance is
        estimated apart, and the S21, S11 and noise rows must also hold
        with it added in series at each gate, while K is held without it.
@@ -201,14 +234,24 @@ then checked with the shortest run that would show it, where one exists.
    * - SR3
      - The spiral resistance had no process corner, so the ss and ff rows
        would run with typical metal.
-     - The spiral bench at tt, ss and ff gives 3.35, 3.92 and 2.73 ohm
-       at 7 GHz for the sized coil (see the note on the cells), and a tool
-       test holds the ratios of the model's DC resistance across the
-       resistor corners to those of the specification's TopMetal2 sheet
-       resistance.
+     - The spiral bench at tt, ss and ff gives 2.52, 2.87 and 2.17 ohm
+       at 7 GHz for the sized coil (``signoff sim signoff/twa.toml
+       spiral_sp --corner tt,ss,ff`` at b6d0b74, see the note on the
+       cells), and a tool test holds the ratios of the model's DC
+       resistance across the resistor corners to those of the
+       specification's TopMetal2 sheet resistance. Before the skin ladder
+       was held to the conductor's internal inductance (f9c7b6d), this
+       row gave 3.35, 3.92 and 2.73 ohm from the same bench (the figures
+       of this note at 7f66626).
      - Fixed in the spiral model, which takes the TopMetal2 sheet
        resistance at its maximum in the kit's worst-case resistor corner
-       and at its minimum in the best case.
+       and at its minimum in the best case. The skin ladder is now held
+       by the internal inductance at every corner, so it adds the same
+       resistance at each, and the spread at 7 GHz comes from the DC
+       resistance alone. The part of the skin loss that the ladder leaves
+       out (see the note on the spiral model, section Skin ladder) is in
+       no corner, so the figures at 7 GHz are low by that part at
+       each.
    * - SR4
      - No simulation contains the mutual inductance between gate and drain
        coils, which can raise the reverse feedback near 12 GHz by 20 to
@@ -218,7 +261,10 @@ then checked with the shortest run that would show it, where one exists.
        drawn ring form gives -18.6 pH (k = -0.019) between neighbours in a
        row at 160 um pitch and +1.2 pH between facing coils 300 um apart.
        In the floorplan test case the couplings move S21 by at most
-       0.15 dB and lower abs(S12) by 0.35 to 0.72 dB from 1 to 10 GHz.
+       0.155 dB and lower abs(S12) by 0.35 to 0.72 dB from 1 to 10 GHz.
+       ``tests/test_network_figures.py`` holds these figures as printed
+       here, and ``.venv/bin/python -m pytest -q
+       tests/test_network_figures.py`` passes at b6d0b74.
      - Built in the network solution, which takes couplings as signed
        pairs or from a floorplan of the drawn coil geometry and winding
        sense, and is checked with them against ngspice. The amplifier is
@@ -276,16 +322,19 @@ gain cell.
        neither signoff nor silicon has.
      - The schematic netlists both transistors as Magic extracts them, one
        single-finger device per finger with pre_layout = 0, as xschem
-       instance vectors written from the record. LVS still matches, with
-       162 devices. The rsil is judged against this netlist (see the note
-       on the cells).
+       instance vectors written from the record. Both netlists hold 162
+       device instances, and lvs of ``signoff run signoff/twa.toml`` still
+       passes (run at 55dc79b, whose cells and benches are those of
+       b6d0b74). The rsil is judged against this netlist (see the note on
+       the cells).
      - ``tests/test_cell_views.py`` compares Y11, Y12 and Y21 at 1, 7 and
        12 GHz and the cascode gate impedance at 7 GHz of the schematic and
        the ``signoff extract`` netlist at tt, and fails on the kept copy of
        the single-instance schematic. The cell bench at tt, ss and ff gives
-       abs Y12 at 12 GHz of 0.12 to 0.13 mS on the schematic (1.52 to
-       1.62 mS before) and 0.75 mS extracted. The K solve is not re-run,
-       because the network solve is not written yet.
+       abs Y12 at 12 GHz of 0.12 to 0.13 mS on the schematic and 0.75 mS
+       extracted (``signoff sim`` at b6d0b74), and 1.52 to 1.62 mS on the
+       kept single-instance schematic (cell figures script). No K solve
+       of the amplifier with this cell is in these notes yet.
    * - CR3
      - low
      - The spiral model assumed one underpass and two TopVia2 arrays. The
@@ -295,9 +344,12 @@ gain cell.
        squares.
      - The model's series branch follows the drawn path (rings, exit lead,
        jumpers and their vias, corners at 0.56 square), 1.62 ohm at DC for
-       the first cut and 1.31 ohm for the sized coil. The coil check
-       counts the drawn path's squares on each layer and its TopVia2 cuts
-       (1.64 ohm for the first cut with the leads to the IND edge).
+       the first cut and 1.31 ohm for the sized coil (spiral figures
+       script). The coil check counts the drawn path's squares on each
+       layer and its TopVia2 cuts (1.64 ohm for the first cut with the
+       leads to the IND edge, which
+       ``test_first_cut_resistance_matches_the_hand_figures`` holds within
+       0.005 ohm and which passes at b6d0b74).
      - ``test_model_resistance_follows_drawn_path`` holds the model's DC
        resistance to the count within 5%, and within 1% once the leads
        that the model leaves out are taken off, at 3 turns on the built

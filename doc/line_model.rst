@@ -45,9 +45,12 @@ follows it:
    Z_pi = Z / sinh(gamma)                  seen at a shunt end (Y/2 first)
    Z_T  = Z (1 + Z Y / 4) / sinh(gamma)    seen at a series end (Z/2 first)
 
-For the lossless section of 1 nH and 0.4 pF at 5 GHz this gives beta =
-2 asin(omega sqrt(LC) / 2) = 0.63914 rad, alpha = 0, Z_T = 47.5 ohm and
-Z_pi = 52.7 ohm, and the test holds the code to those values.
+For the lossless section of 1 nH and 0.4 pF at 5 GHz a hand calculation
+gives beta = 2 asin(omega sqrt(LC) / 2) = 0.63914 rad, alpha = 0,
+Z_T = 47.5 ohm and Z_pi = 52.7 ohm, and the test holds the code to those
+values. The code gives 0.63914 rad, 0, 47.47 ohm and 52.67 ohm
+(``.venv/bin/python tools/line_model_figures.py`` at 55dc79b, called the
+line model figures script below).
 
 Small-loss terms
 ----------------
@@ -69,8 +72,10 @@ with Z_T0 and Z_pi0 those of the section without its losses.
 error falls by four for each halving of R alone or G alone, because the
 second-order term of gamma is then imaginary. Near the cutoff the limit
 fails: with Rs = 0.5 ohm it lies 36% above the exact alpha at 0.999 of the
-cutoff. The tool therefore refuses the terms at or above the cutoff of the
-lossless section, and they should be read only well below it.
+cutoff (line model figures script at 55dc79b, and the test holds it
+between 30 and 40%). The tool therefore refuses the terms at or above the
+cutoff of the lossless section, and they should be read only well below
+it.
 
 N-stage gain
 ------------
@@ -106,16 +111,17 @@ a nodal solution of that network, not against the paper's equation.
 
 Note that the stage sum is symmetric in gamma_g and gamma_d. Exchanging the
 two whole lines moves the gain only through the port halves and the image
-impedances, by 0.06 to 0.28 dB for the test lines. The unequal-line test
-therefore compares the gain with the nodal solution to 1e-9, which sees
-that difference many times over.
+impedances, by 0.02 to 0.28 dB for the test lines from 0.1 to 12 GHz
+(line model figures script at 55dc79b). The unequal-line test therefore
+compares the gain with the nodal solution to 1e-9, which sees that
+difference many times over.
 
 The gate line takes no power above its cutoff when it is lossless, and the
 gain is then refused with the frequency named. Near the cutoff the closed
 forms also lose accuracy against the real amplifier, whose end spirals are
-whole, not halves. The network solution of the whole amplifier, which is
-not written yet, is to be the tool's S-parameter answer, and these closed
-forms the design equations checked against it.
+whole, not halves. The network solution of the whole amplifier (see the
+note on the amplifier network) is the tool's S-parameter answer, and these
+closed forms are the design equations checked against it.
 
 Checks
 ------
@@ -141,8 +147,10 @@ Checks
        formulas and image terminations, for 1, 2, 4 and 7 stages, to 1e-9
      - ``test_unequal_lines_gain_matches_nodal_solution``
    * - gain at one point
-     - hand calculation, (N gm Z_pi / 2)^2 = 76.45 for four stages of the
-       lossless section at 5 GHz, and -8.3 for the voltage at 1 MHz
+     - hand calculation, (N gm Z_pi / 2)^2 = 76.43 for four stages of the
+       lossless section at 5 GHz with gm = 83 mS, and -8.3 for the voltage
+       at 1 MHz (the code gives 76.43 and -8.300, line model figures
+       script at 55dc79b)
      - ``test_lossless_equal_lines_hand_point``
    * - small-loss terms
      - the sympy derivation
@@ -163,7 +171,9 @@ into two line files, one for each bias (``tests/fixtures/``), and the head
 of each file says how the ranges were read. The run
 ``.venv/bin/python -m leopard_ladder.cli line tests/fixtures/carls_table2_vgs055.toml``
 prints alpha and beta beside the paper's two statements from Section II.
-The comparison is printed for reading only and is not a check:
+The comparison is printed for reading only and is not a check. The table
+is from that run at b6d0b74, with the ratios taken from its alpha and beta
+columns at 1, 5 and 8 GHz:
 
 .. list-table::
    :header-rows: 1
@@ -187,10 +197,12 @@ The comparison is printed for reading only and is not a check:
      - +0.01
      - +0.14
 
-At 0.50 V the model gives +2.09 and +0.015 at 10 GHz. With these values the
-gate line's lossless cutoff in our section form is 8.3 GHz at 0.50 V and
-8.5 GHz at 0.55 V (Cgs of about 1.05 pF and the two substrate ends on
-1.22 nH), so at 10 GHz the model's gate line is past its cutoff. The
+At 0.50 V the model gives +2.09 and +0.015 at 10 GHz (the same command on
+``tests/fixtures/carls_table2_vgs050.toml`` at b6d0b74). With these values
+the gate line's lossless cutoff in our section form is 8.3 GHz at 0.50 V
+and 8.5 GHz at 0.55 V (Cgs of 1.10 and 1.04 pF read at the cutoff and the
+two substrate ends on 1.22 nH, line model figures script at 55dc79b), so
+at 10 GHz the model's gate line is past its cutoff. The
 paper's statements imply that its gate line still propagates there. The
 section equations of the paper are not in the text copy, so we can't say
 which difference of form causes this.
@@ -201,10 +213,13 @@ Speed
 ``make bench`` times alpha, beta and the 4-stage gain of a gate and a drain
 line over 10,000 points from 0.1 to 20 GHz, against the scikit-rf ABCD
 cascade of the same lines in the same run. Each is the best of five runs.
-On this project's machine (8 cores, run of 2026-12-22) it printed 9.7 ms for
-the tool with the gain, 3.9 ms for alpha and beta alone, and 155 ms for
-scikit-rf, which is a ratio of 16 (40 for the same work). The two agree to
-6e-15 in alpha and beta.
+``make bench`` at b6d0b74 on this project's machine (8 cores, shared with
+other work) printed 9.8 ms for the tool with the gain, 4.0 ms for alpha
+and beta alone, and 169 ms for scikit-rf, which is a ratio of 17 (43 for
+the same work). The two agree to 6e-15 in alpha and beta. Two more runs of
+``tools/bench_line.py`` at b6d0b74 gave 10.3 and 16.3 ms for the tool and
+193 and 214 ms for scikit-rf (ratios of 19 and 13), so the times hold only
+to about a factor of 1.7 on a shared machine.
 
 Command line
 ------------
