@@ -387,8 +387,8 @@ stops at 4 turns, which can't reach 9 nH in 260 um, so the feed is sized as
 the model's octagonal coil with one underpass, 4 to 8 turns, 6 to 20 um
 wide, and its form is still to be drawn.
 
-``leopard-ladder spirals`` at f9c7b6d gives the same picks as the run of
-2026-12-22 before the skin ladder's bound, with these figures:
+``leopard-ladder spirals`` at f9c7b6d gives the same picks as at 7b9cb7c,
+before the skin ladder's bound, with these figures:
 
 .. list-table::
    :header-rows: 1

@@ -394,5 +394,5 @@ def load(path: str | Path) -> LineFile:
     if "gate" not in data and ("spiral" in data or isinstance(cell, dict) and "common_source" in cell):
         raise SectionError(f"{path}: is a sizing record, and the command reads a line file ([frequency], [gate] and "
                            "[drain] tables, with [cell] and [network] for network and stages), whose format is "
-                           "given in doc/line_model.rst and doc/network.rst under 'Command line'")
+                           "given in the notes Line model and Amplifier network in doc/, section Command line")
     return parse(data, path.parent)

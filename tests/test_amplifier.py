@@ -115,12 +115,12 @@ def test_lossless_equal_lines_hand_point():
     """1 nH and 0.4 pF at 5 GHz, 4 stages, gm = 83 mS: G = (N gm Z_pi / 2)^2.
 
     x = w sqrt(LC) / 2 = 0.314159, Z_pi = 50 / sqrt(1 - x^2) = 52.6663 ohm, so
-    G = (4 x 0.083 x 52.6663 / 2)^2 = 76.45, 18.834 dB.
+    G = (4 x 0.083 x 52.6663 / 2)^2 = 76.433, 18.833 dB.
     """
     line = Section(inductance=1e-9, resistance=0.0, capacitance=0.4e-12)
     result = stage_gain(line, line, 0.083, 4, [1e6, 5e9])
-    assert result.gain[1] == pytest.approx(76.45, rel=1e-3)
-    assert result.gain_db[1] == pytest.approx(18.834, abs=2e-3)
+    assert result.gain[1] == pytest.approx(76.433, rel=1e-4)
+    assert result.gain_db[1] == pytest.approx(18.833, abs=1e-3)
 
     # at 1 MHz the voltage gain is -N gm Z0 / 2 = -8.3, inverted, with 0.5 mrad of delay
     assert result.voltage[0] == pytest.approx(-8.3, rel=1e-3)

@@ -247,6 +247,10 @@ def corner_parameter(name: str) -> float:
 
 @pytest.fixture(scope="module")
 def card(design):
+    return read_card(design)
+
+
+def read_card(design) -> dict:
     """toxo, lov and rint of the kit's lv nmos card at tt, with pre_layout = 0 as the netlist has it."""
     block = card_block((KIT.models / CARD).read_text(), MODEL)
     toxo = re.fullmatch(r"'([0-9.eE+-]+)\*sg13g2_lv_nmos_toxo'", card_entry(block, "toxo") or "")

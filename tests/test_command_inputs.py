@@ -89,7 +89,7 @@ def test_utf8_text_is_read(tmp_path, capsys):
 def test_record_given_for_a_line_file(capsys, command):
     assert cli.main([command, str(RECORD)]) == 2
     err = capsys.readouterr().err
-    assert "is a sizing record" in err and "reads a line file" in err and "under 'Command line'" in err
+    assert "is a sizing record" in err and "reads a line file" in err and "section Command line" in err
     assert "unknown key" not in err
 
 

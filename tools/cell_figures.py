@@ -234,7 +234,7 @@ def test_figures(work: Path) -> None:
                 for ghz in cell_test.AC_GHZ)
     print(f".ac against .sp at 1, 7 and 12 GHz, largest relative difference of a Y entry: {worst:.2g}")
 
-    card = cell_test.card.__wrapped__(design)
+    card = cell_test.read_card(design)
     device = cell_test.record_module.load(cell_test.RECORD)["cell"]["common_source"]
     hand = cell_test.hand(case, card, device)
     k = cell.index_of(case.frequency, 1)

@@ -8,7 +8,7 @@ leopard-ladder sizes CMOS traveling wave (distributed) power amplifiers from clo
 | `line_spiral` | one TopMetal2 line spiral of about 1.1 nH with a patterned Metal1 ground shield | Magic script, lumped model in `models/spiral.lib`, own extracted netlist |
 | `replica_bias` | cascoded replica bias: one finger of each of the gain cell's transistors, both diode-connected, with IBIAS into the cascode gate node | xschem schematic (generated from the record); not laid out yet |
 
-The sizing tool so far holds the line model (alpha, beta and the image impedances of a lossy gate or drain line section, and the closed-form gain of N stages, `doc/line_model.rst`), the nodal solution of the whole lumped amplifier with the couplings between its coils, the match weighting, the feed split and the optimum stage count (`doc/network.rst`), the gain cell's small-signal values from ngspice at each corner and supply (`doc/cells.rst`), and the spiral model from the kit's layer stack with the spiral sizing (`doc/spiral.rst`).
+The sizing tool so far holds the line model (alpha, beta and the image impedances of a lossy gate or drain line section, and the closed-form gain of N stages), the nodal solution of the whole lumped amplifier with the couplings between its coils, the match weighting, the feed split and the optimum stage count, the gain cell's small-signal values from ngspice at each corner and supply, and the spiral model from the kit's layer stack with the spiral sizing. Each has a note in `doc/`: Line model, Amplifier network, Cells and Spiral model.
 
 Device sizes and spiral geometry live in one place, the sizing record `sizing/twa.record.toml`, whose line coil is written by the spiral sizing. `leopard-ladder views` writes the schematics `xschem/gain_cell.sch` and `xschem/replica_bias.sch` and the Tcl sizes that the Magic scripts read, so one change reaches both views.
 
@@ -39,7 +39,7 @@ make cells                                # run the cell on its replica bias at 
 make bench                                # speed against scikit-rf and ngspice, not run in CI
 ```
 
-A line file is the TOML description of a gate and a drain line, and of the whole amplifier for `network` and `stages`. Its tables are listed in `doc/line_model.rst` and `doc/network.rst` under "Command line". `tests/fixtures/carls_table2_vgs055.toml` is a line file with the published 180 nm values of the traveling wave paper (Table 2). `stack`, `spirals` and `spiral-model` write a committed file only when its text changes, so an unchanged run does not make `make` rebuild the views and layouts.
+A line file is the TOML description of a gate and a drain line, and of the whole amplifier for `network` and `stages`. Its tables are listed in the notes Line model and Amplifier network, section Command line. `tests/fixtures/carls_table2_vgs055.toml` is a line file with the published 180 nm values of the traveling wave paper (Table 2). `stack`, `spirals` and `spiral-model` write a committed file only when its text changes, so an unchanged run does not make `make` rebuild the views and layouts.
 
 The schematics open in xschem with the kit's rcfile, which needs PDK_ROOT and PDK:
 
@@ -50,7 +50,7 @@ PDK_ROOT=/opt/pdk PDK=ihp-sg13g2 xschem --rcfile /opt/pdk/ihp-sg13g2/libs.tech/x
 
 The committed schematics are written by `leopard-ladder views` from the sizing record, so a change of size goes into the record, not into the schematic.
 
-`make bench` compares the network solve of a four-stage amplifier at 1,001 points with ngspice .sp on the same netlist in two ways, and prints its figures before its verdicts. In three runs of `make bench` at e997028 on this project's machine (8 cores), the tool's solve took 3.2 to 3.7 ms against 10.4 to 10.7 ms of ngspice's own analysis time, so the solve is 2.9 to 3.4 times as fast as ngspice's analysis. As whole processes, the `network` command took 0.23 to 0.24 s against 20 ms for `ngspice -b`, so the tool takes 11 to 12 times as long, most of it Python's start and the imports of numpy and scikit-rf. The two answers differ by at most 3.8e-8 dB. The aim of a tool 100 times as fast as ngspice is met in neither comparison. `doc/network.rst` (section Speed) gives the figures from before the solve by elimination and the profile.
+`make bench` compares the network solve of a four-stage amplifier at 1,001 points with ngspice .sp on the same netlist in two ways, and prints its figures before its verdicts. In three runs of `make bench` at e997028 on this project's machine (8 cores), the tool's solve took 3.2 to 3.7 ms against 10.4 to 10.7 ms of ngspice's own analysis time, so the solve is 2.9 to 3.4 times as fast as ngspice's analysis. As whole processes, the `network` command took 0.23 to 0.24 s against 20 ms for `ngspice -b`, so the tool takes 11 to 12 times as long, most of it Python's start and the imports of numpy and scikit-rf. The two answers differ by at most 3.8e-8 dB. The aim of a tool 100 times as fast as ngspice is met in neither comparison. The Amplifier network note (section Speed) gives the figures from before the solve by elimination and the profile.
 
 ## Tools
 
@@ -60,7 +60,7 @@ Other tools used as installed: Magic, xschem, ngspice, netgen and KLayout, with 
 
 ## Verification
 
-`doc/design_review.rst` lists the findings of the plan's reviews and what covers each, and `doc/cells.rst` gives both cells' figures from their benches, with the hand calculations. `doc/line_model.rst` states the line model and its checks against scikit-rf, a nodal solution and hand calculations, and `doc/network.rst` the amplifier network and its check against ngspice.
+The Design review note lists the findings of the plan's reviews and what covers each, and the Cells note gives both cells' figures from their benches, with the hand calculations. The Line model note states the line model and its checks against scikit-rf, a nodal solution and hand calculations, the Amplifier network note the amplifier network and its check against ngspice, and the Spiral model note the spiral model and its checks. Each figure in them names the command and the commit that made it.
 
 ### Time of each step
 
