@@ -6,7 +6,6 @@ import math
 import os
 import re
 import shutil
-import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
@@ -510,10 +509,7 @@ def load_summary(folder) -> list[dict]:
     path = Path(folder) / SUMMARY
     if not path.is_file():
         raise CellError(f"{path}: no such summary ({COMMAND} writes it)")
-    try:
-        data = tomllib.loads(textfile.read(path, CellError, "the cell summary"))
-    except tomllib.TOMLDecodeError as error:
-        raise CellError(f"{path}: not a readable TOML file ({error})") from None
+    data = textfile.read_toml(path, CellError, "the cell summary")
     entries = data.get("case")
     if not isinstance(entries, list) or not entries:
         raise CellError(f"{path}: holds no [[case]] tables")

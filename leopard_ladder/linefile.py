@@ -3,7 +3,6 @@
 from __future__ import annotations
 
 import math
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -385,11 +384,7 @@ def parse(data: dict, base: Path = Path(".")) -> LineFile:
 
 def load(path: str | Path) -> LineFile:
     path = Path(path)
-    text = textfile.read(path, SectionError, "the line file")
-    try:
-        data = tomllib.loads(text)
-    except tomllib.TOMLDecodeError as error:
-        raise SectionError(f"{path}: not valid TOML ({error})") from None
+    data = textfile.read_toml(path, SectionError, "the line file")
     cell = data.get("cell")
     if "gate" not in data and ("spiral" in data or isinstance(cell, dict) and "common_source" in cell):
         raise SectionError(f"{path}: is a sizing record, and the command reads a line file ([frequency], [gate] and "

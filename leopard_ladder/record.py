@@ -3,7 +3,6 @@
 from __future__ import annotations
 
 import math
-import tomllib
 from pathlib import Path
 
 from . import textfile
@@ -114,11 +113,7 @@ def inner_diameter_um(line: dict) -> float:
 
 def load(path: str | Path) -> dict:
     path = Path(path)
-    text = textfile.read(path, RecordError, "the sizing record")
-    try:
-        record = tomllib.loads(text)
-    except tomllib.TOMLDecodeError as error:
-        raise RecordError(f"{path}: not a readable TOML file ({error})") from error
+    record = textfile.read_toml(path, RecordError, "the sizing record")
     _check(record, SCHEMA, "")
     _check_design(record)
     return record

@@ -4,7 +4,6 @@ from __future__ import annotations
 
 import math
 import re
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -71,11 +70,7 @@ def _steps(values: list, name: str) -> np.ndarray:
 
 def load_targets(path) -> dict:
     path = Path(path)
-    text = textfile.read(path, SizingError, "the spiral targets file")
-    try:
-        data = tomllib.loads(text)
-    except tomllib.TOMLDecodeError as error:
-        raise SizingError(f"{path}: not valid TOML ({error})") from None
+    data = textfile.read_toml(path, SizingError, "the spiral targets file")
     for key in data:
         if key not in ("line", "feed"):
             raise SizingError(f"{key}: unknown key")

@@ -7,7 +7,6 @@ import os
 import re
 import shutil
 import subprocess
-import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -481,10 +480,7 @@ def load(path: str | Path) -> Stack:
     """A stack from the file that render wrote."""
     path = Path(path)
     text = textfile.read(path, StackError, "the stack file")
-    try:
-        data = tomllib.loads(text)
-    except tomllib.TOMLDecodeError as error:
-        raise StackError(f"{path}: not a readable TOML file ({error})") from None
+    data = textfile.parse_toml(text, path, StackError, "the stack file")
     where = str(path)
     for key in ("kit", "specification", "substrate", "rsh_rsil", "dielectric", "conductor", "via"):
         if key not in data:

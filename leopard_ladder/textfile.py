@@ -2,6 +2,7 @@
 
 from __future__ import annotations
 
+import tomllib
 from pathlib import Path
 
 
@@ -19,6 +20,18 @@ def read(path, error: type[Exception], what: str) -> str:
     except UnicodeDecodeError as exception:
         line = data[:exception.start].count(b"\n") + 1
         raise error(f"{path}: {what} is not UTF-8 text (byte 0x{data[exception.start]:02x} on line {line})") from None
+
+
+def parse_toml(text: str, path, error: type[Exception], what: str) -> dict:
+    try:
+        return tomllib.loads(text)
+    except tomllib.TOMLDecodeError as exception:
+        raise error(f"{path}: {what} is not valid TOML ({exception})") from None
+
+
+def read_toml(path, error: type[Exception], what: str) -> dict:
+    """The tables of a TOML file, or ``error`` naming the file when it can't be read or parsed."""
+    return parse_toml(read(path, error, what), path, error, what)
 
 
 def write(path, text: str) -> bool:

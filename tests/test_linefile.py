@@ -125,7 +125,7 @@ def test_bad_input_names_the_field(tmp_path, capsys, old, new, message):
 
 def test_garbled_and_missing_files(tmp_path, capsys):
     code, _, err = run_line(tmp_path, BASIC.read_text()[:200] + "\n[gate\n", capsys)
-    assert code != 0 and "not valid TOML" in err
+    assert code != 0 and "the line file is not valid TOML" in err
 
     code = cli.main(["line", str(tmp_path / "absent.toml")])
     assert code != 0 and "the line file is missing" in capsys.readouterr().err

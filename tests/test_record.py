@@ -178,7 +178,7 @@ def test_missing_record_fails(tmp_path):
 
 
 def test_garbled_record_fails():
-    with pytest.raises(record.RecordError, match="not a readable TOML file"):
+    with pytest.raises(record.RecordError, match="the sizing record is not valid TOML"):
         record.load(CASES / "record_garbled.toml")
 
 
@@ -216,5 +216,5 @@ def test_command_line_reports_bad_record(tmp_path, capsys):
     status = cli.main(["views", str(CASES / "record_garbled.toml"),
                        "--schematic", f"{TEMPLATE}={tmp_path / 'x.sch'}", "--tcl", str(tmp_path / "x.tcl")])
     assert status != 0
-    assert "not a readable TOML file" in capsys.readouterr().err
+    assert "the sizing record is not valid TOML" in capsys.readouterr().err
     assert not (tmp_path / "x.sch").exists()

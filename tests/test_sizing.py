@@ -177,7 +177,7 @@ def test_bad_targets_fail(tmp_path, old, new, message):
 
 def test_garbled_and_missing_targets(tmp_path):
     (tmp_path / "garbled.toml").write_text("[line\n")
-    with pytest.raises(sizing.SizingError, match="not valid TOML"):
+    with pytest.raises(sizing.SizingError, match="the spiral targets file is not valid TOML"):
         sizing.load_targets(tmp_path / "garbled.toml")
     with pytest.raises(sizing.SizingError, match="the spiral targets file is missing"):
         sizing.load_targets(tmp_path / "absent.toml")

@@ -309,7 +309,7 @@ def test_missing_stack_file(tmp_path):
 
 
 @pytest.mark.parametrize("old, new, message", [
-    ('kit = "ihp-sg13g2"', "kit = ", r"not a readable TOML file"),
+    ('kit = "ihp-sg13g2"', "kit = ", r"the stack file is not valid TOML"),
     ("sheet_ohm_typical = 0.011", "sheet_ohm_typical = 0.02", r"conductor TopMetal2.sheet_ohm: the minimum, typical"),
     ("sheet_ohm_typical = 0.011", 'sheet_ohm_typical = "0.011"', r"sheet_ohm_typical: '0.011' is not a finite"),
     ('name = "TopVia2"', 'name = "TopViaTwo"', r"stack: no via TopVia2"),
