@@ -77,6 +77,9 @@ echo cin_1ghz_ff = $&cin_1ghz_ff
 echo cin_7ghz_ff = $&cin_7ghz_ff
 let y12_12ghz_ms = mag(y12[11]) * 1e3
 echo y12_12ghz_ms = $&y12_12ghz_ms
+let y22 = ((1 + s_1_1) * (1 - s_2_2) + s_1_2 * s_2_1) / den / z0
+let re_y22_7ghz_ms = real(y22[6]) * 1e3
+echo re_y22_7ghz_ms = $&re_y22_7ghz_ms
 
 * GATE LINE LOSS PER SECTION
 * A shunt admittance Y on a line of Z0 costs Re(Y) Z0 / 2 nepers. The second

@@ -48,16 +48,20 @@ foreach index 0 6 11
   echo y21_ms $&f_ghz $&re21 $&im21
 end
 
-* Y12
+* Y12 AND Y22
 alter @vg[acmag] = 0
 alter @vd[acmag] = 1
 ac lin 12 1e9 12e9
 let y12 = -vg#branch * 1e3
+let y22 = -vd#branch * 1e3
 foreach index 0 6 11
   let f_ghz = frequency[$index] / 1e9
   let re12 = real(y12[$index])
   let im12 = imag(y12[$index])
+  let re22 = real(y22[$index])
+  let im22 = imag(y22[$index])
   echo y12_ms $&f_ghz $&re12 $&im12
+  echo y22_ms $&f_ghz $&re22 $&im22
 end
 
 * CASCODE GATE TO VSS

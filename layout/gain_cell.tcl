@@ -112,15 +112,19 @@ box 0 0 0 0
 set cs_wf [expr {$cs_w / $cs_nf}]
 set cc_wf [expr {$cc_w / $cc_nf}]
 
-# Common-source: gate contacts at the bottom only, vias on every source and drain strip.
+# The generator's drain strips are the even ones (VSS in the common-source row, D
+# in the cascode row) and carry Via1 and Metal2. The odd strips are the cascode
+# node and stay in Metal1, so that no Metal2 of the cascode node runs beside the
+# drain's Metal2 or under its Metal3.
+# Common-source: gate contacts at the bottom only.
 magic::gencell sg13g2::sg13_lv_nmos xm1 w $cs_wf l $cs_l nf $cs_nf m 1 \
     topc 0 botc 1 conn_gates 1 guard 0 full_metal 1 \
-    viasrc 100 viadrn 100 viagate 0 doports 0
+    viasrc 0 viadrn 100 viagate 0 doports 0
 # Cascode: gate contacts at the top only.
 box 0 0 0 0
 magic::gencell sg13g2::sg13_hv_nmos xm2 w $cc_wf l $cc_l nf $cc_nf m 1 \
     topc 1 botc 0 conn_gates 1 guard 0 full_metal 1 \
-    viasrc 100 viadrn 100 viagate 0 doports 0
+    viasrc 0 viadrn 100 viagate 0 doports 0
 box 0 0 0 0
 magic::gencell sg13g2::rsil xr1 w $rg_w l $rg_l m 1 bar 0 guard 0 doports 0
 box 0 0 0 0
@@ -224,16 +228,14 @@ set mid_x1 [expr {max($cs_sx1, $cc_sx1)}]
 R metal1 $mid_x0 $mid_y0 $mid_x1 $mid_y1
 R metal2 $mid_x0 $mid_y0 $mid_x1 $mid_y1
 R via1 [expr {$mid_x0 + 0.06}] [expr {$mid_y0 + 0.06}] [expr {$mid_x1 - 0.06}] [expr {$mid_y1 - 0.06}]
-# Common-source drains (odd strips) up into the bus, cascode sources (odd strips) down into it.
+# Common-source drains (odd strips) up into the bus, cascode sources (odd strips) down into it, in Metal1.
 for {set k 1} {$k < $cs_nf} {incr k 2} {
     set x [expr {$cs_s0 + $k * $cs_pitch}]
     R metal1 [expr {$x - 0.15}] $cs_hi [expr {$x + 0.15}] $mid_y0
-    R metal2 [expr {$x - 0.10}] $cs_hi [expr {$x + 0.10}] $mid_y0
 }
 for {set k 1} {$k < $cc_nf} {incr k 2} {
     set x [expr {$cc_s0 + $k * $cc_pitch}]
     R metal1 [expr {$x - 0.15}] $mid_y1 [expr {$x + 0.15}] $cc_lo
-    R metal2 [expr {$x - 0.10}] $mid_y1 [expr {$x + 0.10}] $cc_lo
 }
 
 # VSS: SOURCES, PLANE, RING
@@ -248,17 +250,18 @@ for {set k 0} {$k <= $cs_nf} {incr k 2} {
 
 for {set k 0} {$k <= $cc_nf} {incr k 2} {
     set x [expr {$cc_s0 + $k * $cc_pitch}]
-    R via2 [expr {$x - 0.10}] [expr {$cc_lo + 0.01}] [expr {$x + 0.10}] [expr {$cc_hi - 0.01}]
+    R via2 [expr {$x - 0.10}] [expr {$cc_lo + 0.42}] [expr {$x + 0.10}] [expr {$cc_hi - 0.01}]
 }
+# The drain plane stops 0.3 um inside the diffusion's lower edge, clear of the cascode node's bus.
 set d_x0 $cc_sx0 ; set d_x1 $cc_sx1
-set d_y0 [expr {$cc_lo - 0.10}] ; set d_y1 [expr {$cc_hi + 0.10}]
+set d_y0 [expr {$cc_lo + 0.30}] ; set d_y1 [expr {$cc_hi + 0.10}]
 foreach l {metal3 metal4 metal5} { R $l $d_x0 $d_y0 $d_x1 $d_y1 }
 R via3 [expr {$d_x0 + 0.12}] [expr {$d_y0 + 0.12}] [expr {$d_x1 - 0.12}] [expr {$d_y1 - 0.12}]
 R via4 [expr {$d_x0 + 0.12}] [expr {$d_y0 + 0.12}] [expr {$d_x1 - 0.12}] [expr {$d_y1 - 0.12}]
 # Via2 regions were painted before the plane; repaint them so the plane keeps them.
 for {set k 0} {$k <= $cc_nf} {incr k 2} {
     set x [expr {$cc_s0 + $k * $cc_pitch}]
-    R via2 [expr {$x - 0.10}] [expr {$cc_lo + 0.01}] [expr {$x + 0.10}] [expr {$cc_hi - 0.01}]
+    R via2 [expr {$x - 0.10}] [expr {$cc_lo + 0.42}] [expr {$x + 0.10}] [expr {$cc_hi - 0.01}]
 }
 
 # VG2: RAIL, STACK, CAP
@@ -270,6 +273,21 @@ set rail_y1 [expr {$cc_pc_hi + 0.80}]
 R metal1 $cc_sx0 $cc_pc_lo $cc_sx1 $rail_y1
 R metal2 $cc_sx0 $rail_m2_y0 $cc_sx1 $rail_y1
 R via1 [expr {$cc_sx0 + 0.06}] [expr {$cc_pc_hi + 0.06}] [expr {$cc_sx1 - 0.06}] [expr {$rail_y1 - 0.06}]
+
+# VG2 shield between the drain and the cascode node: a Metal1 strip over every
+# cascode gate, between the two Metal1 strips beside it, and a Metal2 strip over
+# every cascode-node strip, under the drain plane. Both join the rail. The
+# drain's coupling to the cascode node turns Re Y22 negative at 7 GHz, and the
+# shield takes it from 36 fF to 7 fF in the extracted cell, for about 145 fF
+# more from D to VG2, which the drain line takes as output capacitance.
+for {set k 0} {$k < $cc_nf} {incr k} {
+    set x [expr {$cc_s0 + ($k + 0.5) * $cc_pitch}]
+    R metal1 [expr {$x - 0.08}] [expr {$cc_lo - 0.05}] [expr {$x + 0.08}] [expr {$cc_pc_lo + 0.10}]
+}
+for {set k 1} {$k < $cc_nf} {incr k 2} {
+    set x [expr {$cc_s0 + $k * $cc_pitch}]
+    R metal2 [expr {$x - 0.15}] $cc_lo [expr {$x + 0.15}] $rail_m2_y0
+}
 
 # Stack Metal2..TopMetal1 at the left end, above the rail, then TopMetal1 to the cap's top plate.
 set st_x0 $cc_sx0
@@ -292,6 +310,15 @@ set mc [measure $top xc1 {mimcc}]
 set cd_bb [dict get $mc bbox]
 set cd_tm [dict get $mc mimcc]
 R metal6 $st_x0 $st_y0 [expr {[lindex $cd_tm 0] + 1.0}] $st_y1
+
+# VG2 rail in Metal3 and Metal4 as well, 4.9 um tall, which joins the stack.
+# With Metal1 and Metal2 alone the far cascode gates sat some ohms from the
+# cap, and the drain's coupling to VG2 turned that into reverse gain. Under
+# 5 um the wide-metal spacing (M3.f, M4.f) to the drain plane does not apply.
+set vr_y1 [expr {$rail_m2_y0 + 4.90}]
+foreach l {metal3 metal4} { R $l $cc_sx0 $rail_m2_y0 $cc_sx1 $vr_y1 }
+R via2 [expr {$cc_sx0 + 0.12}] [expr {$rail_m2_y0 + 0.12}] [expr {$cc_sx1 - 0.12}] [expr {$rail_y1 - 0.12}]
+R via3 [expr {$cc_sx0 + 0.12}] [expr {$rail_m2_y0 + 0.12}] [expr {$cc_sx1 - 0.12}] [expr {$vr_y1 - 0.12}]
 
 # RING AND OUTLINE
 
@@ -325,9 +352,11 @@ band 0 0 $rw $Y1 {metal2 metal3 metal4}
 band [expr {$X1 - $rw}] 0 $X1 $Y1 {metal2 metal3 metal4}
 band 0 0 $gap0 $rw {metal2}
 band $gap1 0 $X1 $rw {metal2}
-# VSS plane (Metal3 + Metal4) over the ring's bottom side and the common-source row.
+# VSS plane (Metal3 to Metal5) over the ring's bottom side and the common-source
+# row, so that every source strip's Via2 lands on it and the source current
+# leaves the cell's bottom edge within a few microns.
 set pl_y1 [expr {$cs_hi + 0.10}]
-band 0 0 $X1 $pl_y1 {metal3 metal4}
+band 0 0 $X1 $pl_y1 {metal3 metal4 metal5}
 # Vias in the ring band (Metal1-2-3-4): top side and both sides.
 foreach v {via1 via2 via3} {
     R $v $vi0 [expr {$Y1 - $vi1}] [expr {$X1 - $vi0}] [expr {$Y1 - $vi0}]
@@ -340,6 +369,7 @@ foreach v {via1 via2} {
     R $v [expr {$gap1 + 0.12}] $vi0 [expr {$X1 - $vi1 - 0.3}] $vi1
 }
 R via3 [expr {$vi1 + 0.3}] [expr {$vi0}] [expr {$X1 - $vi1 - 0.3}] [expr {$pl_y1 - 0.12}]
+R via4 [expr {$vi1 + 0.3}] [expr {$vi0}] [expr {$X1 - $vi1 - 0.3}] [expr {$pl_y1 - 0.12}]
 # Common-source source vias to the plane (repaint after the plane).
 for {set k 0} {$k <= $cs_nf} {incr k 2} {
     set x [expr {$cs_s0 + $k * $cs_pitch}]

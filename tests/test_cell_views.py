@@ -29,8 +29,9 @@ FREQUENCIES = (1, 7, 12)
 # 6.8%, and the single-instance cascode missed by 23 to 32% at 7 and 12 GHz.
 Y_BOUND = 0.10
 # |Y12| is held to 40%, because the resistance of the VG2 and VSS wiring
-# raises |Y12| at 12 GHz by 36% (0.549 to 0.746 mS with every wiring
-# resistor of the extracted netlist at 1 mohm).
+# raises |Y12| at 12 GHz by 36% (0.163 to 0.222 mS with every wiring
+# resistor of the extracted netlist at 1 mohm). The largest difference
+# was 30% there.
 Y12_BOUND = 0.40
 # The cascode gate, taken at VG2 with the decoupling capacitor removed from
 # both netlists, is held to a complex difference of 20%. The card adds a
@@ -119,9 +120,9 @@ def simulate(netlist: str, work: Path) -> dict[tuple[str, int], complex]:
 def parse(output: str) -> dict[tuple[str, int], complex]:
     figures = {}
     for name, frequency, real, imaginary in re.findall(
-            r"^(y11_ms|y12_ms|y21_ms|z_vg2_ohm) ([0-9.]+) ([-0-9.eE+]+) ([-0-9.eE+]+)$", output, re.M):
+            r"^(y11_ms|y12_ms|y21_ms|y22_ms|z_vg2_ohm) ([0-9.]+) ([-0-9.eE+]+) ([-0-9.eE+]+)$", output, re.M):
         figures[(name, int(round(float(frequency))))] = complex(float(real), float(imaginary))
-    expected = [(name, f) for name in ("y11_ms", "y12_ms", "y21_ms") for f in FREQUENCIES] + [("z_vg2_ohm", 7)]
+    expected = [(name, f) for name in ("y11_ms", "y12_ms", "y21_ms", "y22_ms") for f in FREQUENCIES] + [("z_vg2_ohm", 7)]
     missing = [key for key in expected if key not in figures]
     current = re.search(r"^id_ma = ([-0-9.eE+]+)$", output, re.M)
     if missing or current is None or abs(float(current.group(1)) - 15.0) > 0.1:
@@ -173,6 +174,27 @@ def test_schematic_agrees_with_extracted_cell(tmp_path):
     if not SCHEMATIC.is_file():
         pytest.fail(f"{SCHEMATIC} is missing; run make netlists")
     assert compare(SCHEMATIC.read_text(), tmp_path) == []
+
+
+# The cell bench of signoff holds Re Y22 at 7 GHz above zero at every corner
+# on its own extraction. This is the same figure at tt on the netlist that
+# the tool characterises, from ideal sources at the ports, so it also stands
+# as the second simulation of signoff's figure.
+def test_extracted_cell_output_conductance_is_positive(tmp_path):
+    if not EXTRACTED.is_file():
+        pytest.fail(f"{EXTRACTED} is missing; run make build/extracted/gain_cell.spice")
+    figures = simulate(EXTRACTED.read_text(), tmp_path)
+    assert output_conductance_misses(figures) == []
+
+
+def output_conductance_misses(figures: dict) -> list[str]:
+    value = figures[("y22_ms", 7)].real
+    return [] if value > 0 else [f"Re Y22 at 7 GHz is {value:.4g} mS"]
+
+
+@pytest.mark.parametrize("value, count", [(1e-6, 0), (0.0, 1), (-1e-6, 1)])
+def test_output_conductance_bound(value, count):
+    assert len(output_conductance_misses({("y22_ms", 7): complex(value, 5)})) == count
 
 
 def test_single_instance_schematic_is_refused(tmp_path):
@@ -230,13 +252,13 @@ def test_run_with_an_error_line_fails(tmp_path, change, message):
 
 # ngspice writes small values as -6.167E-05.
 def test_upper_case_exponent_is_read():
-    output = "id_ma = 15\n" + "\n".join(f"{name} {f} 1 -6.167E-05" for name in ("y11_ms", "y12_ms", "y21_ms")
+    output = "id_ma = 15\n" + "\n".join(f"{name} {f} 1 -6.167E-05" for name in ("y11_ms", "y12_ms", "y21_ms", "y22_ms")
                                           for f in FREQUENCIES) + "\nz_vg2_ohm 7 1 1\n"
     assert parse(output)[("y12_ms", 1)] == complex(1, -6.167e-05)
 
 
 def test_bias_off_target_fails():
-    output = "id_ma = 14.8\n" + "\n".join(f"{name} {f} 1 1" for name in ("y11_ms", "y12_ms", "y21_ms")
+    output = "id_ma = 14.8\n" + "\n".join(f"{name} {f} 1 1" for name in ("y11_ms", "y12_ms", "y21_ms", "y22_ms")
                                            for f in FREQUENCIES) + "\nz_vg2_ohm 7 1 1\n"
     with pytest.raises(BenchError, match="drain current 14.8"):
         parse(output)
