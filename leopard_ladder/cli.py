@@ -52,6 +52,9 @@ def main(argv: list[str] | None = None) -> int:
     network_parser.add_argument("file")
     network_parser.add_argument("--touchstone", metavar="S2P", help="write the S parameters as Touchstone")
     network_parser.add_argument("--stages", type=int, help="the stage count (default: the file's [cell] stages)")
+    network_parser.add_argument("--cells", metavar="DIR", help="solve once for each corner and supply in this "
+                                "folder of cell runs, with its cell in place of the file's Touchstone file, and "
+                                "print the worst point of each band of the specification")
     cell_parser = commands.add_parser("cell", help="print the gain cell's small-signal values at one corner and "
                                       "supply, or extract them at every corner and supply with ngspice")
     cell_parser.add_argument("--corner", help="tt, ss or ff")
@@ -96,7 +99,18 @@ def main(argv: list[str] | None = None) -> int:
         elif args.command == "network":
             from . import linereport
 
-            print(linereport.network_report(args.file, args.touchstone, args.stages), end="")
+            if args.cells is None:
+                print(linereport.network_report(args.file, args.touchstone, args.stages), end="")
+            elif args.touchstone is not None:
+                raise SectionError("network: --cells prints one row for each case, so it takes no --touchstone")
+            else:
+                from . import cell
+
+                try:
+                    print(linereport.cells_report(args.file, args.cells, args.stages), end="")
+                except cell.CellError as error:
+                    print(f"leopard-ladder: {error}", file=sys.stderr)
+                    return 2
         elif args.command == "cell":
             from . import cell
 

@@ -19,7 +19,8 @@ from .section import Section, SectionError, Substrate
 # FIELDS
 # Each key carries its unit, and its scale to SI, and how low it may go.
 # A value is a number or a table {f_ghz = [...], value = [...]}, which is
-# interpolated linearly and must span the whole sweep.
+# interpolated linearly and must span the whole sweep. The [network] keys
+# take numbers only.
 SUBSTRATE_FIELDS = {
     "cox_ff": (1e-15, "positive"),
     "csi_ff": (1e-15, "positive"),
@@ -92,6 +93,7 @@ class LineFile:
     statements: tuple[Statement, ...]
     title: str
     ladder: Ladder | None = None        # with a [network] table
+    touchstone: Path | None = None      # the cell's Touchstone file, where [cell] names one
 
 
 # HELPERS
@@ -223,16 +225,22 @@ def _touchstone(text, base: Path, frequency: np.ndarray) -> np.ndarray:
         raise SectionError(f"cell.touchstone: {path} is not a readable Touchstone file ({error})") from None
     if measured.nports != 2:
         raise SectionError(f"cell.touchstone: {path} has {measured.nports} ports, not 2")
-    points = measured.f
+    return interpolated_y(measured.f, measured.y, frequency, "cell.touchstone", path)
+
+
+def interpolated_y(points: np.ndarray, y: np.ndarray, frequency: np.ndarray, where: str, source) -> np.ndarray:
+    """A two-port Y at ``points`` (Hz), interpolated linearly onto the sweep, which it must span.
+    ``where`` names the key or option and ``source`` the file or case in each message."""
     if points.size < 2 or np.any(np.diff(points) <= 0):
-        raise SectionError(f"cell.touchstone: {path} needs two or more increasing frequencies")
+        raise SectionError(f"{where}: {source} needs two or more increasing frequencies")
     if frequency[0] < points[0] or frequency[-1] > points[-1]:
         raise SectionError(
-            f"cell.touchstone: the sweep from {frequency[0] / 1e9:g} to {frequency[-1] / 1e9:g} GHz is outside "
-            f"the file's {points[0] / 1e9:g} to {points[-1] / 1e9:g} GHz")
-    y = measured.y
+            f"{where}: the sweep from {frequency[0] / 1e9:g} to {frequency[-1] / 1e9:g} GHz is outside "
+            f"the file's {points[0] / 1e9:g} to {points[-1] / 1e9:g} GHz ({source})")
+    if y.shape != (points.size, 2, 2):
+        raise SectionError(f"{where}: {source} gives a Y of shape {y.shape}, not a 2 by 2 matrix at each point")
     if not np.all(np.isfinite(y)):
-        raise SectionError(f"cell.touchstone: {path} gives a Y that is not finite")
+        raise SectionError(f"{where}: {source} gives a Y that is not finite")
     result = np.empty((frequency.size, 2, 2), dtype=complex)
     for i in range(2):
         for j in range(2):
@@ -252,7 +260,7 @@ def _ladder(table, gate: Section, drain: Section, cell: Cell, base: Path, freque
               for key, (scale, lowest) in NETWORK_FIELDS.items() if key in table}
 
     feed = _keys(table["feed"], set(FEED_FIELDS) | {"left", "right"}, ("ls_nh", "rs_ohm"), "network.feed")
-    feed_values = {key: _number(f"network.feed.{key}", feed[key], lowest) * scale
+    feed_values = {key: _sweep_value(f"network.feed.{key}", feed[key], scale, lowest, frequency)
                    for key, (scale, lowest) in FEED_FIELDS.items() if key in feed}
     sides = {}
     for side in ("left", "right"):
@@ -345,11 +353,13 @@ def parse(data: dict, base: Path = Path(".")) -> LineFile:
     frequency = _frequency(data["frequency"])
 
     measured = None
+    touchstone = None
     cell = data.get("cell")
     if cell is not None:
         if isinstance(cell, dict) and "touchstone" in cell:
             cell = _keys(cell, {"touchstone", "stages"}, ("touchstone", "stages"), "cell")
             measured = _touchstone(cell["touchstone"], base, frequency)
+            touchstone = base / cell["touchstone"]
         else:
             cell = _keys(cell, set(CELL_FIELDS) | {"stages"}, ("gm_ms", "stages"), "cell")
     gate = _line(data["gate"], "gate", GATE_FIELDS, frequency, measured)
@@ -379,7 +389,7 @@ def parse(data: dict, base: Path = Path(".")) -> LineFile:
         if model is None:
             raise SectionError("cell: missing key, and the [network] table needs the cell")
         ladder = _ladder(data["network"], gate, drain, model, base, frequency)
-    return LineFile(frequency, gate, drain, transconductance, stages, statements, title, ladder)
+    return LineFile(frequency, gate, drain, transconductance, stages, statements, title, ladder, touchstone)
 
 
 def load(path: str | Path) -> LineFile:

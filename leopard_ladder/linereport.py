@@ -2,9 +2,14 @@
 
 from __future__ import annotations
 
+import math
+from dataclasses import dataclass, replace
+from pathlib import Path
+
 import numpy as np
 
-from . import linefile, network
+from . import bands, linefile, network
+from .bands import UNILATERAL_DB, unilateral_points
 from .amplifier import TIE_DB, feed_split, stage_gain, stage_sweep
 from .section import SectionError, loss_terms, propagate
 
@@ -167,40 +172,42 @@ def _plot(sweep, title: str, path: str) -> None:
 
 
 # NETWORK
-UNILATERAL_DB = -200.0                  # S12 below this is taken as zero
-
-
-def unilateral_points(s: np.ndarray) -> np.ndarray:
-    return np.abs(s[:, 0, 1]) < 10 ** (UNILATERAL_DB / 20)
-
-
 def _unilateral_bounds(s: np.ndarray, unilateral: np.ndarray) -> list[str]:
-    """K as a bound where S12 is below the unilateral bound. K = N / (2 |S12 S21|), so with
-    |S12| under the bound, K lies beyond N / (2 |S21| bound) on the side of N's sign."""
-    numerator = (1 - np.abs(s[:, 0, 0]) ** 2 - np.abs(s[:, 1, 1]) ** 2
-                 + np.abs(s[:, 0, 0] * s[:, 1, 1] - s[:, 0, 1] * s[:, 1, 0]) ** 2)
-    forward = np.abs(s[:, 1, 0])
-    texts = []
-    for index in range(s.shape[0]):
-        if not unilateral[index]:
-            texts.append("")
-        elif forward[index] == 0 or numerator[index] == 0:
-            texts.append("undefined")
-        else:
-            limit = numerator[index] / (2 * forward[index] * 10 ** (UNILATERAL_DB / 20))
-            texts.append(f">{limit:.3g}" if limit > 0 else f"<{limit:.3g}")
-    return texts
+    """K as a bound where S12 is below the unilateral bound, as printed in the table."""
+    limits, signs = bands.k_bounds(s, unilateral)
+    return [("" if not flag else "undefined" if not np.isfinite(limit) else f"{sign}{limit:.3g}")
+            for flag, limit, sign in zip(unilateral, limits, signs)]
+
+
+def _solve(line, path, stages: int | None, cell=None):
+    """The amplifier of the line file, with ``cell`` in place of its own where given."""
+    ladder = _ladder(line, path)
+    if cell is not None:
+        ladder = replace(ladder, cell=cell)
+    count = stages if stages is not None else line.stages
+    amplifier = ladder.amplifier(count)
+    return ladder, count, amplifier, network.solve(amplifier, line.frequency)
+
+
+def band_lines(found) -> list[str]:
+    """The figures of the specification's bands as comment lines under the table."""
+    out = ["# worst point of each band of the specification, over the sweep's points in it"]
+    out.append(f"# {'figure':<34} {'value':>11} {'at_ghz':>7}  {'limit':<19} sweep points in the band")
+    for figure in found:
+        out.append(f"# {figure.band.text:<34} {figure.value_text:>11} {figure.frequency / 1e9:7.4g}  "
+                   f"{figure.band.limit_text:<19} {figure.points} from {figure.first / 1e9:g} to "
+                   f"{figure.last / 1e9:g} GHz")
+    return out
 
 
 def network_report(path, touchstone: str | None = None, stages: int | None = None) -> str:
     line = linefile.load(path)
-    ladder = _ladder(line, path)
-    count = stages if stages is not None else line.stages
-    solution = network.solve(ladder.amplifier(count), line.frequency)
-    z_dc, z_load = network.feed_impedances(ladder.amplifier(count), line.frequency)
+    ladder, count, amplifier, solution = _solve(line, path, stages)
+    z_dc, z_load = network.feed_impedances(amplifier, line.frequency)
     split = feed_split(z_dc, z_load)
     s = solution.s
     unilateral = unilateral_points(s)
+    found = bands.figures(line.frequency, s, solution.k, solution.delta)
 
     def db(value):
         with np.errstate(divide="ignore"):
@@ -229,7 +236,85 @@ def network_report(path, touchstone: str | None = None, stages: int | None = Non
     if missing:
         names = ", ".join(f"{item.first}-{item.second}" for item in missing)
         out.append(f"# the couplings {names} are left out, because those coils are not there")
+    out += band_lines(found)
     if touchstone is not None:
         solution.network.write_touchstone(touchstone)
         out.append(f"# Touchstone written to {touchstone}")
+    return "\n".join(out) + "\n"
+
+
+# EVERY CORNER AND SUPPLY
+@dataclass(frozen=True)
+class CaseData:
+    frequency: np.ndarray               # Hz
+    y: np.ndarray                       # S, (points, 2, 2)
+    sources: tuple[Path, ...]
+
+
+def case_data(folder, corner_name: str, vdd: float) -> CaseData:
+    """One case of a folder of cell runs, from its summary and Touchstone file."""
+    from . import cell as cell_module
+
+    folder = Path(folder)
+    entry = cell_module.corner(corner_name)
+    vdd = cell_module.supply(vdd)
+    summary = folder / cell_module.SUMMARY
+    found = [table for table in cell_module.load_summary(folder)
+             if isinstance(table, dict) and table.get("corner") == entry.name
+             and isinstance(table.get("vdd_v"), (int, float)) and not isinstance(table.get("vdd_v"), bool)
+             and math.isclose(table["vdd_v"], vdd, rel_tol=0, abs_tol=1e-6)]
+    if len(found) != 1:
+        raise cell_module.CellError(f"{summary}: {len(found)} cases at {entry.name}, {vdd:g} V, expected 1")
+    name = found[0].get("touchstone")
+    if not isinstance(name, str) or not name:
+        raise cell_module.CellError(f"{summary}: the case at {entry.name}, {vdd:g} V names no touchstone file")
+    frequency, s = cell_module.read_touchstone(folder / name)
+    return CaseData(frequency, cell_module.y_of_s(s), (summary, folder / name))
+
+
+def case_figures(line, path, folder, stages: int | None = None) -> tuple[dict, object, int]:
+    """The figures of each corner and supply in ``folder``, each case's cell in place of the file's
+    Touchstone file, with the ladder and the stage count."""
+    from . import cell as cell_module
+
+    if line.touchstone is None:
+        raise SectionError(f"{path}: cell.touchstone: missing key, and --cells puts each case's cell in place "
+                           "of the file's Touchstone file")
+    _ladder(line, path)
+    cases = {}
+    for entry in cell_module.CORNERS:
+        for vdd in cell_module.SUPPLIES_V:
+            data = case_data(folder, entry.name, vdd)
+            y = linefile.interpolated_y(np.asarray(data.frequency, dtype=float), np.asarray(data.y),
+                                        line.frequency, "--cells", f"the case at {entry.name}, {vdd:g} V")
+            ladder, count, _, solution = _solve(line, path, stages, network.Cell(y, None))
+            cases[(entry.name, vdd)] = bands.figures(line.frequency, solution.s, solution.k, solution.delta)
+    return cases, ladder, count
+
+
+def cells_report(path, folder, stages: int | None = None) -> str:
+    """One row of the specification's figures for each corner and supply in ``folder``."""
+    line = linefile.load(path)
+    cases, ladder, count = case_figures(line, path, folder, stages)
+
+    out = []
+    if line.title:
+        out.append(f"# {line.title}")
+    out.append(f"# network of {count} stages, ports of {ladder.parts['reference']:g} ohm, with the cell of each "
+               f"case in {folder} in place of {line.touchstone}")
+    out.append("# worst point of each band of the specification, over the sweep's points in it")
+    out.append("  ".join([f"{'case':<10}", *(f"{band.key:>10}" for band in bands.BANDS)]))
+    for (name, vdd), found in cases.items():
+        out.append("  ".join([f"{name} {vdd:g} V".ljust(10), *(f"{item.value_text:>10}" for item in found)]))
+    for band in bands.BANDS:
+        keys = bands.worst_cases(cases, band)
+        figure = next(item for item in cases[keys[0]] if item.band == band)
+        names = ", ".join(f"{name} {vdd:g} V" for name, vdd in keys)
+        unit = f" {band.unit}" if band.unit else ""
+        out.append(f"# worst {band.text} ({band.limit_text}): {names}, {figure.value_text}{unit} "
+                   f"at {figure.frequency / 1e9:g} GHz")
+    missing = ladder.left_out(count)
+    if missing:
+        names = ", ".join(f"{item.first}-{item.second}" for item in missing)
+        out.append(f"# the couplings {names} are left out, because those coils are not there")
     return "\n".join(out) + "\n"
