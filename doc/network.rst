@@ -199,6 +199,166 @@ beyond, and the model finds the same up to 7 GHz at both biases. The trend
 (more stages at low frequency, fewer at high frequency) is held by
 ``test_published_values_show_the_published_trend``.
 
+The amplifier with the cell's data
+----------------------------------
+
+``tests/cases/amplifier_touchstone_cell.toml`` is the four-stage amplifier
+with the gain cell read from its Touchstone file at tt and 3.3 V (Cells,
+section Small-signal values per corner and supply). It is written by
+``.venv/bin/python tools/touchstone_cell_case.py``, which refuses to run on
+uncommitted sources and names its commit (b6dcd46) in the file. It holds:
+
+- the record's line coil at typical metal for every gate and drain spiral,
+  with L and R of the spiral model's series branch at each of the 200
+  points, and half the coil's capacitance to the shield (21.3 fF) at each
+  end. The crossing capacitance across the coil (5.13 fF) is left out,
+  because the line tables have no key for it;
+- the feed that ``leopard-ladder spirals`` picks (octagon, 7 turns,
+  9.188 nH, 5.090 ohm at DC), with its L and R over frequency in the same
+  way, its crossing capacitance as the winding capacitance and half its
+  capacitance to the shield at the output end. Its supply end is at AC
+  ground, as in the feed sizing;
+- Cx of 0.22 pF, 10 pF DC blocks, 50 ohm terminations, and the couplings
+  of the floorplan (160 um pitch, rows 300 um apart), with no pads and no
+  gate bias resistors.
+
+``network`` prints the worst point of each band of the specification under
+its table. A point lies in a band when it is within 1 Hz of it, so that
+the sweep's rounding at an edge does not drop the edge. A band without a
+point of the sweep, or a solution with a value that is not a number, stops
+the command. Where S12 is below -200 dB, the S12 and K figures are bounds,
+as in the table (section Command line).
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - band (GHz)
+     - limit
+   * - S21, lowest
+     - 1 to 7
+     - at least 7 dB
+   * - S11, highest
+     - 1 to 8
+     - at most -6 dB
+   * - S22, highest
+     - 1 to 8
+     - at most -6 dB
+   * - S12, highest
+     - 1 to 8
+     - at most -30 dB (stretch)
+   * - K, lowest
+     - 0.1 to 20
+     - at least 1.001
+   * - abs(delta), highest
+     - 0.1 to 20
+     - at most 0.999
+
+With ``--cells DIR`` the file is solved once for each corner and supply
+whose summary and Touchstone file ``DIR`` holds, with that case's Y
+interpolated onto the sweep in place of the file's own cell. The command
+prints one row per case and then names the worst case of each column. It
+refuses a file without ``[cell] touchstone``, a folder without its summary,
+a corner and supply that the summary does not hold exactly once, a
+Touchstone file that is missing, garbled or does not span the sweep, and
+``--touchstone`` together with ``--cells``.
+
+The schematic's cell gives the figures below
+(``.venv/bin/leopard-ladder network tests/cases/amplifier_touchstone_cell.toml
+--cells tests/cases/cell`` at ca5fb3b). Every case lies within every limit,
+the stretch limit of S12 included.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - case
+     - S21 (dB)
+     - S11 (dB)
+     - S22 (dB)
+     - S12 (dB)
+     - K
+     - abs(delta)
+   * - schematic
+     - tt, 2.97 V
+     - 15.981
+     - -10.812
+     - -12.293
+     - -37.921
+     - 6.1125
+     - 0.9360
+   * - schematic
+     - tt, 3.3 V
+     - 16.032
+     - -10.843
+     - -12.226
+     - -38.145
+     - 6.2466
+     - 0.9360
+   * - schematic
+     - tt, 3.63 V
+     - 16.054
+     - -10.874
+     - -12.042
+     - -38.365
+     - 6.3977
+     - 0.9360
+   * - schematic
+     - ss, 2.97 V
+     - 15.633
+     - -11.043
+     - -12.412
+     - -38.691
+     - 6.9277
+     - 0.9358
+   * - schematic
+     - ss, 3.3 V
+     - 15.686
+     - -11.071
+     - -12.355
+     - -38.902
+     - 7.0703
+     - 0.9358
+   * - schematic
+     - ss, 3.63 V
+     - 15.711
+     - -11.098
+     - -12.193
+     - -39.107
+     - 7.2280
+     - 0.9358
+   * - schematic
+     - ff, 2.97 V
+     - 16.194
+     - -10.495
+     - -12.176
+     - -37.149
+     - 5.4671
+     - 0.9363
+   * - schematic
+     - ff, 3.3 V
+     - 16.244
+     - -10.528
+     - -12.095
+     - -37.388
+     - 5.5956
+     - 0.9362
+   * - schematic
+     - ff, 3.63 V
+     - 16.261
+     - -10.562
+     - -11.887
+     - -37.625
+     - 5.7428
+     - 0.9362
+
+The worst case of each column is ss at 2.97 V for S21 (15.633 dB at
+7 GHz), ff at 2.97 V for S11 (-10.495 dB at 8 GHz), S12 (-37.149 dB at
+7.6 GHz), K (5.4671 at 7.3 GHz) and abs(delta) (0.9363 at 0.1 GHz), and ff
+at 3.63 V for S22 (-11.887 dB at 1 GHz). The row of tt at 3.3 V equals the
+figures of ``network`` on the file with its own Touchstone file
+(``test_row_at_tt_and_3v3_is_the_plain_network``).
+
 Checks
 ------
 
@@ -247,6 +407,16 @@ Checks
      - the closed form for equal filaments by hand, a numerical Neumann
        integral for offset filaments, and the dipole limit for far loops
      - ``tests/test_mutual.py``
+   * - worst point of each band
+     - a point just inside and one just past each band edge (0.99 and
+       8.01 GHz around 1 to 8 GHz), unequal values in both orders within a
+       band and across cases, a band without points, values that are not
+       numbers
+     - ``tests/test_bands.py``
+   * - ``network --cells``
+     - the row of tt at 3.3 V against ``network`` on the file, each case's
+       Y against scikit-rf's reading of its file, and each refusal
+     - ``tests/test_network_cells.py``
 
 One case is kept as a listed miss, marked xfail:
 ``test_far_drawn_coils_meet_the_dipole_limit``. At ten outer sizes apart the
@@ -361,7 +531,7 @@ Command line
 
 .. code-block:: none
 
-   .venv/bin/leopard-ladder network FILE [--touchstone OUT.s2p] [--stages N]
+   .venv/bin/leopard-ladder network FILE [--touchstone OUT.s2p] [--stages N] [--cells DIR]
    .venv/bin/leopard-ladder stages FILE [--most N] [--plot OUT.png]
 
 Both read a line file with a ``[network]`` table:
@@ -378,7 +548,8 @@ Both read a line file with a ``[network]`` table:
        ``pad_ff``, ``gate_bias_kohm``, ``reference_ohm``
    * - ``[network.feed]``
      - ``ls_nh``, ``rs_ohm``, and optionally ``winding_ff`` and
-       ``left``/``right`` ends
+       ``left``/``right`` ends, each value a number or a table over
+       frequency as in the line tables
    * - ``[[network.coupling]]``
      - ``first``, ``second`` (g1.., d1.. or feed), ``mutual_ph``
    * - ``[network.floorplan]``

@@ -27,7 +27,8 @@ make test   # the tool's tests, then signoff run signoff/twa.toml on what make b
 
 ```
 .venv/bin/leopard-ladder line FILE        # alpha, beta and the N-stage gain of a line file
-.venv/bin/leopard-ladder network FILE     # S parameters, K and the feed split; --touchstone OUT.s2p
+.venv/bin/leopard-ladder network FILE     # S parameters, K, the feed split and the worst of each band; --touchstone OUT.s2p
+.venv/bin/leopard-ladder network FILE --cells tests/cases/cell   # the worst of each band at every corner and supply
 .venv/bin/leopard-ladder stages FILE      # weighted gain of 1 to 10 stages and the best count; --plot OUT.png
 .venv/bin/leopard-ladder cell --corner ss --vdd 2.97   # the gain cell's small-signal values from tests/cases/cell/
 .venv/bin/leopard-ladder spirals --record sizing/twa.record.toml   # size the line and feed spirals, write the line coil
