@@ -130,11 +130,13 @@ def k_bounds(s: np.ndarray, unilateral: np.ndarray) -> tuple[np.ndarray, list[st
     return limits, signs
 
 
-def figures(frequency, s, k, delta) -> tuple[Figure, ...]:
+def figures(frequency, s, k, delta, partial: bool = False) -> tuple[Figure | None, ...]:
     """The six figures of BANDS from a solution's S, K and |delta| at each point.
 
     Every entry of S and |delta| must be a number, and so must K wherever
-    S12 is above the unilateral bound, or the solution is refused.
+    S12 is above the unilateral bound, or the solution is refused. A band
+    with no point of the sweep is refused too, unless ``partial`` is set,
+    which gives None for it.
     """
     frequency = np.asarray(frequency, dtype=float)
     s = np.asarray(s, dtype=complex)
@@ -166,7 +168,8 @@ def figures(frequency, s, k, delta) -> tuple[Figure, ...]:
         "k": (k, signs),
         "delta": (delta, None),
     }
-    return tuple(worst(frequency, columns[band.key][0], band, columns[band.key][1]) for band in BANDS)
+    return tuple(None if partial and not np.any(in_band(frequency, band))
+                 else worst(frequency, columns[band.key][0], band, columns[band.key][1]) for band in BANDS)
 
 
 # WORST CASE

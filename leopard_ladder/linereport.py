@@ -193,7 +193,10 @@ def band_lines(found) -> list[str]:
     """The figures of the specification's bands as comment lines under the table."""
     out = ["# worst point of each band of the specification, over the sweep's points in it"]
     out.append(f"# {'figure':<34} {'value':>11} {'at_ghz':>7}  {'limit':<19} sweep points in the band")
-    for figure in found:
+    for band, figure in zip(bands.BANDS, found):
+        if figure is None:
+            out.append(f"# {band.text:<34} {'none':>11} {'':>7}  {band.limit_text:<19} no point of the sweep")
+            continue
         out.append(f"# {figure.band.text:<34} {figure.value_text:>11} {figure.frequency / 1e9:7.4g}  "
                    f"{figure.band.limit_text:<19} {figure.points} from {figure.first / 1e9:g} to "
                    f"{figure.last / 1e9:g} GHz")
@@ -207,7 +210,7 @@ def network_report(path, touchstone: str | None = None, stages: int | None = Non
     split = feed_split(z_dc, z_load)
     s = solution.s
     unilateral = unilateral_points(s)
-    found = bands.figures(line.frequency, s, solution.k, solution.delta)
+    found = bands.figures(line.frequency, s, solution.k, solution.delta, partial=True)
 
     def db(value):
         with np.errstate(divide="ignore"):

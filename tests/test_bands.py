@@ -181,3 +181,10 @@ def test_unilateral_point_without_a_bound_fails():
     s[2, 1, 0] = 0.0
     with pytest.raises(SectionError, match=r"^solution: K at 4.5 GHz is not a number"):
         bands.figures(frequency, s, k, delta)
+
+
+def test_partial_sweep_gives_none_for_a_band_without_points():
+    frequency = np.linspace(0.1e9, 0.9e9, 9)
+    s = np.tile(np.array([[0.1, 0.01], [5.0, 0.2]], dtype=complex), (9, 1, 1))
+    found = bands.figures(frequency, s, np.full(9, 2.0), np.full(9, 0.1), partial=True)
+    assert [figure is None for figure in found] == [True, True, True, True, False, False]
