@@ -128,10 +128,14 @@ bench: $(ENV)
 	$(PYTHON) tools/bench_network.py
 
 # SMALL-SIGNAL VALUES OF THE GAIN CELL
-# Not part of test. The files it writes under tests/cases/cell are checked in,
-# and the cell tests hold a fresh run to them.
-cells: $(ENV) build/netlist/gain_cell.spice build/netlist/replica_bias.spice
+# Not part of test. The schematic set goes to tests/cases/cell and the set of
+# the extracted netlist, at three densities per finger, to
+# tests/cases/cell_extracted. Both are checked in, and the cell tests hold a
+# fresh run to each.
+cells: $(ENV) build/netlist/gain_cell.spice build/netlist/replica_bias.spice build/extracted/gain_cell.spice
 	$(TOOL) cell --extract --record $(RECORD) --pdk-root $(PDK_ROOT)
+	$(TOOL) cell --extract --netlist extracted --extracted-netlist build/extracted/gain_cell.spice \
+	    --record $(RECORD) --pdk-root $(PDK_ROOT)
 
 clean:
 	rm -rf build

@@ -52,15 +52,26 @@ def main(argv: list[str] | None = None) -> int:
     network_parser.add_argument("file")
     network_parser.add_argument("--touchstone", metavar="S2P", help="write the S parameters as Touchstone")
     network_parser.add_argument("--stages", type=int, help="the stage count (default: the file's [cell] stages)")
-    cell_parser = commands.add_parser("cell", help="print the gain cell's small-signal values at one corner and "
-                                      "supply, or extract them at every corner and supply with ngspice")
+    cell_parser = commands.add_parser("cell", help="print the gain cell's small-signal values at one corner, "
+                                      "supply and density per finger, or extract them at every corner, supply and "
+                                      "density of a set with ngspice")
     cell_parser.add_argument("--corner", help="tt, ss or ff")
     cell_parser.add_argument("--vdd", type=float, help="2.97, 3.3 or 3.63")
-    cell_parser.add_argument("--extract", action="store_true", help="run the nine cases and write the files")
-    cell_parser.add_argument("--cases", default="tests/cases/cell", help="the folder of the written files")
+    cell_parser.add_argument("--density", type=float, metavar="MA",
+                             help="drain current per finger in mA (default: the summary's record density); a set "
+                             "of three densities is interpolated between them")
+    cell_parser.add_argument("--extract", action="store_true", help="run every case of the set and write its files")
+    cell_parser.add_argument("--netlist", choices=("schematic", "extracted"), default="schematic",
+                             help="the gain cell's netlist: the schematic's at the record's density (the default), "
+                             "or signoff's extracted one at 0.8, 1.0 and 1.2 times it")
+    cell_parser.add_argument("--cases", help="the folder of the written files (default tests/cases/cell, or "
+                             "tests/cases/cell_extracted with --netlist extracted)")
     cell_parser.add_argument("--record", default="sizing/twa.record.toml")
     cell_parser.add_argument("--netlists", default="build/netlist", help="the folder of make netlists")
-    cell_parser.add_argument("--work", default="build/cell", help="the folder of the ngspice runs")
+    cell_parser.add_argument("--extracted-netlist", default="build/extracted/gain_cell.spice",
+                             help="the gain cell's extracted netlist, for --netlist extracted")
+    cell_parser.add_argument("--work", help="the folder of the ngspice runs (default build/cell/NETLIST)")
+    cell_parser.add_argument("--jobs", type=int, help="ngspice runs at a time (default: the cores, at most)")
     cell_parser.add_argument("--pdk-root", help="the kits' folder (default: PDK_ROOT)")
     cell_parser.add_argument("--timeout", type=float, default=120.0, help="seconds a run may take (default 120)")
     stack_parser = commands.add_parser("stack", help="write the kit's layer stack from its ITF file, process "
@@ -102,7 +113,8 @@ def main(argv: list[str] | None = None) -> int:
 
             try:
                 print(cell.command(args.extract, args.corner, args.vdd, args.cases, args.record, args.netlists,
-                                   args.work, args.pdk_root, args.timeout), end="")
+                                   args.work, args.pdk_root, args.timeout, args.netlist, args.extracted_netlist,
+                                   args.density, args.jobs), end="")
             except cell.CellError as error:
                 print(f"leopard-ladder: {error}", file=sys.stderr)
                 return 2

@@ -89,7 +89,7 @@ def ac_deck(design: cell.Design, netlist: str) -> str:
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
-        *cell.bias_control(),
+        *cell.bias_control(design),
         sweep,
         "let y11 = -vdrive1#branch",
         "let y21 = -vdrive2#branch",
@@ -511,7 +511,7 @@ def test_drain_current_off_the_record_fails(design, runs, tmp_path, current_ma, 
     if accepted:
         assert cell.read_case(TT, VDD, design, folder, output).bias["drain_current"] == current_ma * 1e-3
     else:
-        with pytest.raises(CellError, match="is not within 5% of the record's 15 mA"):
+        with pytest.raises(CellError, match=r"is not within 5% of 15 mA \(0\.1875 mA per finger on 80 fingers\)"):
             cell.read_case(TT, VDD, design, folder, output)
 
 

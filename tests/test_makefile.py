@@ -33,3 +33,13 @@ def test_environment_installs_the_command():
 def test_all_says_what_it_built():
     lines = dry_run("all")
     assert any("built the views in build/views" in line for line in lines[-3:])
+
+
+def test_cells_writes_both_sets_after_the_extraction():
+    lines = dry_run("cells")
+    extraction = [k for k, line in enumerate(lines) if line.startswith("signoff extract signoff/twa.toml gain_cell")]
+    schematic = [k for k, line in enumerate(lines) if "leopard-ladder cell --extract --record" in line]
+    extracted = [k for k, line in enumerate(lines) if "leopard-ladder cell --extract --netlist extracted" in line]
+    assert len(extraction) == len(schematic) == len(extracted) == 1
+    assert extraction[0] < extracted[0]
+    assert "--extracted-netlist build/extracted/gain_cell.spice" in " ".join(lines[extracted[0]:extracted[0] + 2])
