@@ -426,19 +426,254 @@ replica is not laid out yet.
 Small-signal values per corner and supply
 -----------------------------------------
 
-``leopard-ladder cell --extract`` (``make cells``) runs the cell on its
-replica bias at tt, ss and ff and at 2.97, 3.3 and 3.63 V, with the
-corners' resistor and capacitor sections as signoff uses them (res_wcs and
-cap_wcs at ss, res_bcs and cap_bcs at ff). Each case is one ngspice run in
-its own folder, with .sp from 0.1 to 20 GHz in 0.1 GHz steps. The bias tee
-and DC blocks of the bench are ideal (1 H and 1 uF). The results are the
-Touchstone files and the summary in ``tests/cases/cell/``, written by that
-command, which a line file names in ``[cell] touchstone``. The files were
-written at c443401. ``leopard-ladder cell --extract --cases DIR`` at
-b6d0b74, with DIR a folder outside the checkout, wrote files equal byte
-for byte to the committed ones and printed the table below (Cgs, Cds and
-Cgd at 1 GHz, with Cgd = -Im Y12 / w and Cgs and Cds the rest of Im Y11
-and Im Y22):
+``leopard-ladder cell --extract`` runs the cell on its replica bias at tt,
+ss and ff and at 2.97, 3.3 and 3.63 V, with the corners' resistor and
+capacitor sections as signoff uses them (res_wcs and cap_wcs at ss, res_bcs
+and cap_bcs at ff). Each case is one ngspice run in its own folder, with .sp
+from 0.1 to 20 GHz in 0.1 GHz steps. The runs go on a fixed pool of threads,
+one per core at most (``--jobs``), and each ngspice run has one thread. The
+bias tee and DC blocks of the bench are ideal (1 H and 1 uF). ``make cells``
+writes two sets of Touchstone files, each with a summary:
+
+.. list-table::
+   :header-rows: 1
+
+   * - set
+     - gain cell netlist
+     - densities (mA per finger)
+     - files
+     - used by
+   * - schematic
+     - ``build/netlist/gain_cell.spice`` (``make netlists``)
+     - 0.1875
+     - ``tests/cases/cell/``
+     - the comparison of the tool with ngspice on the pre-layout netlist
+   * - extracted
+     - ``build/extracted/gain_cell.spice`` (``signoff extract
+       signoff/twa.toml gain_cell``)
+     - 0.15, 0.1875, 0.225
+     - ``tests/cases/cell_extracted/``
+     - the network solve and the sizing search
+
+The schematic set is written by ``leopard-ladder cell --extract`` and the
+extracted set by ``leopard-ladder cell --extract --netlist extracted``. Both
+run the gain cell on the schematic's replica bias, because the replica is
+not laid out yet. The header of each file names the command that wrote it
+and the sizing record, and in the extracted set the gain cell's netlist as
+well. ``make cells`` deletes a set's old files before it writes the new
+ones.
+
+The density is the drain current per common-source finger. The record's is
+15 mA over 80 fingers, 0.1875 mA, and the extracted set adds 0.8 and 1.2
+times that (0.15 and 0.225 mA), so that the sizing search can move the
+drain current and the finger count apart. IBIAS into the replica is one
+finger's share at the density, and a run is refused when its drain current
+is more than 5% away from the density times the record's 80 fingers.
+The summary of the extracted set gives each case's ``density_ma``, and the
+record's density as ``record_density_ma``.
+
+The cascode node is the op voltage at the drain or source of the first
+sg13_hv_nmos in the netlist that sits on a node named mid or mid__*. In
+the schematic this is the net mid. Magic splits that net into one node per
+device terminal and wire piece, and the extracted set takes
+``mid__a_758_1980t16``, the terminal of the first cascode finger that Magic
+writes. The extraction fails when the netlist has no such node.
+
+Density interpolation
+~~~~~~~~~~~~~~~~~~~~~
+
+The network solve and the sizing search take a case through
+``cell.case_data(folder, corner, vdd, density_ma)``, which returns the
+frequencies, Y, the bias figures and the files it read. In a set of three
+densities every Y entry (real and imaginary part) at every frequency, and
+every bias figure of the summary, is taken on the quadratic in density
+through the three cases. At one of the three densities this gives that
+case's values exactly. A density outside the three is refused, because
+nothing is extrapolated. A set of one density, such as the schematic set,
+gives that density only. A folder with two densities at a corner and
+supply, or with cases on differing frequency grids, is refused, and a
+missing or garbled summary or Touchstone file fails with the file named.
+The command prints the same, for example
+``leopard-ladder cell --netlist extracted --corner tt --vdd 3.3 --density 0.21``
+(without ``--density`` it prints the record's density).
+
+``tests/test_cell_density.py`` holds the interpolation at a fourth density,
+0.21 mA at tt and 3.3 V, against a fresh ngspice run there on the extracted
+netlist. Each of Y11, Y21, Y12 and Y22 at 1, 7 and 12 GHz must lie within
+6e-4 of the run's, relative. Under the square law gm goes as the root of
+the current, and the quadratic through the three densities misses that root
+by 1.7e-4 at 0.21 mA, so the bound allows 3.5 times that curvature error.
+``.venv/bin/python tools/cell_density_figures.py`` at 12504e8, which uses
+the test's own functions, printed the following relative differences from
+the run (largest and smallest of the 12 values):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Y at 0.21 mA from
+     - largest
+     - smallest
+     - values past 6e-4
+   * - the quadratic through 0.15, 0.1875 and 0.225 mA
+     - 3.2e-4 (Y21, 12 GHz)
+     - 5.6e-5 (Y22, 12 GHz)
+     - 0 of 12
+   * - the nearest density (0.225 mA)
+     - 4.9e-2 (Y21, 12 GHz)
+     - 6.2e-4 (Y22, 12 GHz)
+     - 12 of 12
+   * - the line through 0.15 and 0.1875 mA
+     - 1.0e-2 (Y21, 12 GHz)
+     - 1.0e-3 (Y22, 12 GHz)
+     - 12 of 12
+   * - the quadratic at a density 20% low (0.168 mA)
+     - 1.5e-1 (Y21, 12 GHz)
+     - 1.8e-3 (Y22, 12 GHz)
+     - 12 of 12
+   * - the line through 0.1875 and 0.225 mA
+     - 2.2e-3 (Y21, 12 GHz)
+     - 1.8e-4 (Y22, 12 GHz)
+     - 6 of 12
+
+The test also requires each of the first three wrong rules in the table to
+miss the bound. The interpolated drain current is 16.6218 mA against
+16.6217 mA from the run. The same script timed one run of the bench alone
+at tt and 3.3 V, which took 1.1 to 1.2 s on the extracted netlist and 0.6 s
+on the schematic's. The test runs two extracted cases side by side. One is
+the fourth density, and the other is the record's density, which the test
+holds to the committed file within 0.1% as the schematic set's test does.
+
+Extracted set
+~~~~~~~~~~~~~
+
+``make cells`` at 12504e8 wrote the extracted set, and wrote the schematic
+set equal byte for byte to the committed one, in 10.6 s on 8 cores. Over
+the 27 extracted cases the drain current lies between 1.5% below and 0.1%
+above the density times 80 fingers. At 3.3 V the extracted set gives the
+following (Cgs and abs gm at 1 GHz as in the schematic set's table below):
+
+.. list-table::
+   :header-rows: 1
+
+   * - case
+     - density (mA)
+     - Id (mA)
+     - VG1 (V)
+     - cascode node (V)
+     - Cgs (fF)
+     - abs gm 1 GHz (mS)
+     - abs gm 7 GHz (mS)
+     - Re Y11 7 GHz (mS)
+     - Re Y22 7 GHz (mS)
+   * - tt 3.3
+     - 0.15
+     - 11.94
+     - 0.714
+     - 0.747
+     - 427.4
+     - 75.4
+     - 65.5
+     - 4.22
+     - -0.75
+   * - tt 3.3
+     - 0.1875
+     - 14.87
+     - 0.747
+     - 0.779
+     - 433.9
+     - 85.1
+     - 75.4
+     - 4.18
+     - -0.69
+   * - tt 3.3
+     - 0.225
+     - 17.79
+     - 0.776
+     - 0.808
+     - 439.3
+     - 93.4
+     - 83.8
+     - 4.15
+     - -0.63
+   * - ss 3.3
+     - 0.15
+     - 11.92
+     - 0.769
+     - 0.799
+     - 422.7
+     - 74.1
+     - 63.8
+     - 4.25
+     - -0.81
+   * - ss 3.3
+     - 0.1875
+     - 14.85
+     - 0.802
+     - 0.832
+     - 428.6
+     - 82.7
+     - 72.7
+     - 4.22
+     - -0.76
+   * - ss 3.3
+     - 0.225
+     - 17.77
+     - 0.832
+     - 0.861
+     - 433.3
+     - 90.0
+     - 80.1
+     - 4.18
+     - -0.71
+   * - ff 3.3
+     - 0.15
+     - 11.96
+     - 0.658
+     - 0.694
+     - 434.9
+     - 76.6
+     - 67.0
+     - 4.23
+     - -0.70
+   * - ff 3.3
+     - 0.1875
+     - 14.89
+     - 0.689
+     - 0.725
+     - 441.5
+     - 86.8
+     - 77.3
+     - 4.19
+     - -0.62
+   * - ff 3.3
+     - 0.225
+     - 17.81
+     - 0.717
+     - 0.752
+     - 446.9
+     - 95.6
+     - 86.3
+     - 4.15
+     - -0.55
+
+The extracted set shows the following:
+
+- At the record's density and at tt and 3.3 V, abs gm at 7 GHz is 75.4 mS,
+  6% below the schematic set's 80.2 mS, and Cgs at 1 GHz is 434 fF against
+  397 fF. ss at 2.97 V is again the lowest abs gm at 7 GHz (72.5 mS).
+- Re Y22 is negative above 2.6 to 4.4 GHz in all 27 cases, down to -1.28
+  to -1.42 mS near 13 GHz. The schematic set's Re Y22 stays positive over
+  the sweep (0.23 mS at the least). This is taken from the files as
+  written, and its cause in the extracted netlist is not traced here.
+
+Schematic set
+~~~~~~~~~~~~~
+
+The schematic set was written at c443401. ``leopard-ladder cell --extract
+--cases DIR`` at b6d0b74, with DIR a folder outside the checkout, wrote
+files equal byte for byte to the committed ones and printed the table below
+(Cgs, Cds and Cgd at 1 GHz, with Cgd = -Im Y12 / w and Cgs and Cds the rest
+of Im Y11 and Im Y22):
 
 .. list-table::
    :header-rows: 1
@@ -554,7 +789,7 @@ and Im Y22):
      - 82.8
      - 3.44
 
-The runs show the following:
+The schematic set shows the following:
 
 - The replica holds the drain current at 15.08 to 15.23 mA over the nine
   cases, within 1.6% of the record's 15 mA.
@@ -573,19 +808,19 @@ The runs show the following:
   script at 55dc79b, which runs the case as the cell command does. The
   network solution takes the full Y and so sees it.
 
-``tests/test_cell.py`` runs tt at 3.3 V again and holds every Y entry to
-the committed file within 0.1%. It also checks the .sp result against .ac
-with a small-signal source at the same bias, and gm and the input
-capacitance against the hand calculation above with the oxide thickness
-and overlap read from the kit's card. The test prints none of these
+``tests/test_cell.py`` runs tt at 3.3 V again on the schematic netlist and
+holds every Y entry to the schematic set's file within 0.1%. It also checks
+the .sp result against .ac with a small-signal source at the same bias, and
+gm and the input capacitance against the hand calculation above with the
+oxide thickness and overlap read from the kit's card. The test prints none of these
 figures, so the cell figures script at 55dc79b prints them with the
 test's own functions: .sp and .ac agree within 4.4e-8 at 1, 7 and 12 GHz,
 against 1% allowed, and the hand figures are 108.0 mS against 87.1 mS and
 433.8 fF against 396.5 fF, both within the test's 30%.
 
-The gate resistance (DR4) is checked with the rsil shorted. The kit's card
-(rfmode = 0) gives the common-source device its rint term only, 0.501 ohm
-over 80 fingers by hand. With the cascode node held at AC ground,
+The gate resistance (DR4) is checked on the schematic netlist with the
+rsil shorted. The kit's card (rfmode = 0) gives the common-source device
+its rint term only, 0.501 ohm over 80 fingers by hand. With the cascode node held at AC ground,
 Re(1/Y11) at 7 GHz is 0.502 ohm. With the cascode in place it is 9.4 ohm
 (both from the same script), because the cascode node lags the gate and
 the current through the common-source device's Cgd gains a part in phase

@@ -642,8 +642,8 @@ def summary_text(cases: list[Case], design: Design) -> str:
     return "\n".join(lines) + "\n"
 
 
-def touchstone_name(case: Case, design: Design | None = None) -> str:
-    if design is None or design.netlist == "schematic":
+def touchstone_name(case: Case, design: Design) -> str:
+    if design.netlist == "schematic":
         return f"gain_cell_{case.name}.s2p"
     return f"gain_cell_{case.name}_{density_name(case.density_ma)}.s2p"
 

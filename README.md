@@ -8,7 +8,7 @@ leopard-ladder sizes CMOS traveling wave (distributed) power amplifiers from clo
 | `line_spiral` | one TopMetal2 line spiral of about 1.1 nH with a patterned Metal1 ground shield | Magic script, lumped model in `models/spiral.lib`, own extracted netlist |
 | `replica_bias` | cascoded replica bias: one finger of each of the gain cell's transistors, both diode-connected, with IBIAS into the cascode gate node | xschem schematic (generated from the record); not laid out yet |
 
-The sizing tool so far holds the line model (alpha, beta and the image impedances of a lossy gate or drain line section, and the closed-form gain of N stages), the nodal solution of the whole lumped amplifier with the couplings between its coils, the match weighting, the feed split and the optimum stage count, the gain cell's small-signal values from ngspice at each corner and supply, and the spiral model from the kit's layer stack with the spiral sizing. Each has a note in `doc/`: Line model, Amplifier network, Cells and Spiral model.
+The sizing tool so far holds the line model (alpha, beta and the image impedances of a lossy gate or drain line section, and the closed-form gain of N stages), the nodal solution of the whole lumped amplifier with the couplings between its coils, the match weighting, the feed split and the optimum stage count, the gain cell's small-signal values from ngspice at each corner and supply (from the extracted netlist also at three drain current densities, interpolated between them), and the spiral model from the kit's layer stack with the spiral sizing. Each has a note in `doc/`: Line model, Amplifier network, Cells and Spiral model.
 
 Device sizes and spiral geometry live in one place, the sizing record `sizing/twa.record.toml`, whose line coil is written by the spiral sizing. `leopard-ladder views` writes the schematics `xschem/gain_cell.sch` and `xschem/replica_bias.sch` and the Tcl sizes that the Magic scripts read, so one change reaches both views.
 
@@ -29,13 +29,14 @@ make test   # the tool's tests, then signoff run signoff/twa.toml on what make b
 .venv/bin/leopard-ladder line FILE        # alpha, beta and the N-stage gain of a line file
 .venv/bin/leopard-ladder network FILE     # S parameters, K and the feed split; --touchstone OUT.s2p
 .venv/bin/leopard-ladder stages FILE      # weighted gain of 1 to 10 stages and the best count; --plot OUT.png
-.venv/bin/leopard-ladder cell --corner ss --vdd 2.97   # the gain cell's small-signal values from tests/cases/cell/
+.venv/bin/leopard-ladder cell --corner ss --vdd 2.97   # the gain cell's small-signal values from tests/cases/cell/ (schematic)
+.venv/bin/leopard-ladder cell --netlist extracted --corner ss --vdd 2.97 --density 0.21   # the same from tests/cases/cell_extracted/, interpolated in density
 .venv/bin/leopard-ladder spirals --record sizing/twa.record.toml   # size the line and feed spirals, write the line coil
 .venv/bin/leopard-ladder stack            # rewrite sizing/stack.toml from the kit's ITF file and process specification
 .venv/bin/leopard-ladder spiral-model     # rewrite models/spiral.lib from the stack and the record
 .venv/bin/leopard-ladder coils GDS ...    # the drawn coil against the sizing record (make coils)
 .venv/bin/leopard-ladder layouts GDS ...  # shields and guard rings traced to VSS in metal (make layouts)
-make cells                                # run the cell on its replica bias at 3 corners and 3 supplies, rewrite tests/cases/cell/
+make cells                                # run the cell on its replica bias at 3 corners and 3 supplies, rewriting tests/cases/cell/ (schematic netlist, 0.1875 mA per finger) and tests/cases/cell_extracted/ (extracted netlist, 0.15, 0.1875 and 0.225 mA per finger)
 make bench                                # speed against scikit-rf and ngspice, not run in CI
 ```
 
