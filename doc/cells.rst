@@ -546,8 +546,14 @@ holds to the committed file within 0.1% as the schematic set's test does.
 Extracted set
 ~~~~~~~~~~~~~
 
-``make cells`` at 12504e8 wrote the extracted set, and wrote the schematic
-set equal byte for byte to the committed one, in 10.6 s on 8 cores. Over
+``make cells`` at 12504e8 rewrote both sets equal byte for byte to the
+committed files, in 10.6 s on 8 cores. signoff extract does not write the
+same netlist twice from one layout, because the numbering of some of D's
+terminal nodes changes from run to run. After a fresh extraction at
+0815e9e, ``make cells`` moved the extracted set's Y by at most 7.9e-9,
+relative, and left its summary as it was. The cascode node was
+``mid__a_758_1980t16`` in each of five extractions. The extracted set is
+therefore reproduced within the test's 0.1%, but not byte for byte. Over
 the 27 extracted cases the drain current lies between 1.5% below and 0.1%
 above the density times 80 fingers. At 3.3 V the extracted set gives the
 following (Cgs and abs gm at 1 GHz as in the schematic set's table below):
