@@ -2,8 +2,7 @@
 
 from __future__ import annotations
 
-import math
-from dataclasses import dataclass, replace
+from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
@@ -247,34 +246,6 @@ def network_report(path, touchstone: str | None = None, stages: int | None = Non
 
 
 # EVERY CORNER AND SUPPLY
-@dataclass(frozen=True)
-class CaseData:
-    frequency: np.ndarray               # Hz
-    y: np.ndarray                       # S, (points, 2, 2)
-    sources: tuple[Path, ...]
-
-
-def case_data(folder, corner_name: str, vdd: float) -> CaseData:
-    """One case of a folder of cell runs, from its summary and Touchstone file."""
-    from . import cell as cell_module
-
-    folder = Path(folder)
-    entry = cell_module.corner(corner_name)
-    vdd = cell_module.supply(vdd)
-    summary = folder / cell_module.SUMMARY
-    found = [table for table in cell_module.load_summary(folder)
-             if isinstance(table, dict) and table.get("corner") == entry.name
-             and isinstance(table.get("vdd_v"), (int, float)) and not isinstance(table.get("vdd_v"), bool)
-             and math.isclose(table["vdd_v"], vdd, rel_tol=0, abs_tol=1e-6)]
-    if len(found) != 1:
-        raise cell_module.CellError(f"{summary}: {len(found)} cases at {entry.name}, {vdd:g} V, expected 1")
-    name = found[0].get("touchstone")
-    if not isinstance(name, str) or not name:
-        raise cell_module.CellError(f"{summary}: the case at {entry.name}, {vdd:g} V names no touchstone file")
-    frequency, s = cell_module.read_touchstone(folder / name)
-    return CaseData(frequency, cell_module.y_of_s(s), (summary, folder / name))
-
-
 def case_figures(line, path, folder, stages: int | None = None) -> tuple[dict, object, int]:
     """The figures of each corner and supply in ``folder``, each case's cell in place of the file's
     Touchstone file, with the ladder and the stage count."""
@@ -287,7 +258,7 @@ def case_figures(line, path, folder, stages: int | None = None) -> tuple[dict, o
     cases = {}
     for entry in cell_module.CORNERS:
         for vdd in cell_module.SUPPLIES_V:
-            data = case_data(folder, entry.name, vdd)
+            data = cell_module.case_data(folder, entry.name, vdd)
             y = linefile.interpolated_y(np.asarray(data.frequency, dtype=float), np.asarray(data.y),
                                         line.frequency, "--cells", f"the case at {entry.name}, {vdd:g} V")
             ladder, count, _, solution = _solve(line, path, stages, network.Cell(y, None))

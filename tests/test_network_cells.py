@@ -7,7 +7,7 @@ import numpy as np
 import pytest
 import skrf
 
-from leopard_ladder import bands, cli, linefile, linereport, network
+from leopard_ladder import bands, cell, cli, linefile, linereport, network
 
 ROOT = Path(__file__).resolve().parent.parent
 CASE = ROOT / "tests" / "cases" / "amplifier_touchstone_cell.toml"
@@ -105,7 +105,7 @@ def test_worst_of_each_column_is_named(capsys):
 
 
 def test_case_y_is_the_touchstone_file():
-    data = linereport.case_data(CELLS, "ss", 2.97)
+    data = cell.case_data(CELLS, "ss", 2.97)
     reference = skrf.Network(str(CELLS / "gain_cell_ss_2v97.s2p"))
     np.testing.assert_allclose(data.frequency, reference.f, rtol=1e-12)
     np.testing.assert_allclose(data.y, reference.y, rtol=1e-9, atol=1e-12)
@@ -125,14 +125,14 @@ def test_folder_that_lacks_a_case_is_refused(capsys, cells):
     text = summary.read_text()
     start = text.index('corner = "ss"\nvdd_v = 3.63')
     summary.write_text(text[:start] + text[start:].replace('corner = "ss"', 'corner = "none"', 1))
-    refused(capsys, ["network", str(CASE), "--cells", str(cells)], "0 cases at ss, 3.63 V, expected 1")
+    refused(capsys, ["network", str(CASE), "--cells", str(cells)], "0 densities at ss, 3.63 V (none mA per finger), expected 1 or 3")
 
 
 def test_folder_with_a_case_twice_is_refused(capsys, cells):
     summary = cells / "summary.toml"
     text = summary.read_text()
     summary.write_text(text + text[text.index("[[case]]"):])
-    refused(capsys, ["network", str(CASE), "--cells", str(cells)], "2 cases at tt, 2.97 V, expected 1")
+    refused(capsys, ["network", str(CASE), "--cells", str(cells)], "two cases at tt, 2.97 V, 0.1875 mA per finger")
 
 
 def test_folder_that_lacks_a_file_is_refused(capsys, cells):
@@ -143,7 +143,7 @@ def test_folder_that_lacks_a_file_is_refused(capsys, cells):
 def test_case_that_names_no_file_is_refused(capsys, cells):
     summary = cells / "summary.toml"
     summary.write_text(summary.read_text().replace('touchstone = "gain_cell_ss_3v30.s2p"\n', ""))
-    refused(capsys, ["network", str(CASE), "--cells", str(cells)], "the case at ss, 3.3 V names no touchstone file")
+    refused(capsys, ["network", str(CASE), "--cells", str(cells)], "the case at ss, 3.3 V, 0.1875 mA per finger names no touchstone file")
 
 
 @pytest.mark.parametrize("garble, words", [
