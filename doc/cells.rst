@@ -53,6 +53,125 @@ the devices alone give 380 fF and the extracted wiring adds the rest
 pre_layout = 1 from the cell figures script at 55dc79b, the others from
 the signoff runs below).
 
+Layout
+~~~~~~
+
+``layout/gain_cell.tcl`` draws the cell from the record. The
+common-source row lies at the bottom with its gate contacts below it,
+and the cascode row above it with its gate contacts at the top. The
+cascode node is a Metal1 and Metal2 bus between the rows, the drain is a
+Metal3 to Metal5 plane over the cascode row with a TopMetal1 strap to the
+top edge, and the VG2 rail runs along the top of the cascode row to a
+stack at its left end, which joins the MIM's top plate.
+
+The drain is kept away from the cascode node, because their coupling
+turns the cell's output conductance negative. With a capacitance Cdm
+between them, a cascode node loaded by Cm and a cascode of
+transconductance gm2, the output gains a conductance of about
+-omega^2 Cm Cdm / gm2, of the order of -1 mS at 7 GHz for 74 fF. The
+layout therefore has:
+
+- cascode-node strips of Metal1 only, in both rows. The generator's other
+  strips (VSS in the common-source row, D in the cascode row) carry Via1
+  and Metal2.
+- a VG2 Metal1 strip over every cascode gate, between the drain strip and
+  the cascode-node strip beside it, and a VG2 Metal2 strip over every
+  cascode-node strip, under the drain plane. Both join the VG2 rail.
+- a drain plane that stops 0.3 um inside the cascode diffusion's lower
+  edge, clear of the cascode-node bus.
+- a VG2 rail of Metal1 to Metal4, the upper two 4.9 um tall, so that the
+  far cascode gates sit close to the MIM. It stays under 5 um, where the
+  wide-metal spacing to the drain plane (M3.f, M4.f) would apply.
+
+Every source strip of the common-source row has its Via2 onto a VSS plane
+of Metal3 to Metal5 over the row, which reaches the cell's bottom edge and
+its VSS pin about 5 um below the row.
+
+The capacitance between nets of the ``signoff extract`` netlist, summed
+over each pair of nets, is below (cell figures script at 18580a6 for the
+layout before this revision, and at b2a18ff for the layout of 46d737e).
+
+.. list-table:: Extracted capacitance between nets (fF)
+   :header-rows: 1
+
+   * - nets
+     - before
+     - after
+   * - D, cascode node
+     - 74.1
+     - 6.8
+   * - D, VG2
+     - 26.3
+     - 171.9
+   * - D, VSS
+     - 29.2
+     - 23.0
+   * - cascode node, VSS
+     - 81.7
+     - 48.0
+   * - cascode node, VG2
+     - 17.2
+     - 89.0
+   * - VG2, VSS
+     - 39.1
+     - 57.9
+
+The Metal1-only cascode-node strips and the shorter drain plane alone take
+D to the cascode node from 74 fF to 36 fF, and the VG2 shield takes it to
+7 fF (``signoff extract`` of the layout with and without the shield, the
+second being the fault ``cell_shield_removed``). The shield moves most of
+the drain's coupling to VG2, which is an AC ground, so the cell's Cds at
+1 GHz rises from 197 fF to 317 fF (tt, 3.3 V, the record's density,
+``leopard-ladder cell --corner tt --vdd 3.3 --cases
+tests/cases/cell_extracted`` on the extracted set of 12504e8, taken on
+the old layout, and of b2a18ff). The drain line takes it in place of part
+of Cx.
+
+Re Y22 at 7 GHz has a stretch row and a goal that hold it above zero at
+every corner, and the fault ``cell_shield_removed`` draws the cell
+without the shield. The figures are below.
+
+.. list-table:: Re Y22 at 7 GHz (mS)
+   :header-rows: 1
+
+   * - cell
+     - tt
+     - ss
+     - ff
+   * - layout of 18580a6, cell bench
+     - -1.089
+     - -1.092
+     - -1.095
+   * - without the shield, cell bench
+     - -0.299
+     - -0.289
+     - -0.313
+   * - layout of 46d737e, cell bench
+     - 0.297
+     - 0.320
+     - 0.276
+   * - layout of 46d737e, on the replica bias at 3.3 V
+     - 0.997
+     - 0.942
+     - 1.060
+
+The cell bench rows are ``signoff sim signoff/twa.toml cell_sp --corner
+tt,ss,ff`` with the bench of 46d737e, on the layout script of 18580a6, on
+that of 46d737e with the fault's patch, and on that of 46d737e. The last
+row is the extracted set of the tool (``make cells`` at b2a18ff) at the
+record's density. Over all 27 of its cases Re Y22 at 7 GHz lies between
+0.91 and 1.17 mS and stays positive from 0.1 to 20 GHz, where the set
+taken on the old layout (12504e8) had -0.81 to -0.49 mS at 7 GHz.
+
+The tool's figure is about three times the bench's, because the two hold
+VG2 differently. The cell bench drives VG2 from an ideal source. The
+tool's set feeds it from the replica bias, so VG2 is held only by the
+cell's 2.4 pF MIM, and the drain's 172 fF to VG2 moves the cascode gate
+with the drain. Through the cascode, that adds a conductance of about
+gm2 (Cdg / Cmim) omega^2 Cm^2 / (gm2^2 + omega^2 Cm^2), which is positive.
+The amplifier feeds VG2 from the replica as the tool's set does, so the
+bench's figure is the more cautious of the two, and the goal is set on it.
+
 Bench
 ~~~~~
 
