@@ -214,3 +214,29 @@ def test_feed_table_that_misses_the_sweep_is_refused(tmp_path):
     with pytest.raises(linefile.SectionError,
                        match=r"^network.feed.ls_nh: the sweep from 1 to 10 GHz is outside the table's 2 to 10 GHz"):
         linefile.load(feed_case(tmp_path, short))
+
+
+def test_case_with_another_cx_differs_only_in_cx_and_its_comment():
+    sys.path.insert(0, str(ROOT / "tools"))
+    try:
+        import touchstone_cell_case
+    finally:
+        sys.path.remove(str(ROOT / "tools"))
+    first = touchstone_cell_case.case_text("0000000").splitlines()
+    second = touchstone_cell_case.case_text("0000000", 0.075).splitlines()
+    assert "cx_pf = 0.22" in first and "cx_pf = 0.075" in second
+    removed = [line for line in first if line not in second]
+    added = [line for line in second if line not in first]
+    assert removed == ["cx_pf = 0.22", "# Cx, the DC blocks and the terminations are the first cut's, as in the "
+                       "floorplan test case."]
+    assert len(added) == 3 and added[0] == "cx_pf = 0.075"
+
+
+def test_case_outside_the_cases_folder_is_refused(tmp_path):
+    sys.path.insert(0, str(ROOT / "tools"))
+    try:
+        import touchstone_cell_case
+    finally:
+        sys.path.remove(str(ROOT / "tools"))
+    with pytest.raises(SystemExit, match="must lie in"):
+        touchstone_cell_case.main(["--output", str(tmp_path / "case.toml")])

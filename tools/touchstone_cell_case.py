@@ -1,3 +1,4 @@
+import argparse
 import subprocess
 import sys
 from pathlib import Path
@@ -8,6 +9,7 @@ from leopard_ladder import cell, record, sizing, spiral, stack
 
 ROOT = Path(__file__).resolve().parent.parent
 OUTPUT = ROOT / "tests" / "cases" / "amplifier_touchstone_cell.toml"
+CX_PF = 0.22                            # the first cut's
 CELL = "cell/gain_cell_tt_3v30.s2p"     # relative to the case file
 RECORD = ROOT / "sizing" / "twa.record.toml"
 TARGETS = ROOT / "sizing" / "spirals.toml"
@@ -33,7 +35,7 @@ def series_values(model: spiral.Model, frequency: np.ndarray) -> tuple[np.ndarra
 
 
 # CASE FILE
-def case_text(commit: str) -> str:
+def case_text(commit: str, cx_pf: float = CX_PF) -> str:
     frequency, _ = cell.read_touchstone(OUTPUT.parent / CELL)
     steps = np.diff(frequency)
     if not np.allclose(steps, steps[0], rtol=1e-9, atol=0):
@@ -80,7 +82,7 @@ def case_text(commit: str) -> str:
         *end("gate.right", line),
         "[drain]",
         *coil("same line coil", line, 4),
-        "cx_pf = 0.22",
+        f"cx_pf = {cx_pf:g}",
         "",
         *end("drain.left", line),
         *end("drain.right", line),
@@ -92,7 +94,10 @@ def case_text(commit: str) -> str:
         f'touchstone = "{CELL}"',
         "stages = 4",
         "",
-        "# Cx, the DC blocks and the terminations are the first cut's, as in the floorplan test case.",
+        "# Cx, the DC blocks and the terminations are the first cut's, as in the floorplan test case."
+        if cx_pf == CX_PF else
+        f"# Cx is {cx_pf:g} pF (the first cut's is {CX_PF:g} pF), written with --cx-pf. The DC blocks and",
+        *([] if cx_pf == CX_PF else ["# the terminations are the first cut's, as in the floorplan test case."]),
         "# There is no pad, gate bias resistor or decoupling capacitor, so the feed's supply end is at",
         "# AC ground, as in the feed sizing.",
         "[network]",
@@ -129,9 +134,18 @@ def commit_of_sources() -> str:
                           check=True).stdout.strip()
 
 
-def main() -> None:
-    OUTPUT.write_text(case_text(commit_of_sources()))
-    print(f"written {OUTPUT.relative_to(ROOT)}")
+def main(argv: list[str] | None = None) -> None:
+    parser = argparse.ArgumentParser(description="write the amplifier case with the cell's Touchstone file")
+    parser.add_argument("--cx-pf", type=float, default=CX_PF, help=f"Cx in pF (default {CX_PF:g})")
+    parser.add_argument("--output", type=Path, default=OUTPUT, help="a file beside the default one")
+    args = parser.parse_args(argv)
+    output = args.output.resolve()
+    if output.parent != OUTPUT.parent:
+        raise SystemExit(f"{args.output}: the case must lie in {OUTPUT.parent.relative_to(ROOT)}, beside the cell files")
+    if not args.cx_pf >= 0:
+        raise SystemExit(f"--cx-pf {args.cx_pf}: must be zero or more")
+    output.write_text(case_text(commit_of_sources(), args.cx_pf))
+    print(f"written {output.relative_to(ROOT)}")
 
 
 if __name__ == "__main__":
