@@ -225,8 +225,8 @@ uncommitted sources and names its commit (b6dcd46) in the file. It holds:
 ``network`` prints the worst point of each band of the specification under
 its table. A point lies in a band when it is within 1 Hz of it, so that
 the sweep's rounding at an edge does not drop the edge. A band without a
-point of the sweep, or a solution with a value that is not a number, stops
-the command. Where S12 is below -200 dB, the S12 and K figures are bounds,
+point of the sweep is printed as none, and a solution with a value that is
+not a number stops the command. Where S12 is below -200 dB, the S12 and K figures are bounds,
 as in the table (section Command line).
 
 .. list-table::
@@ -263,101 +263,97 @@ a corner and supply that the summary does not hold exactly once, a
 Touchstone file that is missing, garbled or does not span the sweep, and
 ``--touchstone`` together with ``--cells``.
 
-The schematic's cell gives the figures below
-(``.venv/bin/leopard-ladder network tests/cases/amplifier_touchstone_cell.toml
---cells tests/cases/cell`` at ca5fb3b). Every case lies within every limit,
-the stretch limit of S12 included.
+We solve the case with both sets of cell data, the schematic's
+(``tests/cases/cell``) and the extracted cell's at the record's density
+(``tests/cases/cell_extracted``), each at every corner and supply
+(``.venv/bin/leopard-ladder network FILE --cells DIR`` at fa7ce36). The
+third table is the extracted set of 12504e8, which ``make cells`` took on
+the gain cell's layout before its revision (Cells, section Layout), and
+the fourth is the same case with Cx of 0.073 pF
+(``tests/cases/amplifier_touchstone_cell_cx073.toml``), the first cut's
+0.22 pF less the output capacitance that the extracted cell adds at tt and
+3.3 V (Cds and Cgd at 1 GHz, 326 fF against the schematic's 179 fF).
 
-.. list-table::
-   :header-rows: 1
+.. csv-table:: Schematic cell, Cx 0.22 pF
+   :header: corner, VDD (V), S21 (dB), S11 (dB), S22 (dB), S12 (dB), K, abs(delta)
 
-   * - cell
-     - case
-     - S21 (dB)
-     - S11 (dB)
-     - S22 (dB)
-     - S12 (dB)
-     - K
-     - abs(delta)
-   * - schematic
-     - tt, 2.97 V
-     - 15.981
-     - -10.812
-     - -12.293
-     - -37.921
-     - 6.1125
-     - 0.9360
-   * - schematic
-     - tt, 3.3 V
-     - 16.032
-     - -10.843
-     - -12.226
-     - -38.145
-     - 6.2466
-     - 0.9360
-   * - schematic
-     - tt, 3.63 V
-     - 16.054
-     - -10.874
-     - -12.042
-     - -38.365
-     - 6.3977
-     - 0.9360
-   * - schematic
-     - ss, 2.97 V
-     - 15.633
-     - -11.043
-     - -12.412
-     - -38.691
-     - 6.9277
-     - 0.9358
-   * - schematic
-     - ss, 3.3 V
-     - 15.686
-     - -11.071
-     - -12.355
-     - -38.902
-     - 7.0703
-     - 0.9358
-   * - schematic
-     - ss, 3.63 V
-     - 15.711
-     - -11.098
-     - -12.193
-     - -39.107
-     - 7.2280
-     - 0.9358
-   * - schematic
-     - ff, 2.97 V
-     - 16.194
-     - -10.495
-     - -12.176
-     - -37.149
-     - 5.4671
-     - 0.9363
-   * - schematic
-     - ff, 3.3 V
-     - 16.244
-     - -10.528
-     - -12.095
-     - -37.388
-     - 5.5956
-     - 0.9362
-   * - schematic
-     - ff, 3.63 V
-     - 16.261
-     - -10.562
-     - -11.887
-     - -37.625
-     - 5.7428
-     - 0.9362
+   tt, 2.97, 15.981, -10.812, -12.293, -37.921, 6.1125, 0.9360
+   tt, 3.3, 16.032, -10.843, -12.226, -38.145, 6.2466, 0.9360
+   tt, 3.63, 16.054, -10.874, -12.042, -38.365, 6.3977, 0.9360
+   ss, 2.97, 15.633, -11.043, -12.412, -38.691, 6.9277, 0.9358
+   ss, 3.3, 15.686, -11.071, -12.355, -38.902, 7.0703, 0.9358
+   ss, 3.63, 15.711, -11.098, -12.193, -39.107, 7.2280, 0.9358
+   ff, 2.97, 16.194, -10.495, -12.176, -37.149, 5.4671, 0.9363
+   ff, 3.3, 16.244, -10.528, -12.095, -37.388, 5.5956, 0.9362
+   ff, 3.63, 16.261, -10.562, -11.887, -37.625, 5.7428, 0.9362
 
-The worst case of each column is ss at 2.97 V for S21 (15.633 dB at
-7 GHz), ff at 2.97 V for S11 (-10.495 dB at 8 GHz), S12 (-37.149 dB at
-7.6 GHz), K (5.4671 at 7.3 GHz) and abs(delta) (0.9363 at 0.1 GHz), and ff
-at 3.63 V for S22 (-11.887 dB at 1 GHz). The row of tt at 3.3 V equals the
-figures of ``network`` on the file with its own Touchstone file
-(``test_row_at_tt_and_3v3_is_the_plain_network``).
+.. csv-table:: Extracted cell, Cx 0.22 pF
+   :header: corner, VDD (V), S21 (dB), S11 (dB), S22 (dB), S12 (dB), K, abs(delta)
+
+   tt, 2.97, 13.216, -9.706, -7.512, -32.715, 3.8650, 0.9372
+   tt, 3.3, 13.299, -9.688, -7.559, -32.782, 3.8840, 0.9372
+   tt, 3.63, 13.360, -9.672, -7.621, -32.857, 3.9138, 0.9372
+   ss, 2.97, 12.974, -9.904, -7.444, -33.382, 4.2825, 0.9369
+   ss, 3.3, 13.055, -9.887, -7.485, -33.444, 4.3010, 0.9369
+   ss, 3.63, 13.117, -9.873, -7.538, -33.511, 4.3307, 0.9369
+   ff, 2.97, 13.331, -9.487, -7.613, -32.016, 3.5225, 0.9375
+   ff, 3.3, 13.412, -9.465, -7.665, -32.086, 3.5408, 0.9375
+   ff, 3.63, 13.471, -9.448, -7.737, -32.169, 3.5710, 0.9375
+
+.. csv-table:: Extracted cell of the layout before the revision, Cx 0.22 pF
+   :header: corner, VDD (V), S21 (dB), S11 (dB), S22 (dB), S12 (dB), K, abs(delta)
+
+   tt, 2.97, 15.526, -8.330, -6.853, -30.057, 1.5963, 0.9367
+   tt, 3.3, 15.569, -8.324, -7.021, -30.100, 1.5423, 0.9367
+   tt, 3.63, 15.604, -8.326, -7.234, -30.167, 1.5715, 0.9367
+   ss, 2.97, 15.282, -8.566, -6.711, -30.183, 1.7493, 0.9365
+   ss, 3.3, 15.319, -8.561, -6.861, -30.213, 1.6790, 0.9365
+   ss, 3.63, 15.351, -8.563, -7.054, -30.263, 1.6676, 0.9365
+   ff, 2.97, 15.675, -8.080, -7.051, -29.897, 1.6281, 0.9369
+   ff, 3.3, 15.718, -8.073, -7.238, -29.953, 1.6081, 0.9369
+   ff, 3.63, 15.756, -8.075, -7.471, -30.040, 1.6478, 0.9369
+
+.. csv-table:: Extracted cell, Cx 0.073 pF
+   :header: corner, VDD (V), S21 (dB), S11 (dB), S22 (dB), S12 (dB), K, abs(delta)
+
+   tt, 2.97, 14.451, -9.002, -11.631, -31.541, 3.4119, 0.9373
+   tt, 3.3, 14.501, -9.005, -11.587, -31.616, 3.4314, 0.9373
+   tt, 3.63, 14.525, -9.013, -11.446, -31.705, 3.4623, 0.9373
+   ss, 2.97, 14.247, -9.267, -11.719, -32.128, 3.7488, 0.9370
+   ss, 3.3, 14.297, -9.270, -11.787, -32.197, 3.7680, 0.9370
+   ss, 3.63, 14.322, -9.279, -11.662, -32.277, 3.7989, 0.9370
+   ff, 2.97, 14.513, -8.714, -11.438, -30.933, 3.1403, 0.9376
+   ff, 3.3, 14.563, -8.716, -11.386, -31.014, 3.1598, 0.9376
+   ff, 3.63, 14.584, -8.725, -11.229, -31.113, 3.1917, 0.9376
+
+The tables show the following:
+
+- With the schematic's cell every case lies within every limit, the
+  stretch limit of S12 included. Its row of tt at 3.3 V equals the
+  figures of ``network`` on the file with its own Touchstone file
+  (``test_row_at_tt_and_3v3_is_the_plain_network``).
+- The cell of the old layout held K to 1.54 near 12.4 GHz and S12 to
+  -29.9 dB, past the stretch limit, because its output conductance was
+  negative at 7 GHz (Cells, section Layout). The revised cell gives K of 3.52 at least and
+  S12 of -32.0 dB at most, with the same Cx.
+- With Cx unchanged, the revised cell's extra output capacitance makes the
+  drain line slower and lower in impedance than the gate line, so S21
+  falls to 12.97 dB at ss and 2.97 V and S22 rises to -7.44 dB. Taking the
+  added capacitance out of Cx restores S22 to -11.2 dB and S21 to
+  14.25 dB, and leaves K at 3.14 or more and S12 at -30.9 dB.
+- The extracted cell's S21 stays 1.4 dB below the schematic's at the same
+  drain capacitance (14.25 against 15.67 dB at ss and 2.97 V, the
+  schematic's cell in the case with Cx of 0.073 pF). Its abs Y21 at
+  7 GHz is 5% lower (76.1 against 80.2 mS at tt and 3.3 V,
+  ``leopard-ladder cell`` on each set at fa7ce36), and its gate line loses
+  more per section (Cells, section Results). The sizing search takes its Cx and its line coil from the
+  extracted set.
+- The worst corner is ss at 2.97 V for S21 in every table, and ff at
+  2.97 V for K and S12 in every table but the old layout's, whose lowest K
+  is at tt and 3.3 V.
+
+The coils in every table are at typical metal, so the corners move the
+cell only.
 
 Checks
 ------
