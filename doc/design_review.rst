@@ -333,8 +333,10 @@ gain cell.
        the single-instance schematic. The cell bench at tt, ss and ff gives
        abs Y12 at 12 GHz of 0.12 to 0.13 mS on the schematic and 0.75 mS
        extracted (``signoff sim`` at b6d0b74), and 1.52 to 1.62 mS on the
-       kept single-instance schematic (cell figures script). No K solve
-       of the amplifier with this cell is in these notes yet.
+       kept single-instance schematic (cell figures script). The network
+       solve of the amplifier with the cell's data at every corner and
+       supply is in the Amplifier network note, section The amplifier with
+       the cell's data.
    * - CR3
      - low
      - The spiral model assumed one underpass and two TopVia2 arrays. The
@@ -354,3 +356,98 @@ gain cell.
        resistance to the count within 5%, and within 1% once the leads
        that the model leaves out are taken off, at 3 turns on the built
        coil and at 2 and 4 turns on coils drawn in the test.
+
+Review of the amplifier's build plan
+------------------------------------
+
+These cases come from a review of the plan's steps from the two cells to
+the signed-off amplifier. The amplifier is built in eight steps: (1) the
+gain cell's layout revised and the cell data taken from the extracted
+cell, (2) the feed spiral and the remaining leaf cells, (3) the sizing
+search, (4) the amplifier's schematic and sp bench, (5) the whole layout
+through signoff, (6) ground and tap inductance with the block's faults,
+(7) the large-signal benches, and (8) the views, the 500-sample Monte
+Carlo and the crossing runs. The figures of the failing cases are the
+review's, and no command of this project makes them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 34 26 26
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covering test or run
+   * - AR1
+     - high
+     - A solid VSS plane under a line coil screens it. Its image takes the
+       coil from 1.081 nH to about 0.53 nH with the plane at Metal5, and to
+       0.65 nH at Metal1, so Z0 falls from 50 ohm to 35 or 39 ohm. The
+       coil's model ignores what lies below it and RC extraction gives no
+       inductance, so no check would see it.
+     - The VSS plane runs around and between the coils and under the
+       cells, and never enters an IND marker. Inside a marker only the
+       slotted Metal1 shield and the coil's own TopMetal1 jumpers may lie
+       below the coil, and the own layout check refuses anything else.
+     - Step 5, with the whole layout: a layout check test that adds a
+       Metal5 sheet under a coil in a copy and expects the failure. Not
+       built yet. The amplifier's layout is on the pending list.
+   * - AR2
+     - medium
+     - The output budget left out the drain line's own DC drop. The drain
+       coils carry 4, 3, 2 and 1 times the cell current, so tap 1 sits
+       10 R I below the output (0.24 V at 18.5 mA and 1.31 ohm). The
+       largest output at tt and 3.3 V is then about 1.36 V peak
+       (12.6 dBm), and at ss, 2.97 V and the highest metal resistance about
+       8.4 dBm.
+     - The sizing search budgets every tap's headroom with the line's DC
+       drop. The 14 dBm row needs a lower knee and smaller drops (a wider
+       feed and wider drain coils near the output, a lower cascode node).
+       Where it can't be met it stays printed as unmet with this analysis.
+     - Step 3: the search's headroom test against a hand sum at one
+       candidate. Step 7: pcomp at tt and at ff and 3.63 V. Neither is
+       built yet. Both are on the pending list (sizing:search,
+       bench:pcomp).
+   * - AR3
+     - medium
+     - All four cells follow one single-finger replica, so its mismatch
+       moves them together. At ff and 3.63 V, with IBIAS set for 18.5 mA,
+       the cell current had a sigma of 3.7% over 59 seeds, and about 8%
+       of parts drew more than 80 mA for the four cells.
+     - The replica has at least 8 fingers of each device (a sigma of about
+       1.3%), the search keeps the supply current at or below 80 mA with
+       three sigma of mismatch added, and the supply current is a figure
+       of the 30-sample mismatch run.
+     - Step 2, with the replica's layout and bench. Step 8: the 30-sample
+       mismatch row of the supply current. Neither is built yet. The
+       replica's schematic still has one finger of each device, and the
+       replica is on the pending list (cell:bias).
+   * - AR4
+     - medium
+     - The search had the drain current and the finger count both free,
+       but scaled Y at one current per finger (0.1875 mA, the only density
+       with data). 18.5 mA on 80 fingers is 23% above it, and reaching it
+       at that density takes 99 fingers while the line coil stays fixed.
+     - The cell data are taken at three densities per finger at every
+       corner and supply and interpolated in density, and the line coil is
+       re-sized with the cell.
+     - Step 1 (this part is built): ``make cells`` at b2a18ff writes the
+       extracted cell's set at 0.15, 0.1875 and 0.225 mA per finger, nine
+       cases each, and ``leopard-ladder cell --density`` and
+       ``cell.case_data`` interpolate on the quadratic through the three.
+       ``tests/test_cell_density.py`` holds the interpolation at 0.21 mA,
+       at tt and 3.3 V, to a run there within 6e-4 of each Y entry. The
+       largest difference is 3.27e-4 (Y21 at 12 GHz), against 4.76e-2 for
+       the nearest density and 1.01e-2 for the line through the two lower
+       densities (``.venv/bin/python tools/cell_density_figures.py`` at
+       fa7ce36). Step 3: the search's scaling check at the pick, Y21 and
+       Y11 at 7 GHz within 5% of a run at the chosen size. Not built yet.
+   * - AR5
+     - low
+     - The class-A output was written as N Idc Z0 / 4, which gives 0.75 V
+       (7.5 dBm) at 15 mA, 6 dB below the plan's own 1.50 V. A search that
+       ranks by it prints outputs 6 dB low.
+     - N Idc Z0 / 2.
+     - Step 3: the search's output-estimate test against a hand figure.
+       Not built yet.
