@@ -4,7 +4,7 @@ leopard-ladder sizes CMOS traveling wave (distributed) power amplifiers from clo
 
 | cell | what it is | views |
 |---|---|---|
-| `gain_cell` | one cascode stage: sg13_lv_nmos common source, sg13_hv_nmos cascode, rsil gate resistor, cap_cmim on the cascode gate, ptap guard ring | xschem schematic (generated from the record), Magic script |
+| `gain_cell` | one cascode stage: sg13_lv_nmos common source, sg13_hv_nmos cascode with a VG2 shield between its drain and source strips, rsil gate resistor, cap_cmim on the cascode gate, ptap guard ring | xschem schematic (generated from the record), Magic script |
 | `line_spiral` | one TopMetal2 line spiral of about 1.1 nH with a patterned Metal1 ground shield | Magic script, lumped model in `models/spiral.lib`, own extracted netlist |
 | `replica_bias` | cascoded replica bias: one finger of each of the gain cell's transistors, both diode-connected, with IBIAS into the cascode gate node | xschem schematic (generated from the record); not laid out yet |
 
