@@ -26,7 +26,8 @@ FREQUENCIES = (1, 7, 12)
 # is the wiring resistance, which only the extracted netlist holds.
 # Y11 and Y21 are held to a complex difference of 10% of the extracted value.
 # With both transistors one instance per finger the largest difference was
-# 6.8%, and the single-instance cascode missed by 23 to 32% at 7 and 12 GHz.
+# 3.2%. The single-instance cascode missed by 25 and 34% on Y11 at 7 and
+# 12 GHz and by 30% on Y21 at 12 GHz, but came within 9.4% on Y21 at 7 GHz.
 Y_BOUND = 0.10
 # |Y12| is held to 40%, because the resistance of the VG2 and VSS wiring
 # raises |Y12| at 12 GHz by 36% (0.163 to 0.222 mS with every wiring
@@ -37,6 +38,8 @@ Y12_BOUND = 0.40
 # both netlists, is held to a complex difference of 20%. The card adds a
 # fixed 35 ohm of gate resistance once per instance, so one 80-finger
 # instance has 35.3 ohm there, and 80 single-finger instances 0.70 ohm.
+# The per-finger schematic differed by 4.6%, and the single instance by
+# 20.6%, so its refusal here has little margin.
 GATE_BOUND = 0.20
 
 

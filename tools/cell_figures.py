@@ -24,6 +24,9 @@ EXTRACTED = ROOT / "build" / "extracted" / "gain_cell.spice"
 CELL_SP = ROOT / "benches" / "cell_sp.sp"
 CELL_VIEWS = ROOT / "benches" / "cell_views.sp"
 CORNERS = ("tt", "ss", "ff")
+WIRED_NETS = ("G", "gate", "mid", "D", "VG2", "VSS")
+SCHEMATIC_SET = ROOT / "tests" / "cases" / "cell"
+EXTRACTED_SET = ROOT / "tests" / "cases" / "cell_extracted"
 BIAS_LINE = "echo id_ma = $&id_ma\n"
 WORKERS = 2
 
@@ -52,10 +55,17 @@ def bench_figures(output: str) -> dict[str, float]:
 
 
 # NETLIST CHANGES
-def wires_at_one_milliohm(netlist: str) -> str:
-    changed, count = re.subn(r"^(Rw\d+ \S+ \S+) \S+$", r"\1 1m", netlist, flags=re.M)
+def wires_at_one_milliohm(netlist: str, net: str | None = None) -> str:
+    """The extracted netlist with the wiring resistors of one net, or of every net, at 1 mohm."""
+    def short(match: re.Match) -> str:
+        first, second = (views_test.node(name) for name in match.group(2, 3))
+        return f"{match.group(1)} 1m" if net is None or net in (first, second) else match.group(0)
+
+    changed, count = re.subn(r"^((Rw\d+) (\S+) (\S+)) \S+$", short, netlist, flags=re.M)
     if count == 0:
         raise SystemExit("the extracted netlist holds no wiring resistor Rw")
+    if changed == netlist:
+        raise SystemExit(f"the extracted netlist holds no wiring resistor on {net}")
     return changed
 
 
@@ -112,6 +122,8 @@ def main() -> None:
             decks[f"cell_sp {name} {corner}"] = deck(netlist, CELL_SP, corner)
             decks[f"rsil_shorted {name} {corner}"] = deck(cell_test.shorted_rsil(netlist), CELL_VIEWS, corner)
     decks["cell_sp extracted_wires_1mohm tt"] = deck(wires_at_one_milliohm(extracted), CELL_SP, "tt")
+    for net in WIRED_NETS:
+        decks[f"cell_sp extracted_wires_1mohm_{net} tt"] = deck(wires_at_one_milliohm(extracted, net), CELL_SP, "tt")
     decks["cell_sp schematic_pre_layout_1 tt"] = deck(pre_layout_estimate(schematic), CELL_SP, "tt")
     decks["cell_sp schematic_with_wiring_capacitance tt"] = deck(views_test.with_wiring(schematic, capacitance),
                                                                  CELL_SP, "tt")
@@ -175,6 +187,7 @@ def main() -> None:
     print(f"rsil {figures['rsil_ohm']:.4f} ohm, cap_cmim {figures['cmim_pf']:.3f} pF at 1 GHz")
 
     test_figures(work)
+    set_figures()
     print(f"\nruns in {work}")
 
 
@@ -209,6 +222,40 @@ def element_deck(schematic: str) -> str:
         ".endc",
         ".end",
     ]) + "\n"
+
+
+# FIGURES OF THE COMMITTED SETS
+def set_figures() -> None:
+    data = cell.read_summary(EXTRACTED_SET)
+    entries = data["case"]
+    print(f"\n# extracted set at 3.3 V ({EXTRACTED_SET.relative_to(ROOT)}/{cell.SUMMARY})")
+    print("corner density_ma id_ma vg1_v cascode_node_v cgs_1ghz_ff gm_1ghz_ms gm_7ghz_ms re_y11_7ghz_ms "
+          "re_y22_7ghz_ms")
+    for entry in entries:
+        if entry["vdd_v"] == 3.3:
+            print(f"{entry['corner']} {entry['density_ma']:g} {entry['drain_current_ma']:.2f} {entry['vg1_v']:.3f} "
+                  f"{entry['cascode_node_v']:.3f} {entry['cgs_1ghz_ff']:.1f} {entry['gm_1ghz_ms']:.1f} "
+                  f"{entry['gm_7ghz_ms']:.1f} {entry['re_y11_7ghz_ms']:.2f} {entry['re_y22_7ghz_ms']:.2f}")
+    ratios = [entry["drain_current_ma"] / (entry["density_ma"] * data["fingers"]) - 1 for entry in entries]
+    print(f"drain current over the {len(entries)} cases: {min(ratios):+.2%} to {max(ratios):+.2%} "
+          f"of the density times {data['fingers']} fingers")
+    record = [entry for entry in entries if entry["density_ma"] == data["record_density_ma"]]
+    lowest = min(record, key=lambda entry: entry["gm_7ghz_ms"])
+    print(f"lowest abs gm at 7 GHz at the record's density: {lowest['gm_7ghz_ms']:.1f} mS at {lowest['corner']} "
+          f"and {lowest['vdd_v']:g} V")
+
+    print("\n# Re Y22 over the sweep of each set's files, mS")
+    for folder in (SCHEMATIC_SET, EXTRACTED_SET):
+        least = []
+        for entry in cell.load_summary(folder):
+            frequency, s = cell.read_touchstone(folder / entry["touchstone"])
+            conductance = cell.y_of_s(s)[:, 1, 1].real
+            k = int(np.argmin(conductance))
+            least.append((conductance[k] * 1e3, frequency[k] / 1e9, entry["touchstone"], int(np.sum(conductance < 0))))
+        value, ghz, name, _ = min(least)
+        negative = sum(1 for *_, count in least if count)
+        print(f"{folder.relative_to(ROOT)}: least {value:.3f} mS at {ghz:.1f} GHz ({name}), "
+              f"{negative} of {len(least)} cases with a negative point")
 
 
 # FIGURES OF TESTS/TEST_CELL.PY
