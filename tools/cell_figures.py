@@ -163,6 +163,8 @@ def main() -> None:
         print(f"{name} cascode gate complex difference at 7 GHz: {abs(gate - gate_reference) / abs(gate_reference):.1%}")
         print(f"{name} with the wiring capacitance |Y12| at 12 GHz: {abs(found[('y12_ms', 12)]):.3f} mS")
     print(f"extracted |Y12| at 12 GHz: {abs(reference[('y12_ms', 12)]):.3f} mS")
+    print(f"extracted Re Y22 at 7 GHz: {views_test.output_conductance_misses(reference) or 'above zero'}, "
+          f"{reference[('y22_ms', 7)].real:.4f} mS")
     print("extracted capacitance between nets: " + ", ".join(
         f"{a}-{b} {farads * 1e15:.1f} fF" for (a, b), farads in sorted(capacitance.items())))
 
