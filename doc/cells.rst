@@ -47,10 +47,10 @@ would put about 35 ohm at the cascode gate, against 0.70 ohm for the 80
 devices that the layout has (see the gate resistance below). The
 schematic's devices also carry pre_layout = 0, because the kit's
 pre-layout estimate of parasitics is made per instance. Over 80 instances
-it put the input capacitance at 494 fF against 418 fF extracted, while
+it put the input capacitance at 494 fF against 416 fF extracted, while
 the devices alone give 380 fF and the extracted wiring adds the rest
 (C in at 1 GHz of the cell bench at tt, the 494 fF on the schematic with
-pre_layout = 1 from the cell figures script at 55dc79b, the others from
+pre_layout = 1 from the cell figures script at 826daa9, the others from
 the signoff runs below).
 
 Bench
@@ -75,9 +75,12 @@ the bench only. The figures are:
    * - ``gm_7ghz_ms``
      - abs Y21 at 7 GHz
    * - ``cin_1ghz_ff``, ``cin_7ghz_ff``
-     - Im Y11 / omega, with the output port on 50 ohm
+     - Im Y11 / omega
    * - ``y12_12ghz_ms``
      - abs Y12 at 12 GHz, near the lines' cutoff
+   * - ``re_y22_7ghz_ms``
+     - Re Y22 at 7 GHz, the output conductance that the cell puts on the
+       drain line
    * - ``finger_resistance_ohm``
      - hand estimate of the common-source finger resistance (see below)
    * - ``gate_loss_7ghz_mnp``
@@ -90,11 +93,13 @@ Results
 ~~~~~~~
 
 The runs below are ``signoff sim signoff/twa.toml cell_sp --corner
-tt,ss,ff`` at b6d0b74 on the extracted netlist, which is what ``signoff
+tt,ss,ff`` at 826daa9 on the extracted netlist, which is what ``signoff
 run`` simulates, and the same with ``--schematic``. All are at 3.3 V and
 27 C. The cell figures script runs the same bench through the tool's
 ngspice runner, and on these two netlists it prints the same figures to
-the five digits shown.
+the five digits shown. The schematic's figures other than Re Y22 are
+also those of its runs at b6d0b74, since the layout revision of 46d737e
+left the schematic as it was.
 
 .. list-table:: Extracted cell
    :header-rows: 1
@@ -106,35 +111,39 @@ the five digits shown.
      - abs Y21, 7 GHz (mS)
      - C in, 1 GHz (fF)
      - C in, 7 GHz (fF)
+     - Re Y22, 7 GHz (mS)
      - gate loss, 7 GHz (mNp)
      - with fingers (mNp)
    * - tt
      - 0.748
      - 0.784
      - 86.0
-     - 78.0
-     - 418
-     - 391
-     - 96.7
-     - 102.5
+     - 78.8
+     - 416
+     - 384
+     - 0.297
+     - 99.1
+     - 104.2
    * - ss
      - 0.809
      - 0.710
      - 82.6
-     - 74.4
-     - 416
-     - 386
-     - 99.7
-     - 105.4
+     - 75.1
+     - 414
+     - 380
+     - 0.320
+     - 100.7
+     - 105.7
    * - ff
      - 0.684
      - 0.857
      - 88.8
-     - 81.0
-     - 421
-     - 395
-     - 94.1
-     - 100.2
+     - 81.7
+     - 419
+     - 389
+     - 0.276
+     - 97.7
+     - 102.9
 
 .. list-table:: Schematic
    :header-rows: 1
@@ -146,6 +155,7 @@ the five digits shown.
      - abs Y21, 7 GHz (mS)
      - C in, 1 GHz (fF)
      - C in, 7 GHz (fF)
+     - Re Y22, 7 GHz (mS)
      - gate loss, 7 GHz (mNp)
      - with fingers (mNp)
    * - tt
@@ -155,6 +165,7 @@ the five digits shown.
      - 81.7
      - 380
      - 355
+     - 0.506
      - 80.6
      - 85.0
    * - ss
@@ -164,6 +175,7 @@ the five digits shown.
      - 77.8
      - 378
      - 351
+     - 0.553
      - 82.2
      - 86.5
    * - ff
@@ -173,6 +185,7 @@ the five digits shown.
      - 84.8
      - 383
      - 360
+     - 0.462
      - 79.1
      - 83.7
 
@@ -180,7 +193,7 @@ The reverse transfer at 12 GHz, where the lines approach cutoff, is below.
 The single-instance column is the same bench on the kept copy of that
 schematic (``tests/cases/gain_cell_single_instance.sch``, the schematic of
 6654007, the commit before the split), run by the cell figures script at
-55dc79b. Its gate loss at 7 GHz is -3.0, 3.8 and -9.2 mNp at tt, ss and
+826daa9. Its gate loss at 7 GHz is -3.0, 3.8 and -9.2 mNp at tt, ss and
 ff. The other two columns are the signoff runs above.
 
 .. list-table:: abs Y12 at 12 GHz (mS)
@@ -193,45 +206,58 @@ ff. The other two columns are the signoff runs above.
    * - tt
      - 1.56
      - 0.124
-     - 0.746
+     - 0.222
    * - ss
      - 1.52
      - 0.118
-     - 0.745
+     - 0.218
    * - ff
      - 1.62
      - 0.131
-     - 0.749
+     - 0.226
 
 The runs show the following:
 
 - ss is the lowest gm, as the plan expects, with abs Y21 at 7 GHz of
-  74.4 mS against 78.0 mS at tt. The supply was not varied here, because
+  75.1 mS against 78.8 mS at tt. The supply was not varied here, because
   the cascode gate is held at a fixed 2.0 V. The supply corners (2.97 and
   3.63 V) come with the replica bias and the cell extraction of the tool.
 - The cascode node stays between 0.71 and 0.86 V, inside the cell's own
   rows of 0.5 to 1.5 V.
 - Re Y21 at 1 GHz agrees between the views within 2.1%, and abs Y21 at
-  7 GHz within 4.7%, the schematic being higher. The schematic holds no
+  7 GHz within 3.8%, the schematic being higher. The schematic holds no
   wiring, so its input capacitance is 9% below the extracted cell's and
-  its gate loss 17% below. With the extracted netlist's capacitance
-  between nets added to it, the schematic comes within 4% of the
+  its gate loss 19% below. With the extracted netlist's capacitance
+  between nets added to it, the schematic comes within 3.2% of the
   extracted Y11 (see the comparison of the views below).
-- The extracted cell's abs Y12 at 12 GHz is six times the schematic's.
-  Most of it is wiring: 74 fF between D and mid and 82 fF between mid and
-  VSS in the extracted netlist carry the drain back around the cascode.
-  With those capacitances added, the schematic gives 0.53 mS at tt, and
-  the resistance of the VG2 and VSS wiring makes up the rest (both from
-  the cell figures script at 55dc79b). The single cascode instance gives
-  1.56 mS for another reason, its 35 ohm of gate resistance.
+- Re Y22 at 7 GHz is positive at every corner, 0.28 to 0.32 mS on the
+  extracted cell and 0.46 to 0.55 mS on the schematic, lowest at ff on
+  both. The extracted capacitance between nets alone brings the
+  schematic's from 0.51 to 0.42 mS at tt (cell figures script at
+  826daa9).
+- The extracted cell's abs Y12 at 12 GHz is 1.8 times the schematic's.
+  The extracted netlist holds 6.8 fF between D and mid, and the drain's
+  largest capacitance is 172 fF to VG2, which has 89 fF to mid. With the
+  capacitance between nets added, the schematic gives 0.154 mS at tt, and
+  the wiring resistance makes up the rest. The extracted cell gives
+  0.163 mS with every wiring resistor at 1 mohm, 0.167 mS with those of
+  VG2 alone at 1 mohm and 0.208 mS with those of VSS alone. The wiring of
+  D, mid, G and the gate net moves it by 1.6% at most (all at tt, cell
+  figures script at 826daa9). Most of the step from 0.154 to 0.222 mS is
+  therefore the resistance of the VG2 net, which lets the shield between
+  the drain and the cascode node move off AC ground. The single cascode
+  instance gives 1.56 mS for another reason, its 35 ohm of gate
+  resistance.
 - The extracted cell loads the gate line with about 0.1 Np per section at
   7 GHz, far above the 0.0005 Np that the plan's design review (DR4) gave
-  for the bare device with rfmode = 0. Of the 97 mNp at tt, the rsil
-  accounts for about 23 mNp by hand (omega^2 C in^2 R Z0 / 2 with 391 fF
-  and 3.19 ohm) and the wiring resistance for 15 mNp (the extracted cell
-  with every wiring resistor set to 1 mohm gives 81 mNp, cell figures
-  script at 55dc79b). The rest comes from the devices. The sizing tool
-  must take this loss from the extracted netlist.
+  for the bare device with rfmode = 0. Of the 99 mNp at tt, the rsil
+  accounts for about 23 mNp by hand (omega^2 C in^2 R Z0 / 2 with 384 fF
+  and 3.19 ohm) and the wiring resistance for 20 mNp (the extracted cell
+  with every wiring resistor set to 1 mohm gives 79 mNp, cell figures
+  script at 826daa9). Most of the wiring's share is on G and the gate
+  net, whose wiring alone at 1 mohm gives 84 and 89 mNp. The rest comes
+  from the devices. The sizing tool must take this loss from the
+  extracted netlist.
 
 Comparison of the views
 ~~~~~~~~~~~~~~~~~~~~~~~
@@ -245,7 +271,7 @@ VSS at 7 GHz. The schematic holds no wiring, so the test adds the
 extracted netlist's capacitance between nets, lumped per pair of nets, to
 the schematic. What is left is the wiring resistance. The test prints
 only the misses, so the figures below come from the cell figures script
-at 55dc79b, which runs the test's own netlist changes and comparison on
+at 826daa9, which runs the test's own netlist changes and comparison on
 the same netlists:
 
 .. list-table::
@@ -257,29 +283,36 @@ the same netlists:
      - one cascode instance (kept copy)
    * - Y11 at 1, 7, 12 GHz, complex difference
      - 10%
-     - 1.0, 1.4, 3.8%
-     - 4.5, 23, 30%
+     - 0.9, 1.1, 3.2%
+     - 4.8, 25, 34%
    * - Y21 at 1, 7, 12 GHz, complex difference
      - 10%
-     - 1.8, 1.6, 6.8%
-     - 1.9, 8.0, 32%
+     - 1.8, 0.5, 3.2%
+     - 1.9, 9.4, 30%
    * - abs Y12 at 1, 7, 12 GHz
      - 40%
-     - -3.5, -23, -29%
-     - +65, +188, +218%
+     - -0.7, -16, -30%
+     - +63, +479, +653%
    * - cascode gate at 7 GHz, complex difference
      - 20%
-     - 8.5%
-     - 29%
+     - 4.6%
+     - 20.6%
 
 The Y12 bound is wide because the VG2 and VSS wiring resistance raises
-abs Y12 at 12 GHz by 36% in the extracted cell (0.549 mS with every wiring
-resistor at 1 mohm against 0.746 mS, cell bench at tt from the cell
-figures script at 55dc79b). The Y11 and Y21 bound lies between the
-largest difference of the per-finger schematic and the smallest miss of
-the single instance at 7 and 12 GHz. The kept copy of the single-instance
-schematic (``tests/cases/gain_cell_single_instance.sch``) fails the test
-on Y11, Y21, Y12 and the cascode gate.
+abs Y12 at 12 GHz by 36% in the extracted cell (0.163 mS with every wiring
+resistor at 1 mohm against 0.222 mS, cell bench at tt from the cell
+figures script at 826daa9). The Y11 and Y21 bound lies above the largest
+difference of the per-finger schematic. The single instance misses it on
+Y11 at 7 and 12 GHz and on Y21 at 12 GHz, but its Y21 at 7 GHz is inside
+it. The kept copy of the single-instance schematic
+(``tests/cases/gain_cell_single_instance.sch``) fails the test on Y11,
+Y21, Y12 and the cascode gate. Its cascode gate misses the bound by only
+0.6 points, and the test that refuses the kept copy requires that miss
+as well as the one on Y12.
+
+The test also holds Re Y22 at 7 GHz of the extracted netlist above zero.
+This is the cell bench's figure, taken here from ideal sources at the
+ports, and it is 0.297 mS at tt (cell figures script at 826daa9).
 
 Gate resistance of the cascode
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -294,7 +327,7 @@ a finger. By hand:
 
 The kit's card gives the following. The figures are the ``rg`` that
 ngspice's ``show`` gives for each instance at the tt bias of
-``benches/cell_views.sp`` (cell figures script at 55dc79b). For an instance
+``benches/cell_views.sp`` (cell figures script at 826daa9). For an instance
 of ng fingers ngspice shows ng times the resistance at its gate, so the
 script divides by ng.
 
@@ -320,13 +353,13 @@ same script), so the split changes only its pre-layout estimate.
 The rsil was given to the cell in DR3 to damp an input conductance that
 went negative from 5 to 7 GHz. With the cascode one device per finger the
 conductance stays positive with the rsil shorted: Re Y11 at 7 GHz is 2.19,
-2.25 and 2.14 mS at tt, ss and ff on the schematic, and 3.17, 3.22 and
-3.12 mS on the extracted cell, against -1.13, -0.95 and -1.28 mS for the
+2.25 and 2.14 mS at tt, ss and ff on the schematic, and 3.29, 3.33 and
+3.26 mS on the extracted cell, against -1.13, -0.95 and -1.28 mS for the
 single-instance schematic (``benches/cell_views.sp`` on the netlists with
-the rsil replaced by 1 mohm, cell figures script at 55dc79b). The negative
+the rsil replaced by 1 mohm, cell figures script at 826daa9). The negative
 conductance was therefore the single instance's gate resistance, and the
 rsil no longer has that job. Whether K of the whole amplifier still needs
-it, with the extracted abs Y12 of 0.75 mS at 12 GHz, is for a K solve of
+it, with the extracted abs Y12 of 0.22 mS at 12 GHz, is for a K solve of
 the amplifier with this cell in the network solution (see the note on the
 amplifier network), which these notes do not give yet. The rsil stays in
 the cell until then.
@@ -336,7 +369,7 @@ Hand calculation at tt
 
 These are hand calculations. Their bias is that of the extracted tt run
 above (Id = 15 mA, Vgs = 0.748 V, cascode node 0.784 V, VG2 = 2.0 V,
-``signoff sim`` at b6d0b74).
+``signoff sim`` at 826daa9).
 
 gm of the common-source device, from the square law:
 
@@ -367,7 +400,7 @@ Input capacitance:
   gm2 = 2 Id / Vov2 = 54 mS. The gain from gate to cascode node is
   gm1 / gm2 = 1.96.
 - C in = Cgs + Cgd (1 + gm1 / gm2) = 246 + 62.9 x 2.96 = 432 fF.
-- The bench gives 418 fF at 1 GHz, so hand / bench = 1.03.
+- The bench gives 416 fF at 1 GHz, so hand / bench = 1.04.
 
 Both figures are within 25% of the bench, so a factor of 2 in either
 would show.
@@ -386,8 +419,9 @@ adds one third of its poly resistance, and one Cont:
 
 The rsil of 3.19 ohm is damping for stability (DR3). It does not stand for
 the finger resistance, which silicon adds on top. With the 0.75 ohm in
-series the gate-line loss at 7 GHz rises by about 6 mNp per section at
-every corner (the last column above). The amplifier's S21, S11 and noise
+series the gate-line loss at 7 GHz rises by 5.0 to 5.3 mNp per section
+on the extracted cell and by 4.3 to 4.6 mNp on the schematic (the last
+column of both tables above). The amplifier's S21, S11 and noise
 rows must hold with it added, and K without it.
 
 Replica bias
@@ -503,7 +537,7 @@ netlist. Each of Y11, Y21, Y12 and Y22 at 1, 7 and 12 GHz must lie within
 6e-4 of the run's, relative. Under the square law gm goes as the root of
 the current, and the quadratic through the three densities misses that root
 by 1.7e-4 at 0.21 mA, so the bound allows 3.5 times that curvature error.
-``.venv/bin/python tools/cell_density_figures.py`` at 12504e8, which uses
+``.venv/bin/python tools/cell_density_figures.py`` at 826daa9, which uses
 the test's own functions, printed the following relative differences from
 the run (largest and smallest of the 12 values):
 
@@ -515,48 +549,53 @@ the run (largest and smallest of the 12 values):
      - smallest
      - values past 6e-4
    * - the quadratic through 0.15, 0.1875 and 0.225 mA
-     - 3.2e-4 (Y21, 12 GHz)
-     - 5.6e-5 (Y22, 12 GHz)
+     - 3.3e-4 (Y21, 12 GHz)
+     - 2.1e-5 (Y22, 7 GHz)
      - 0 of 12
    * - the nearest density (0.225 mA)
-     - 4.9e-2 (Y21, 12 GHz)
-     - 6.2e-4 (Y22, 12 GHz)
+     - 4.8e-2 (Y21, 12 GHz)
+     - 2.3e-3 (Y22, 7 GHz)
      - 12 of 12
    * - the line through 0.15 and 0.1875 mA
      - 1.0e-2 (Y21, 12 GHz)
-     - 1.0e-3 (Y22, 12 GHz)
-     - 12 of 12
+     - 4.2e-4 (Y22, 7 GHz)
+     - 9 of 12
    * - the quadratic at a density 20% low (0.168 mA)
      - 1.5e-1 (Y21, 12 GHz)
-     - 1.8e-3 (Y22, 12 GHz)
+     - 7.1e-3 (Y22, 7 GHz)
      - 12 of 12
    * - the line through 0.1875 and 0.225 mA
-     - 2.2e-3 (Y21, 12 GHz)
-     - 1.8e-4 (Y22, 12 GHz)
-     - 6 of 12
+     - 2.1e-3 (Y21, 12 GHz)
+     - 7.9e-5 (Y22, 7 GHz)
+     - 3 of 12
 
 The test also requires each of the first three wrong rules in the table to
-miss the bound. The interpolated drain current is 16.6218 mA against
-16.6217 mA from the run. The same script timed one run of the bench alone
-at tt and 3.3 V, which took 1.1 to 1.2 s on the extracted netlist and 0.6 s
-on the schematic's. The test runs two extracted cases side by side. One is
+miss the bound. The interpolated drain current is 16.6292 mA against
+16.6290 mA from the run. The same script timed one run of the bench alone
+at tt and 3.3 V, which took 1.0 s on the extracted netlist and 0.6 s on
+the schematic's. The test runs two extracted cases side by side. One is
 the fourth density, and the other is the record's density, which the test
 holds to the committed file within 0.1% as the schematic set's test does.
 
 Extracted set
 ~~~~~~~~~~~~~
 
-``make cells`` at 12504e8 rewrote both sets equal byte for byte to the
-committed files, in 10.6 s on 8 cores. signoff extract does not write the
-same netlist twice from one layout, because the numbering of some of D's
-terminal nodes changes from run to run. After a fresh extraction at
-0815e9e, ``make cells`` moved the extracted set's Y by at most 7.9e-9,
-relative, and left its summary as it was. The cascode node was
-``mid__a_758_1980t16`` in each of five extractions. The extracted set is
-therefore reproduced within the test's 0.1%, but not byte for byte. Over
-the 27 extracted cases the drain current lies between 1.5% below and 0.1%
-above the density times 80 fingers. At 3.3 V the extracted set gives the
-following (Cgs and abs gm at 1 GHz as in the schematic set's table below):
+``make cells`` at b2a18ff wrote the extracted set from the revised
+layout. At 826daa9, ``leopard-ladder cell --extract --netlist extracted
+--extracted-netlist build/extracted/gain_cell.spice --cases DIR``, with
+DIR a folder outside the checkout, wrote files equal byte for byte to the
+committed ones. signoff extract does not write the same netlist twice from
+one layout, because the numbering of some of D's terminal nodes changes
+from run to run. Of four more extractions at 826daa9, one differed from
+that netlist in this way, and the set written from it moved Y by at most
+3.2e-9, relative, and left the summary as it was. The cascode node was
+``mid__a_758_1980t16`` in all five netlists. The extracted set is
+therefore reproduced within the test's 0.1%, but not always byte for
+byte. Over the 27 extracted cases the drain current lies between 1.4%
+below and 0.2% above the density times 80 fingers. At 3.3 V the extracted
+set gives the following (Cgs and abs gm at 1 GHz as in the schematic
+set's table below, from the summary as the cell figures script at
+826daa9 prints it):
 
 .. list-table::
    :header-rows: 1
@@ -576,101 +615,104 @@ following (Cgs and abs gm at 1 GHz as in the schematic set's table below):
      - 11.94
      - 0.714
      - 0.747
-     - 427.4
+     - 422.2
      - 75.4
-     - 65.5
-     - 4.22
-     - -0.75
+     - 66.4
+     - 4.25
+     - 0.96
    * - tt 3.3
      - 0.1875
-     - 14.87
+     - 14.88
      - 0.747
-     - 0.779
-     - 433.9
+     - 0.778
+     - 428.7
      - 85.1
-     - 75.4
-     - 4.18
-     - -0.69
+     - 76.1
+     - 4.23
+     - 1.00
    * - tt 3.3
      - 0.225
-     - 17.79
-     - 0.776
-     - 0.808
-     - 439.3
+     - 17.80
+     - 0.775
+     - 0.806
+     - 434.1
      - 93.4
-     - 83.8
-     - 4.15
-     - -0.63
+     - 84.6
+     - 4.22
+     - 1.03
    * - ss 3.3
      - 0.15
      - 11.92
      - 0.769
-     - 0.799
-     - 422.7
+     - 0.798
+     - 417.9
      - 74.1
-     - 63.8
-     - 4.25
-     - -0.81
+     - 64.7
+     - 4.29
+     - 0.91
    * - ss 3.3
      - 0.1875
-     - 14.85
+     - 14.86
      - 0.802
-     - 0.832
-     - 428.6
+     - 0.831
+     - 423.7
      - 82.7
-     - 72.7
-     - 4.22
-     - -0.76
+     - 73.5
+     - 4.26
+     - 0.94
    * - ss 3.3
      - 0.225
-     - 17.77
+     - 17.78
      - 0.832
-     - 0.861
-     - 433.3
+     - 0.860
+     - 428.4
      - 90.0
-     - 80.1
-     - 4.18
-     - -0.71
+     - 80.8
+     - 4.24
+     - 0.97
    * - ff 3.3
      - 0.15
      - 11.96
-     - 0.658
-     - 0.694
-     - 434.9
+     - 0.657
+     - 0.693
+     - 429.3
      - 76.6
-     - 67.0
-     - 4.23
-     - -0.70
+     - 67.8
+     - 4.27
+     - 1.01
    * - ff 3.3
      - 0.1875
-     - 14.89
+     - 14.90
      - 0.689
-     - 0.725
-     - 441.5
+     - 0.724
+     - 435.8
      - 86.8
-     - 77.3
-     - 4.19
-     - -0.62
+     - 78.1
+     - 4.24
+     - 1.06
    * - ff 3.3
      - 0.225
-     - 17.81
+     - 17.82
      - 0.717
-     - 0.752
-     - 446.9
+     - 0.751
+     - 441.3
      - 95.6
-     - 86.3
-     - 4.15
-     - -0.55
+     - 87.0
+     - 4.22
+     - 1.10
 
 The extracted set shows the following:
 
-- At the record's density and at tt and 3.3 V, abs gm at 7 GHz is 75.4 mS,
-  6% below the schematic set's 80.2 mS, and Cgs at 1 GHz is 434 fF against
-  397 fF. ss at 2.97 V is again the lowest abs gm at 7 GHz (72.5 mS).
-- Re Y22 is negative above 2.6 to 4.4 GHz in all 27 cases, down to -1.28
-  to -1.42 mS near 13 GHz. The schematic set's Re Y22 stays positive over
-  the sweep (0.23 mS at the least). This is taken from the files as
-  written, and its cause in the extracted netlist is not traced here.
+- At the record's density and at tt and 3.3 V, abs gm at 7 GHz is 76.1 mS,
+  5% below the schematic set's 80.2 mS, and Cgs at 1 GHz is 429 fF against
+  397 fF. ss at 2.97 V is again the lowest abs gm at 7 GHz (73.3 mS).
+- Re Y22 is positive over the whole sweep in all 27 cases. It is least at
+  0.1 GHz, 0.31 mS at ss, 2.97 V and 0.15 mA, against 0.18 mS for the
+  schematic set at ss and 2.97 V (cell figures script at 826daa9).
+- Re Y22 at 7 GHz is 1.00 mS at tt, 3.3 V and the record's density, and
+  the cell bench gives 0.30 mS on the same netlist (see Results). The set
+  runs the cell on the replica, while the bench holds VG2 with an ideal
+  source. The difference between the two figures is not traced here.
 
 Schematic set
 ~~~~~~~~~~~~~
