@@ -238,26 +238,46 @@ def set_figures() -> None:
             print(f"{entry['corner']} {entry['density_ma']:g} {entry['drain_current_ma']:.2f} {entry['vg1_v']:.3f} "
                   f"{entry['cascode_node_v']:.3f} {entry['cgs_1ghz_ff']:.1f} {entry['gm_1ghz_ms']:.1f} "
                   f"{entry['gm_7ghz_ms']:.1f} {entry['re_y11_7ghz_ms']:.2f} {entry['re_y22_7ghz_ms']:.2f}")
-    ratios = [entry["drain_current_ma"] / (entry["density_ma"] * data["fingers"]) - 1 for entry in entries]
-    print(f"drain current over the {len(entries)} cases: {min(ratios):+.2%} to {max(ratios):+.2%} "
+    low, high = drain_current_spread(data)
+    print(f"drain current over the {len(entries)} cases: {low:+.2%} to {high:+.2%} "
           f"of the density times {data['fingers']} fingers")
-    record = [entry for entry in entries if entry["density_ma"] == data["record_density_ma"]]
-    lowest = min(record, key=lambda entry: entry["gm_7ghz_ms"])
+    lowest = lowest_gm_at_record_density(data)
     print(f"lowest abs gm at 7 GHz at the record's density: {lowest['gm_7ghz_ms']:.1f} mS at {lowest['corner']} "
           f"and {lowest['vdd_v']:g} V")
 
     print("\n# Re Y22 over the sweep of each set's files, mS")
     for folder in (SCHEMATIC_SET, EXTRACTED_SET):
-        least = []
-        for entry in cell.load_summary(folder):
-            frequency, s = cell.read_touchstone(folder / entry["touchstone"])
-            conductance = cell.y_of_s(s)[:, 1, 1].real
-            k = int(np.argmin(conductance))
-            least.append((conductance[k] * 1e3, frequency[k] / 1e9, entry["touchstone"], int(np.sum(conductance < 0))))
-        value, ghz, name, _ = min(least)
-        negative = sum(1 for *_, count in least if count)
+        value, ghz, name, negative, count = least_output_conductance(folder)
         print(f"{folder.relative_to(ROOT)}: least {value:.3f} mS at {ghz:.1f} GHz ({name}), "
-              f"{negative} of {len(least)} cases with a negative point")
+              f"{negative} of {count} cases with a negative point")
+
+
+def drain_current_spread(data: dict) -> tuple[float, float]:
+    """Least and greatest drain current of the set's cases, relative to the density times the fingers."""
+    ratios = [entry["drain_current_ma"] / (entry["density_ma"] * data["fingers"]) - 1 for entry in data["case"]]
+    return min(ratios), max(ratios)
+
+
+def lowest_gm_at_record_density(data: dict) -> dict:
+    record = [entry for entry in data["case"] if entry["density_ma"] == data["record_density_ma"]]
+    if not record:
+        raise SystemExit("the set holds no case at the record's density")
+    return min(record, key=lambda entry: entry["gm_7ghz_ms"])
+
+
+def least_output_conductance(folder: Path) -> tuple[float, float, str, int, int]:
+    """Least Re Y22 (mS) over every case's sweep, its frequency (GHz) and file, the cases with a negative point
+    and the cases read."""
+    least = []
+    negative = 0
+    for entry in cell.load_summary(folder):
+        frequency, s = cell.read_touchstone(Path(folder) / entry["touchstone"])
+        conductance = cell.y_of_s(s)[:, 1, 1].real
+        k = int(np.argmin(conductance))
+        least.append((float(conductance[k]) * 1e3, float(frequency[k]) / 1e9, entry["touchstone"]))
+        negative += bool(np.any(conductance < 0))
+    value, ghz, name = min(least)
+    return value, ghz, name, negative, len(least)
 
 
 # FIGURES OF TESTS/TEST_CELL.PY
