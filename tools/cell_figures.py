@@ -190,6 +190,7 @@ def main() -> None:
 
     test_figures(work)
     set_figures()
+    held_vg2_figures(work)
     print(f"\nruns in {work}")
 
 
@@ -250,6 +251,23 @@ def set_figures() -> None:
         value, ghz, name, negative, count = least_output_conductance(folder)
         print(f"{folder.relative_to(ROOT)}: least {value:.3f} mS at {ghz:.1f} GHz ({name}), "
               f"{negative} of {count} cases with a negative point")
+
+
+def held_vg2_figures(work: Path) -> None:
+    """Re Y22 at 7 GHz of the extracted cell on the replica, with VG2 free and with VG2 held by 1 F."""
+    design = cell.load_design(cell_test.RECORD, cell_test.NETLISTS, "extracted", EXTRACTED)
+    held = design.gain_cell.replace("\n.ends", "\nCheld VG2 0 1\n.ends")
+    if held == design.gain_cell:
+        raise SystemExit("the extracted gain cell has no .ends")
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        jobs = {name: pool.submit(cell.run_case, KIT, cell_test.TT, cell_test.VDD, replace(design, gain_cell=text),
+                                  work / f"held_{name}") for name, text in (("free", design.gain_cell), ("held", held))}
+        cases = {name: job.result() for name, job in jobs.items()}
+    print("\n# extracted cell on the replica at tt and 3.3 V, Re Y22 at 7 GHz")
+    for name, meaning in (("free", "VG2 on the replica and the MIM"), ("held", "VG2 held by 1 F")):
+        case = cases[name]
+        k = cell.index_of(case.frequency, 7)
+        print(f"{meaning}: {case.y[k, 1, 1].real * 1e3:.4f} mS")
 
 
 def drain_current_spread(data: dict) -> tuple[float, float]:
