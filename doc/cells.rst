@@ -164,7 +164,8 @@ record's density. Over all 27 of its cases Re Y22 at 7 GHz lies between
 taken on the old layout (12504e8) had -0.81 to -0.49 mS at 7 GHz.
 
 The tool's figure is about three times the bench's, because the two hold
-VG2 differently. The cell bench drives VG2 from an ideal source. The
+VG2 differently. With VG2 held by 1 F, the tool's bench gives 0.297 mS,
+the cell bench's figure (cell figures script at c18481b). The cell bench drives VG2 from an ideal source. The
 tool's set feeds it from the replica bias, so VG2 is held only by the
 cell's 2.4 pF MIM, and the drain's 172 fF to VG2 moves the cascode gate
 with the drain. Through the cascode, that adds a conductance of about
@@ -831,7 +832,9 @@ The extracted set shows the following:
 - Re Y22 at 7 GHz is 1.00 mS at tt, 3.3 V and the record's density, and
   the cell bench gives 0.30 mS on the same netlist (see Results). The set
   runs the cell on the replica, while the bench holds VG2 with an ideal
-  source. The difference between the two figures is not traced here.
+  source. Held by 1 F on the replica, VG2 gives the bench's 0.297 mS (cell
+  figures script at c18481b), so the difference is the cascode gate's
+  movement, which the section Layout explains.
 
 Schematic set
 ~~~~~~~~~~~~~
