@@ -333,7 +333,9 @@ gain cell.
        the single-instance schematic. The cell bench at tt, ss and ff gives
        abs Y12 at 12 GHz of 0.12 to 0.13 mS on the schematic and 0.75 mS
        extracted (``signoff sim`` at b6d0b74), and 1.52 to 1.62 mS on the
-       kept single-instance schematic (cell figures script). The network
+       kept single-instance schematic (cell figures script). The layout
+       revised in step 1 gives 0.22 to 0.23 mS extracted (Cells, section
+       Results). The network
        solve of the amplifier with the cell's data at every corner and
        supply is in the Amplifier network note, section The amplifier with
        the cell's data.
