@@ -66,20 +66,20 @@ The Design review note lists the findings of the plan's reviews and what covers 
 
 ### Time of each step
 
-The figures below come from two runs of `.ci/run` at adeacb9 in fresh clones of main with an empty HOME, on this project's machine (8 cores, 24 GiB). One run had all 8 cores, and the other was held to cores 0 and 1 with `taskset -c 0,1`, which stands in for a machine of 2 cores. signoff runs its groups side by side, so the whole run takes less than their sum.
+The figures below come from two runs of `.ci/run` at 215b503 in fresh clones of main with an empty HOME, on this project's machine (8 cores, 24 GiB). One run had all 8 cores, and the other was held to cores 0 and 1 with `taskset -c 0,1`, which stands in for a machine of 2 cores. signoff runs its groups side by side, so the whole run takes less than their sum.
 
 | step | 8 cores (s) | 2 cores (s) |
 |---|---|---|
-| installs (apt: nothing to install; pip into .venv) | 29 | 33 |
-| views, netlists and layouts from source | 3 | 3 |
-| the tool's tests (pytest, with the cell runs and the ngspice checks) | 36 | 35 |
-| signoff drc | 6 | 11 |
-| signoff lvs | 3 | 6 |
-| signoff pex | 3 | 7 |
-| signoff spec (cell and spiral benches at tt, ss and ff) | 5 | 12 |
-| signoff faults (seven, each rebuilding what it touches) | 20 | 21 |
-| `make test` (the tool's tests, coil check, layout check and the whole signoff run) | 66 | 73 |
-| `.ci/run`, whole | 98 | 109 |
+| installs (apt: nothing to install; pip into .venv) | 33 | 32 |
+| views, netlists and layouts from source | 4 | 2 |
+| the tool's tests (pytest, with the cell runs and the ngspice checks) | 54 | 43 |
+| signoff drc | 9 | 12 |
+| signoff lvs | 4 | 7 |
+| signoff pex | 5 | 7 |
+| signoff spec (cell and spiral benches at tt, ss and ff) | 8 | 13 |
+| signoff faults (eight, each rebuilding what it touches) | 25 | 29 |
+| `make test` (the tool's tests, coil check, layout check and the whole signoff run) | 96 | 92 |
+| `.ci/run`, whole | 133 | 126 |
 
 On a machine that lacks make, patch or poppler-utils, `.ci/run` first runs `apt-get update`, whose time is not in the table.
 
@@ -89,13 +89,13 @@ The estimate scales the two-cell figures on 2 cores by the content of the block 
 
 | step | plan's budget (min) | estimate (min) | basis |
 |---|---|---|---|
-| installs | 3 | 1 | 33 s above, plus apt-get on a new machine |
-| tool tests and own layout check | 4 | 2 | the tool's tests take 35 s on 2 cores today, most of it the runs of the gain cell |
-| layouts, netlists and views | 3 | 1 | 3 s for two cells and the replica bias |
-| drc | 6 | 3 | 11 s for two cells, times 11 for the block's spirals |
-| lvs and extraction | 4 | 2 | 13 s for two cells, times 4 for the gain cells |
+| installs | 3 | 1 | 32 s above, plus apt-get on a new machine |
+| tool tests and own layout check | 4 | 2 | the tool's tests take 43 s on 2 cores today, most of it the runs of the gain cell |
+| layouts, netlists and views | 3 | 1 | 2 s for two cells and the replica bias |
+| drc | 6 | 3 | 12 s for two cells, times 11 for the block's spirals |
+| lvs and extraction | 4 | 2 | 14 s for two cells, times 4 for the gain cells |
 | sp, noise and startup, 30 mismatch samples | 10 | 6 | 1.9 s for one extracted cell bench run; about 10 s for an amplifier sp run, 9 corner and supply runs of each bench and 30 samples; the startup transient is not estimated |
 | pcomp at tt and at ff 3.63 V | 6 | not estimated | no transient bench has been run |
-| faults, two at a time | 14 | 8 | ten faults, seven of them written, most of them a layout rebuild, lvs and one bench run; the line model's fault runs only the tool's tests |
+| faults, two at a time | 14 | 8 | eleven faults, eight of them written, most of them a layout rebuild, lvs and one bench run; the line model's fault runs only the tool's tests |
 
 The sum of the estimated steps is about 23 minutes on 2 cores, before the transient benches. The figures are to be replaced by measured ones as each bench is written.
