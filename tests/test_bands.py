@@ -19,11 +19,16 @@ def bad(band) -> float:
 
 
 # BAND EDGES
+def edge_sweep(band) -> np.ndarray:
+    """Points just below the band, at its low edge, its middle, its high edge and just above it."""
+    return np.array([band.low - PAST_HZ, band.low, (band.low + band.high) / 2, band.high, band.high + PAST_HZ])
+
+
 @pytest.mark.parametrize("key", BAND)
 @pytest.mark.parametrize("edge", ["low", "high"])
 def test_point_just_past_an_edge_does_not_count(key, edge):
     band = BAND[key]
-    frequency = np.array([band.low - PAST_HZ, band.low, (band.low + band.high) / 2, band.high, band.high + PAST_HZ])
+    frequency = edge_sweep(band)
     values = np.full(5, good(band))
     values[2] = good(band) + (-0.5 if band.lowest else 0.5)
     values[0 if edge == "low" else 4] = bad(band)
@@ -36,7 +41,7 @@ def test_point_just_past_an_edge_does_not_count(key, edge):
 @pytest.mark.parametrize("edge", ["low", "high"])
 def test_point_at_an_edge_counts(key, edge):
     band = BAND[key]
-    frequency = np.array([band.low - PAST_HZ, band.low, (band.low + band.high) / 2, band.high, band.high + PAST_HZ])
+    frequency = edge_sweep(band)
     values = np.full(5, good(band))
     values[1 if edge == "low" else 3] = bad(band)
     figure = bands.worst(frequency, values, band)
