@@ -9,11 +9,13 @@ RECORD := sizing/twa.record.toml
 
 export PDK := ihp-sg13g2
 
-CELLS := gain_cell line_spiral
+CELLS := gain_cell line_spiral feed_spiral
+SPIRALS := line_spiral feed_spiral
 
 # Cells that the kit's LVS deck reads as one of its own devices, and that
 # device's name, which KLayout writes on the TEXT layer.
 DEVICE_line_spiral := inductor2
+DEVICE_feed_spiral := inductor2
 GDS := $(CELLS:%=build/gds/%.gds)
 
 .PHONY: all venv views netlists layout test pytest coils layouts signoff bench cells clean
@@ -38,22 +40,24 @@ $(ENV): requirements.txt pyproject.toml
 	touch $@
 
 # VIEWS FROM THE SIZING RECORD
-VIEWS := build/views/gain_cell.sch build/views/replica_bias.sch build/views/line_spiral.spice
+VIEWS := build/views/gain_cell.sch build/views/replica_bias.sch build/views/line_spiral.spice build/views/feed_spiral.spice
 RECORD_VIEWS := $(VIEWS) build/record/twa_record.tcl build/record/twa_record.param
 
 views: $(RECORD_VIEWS)
 
-$(RECORD_VIEWS) &: $(ENV) $(RECORD) xschem/gain_cell.sch.in xschem/replica_bias.sch.in xschem/line_spiral.spice.in $(wildcard leopard_ladder/*.py)
+$(RECORD_VIEWS) &: $(ENV) $(RECORD) xschem/gain_cell.sch.in xschem/replica_bias.sch.in xschem/line_spiral.spice.in \
+    xschem/feed_spiral.spice.in $(wildcard leopard_ladder/*.py)
 	mkdir -p build/views build/record
 	$(TOOL) views $(RECORD) \
 	    --schematic xschem/gain_cell.sch.in=build/views/gain_cell.sch \
 	    --schematic xschem/replica_bias.sch.in=build/views/replica_bias.sch \
 	    --schematic xschem/line_spiral.spice.in=build/views/line_spiral.spice \
+	    --schematic xschem/feed_spiral.spice.in=build/views/feed_spiral.spice \
 	    --tcl build/record/twa_record.tcl
 
 # NETLISTS
 # xschem needs a writable .xschem folder under HOME, so it gets one of its own.
-netlists: build/netlist/gain_cell.spice build/netlist/replica_bias.spice build/netlist/line_spiral.spice
+netlists: build/netlist/gain_cell.spice build/netlist/replica_bias.spice $(SPIRALS:%=build/netlist/%.spice)
 
 build/netlist/%.spice: build/views/%.sch
 	mkdir -p build/netlist build/home/.xschem
@@ -61,12 +65,12 @@ build/netlist/%.spice: build/views/%.sch
 	    --tcl 'set undo_type memory; set top_is_subckt 1' -o $(CURDIR)/build/netlist $*.sch >xschem.$*.out 2>&1
 	grep -q '^\.subckt $* ' $@
 
-build/netlist/line_spiral.spice: build/views/line_spiral.spice
+$(SPIRALS:%=build/netlist/%.spice): build/netlist/%.spice: build/views/%.spice
 	mkdir -p build/netlist
 	cp $< $@
 
 # LAYOUT
-layout: $(GDS) build/own_extract/line_spiral.spice
+layout: $(GDS) $(SPIRALS:%=build/own_extract/%.spice)
 
 build/gds/%.gds: layout/%.tcl build/record/twa_record.tcl $(wildcard layout/*.tcl layout/*.py)
 	rm -rf build/layout/$*
@@ -78,19 +82,19 @@ build/gds/%.gds: layout/%.tcl build/record/twa_record.tcl $(wildcard layout/*.tc
 	    -rd gds=$*.gds -rd device=$(DEVICE_$*) >klayout.out 2>&1 || { cat klayout.out; exit 1; })
 	cp build/layout/$*/$*.gds $@
 
-# The spiral's own extracted netlist: the coil as one device from a pin-only
-# view, plus the coil's capacitance to the shield from Magic's flat extraction
-# of the drawn view.
-build/own_extract/line_spiral.spice: build/gds/line_spiral.gds layout/line_spiral_extract.tcl layout/line_spiral_cap.tcl
-	rm -rf build/layout/line_spiral_extract build/layout/line_spiral_cap
-	mkdir -p build/layout/line_spiral_extract build/layout/line_spiral_cap build/own_extract
-	cd build/layout/line_spiral_extract && LL_RECORD=../../record/twa_record.tcl \
-	    magic -dnull -noconsole -rcfile $(MAGIC_RC) ../../../layout/line_spiral_extract.tcl >magic.out 2>&1 \
+# A spiral's own extracted netlist: the coil as one device from a pin-only
+# view, plus the coil's capacitance to the shield from Magic's flat
+# extraction of the drawn view.
+build/own_extract/%_spiral.spice: build/gds/%_spiral.gds layout/%_spiral_extract.tcl layout/%_spiral_cap.tcl
+	rm -rf build/layout/$*_spiral_extract build/layout/$*_spiral_cap
+	mkdir -p build/layout/$*_spiral_extract build/layout/$*_spiral_cap build/own_extract
+	cd build/layout/$*_spiral_extract && LL_RECORD=../../record/twa_record.tcl \
+	    magic -dnull -noconsole -rcfile $(MAGIC_RC) ../../../layout/$*_spiral_extract.tcl >magic.out 2>&1 \
 	    || { tail -20 magic.out; exit 1; }
-	cd build/layout/line_spiral_cap && \
-	    magic -dnull -noconsole -rcfile $(MAGIC_RC) ../../../layout/line_spiral_cap.tcl >magic.out 2>&1 \
+	cd build/layout/$*_spiral_cap && \
+	    magic -dnull -noconsole -rcfile $(MAGIC_RC) ../../../layout/$*_spiral_cap.tcl >magic.out 2>&1 \
 	    || { tail -20 magic.out; exit 1; }
-	cp build/layout/line_spiral_cap/line_spiral.spice $@
+	cp build/layout/$*_spiral_cap/$*_spiral.spice $@
 
 # The gain cell as signoff extracts it, which the cell comparison test holds
 # the schematic against
@@ -103,8 +107,9 @@ test: pytest coils layouts signoff
 # The kit's LVS deck merges TopMetal2 and TopMetal1 and counts only TopMetal2
 # pieces, so it can't see a missing via, a bridge or merged jumpers. This
 # check traces the drawn coil and compares it with the sizing record.
-coils: $(ENV) build/gds/line_spiral.gds
+coils: $(ENV) $(SPIRALS:%=build/gds/%.gds)
 	$(TOOL) coils build/gds/line_spiral.gds --record $(RECORD) --cell line_spiral --spiral line
+	$(TOOL) coils build/gds/feed_spiral.gds --record $(RECORD) --cell feed_spiral --spiral feed
 
 # The kit's LVS deck reads the spiral as a device whose shield is grounded,
 # and a guard ring with its metal strap cut still reaches VSS through the

@@ -48,6 +48,24 @@ proc spiral::descent {turns width space k} {
     return [expr {($k - ($turns - 2) / 2.0) * ($width + $space)}]
 }
 
+# Centres of ring k's left and right ends on its bottom side. An end lies
+# one pitch from the axis, or over the descent of the jumper that lands on
+# it where that lies further out, so that the two jumpers that meet one
+# ring stay a space apart from 5 turns on. The outer ring's left end is
+# the outer lead, and the inner ring has no right end (its exit lead).
+proc spiral::landings {turns width space k} {
+    set pitch [expr {$width + $space}]
+    set left [expr {-$pitch}]
+    if {$k > 0} {
+        set left [expr {min(-$pitch, [descent $turns $width $space [expr {$k - 1}]])}]
+    }
+    set right {}
+    if {$k < $turns - 1} {
+        set right [expr {max($pitch, [descent $turns $width $space $k])}]
+    }
+    return [list $left $right]
+}
+
 # SHIELD
 # Metal1 strips in four triangles, each strip at right angles to the coil
 # side above it. The strips meet only the outer frame, which is cut once at
@@ -95,18 +113,24 @@ proc spiral::outline {turns width space outer lead strip {marker 1}} {
     if {$lead < 2.0 + $space} {
         error "spiral: the lead of $lead um leaves no room below the IND edge"
     }
-    # With every opening in one column, the jumpers of 5 turns or more
-    # would meet at the ring ends between them.
-    if {$turns < 2 || $turns > 4} {
-        error "spiral: the ring form is drawn with 2 to 4 turns, not $turns"
+    if {$turns < 2 || $turns > 8} {
+        error "spiral: the ring form is drawn with 2 to 8 turns, not $turns"
     }
     set pitch [expr {$width + $space}]
     set half [expr {$outer / 2.0 + $lead}]
     set origin $half
     set edge [expr {-$half + 2.0}]
     set h [expr {$width / 2.0}]
-    set inner [ring $width $space $outer [expr {$turns - 1}]]
-    if {$inner - $h < $pitch + $width} {
+    # Every opening lies inside the innermost ring's span.
+    set reach 0
+    for {set k 0} {$k < $turns} {incr k} {
+        foreach x [landings $turns $width $space $k] {
+            if {$x ne ""} {
+                set reach [expr {max($reach, abs($x))}]
+            }
+        }
+    }
+    if {[ring $width $space $outer [expr {$turns - 1}]] - $h < $reach + $width} {
         error "spiral: $turns turns do not fit inside $outer um"
     }
 
@@ -149,11 +173,12 @@ proc spiral::draw {shape turns width space outer lead strip slot} {
     # rings
     for {set k 0} {$k < $turns} {incr k} {
         set a [ring $width $space $outer $k]
+        lassign [landings $turns $width $space $k] left right
         rect metal7 [expr {-$a - $h}] [expr {-$a - $h}] [expr {-$a + $h}] [expr {$a + $h}]
         rect metal7 [expr {-$a - $h}] [expr {$a - $h}] [expr {$a + $h}] [expr {$a + $h}]
         rect metal7 [expr {$a - $h}] [expr {-$a - $h}] [expr {$a + $h}] [expr {$a + $h}]
-        rect metal7 [expr {-$a - $h}] [expr {-$a - $h}] [expr {-$gap}] [expr {-$a + $h}]
-        set start [expr {$k == $last ? -$h : $gap}]
+        rect metal7 [expr {-$a - $h}] [expr {-$a - $h}] [expr {$left + $h}] [expr {-$a + $h}]
+        set start [expr {$k == $last ? -$h : $right - $h}]
         rect metal7 $start [expr {-$a - $h}] [expr {$a + $h}] [expr {-$a + $h}]
     }
 
@@ -168,11 +193,13 @@ proc spiral::draw {shape turns width space outer lead strip slot} {
         set y1 [expr {-[ring $width $space $outer $k]}]
         set y2 [expr {-[ring $width $space $outer [expr {$k + 1}]]}]
         set x [descent $turns $width $space $k]
-        rect metal6 [expr {min($x - $h, $gap)}] [expr {$y1 - $h}] [expr {$gap + $width}] [expr {$y1 + $h}]
+        set from [lindex [landings $turns $width $space $k] 1]
+        set to [lindex [landings $turns $width $space [expr {$k + 1}]] 0]
+        rect metal6 [expr {$x - $h}] [expr {$y1 - $h}] [expr {$from + $h}] [expr {$y1 + $h}]
         rect metal6 [expr {$x - $h}] [expr {$y1 - $h}] [expr {$x + $h}] [expr {$y2 + $h}]
-        rect metal6 [expr {-$gap - $width}] [expr {$y2 - $h}] [expr {max($x + $h, -$gap)}] [expr {$y2 + $h}]
-        rect via6 $gap [expr {$y1 - $h}] [expr {$gap + $width}] [expr {$y1 + $h}]
-        rect via6 [expr {-$gap - $width}] [expr {$y2 - $h}] [expr {-$gap}] [expr {$y2 + $h}]
+        rect metal6 [expr {$to - $h}] [expr {$y2 - $h}] [expr {$x + $h}] [expr {$y2 + $h}]
+        rect via6 [expr {$from - $h}] [expr {$y1 - $h}] [expr {$from + $h}] [expr {$y1 + $h}]
+        rect via6 [expr {$to - $h}] [expr {$y2 - $h}] [expr {$to + $h}] [expr {$y2 + $h}]
     }
 
     set strips [shield $half $strip $slot]
@@ -191,4 +218,105 @@ proc spiral::abstract {parameters turns width space outer lead strip} {
     if {$parameters ne ""} {
         property parameter $parameters
     }
+}
+
+# CELL VIEWS
+# The drawn view of the record's spiral KEY as cell NAME, with its GDS
+proc spiral::drawn_view {key name} {
+    array set coil [from_record record spiral.$key]
+    load $name -silent
+    select top cell
+    erase *
+    set drawn [draw $coil(shape) $coil(turns) $coil(width_um) $coil(space_um) \
+        $coil(outer_um) $coil(lead_um) $coil(shield_width_um) $coil(shield_slot_um)]
+    puts "$name: $drawn"
+    save $name.mag
+    gds write $name.gds
+}
+
+# The extraction view: the coil as the kit's inductor device from a
+# pin-only view, named and parameterised as the kit's LVS deck finds it in
+# the drawn view and as models/spiral.lib defines it. The shield and its
+# substrate tie are drawn as in the drawn view, so that what they add is
+# extracted here and not in the model.
+proc spiral::extraction_view {key name} {
+    array set coil [from_record record spiral.$key]
+    set sizes [list $coil(turns) $coil(width_um) $coil(space_um) $coil(outer_um) \
+        $coil(lead_um) $coil(shield_width_um)]
+
+    # coil device
+    set model inductor2
+    set inner [expr {$coil(outer_um) - 2 * $coil(turns) * $coil(width_um) \
+        - 2 * ($coil(turns) - 1) * $coil(space_um)}]
+    load $model -silent
+    erase *
+    abstract [format "w=%su s=%su d=%su nr_r=%s" $coil(width_um) \
+        $coil(space_um) $inner $coil(turns)] {*}$sizes
+    save $model.mag
+
+    # shield around it
+    load $name -silent
+    select top cell
+    erase *
+    box values 0 0 0 0
+    getcell $model
+    set half [outline {*}$sizes]
+    shield $half $coil(shield_width_um) $coil(shield_slot_um)
+    tie $half $coil(shield_width_um)
+    save $name.mag
+
+    extract all
+    ext2spice lvs
+    ext2spice cthresh 1
+    ext2spice -o $name.spice
+}
+
+# Magic finds the coil's capacitance to the shield in a flat extraction of
+# the drawn view, where the coil's own metal shorts LA to LB. That
+# capacitance is split half to each end and added to the netlist of the
+# extraction view, which the model of the coil leaves it to.
+proc spiral::with_shield_capacitance {name} {
+    gds read ../$name/$name.gds
+    load $name
+    select top cell
+    extract all
+    ext2spice lvs
+    ext2spice cthresh 0
+    ext2spice -o drawn.spice
+
+    # coil to shield
+    set total 0.0
+    set found 0
+    set handle [open drawn.spice]
+    foreach line [split [read $handle] "\n"] {
+        if {![string match -nocase {C*} $line]} {
+            continue
+        }
+        lassign $line device first second value
+        set nets [lsort [list $first $second]]
+        if {$nets ni {{LA VSS} {LB VSS}}} {
+            error "unexpected capacitor in the drawn view: $line"
+        }
+        if {![regexp {^([0-9.eE+-]+)([fp])$} $value -> number unit]} {
+            error "capacitor value not in fF or pF: $line"
+        }
+        set total [expr {$total + $number * ($unit eq "p" ? 1000.0 : 1.0)}]
+        incr found
+    }
+    close $handle
+    if {$found == 0 || $total <= 0} {
+        error "no capacitance from the coil to VSS in the drawn view"
+    }
+
+    # composed netlist
+    set half [format %.4f [expr {$total / 2.0}]]
+    set handle [open ../${name}_extract/$name.spice]
+    set netlist [read $handle]
+    close $handle
+    if {[regsub {\n\.ends} $netlist "\nCshield_a LA VSS ${half}f\nCshield_b LB VSS ${half}f\n.ends" netlist] != 1} {
+        error "the extraction view's netlist has no .ends"
+    }
+    set handle [open $name.spice w]
+    puts -nonewline $handle $netlist
+    close $handle
 }

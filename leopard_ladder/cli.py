@@ -92,7 +92,7 @@ def main(argv: list[str] | None = None) -> int:
     spirals_parser = commands.add_parser("spirals", help="size the line and feed spirals from their targets")
     spirals_parser.add_argument("targets", nargs="?", default="sizing/spirals.toml")
     spirals_parser.add_argument("--stack", default="sizing/stack.toml")
-    spirals_parser.add_argument("--record", help="write the line coil's geometry into this sizing record")
+    spirals_parser.add_argument("--record", help="write the line and feed coils' geometry into this sizing record")
 
     args = parser.parse_args(argv)
     try:
@@ -152,16 +152,17 @@ def main(argv: list[str] | None = None) -> int:
             from . import sizing, spiral, stack
 
             try:
-                text, line, _ = sizing.report(args.targets, stack.load(args.stack))
+                text, line, feed = sizing.report(args.targets, stack.load(args.stack))
                 print(text, end="")
                 if args.record:
                     path = Path(args.record)
-                    text = sizing.write_line_geometry(textfile.read(path, record_module.RecordError,
-                                                                    "the sizing record"), line.coil)
+                    text = textfile.read(path, record_module.RecordError, "the sizing record")
+                    for key, pick in (("line", line), ("feed", feed)):
+                        text = sizing.write_geometry(text, key, pick.coil)
                     if textfile.write(path, text):
-                        print(f"line coil written to {path}")
+                        print(f"line and feed coils written to {path}")
                     else:
-                        print(f"{path} already holds this line coil, left as it was")
+                        print(f"{path} already holds these line and feed coils, left as it was")
             except (sizing.SizingError, spiral.SpiralError, stack.StackError) as error:
                 print(f"leopard-ladder: {error}", file=sys.stderr)
                 return 2

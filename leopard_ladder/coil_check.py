@@ -7,6 +7,7 @@ from pathlib import Path
 
 import klayout.db as db
 
+from . import mutual
 from . import record as record_module
 
 # LAYERS
@@ -316,18 +317,18 @@ def _square(name: str, coil: db.Region, line: dict, dbu: float, tolerance: int) 
     up = _ray(coil, db.Point(centre_x, centre_y), (0, 1), reach, "top")
 
     # The openings, both leads and the jumpers' landings sit on the bottom
-    # side, all to the right of the outer lead's left edge. The bottom ray
-    # runs halfway between that edge and the innermost ring's inner edge.
+    # side, all to the right of the record's leftmost ring end. The bottom
+    # ray runs halfway between that end's left edge and the innermost
+    # ring's inner edge.
     failures = []
-    leads = coil & db.Region(db.Box(box.left, box.bottom, box.right, centre_y - box.width() // 2 - tolerance))
-    inner_edge = centre_x - left.inner
-    if leads.is_empty() or not left.widths:
-        down_x = centre_x - max(left.inner // 2, 1)
-    elif leads.bbox().left - inner_edge < 2:
-        failures.append(f"{name}: the leads leave no room to measure the bottom side")
+    ends = mutual.ring_ends(turns, line["width_um"] + line["space_um"])
+    leftmost = units(min(left_end for left_end, _ in ends)) - width // 2
+    inner_edge = -left.inner
+    if not left.widths or leftmost - inner_edge < 2:
+        failures.append(f"{name}: the ring ends leave no room to measure the bottom side")
         down_x = centre_x - max(left.inner // 2, 1)
     else:
-        down_x = (leads.bbox().left + inner_edge) // 2
+        down_x = centre_x + (leftmost + inner_edge) // 2
     down = _ray(coil, db.Point(down_x, centre_y), (0, -1), reach, "bottom")
 
     # Turns are numbered from the outside in, as the rings are.
@@ -369,10 +370,11 @@ def _square(name: str, coil: db.Region, line: dict, dbu: float, tolerance: int) 
             failures.append(f"{where} turn {k + 1} has no opening")
         elif k < turns - 1:
             opening = band.spans[-1][0] - band.spans[0][1]
-            target = width + 2 * space
+            left_end, right_end = ends[k]
+            target = units(right_end - left_end) - width
             if abs(opening - target) >= tolerance:
                 failures.append(f"{where} the opening of turn {k + 1} is {um(opening)} um, "
-                                f"the record's width plus twice its space {um(target)}")
+                                f"the ring form's {um(target)} at the record's sizes")
         else:
             gap = band.gaps[0]
             if abs(gap - space) >= tolerance:

@@ -32,6 +32,7 @@ JUMPER_DEPTH_UM = TOP_METAL1_THICKNESS_UM / 2 + TOP_METAL_GAP_UM + TOP_METAL2_TH
 SELF_GMD_FACTOR = 0.2235
 
 PINS = ("LA", "LB")
+RING_FORM_TURNS = (2, 8)                # drawn by the Magic generator
 COIL_NAME = re.compile(r"(?:[gd][1-9][0-9]*|feed)")
 COLLINEAR_UM = 1e-9                     # parallel filaments closer than this lie on one line
 
@@ -51,6 +52,27 @@ def _number(where: str, value, positive: bool = True) -> float:
 
 
 # GEOMETRY
+def ring_ends(turns: int, pitch: float) -> list[tuple[float, float | None]]:
+    """Centres of each ring's left and right ends on its bottom side, from the outside in.
+
+    The descent of jumper k lies c_k = k - (turns - 2) / 2 pitches from the
+    axis. A ring's end lies one pitch from the axis, or over the descent of
+    the jumper that lands on it where that lies further out (from 5 turns
+    on), so that the two jumpers on one ring's ends stay a space apart. The
+    outer ring's left end is the outer lead and the inner ring's right end
+    is the exit lead on the axis (None).
+    """
+    def descent(k: int) -> float:
+        return (k - (turns - 2) / 2) * pitch
+
+    ends = []
+    for k in range(turns):
+        left = -pitch if k == 0 else min(-pitch, descent(k - 1))
+        right = None if k == turns - 1 else max(pitch, descent(k))
+        ends.append((left, right))
+    return ends
+
+
 @dataclass(frozen=True)
 class Geometry:
     """The ring-form spiral as the Magic script draws it, in um."""
@@ -69,11 +91,14 @@ class Geometry:
         turns = self.turns
         if isinstance(turns, bool) or not isinstance(turns, (int, np.integer)):
             raise MutualError(f"{self.where}.turns: {turns!r} is not a whole number")
-        if not 2 <= turns <= 4:
-            raise MutualError(f"{self.where}.turns: the ring form is drawn with 2 to 4 turns, not {turns}")
+        low, high = RING_FORM_TURNS
+        if not low <= turns <= high:
+            raise MutualError(f"{self.where}.turns: the ring form is drawn with {low} to {high} turns, not {turns}")
         for name in ("width_um", "space_um", "outer_um", "lead_um"):
             _number(f"{self.where}.{name}", getattr(self, name))
-        if self.ring(turns - 1) - self.width_um / 2 < self.pitch + self.width_um:
+        # Every opening lies inside the innermost ring's span, so that a
+        # ray down the bottom side beside them crosses every ring.
+        if self.ring(turns - 1) - self.width_um / 2 < self.reach + self.width_um:
             raise MutualError(f"{self.where}.outer_um: {turns} turns do not fit inside {self.outer_um} um")
 
     @classmethod
@@ -101,6 +126,15 @@ class Geometry:
     def descent(self, k: int) -> float:
         """Centre of the descent of jumper k."""
         return (k - (self.turns - 2) / 2) * self.pitch
+
+    @property
+    def reach(self) -> float:
+        """The furthest ring end from the axis, a landing's centre."""
+        return max(abs(x) for k in range(self.turns) for x in self.landings(k) if x is not None)
+
+    def landings(self, k: int) -> tuple[float, float | None]:
+        """Centres of ring k's left and right ends on its bottom side, from ring_ends()."""
+        return ring_ends(self.turns, self.pitch)[k]
 
     def enclosed_area_um2(self) -> float:
         """Sum of the areas that the rings' centrelines enclose."""
@@ -143,8 +177,10 @@ def centreline(geometry: Geometry) -> list[Segment]:
             break
         inner = geometry.ring(k + 1)
         x = geometry.descent(k)
-        points += [(p, -a, 0.0), (p, -a, depth), (x, -a, depth), (x, -inner, depth),
-                   (-p, -inner, depth), (-p, -inner, 0.0)]
+        right = geometry.landings(k)[1]
+        left = geometry.landings(k + 1)[0]
+        points += [(right, -a, 0.0), (right, -a, depth), (x, -a, depth), (x, -inner, depth),
+                   (left, -inner, depth), (left, -inner, 0.0)]
 
     # straight pieces, with the zero-length ones of a descent on a landing dropped
     segments = []

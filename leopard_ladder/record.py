@@ -20,6 +20,17 @@ DEVICE_FIELDS = {
     "length_um": float,
 }
 
+COIL_FIELDS = {
+    "shape": str,
+    "turns": int,
+    "width_um": float,
+    "space_um": float,
+    "outer_um": float,
+    "lead_um": float,
+    "shield_width_um": float,
+    "shield_slot_um": float,
+}
+
 SCHEMA = {
     "cell": {
         "drain_current_ma": float,
@@ -29,16 +40,8 @@ SCHEMA = {
         "cascode_decoupling": dict(DEVICE_FIELDS),
     },
     "spiral": {
-        "line": {
-            "shape": str,
-            "turns": int,
-            "width_um": float,
-            "space_um": float,
-            "outer_um": float,
-            "lead_um": float,
-            "shield_width_um": float,
-            "shield_slot_um": float,
-        },
+        "line": dict(COIL_FIELDS),
+        "feed": dict(COIL_FIELDS),
     },
 }
 
@@ -93,17 +96,19 @@ def _check_design(record: dict) -> None:
         if finger < 0.15:
             raise RecordError(f"cell.{part}.fingers: finger width {finger:.3f} um is below 0.15 um")
 
-    line = record["spiral"]["line"]
-    if line["shape"] not in SHAPES:
-        raise RecordError(f"spiral.line.shape: must be one of {', '.join(SHAPES)}")
-    if line["space_um"] < MIN_TM2_SPACE_UM:
-        raise RecordError(f"spiral.line.space_um: below the TopMetal2 space of {MIN_TM2_SPACE_UM} um")
-    if line["width_um"] < MIN_TM2_WIDTH_UM:
-        raise RecordError(f"spiral.line.width_um: below the TopMetal2 width of {MIN_TM2_WIDTH_UM} um")
-    if inner_diameter_um(line) <= 0:
-        raise RecordError("spiral.line: the turns do not fit inside the outer size")
-    if line["lead_um"] < MIN_TM2_SPACE_UM + line["space_um"]:
-        raise RecordError("spiral.line.lead_um: shorter than the space plus 2.0 um that the leads need")
+    for key in SCHEMA["spiral"]:
+        coil = record["spiral"][key]
+        where = f"spiral.{key}"
+        if coil["shape"] not in SHAPES:
+            raise RecordError(f"{where}.shape: must be one of {', '.join(SHAPES)}")
+        if coil["space_um"] < MIN_TM2_SPACE_UM:
+            raise RecordError(f"{where}.space_um: below the TopMetal2 space of {MIN_TM2_SPACE_UM} um")
+        if coil["width_um"] < MIN_TM2_WIDTH_UM:
+            raise RecordError(f"{where}.width_um: below the TopMetal2 width of {MIN_TM2_WIDTH_UM} um")
+        if inner_diameter_um(coil) <= 0:
+            raise RecordError(f"{where}: the turns do not fit inside the outer size")
+        if coil["lead_um"] < MIN_TM2_SPACE_UM + coil["space_um"]:
+            raise RecordError(f"{where}.lead_um: shorter than the space plus 2.0 um that the leads need")
 
 
 def inner_diameter_um(line: dict) -> float:
@@ -121,7 +126,8 @@ def load(path: str | Path) -> dict:
 
 def derived(record: dict) -> dict[str, object]:
     """Values that the views need and the record does not hold itself."""
-    values: dict[str, object] = {"spiral.line.inner_um": inner_diameter_um(record["spiral"]["line"])}
+    values: dict[str, object] = {f"spiral.{key}.inner_um": inner_diameter_um(coil)
+                                 for key, coil in record["spiral"].items()}
     for part in ("common_source", "cascode"):
         table = record["cell"][part]
         values[f"cell.{part}.finger_width_um"] = table["width_um"] / table["fingers"]

@@ -230,18 +230,18 @@ def record_geometry(coil: spiral.Coil) -> dict:
             "lead_um": float(coil.lead_um)}
 
 
-def write_line_geometry(record_text: str, coil: spiral.Coil) -> str:
-    """The record's text with [spiral.line]'s geometry replaced, comments and order kept."""
-    match = re.search(r"^\[spiral\.line\]\n(.*?)(?=^\[|\Z)", record_text, re.S | re.M)
+def write_geometry(record_text: str, key: str, coil: spiral.Coil) -> str:
+    """The record's text with [spiral.KEY]'s geometry replaced, comments and order kept."""
+    match = re.search(rf"^\[spiral\.{key}\]\n(.*?)(?=^\[|\Z)", record_text, re.S | re.M)
     if match is None:
-        raise SizingError("record: no [spiral.line] table")
+        raise SizingError(f"record: no [spiral.{key}] table")
     body = match.group(1)
-    for key, value in record_geometry(coil).items():
+    for name, value in record_geometry(coil).items():
         text = f'"{value}"' if isinstance(value, str) else (f"{value:g}" if isinstance(value, int) else repr(value))
-        body, found = re.subn(rf"^({key}\s*=\s*)([^#\n]*?)(\s*(#.*)?)$", lambda m: m.group(1) + text + m.group(3),
+        body, found = re.subn(rf"^({name}\s*=\s*)([^#\n]*?)(\s*(#.*)?)$", lambda m: m.group(1) + text + m.group(3),
                               body, count=1, flags=re.M)
         if found != 1:
-            raise SizingError(f"record: spiral.line.{key} is not in the record")
+            raise SizingError(f"record: spiral.{key}.{name} is not in the record")
     return record_text[:match.start(1)] + body + record_text[match.end(1):]
 
 

@@ -30,7 +30,7 @@ CURRENT_SHEET = {"square": (1.27, 2.07, 0.18, 0.13), "octagon": (1.07, 2.29, 0.0
 
 SHAPES = tuple(WHEELER)
 TURNS = (1, 10)                         # range of the closed forms here
-RING_FORM_TURNS = (2, 4)                # drawn by the Magic generator
+RING_FORM_TURNS = mutual.RING_FORM_TURNS
 CORNER_SQUARES = 0.56                   # a square corner of a strip
 SKIN_CORNER_HZ = 8e9                    # corner of the skin ladder, the top of the band
 PORT_BAND_UM = 2.0                      # pins below the IND edge in the Magic generator
@@ -509,6 +509,27 @@ def _pieces(stack: Stack, upper: float, lower: float) -> str:
     return " + ".join(f"{part:g}" for _, part in sorted(stack.between(upper, lower), key=lambda item: item[0].bottom_um))
 
 
+def subcircuit_path(coil: Coil, path: DrawnPath) -> tuple[float, float, float]:
+    """um, the rings, TopMetal2 and TopMetal1 lengths as the model file's subcircuit counts them,
+    held to the drawn path together with the jumpers' corners."""
+    n, w, p = coil.turns, coil.width_um, coil.pitch_um
+    spread = (n - 1) ** 2 // 4
+    rings = 4 * n * coil.average_um - (n + spread + 1) * p
+    length_tm2 = rings + (n - 1) * p + w
+    length_tm1 = p * (spread + 1) + 2 * (n - 1) * p
+    for name, formula, drawn in (("TopMetal2 length", length_tm2, path.length_um["TopMetal2"]),
+                                 ("TopMetal1 length", length_tm1, path.length_um["TopMetal1"])):
+        if not math.isclose(formula, drawn, rel_tol=1e-9):
+            raise SpiralError(f"model file: the subcircuit's {name} of {formula:g} um is not the drawn "
+                              f"path's {drawn:g} um ({coil.where}, {n} turns)")
+    corners = {"TopMetal2": 4 * n + 2, "TopMetal1": n + n % 2}
+    for layer, count in corners.items():
+        if path.corners[layer] != count:
+            raise SpiralError(f"model file: the subcircuit counts {count} {layer} corners, the drawn path has "
+                              f"{path.corners[layer]} ({coil.where}, {n} turns)")
+    return rings, length_tm2, length_tm1
+
+
 def model_values(stack: Stack, record: dict) -> dict[str, str]:
     """The numbers that the model file's template names, for the record's line spiral."""
     coil = Coil.from_record(record)
@@ -520,15 +541,7 @@ def model_values(stack: Stack, record: dict) -> dict[str, str]:
     top, jumper, shield = stack.conductor("TopMetal2"), stack.conductor("TopMetal1"), stack.conductor("Metal1")
     spread = (n - 1) ** 2 // 4
 
-    # the subcircuit's own count, held to the drawn path
-    rings = 4 * n * coil.average_um - (2 * n - 1) * p
-    length_tm2 = rings + (n - 1) * p + w
-    length_tm1 = 2 * p * (spread + 1) + (n - 1) * p
-    for name, formula, drawn in (("TopMetal2 length", length_tm2, path.length_um["TopMetal2"]),
-                                 ("TopMetal1 length", length_tm1, path.length_um["TopMetal1"])):
-        if not math.isclose(formula, drawn, rel_tol=1e-9):
-            raise SpiralError(f"model file: the subcircuit's {name} of {formula:g} um is not the drawn "
-                              f"path's {drawn:g} um")
+    rings, length_tm2, length_tm1 = subcircuit_path(coil, path)
 
     rsil = stack.rsh_rsil
     sheet = {layer: line.sheet[layer] for layer in LAYERS}
@@ -555,6 +568,11 @@ def model_values(stack: Stack, record: dict) -> dict[str, str]:
         others[turns] = (w * p * ((turns - 1) + (turns - 1) ** 2 // 4), other.crossing_um2, outer)
     lead_inside = coil.lead_um - PORT_BAND_UM
     via = line.via_spread
+    feed_coil = Coil.from_record(record, "feed")
+    if feed_coil.shape != "square":
+        raise SpiralError(f"{feed_coil.where}.shape: the model file holds the square ring form, not {feed_coil.shape}")
+    feed = model(feed_coil, stack)
+    _, feed_tm2, feed_tm1 = subcircuit_path(feed_coil, feed.path)
 
     values = {
         "spec_title": stack.specification,
@@ -569,7 +587,7 @@ def model_values(stack: Stack, record: dict) -> dict[str, str]:
         "lead": f"{coil.lead_um:g}", "lead_inside": f"{lead_inside:g}",
         "lead_squares": f"{lead_inside / w:.3g}",
         "lead_ohm": _fixed(2 * lead_inside / w * sheet["TopMetal2"].typical, 2),
-        "ring_sum": f"{4 * n * coil.average_um:g}", "ring_gap": f"{(2 * n - 1) * p:g}", "rings": f"{rings:g}",
+        "ring_sum": f"{4 * n * coil.average_um:g}", "ring_gap": f"{(n + spread + 1) * p:g}", "rings": f"{rings:g}",
         "half_width": f"{w / 2:g}", "length_tm2": f"{length_tm2:g}", "length_tm1": f"{length_tm1:g}",
         "corners_tm2": f"{path.corners['TopMetal2']}", "corners_tm1": f"{path.corners['TopMetal1']}",
         "squares_tm2": _fixed(line.squares("TopMetal2"), 2), "squares_tm1": _fixed(line.squares("TopMetal1"), 2),
@@ -607,6 +625,11 @@ def model_values(stack: Stack, record: dict) -> dict[str, str]:
         "cross_two": f"{others[2][0]:g}", "cross_two_drawn": f"{others[2][1]:.0f}",
         "outer_two": f"{others[2][2]:g}",
         "c_cross": _fixed(EPS0 * gap_er * cross_formula / gap_um * 1e-6 * 1e15, 2),
+        "feed_turns": f"{feed_coil.turns}", "feed_width": f"{feed_coil.width_um:g}",
+        "feed_space": f"{feed_coil.space_um:g}", "feed_outer": f"{feed_coil.outer_um:g}",
+        "feed_inner": f"{feed_coil.inner_um:g}", "feed_length_tm2": f"{feed_tm2:g}", "feed_length_tm1": f"{feed_tm1:g}",
+        "feed_l_wheeler": _fixed(feed.inductance * 1e9, 3), "feed_l_sheet": _fixed(feed.inductance_sheet * 1e9, 3),
+        "feed_r_dc": _fixed(feed.dc_resistance(), 2),
         "rsil_typ": f"{rsil['res_typ']:g}", "rsil_wcs": f"{rsil['res_wcs']:g}", "rsil_bcs": f"{rsil['res_bcs']:g}",
         "tm2_min": f"{sheet['TopMetal2'].minimum * 1e3:g}", "tm2_typ": f"{sheet['TopMetal2'].typical * 1e3:g}",
         "tm2_max": f"{sheet['TopMetal2'].maximum * 1e3:g}",
@@ -654,4 +677,4 @@ def write_model(stack_path: str, record_path: str, template_path: str, output: s
     record = record_module.load(record_path)
     text = fill_model(template, stack, record, f"{stack_path}, {record_path} and {template_path}")
     state = "written" if textfile.write(output, text) else "unchanged"
-    return f"{output}: {state}, inductor2 from {stack_path} and the line spiral of {record_path}\n"
+    return f"{output}: {state}, inductor2 from {stack_path} and the line and feed spirals of {record_path}\n"

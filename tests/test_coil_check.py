@@ -673,10 +673,10 @@ def test_truncated_gds_fails(built, sizing, tmp_path):
 
 
 def test_unknown_spiral_fails(built, sizing):
-    with pytest.raises(coil_check.CoilCheckError, match="spiral.feed"):
-        coil_check.check(built, sizing, CELL, "feed")
-    with pytest.raises(coil_check.CoilCheckError, match="spiral.feed"):
-        coil_check.resistance(built, sizing, CELL, "feed")
+    with pytest.raises(coil_check.CoilCheckError, match="spiral.tap"):
+        coil_check.check(built, sizing, CELL, "tap")
+    with pytest.raises(coil_check.CoilCheckError, match="spiral.tap"):
+        coil_check.resistance(built, sizing, CELL, "tap")
 
 
 def test_missing_cell_fails(built, sizing):

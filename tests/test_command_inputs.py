@@ -189,10 +189,11 @@ def test_spirals_leaves_a_record_that_holds_its_coil(tmp_path, capsys):
     path.write_bytes(RECORD.read_bytes())
     os.utime(path, ns=(10**18, 10**18))
     assert cli.main(["spirals", str(TARGETS), "--stack", str(STACK), "--record", str(path)]) == 0
-    assert "already holds this line coil" in capsys.readouterr().out
+    assert "already holds these line and feed coils" in capsys.readouterr().out
     assert path.stat().st_mtime_ns == 10**18 and path.read_bytes() == RECORD.read_bytes()
 
-    path.write_text(RECORD.read_text().replace("outer_um = 119.5", "outer_um = 118.5"))
+    path.write_text(RECORD.read_text().replace("outer_um = 119.5", "outer_um = 118.5")
+                    .replace("outer_um = 260.0", "outer_um = 250.0"))
     assert cli.main(["spirals", str(TARGETS), "--stack", str(STACK), "--record", str(path)]) == 0
-    assert f"line coil written to {path}" in capsys.readouterr().out
+    assert f"line and feed coils written to {path}" in capsys.readouterr().out
     assert path.read_bytes() == RECORD.read_bytes()

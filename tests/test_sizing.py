@@ -37,14 +37,15 @@ def test_record_holds_the_sized_line_coil(line_pick):
 def test_writing_the_record_keeps_its_comments(line_pick):
     text = RECORD.read_text()
     changed = text.replace("turns = 3", "turns = 2", 1)
-    written = sizing.write_line_geometry(changed, line_pick.coil)
+    written = sizing.write_geometry(changed, "line", line_pick.coil)
     assert written == text
     assert "# straight lead from the coil to the IND edge" in written
 
 
-def test_record_without_the_line_table_fails():
-    with pytest.raises(sizing.SizingError, match="no \\[spiral.line\\] table"):
-        sizing.write_line_geometry("[cell]\ndrain_current_ma = 15.0\n", None)
+@pytest.mark.parametrize("key", ["line", "feed"])
+def test_record_without_the_coil_table_fails(key):
+    with pytest.raises(sizing.SizingError, match=f"no \\[spiral.{key}\\] table"):
+        sizing.write_geometry("[cell]\ndrain_current_ma = 15.0\n", key, None)
 
 
 # THE LINE COIL
@@ -187,4 +188,5 @@ def test_spirals_command(capsys):
     assert cli.main(["spirals", str(TARGETS), "--stack", str(ROOT / "sizing" / "stack.toml")]) == 0
     out = capsys.readouterr().out
     assert out.startswith("line spiral: square, 3 turns")
-    assert "IR drop at 60 mA" in out
+    assert "IR drop at 78.5 mA" in out
+    assert "feed spiral: square, 6 turns, 11 um wide, 2 um space, 260 um outer" in out

@@ -74,11 +74,15 @@ def hand_path(line: dict) -> dict[str, float]:
     spread = (n - 1) ** 2 // 4
     leads = 2 * (line["lead_um"] - 2)
     landings = 2 * (n - 1)
+    # Each ring's ends lie max(1, |c|) pitches from the axis, c the offset of
+    # the descent that lands there, and sum(max(1, |c_k|)) over the jumpers
+    # is spread + 1. A jumper whose descent lies a pitch or more out has one
+    # corner, and n - 1 - (1 or 2) of them do.
     return {
-        "tm2": 4 * n * average - n * pitch + width + leads,
-        "tm1": 2 * pitch * (spread + 1) + (n - 1) * pitch,
+        "tm2": 4 * n * average - (spread + 2) * pitch + width + leads,
+        "tm1": pitch * (spread + 1) + 2 * (n - 1) * pitch,
         "tm2_corners": 4 * n + 2,
-        "tm1_corners": 2 * (n - 1),
+        "tm1_corners": n + n % 2,
         "landings": landings,
         "crossings_um2": width * pitch * ((n - 1) + spread),
     }
@@ -189,9 +193,16 @@ def draw_coil(work: Path, turns: int, outer_um: float) -> Path:
     return gds
 
 
-def test_generator_refuses_five_turns(tmp_path):
-    with pytest.raises(pytest.fail.Exception, match="drawn with 2 to 4 turns, not 5"):
-        draw_coil(tmp_path, 5, 170.0)
+def test_generator_refuses_nine_turns(tmp_path):
+    with pytest.raises(pytest.fail.Exception, match="drawn with 2 to 8 turns, not 9"):
+        draw_coil(tmp_path, 9, 300.0)
+
+
+def test_generator_refuses_openings_outside_the_innermost_ring(tmp_path):
+    # 7 turns of 10 um at 2 um: the widest opening reaches 30 + 10 um from the
+    # axis, and the innermost ring's inner edge lies 39.75 um out in 242 um.
+    with pytest.raises(pytest.fail.Exception, match="7 turns do not fit inside 242"):
+        draw_coil(tmp_path, 7, 242.0)
 
 
 def model_rdc(work: Path, line: dict) -> float:
@@ -202,9 +213,57 @@ def model_rdc(work: Path, line: dict) -> float:
     return run_model(work, "res_typ", netlist=(work / "coil.spice").read_text())["rdc"]
 
 
+# THE KIT'S LVS DECK ON THE RING FORM
+# The deck counts the TopMetal2 pieces inside IND as turns, measures w and s
+# as the narrowest TopMetal2 width and space, and takes d from the outer
+# extent. From 5 turns on the outer openings widen, so the probe reads a
+# coil of 5 and of 7 turns as well as the record's.
+def kit_deck_inductor(gds: Path, work: Path) -> dict[str, str]:
+    """w, s, d and nr_r of the one inductor that the kit's LVS deck extracts from the coil, as printed."""
+    if shutil.which("klayout") is None:
+        pytest.fail("klayout is not on PATH")
+    marked = work / "marked.gds"
+    shutil.copyfile(gds, marked)
+    steps = [
+        ["klayout", "-zz", "-r", str(ROOT / "layout" / "ind_marks.py"), "-rd", f"gds={marked}", "-rd",
+         "device=inductor2"],
+        ["klayout", "-b", "-r", str(KIT / "libs.tech" / "klayout" / "tech" / "lvs" / "sg13g2.lvs"),
+         "-rd", f"input={marked}", "-rd", "topcell=line_spiral", "-rd", f"target_netlist={work / 'deck.cir'}",
+         "-rd", f"report={work / 'deck.lvsdb'}", "-rd", "log=/dev/null", "-rd", "run_mode=flat", "-rd", "thr=1",
+         "-rd", "net_only=true", "-rd", "no_simplify=true", "-rd", "top_lvl_pins=true"],
+    ]
+    for command in steps:
+        result = subprocess.run(command, cwd=work, capture_output=True, text=True, timeout=300)
+        if result.returncode != 0:
+            pytest.fail(f"{command[3]} failed:\n{result.stdout[-2000:]}\n{result.stderr[-2000:]}")
+    netlist = (work / "deck.cir").read_text() if (work / "deck.cir").is_file() else ""
+    devices = re.findall(r"^\S+ LA LB VSS inductor (.*)$", netlist, re.M)
+    if len(devices) != 1:
+        pytest.fail(f"the kit's deck found {len(devices)} inductors from LA to LB with VSS:\n{netlist}")
+    return dict(re.findall(r"(\w+)=(\S+)", devices[0]))
+
+
+@pytest.mark.parametrize("turns, outer_um", [(3, None), (5, 200.0), (7, 258.0)])
+def test_kit_deck_reads_ring_form(tmp_path, turns, outer_um):
+    if outer_um is None:
+        gds, line = ROOT / "build" / "gds" / "line_spiral.gds", LINE
+        if not gds.is_file():
+            pytest.fail("build/gds/line_spiral.gds is missing; run make")
+    else:
+        gds = draw_coil(tmp_path, turns, outer_um)
+        line = dict(LINE, turns=turns, outer_um=outer_um)
+    assert coil_check.check(gds, {"spiral": {"line": line}}, "line_spiral", "line") == []
+    work = tmp_path / "deck"
+    work.mkdir()
+    found = kit_deck_inductor(gds, work)
+    inner = record.inner_diameter_um(line)
+    assert found == {"w": f"{line['width_um']:g}u", "s": f"{line['space_um']:g}u", "d": f"{inner:g}u",
+                     "nr_r": f"{turns}"}
+
+
 # The model leaves out the two straight leads from the coil's outline to the
 # IND edge, one square each here, which the count holds.
-@pytest.mark.parametrize("turns, outer_um", [(3, None), (2, 110.0), (4, 140.0)])
+@pytest.mark.parametrize("turns, outer_um", [(3, None), (2, 110.0), (4, 140.0), (5, 200.0), (7, 258.0)])
 def test_model_resistance_follows_drawn_path(tmp_path, turns, outer_um):
     if outer_um is None:
         gds, line = ROOT / "build" / "gds" / "line_spiral.gds", LINE

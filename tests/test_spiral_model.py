@@ -436,9 +436,22 @@ def test_feed_by_hand():
     assert spiral.current_sheet(FEED) * 1e9 == pytest.approx(8.646, abs=2e-3)
 
 
-def test_feed_has_no_ring_form():
-    with pytest.raises(spiral.SpiralError, match="the ring form is drawn with 2 to 4 turns, not 5"):
-        spiral.model(FEED, STACK)
+def test_feed_ring_form_by_hand():
+    """5 turns of 8 um at 2.5 um in 250 um, p = 10.5 um, descents at -1.5, -0.5, 0.5 and 1.5 pitches.
+
+    The rings' ends lie 1, 1.5, 1, 1 and 1 pitches out on the left and 1, 1,
+    1, 1.5 pitches out on the right (the inner ring's right end is the exit
+    lead on the axis), so the openings take 2 + 2.5 + 2 + 2.5 + 1 = 10
+    pitches out of 4 n d_avg = 4000 um of ring. TopMetal2 adds the exit lead
+    inside the coil, 4 p + w / 2, and the outer lead's w / 2. Each jumper
+    runs one pitch down and p + max(p, descent) across, 4 + 5 pitches, and
+    the two outer ones have one corner each.
+    """
+    path = spiral.model(FEED, STACK).path
+    assert path.length_um["TopMetal2"] == pytest.approx(4000 - 10 * 10.5 + 4 * 10.5 + 8)
+    assert path.length_um["TopMetal1"] == pytest.approx(4 * 10.5 + 4 * 10.5 + 5 * 10.5)
+    assert path.corners == {"TopMetal2": 22, "TopMetal1": 6}
+    assert path.via_arrays == 8
 
 
 # KIT'S PCELL ESTIMATE
@@ -653,10 +666,10 @@ def test_turns_out_of_range(turns, message):
         coil(turns=turns)
 
 
-@pytest.mark.parametrize("turns", [1, 5])
+@pytest.mark.parametrize("turns", [1, 9])
 def test_ring_form_turns_out_of_range(turns):
-    with pytest.raises(spiral.SpiralError, match=f"the ring form is drawn with 2 to 4 turns, not {turns}"):
-        spiral.model(coil(turns=turns), STACK)
+    with pytest.raises(spiral.SpiralError, match=f"the ring form is drawn with 2 to 8 turns, not {turns}"):
+        spiral.model(coil(turns=turns, inner_um=120.0), STACK)
 
 
 @pytest.mark.parametrize("shape", ["hexagon", "circle", "Square", ""])

@@ -35,3 +35,13 @@ outer_um = 110.0
 lead_um = 10.0                      # straight lead from the coil to the IND edge
 shield_width_um = 2.0               # Metal1 strip of the ground shield
 shield_slot_um = 1.0
+
+[spiral.feed]
+shape = "square"
+turns = 6
+width_um = 11.0
+space_um = 2.0
+outer_um = 260.0
+lead_um = 10.0
+shield_width_um = 2.0
+shield_slot_um = 1.0

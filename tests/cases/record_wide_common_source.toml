@@ -33,3 +33,13 @@ outer_um = 110.0
 lead_um = 10.0
 shield_width_um = 2.0
 shield_slot_um = 1.0
+
+[spiral.feed]
+shape = "square"
+turns = 6
+width_um = 11.0
+space_um = 2.0
+outer_um = 260.0
+lead_um = 10.0
+shield_width_um = 2.0
+shield_slot_um = 1.0
