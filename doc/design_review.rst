@@ -301,8 +301,9 @@ gain cell.
        way.
      - The descents are one pitch apart about the coil's axis (12 um for
        the sized coil), which leaves the coil's space (2.0 um) of
-       TopMetal1 between neighbouring jumpers. The generator draws 2 to 4 turns, because with every
-       opening in one column the jumpers of 5 turns or more would meet.
+       TopMetal1 between neighbouring jumpers. From 5 turns on the ring ends
+       move out over the descents, so the jumpers on one ring stay a space
+       apart, and the generator draws 2 to 8 turns.
        The coil check counts turns - 1 TopMetal1 pieces, requires each to
        join exactly two adjacent rings, and refuses a TopVia2 under the
        exit lead.
@@ -357,7 +358,7 @@ gain cell.
      - ``test_model_resistance_follows_drawn_path`` holds the model's DC
        resistance to the count within 5%, and within 1% once the leads
        that the model leaves out are taken off, at 3 turns on the built
-       coil and at 2 and 4 turns on coils drawn in the test.
+       coil and at 2, 4, 5 and 7 turns on coils drawn in the test.
 
 Review of the amplifier's build plan
 ------------------------------------

@@ -109,11 +109,88 @@ form is its check.
      - 8.646
      - 0.8%
 
-The two forms are held to 3% of each other on both coils. The feed's width
-and space are those of the first cut's line spiral (8 um at 2.5 um in
-110 um), because the feed is not sized yet.
-The ring form is drawn with 2 to 4 turns, so the feed has inductance
-figures only and no model of its path.
+The two forms are held to 3% of each other on both coils. The feed in this
+table is a first cut with the width and space of the first cut's line
+spiral (8 um at 2.5 um in 110 um), kept as the hand calculation of both
+forms. The sized feed is given in section Spiral sizing.
+
+Ring form
+---------
+
+Every coil is drawn as one TopMetal2 ring per turn, open on its bottom
+side, because the kit's LVS deck counts the TopMetal2 pieces inside the
+IND marker as turns. A TopMetal1 jumper steps from the right end of each
+ring to the left end of the next ring in, and the inner end leaves down
+the axis on TopMetal2 through the openings. The descent of jumper k lies
+c_k = k - (n - 2) / 2 pitches from the axis.
+
+Up to 4 turns every ring end lies one pitch from the axis. From 5 turns on,
+two jumpers would meet on the ends of one ring, so an end lies over the
+descent of the jumper that lands on it wherever that descent is more than
+a pitch out. The openings of the outer rings then widen with the turns,
+and the two jumpers on one ring stay a space apart. At 7 turns the ends lie
+at these distances from the axis, in pitches:
+
+.. list-table::
+   :header-rows: 1
+
+   * - ring
+     - 1
+     - 2
+     - 3
+     - 4
+     - 5
+     - 6
+     - 7
+   * - left end
+     - 1 (outer lead)
+     - 2.5
+     - 1.5
+     - 1
+     - 1
+     - 1
+     - 1
+   * - right end
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1.5
+     - 2.5
+     - exit lead
+
+Over all jumpers sum(max(1, abs(c_k))) = floor((n - 1)^2 / 4) + 1, so the
+path keeps a closed form in n, w and s that the model file's subcircuit
+uses for every coil: the rings lose (n + floor((n - 1)^2 / 4) + 1) pitches
+to their openings, and the jumpers run (floor((n - 1)^2 / 4) + 1 + 2 (n - 1))
+pitches with n + (n mod 2) corners. Up to 4 turns this is the form drawn
+before. The generator draws 2 to 8 turns and refuses a coil whose widest
+opening does not lie inside the innermost ring's span, because the coil
+check measures the bottom side along a ray beside the openings.
+
+We ran the kit's LVS deck on the generator's coils at 3, 5 and 7 turns
+(``test_kit_deck_reads_ring_form``, at 6ec452e), and it read w, s, d and
+nr_r exactly as drawn:
+
+.. list-table::
+   :header-rows: 1
+
+   * - coil
+     - drawn (w, s, outer)
+     - read by the kit's deck
+   * - line spiral, 3 turns
+     - 10, 2.0, 119.5 um
+     - w=10u s=2u d=51.5u nr_r=3
+   * - 5 turns
+     - 10, 2.0, 200 um
+     - w=10u s=2u d=84u nr_r=5
+   * - 7 turns
+     - 10, 2.0, 258 um
+     - w=10u s=2u d=94u nr_r=7
+
+The same test runs the coil check on each, and
+``test_model_resistance_follows_drawn_path`` holds the model's DC
+resistance to the drawn path's count at 2, 3, 4, 5 and 7 turns.
 
 Series resistance
 -----------------
@@ -371,7 +448,7 @@ The line coil is the square ring-form coil of best Q at 5 GHz among those
 whose modified Wheeler inductance lies within 2% of 1.08 nH, whose outer
 size is at most 120 um (ten coils on a 160 um pitch), and whose
 self-resonance lies above 16 GHz, twice the top of the band. The search
-takes 2 to 4 turns (what the generator draws), widths of 4 to 16 um in
+takes 2 to 8 turns (what the generator draws), widths of 4 to 16 um in
 0.5 um steps and spaces of 2.0 to 4.0 um in 0.5 um steps. For each it
 finds the outer size on a 0.5 um grid nearest the target, and skips a coil
 whose jumpers and exit lead don't fit. Ties go to the smaller coil. With
@@ -382,51 +459,155 @@ holds the record to the pick.
 The feed is the coil of least DC resistance whose inductance is at least
 9.1 nH (7 nH for S22 of -6 dB at 1 GHz, with 30% margin) and whose
 impedance from the output node, with its supply end at AC ground, stays
-above 56 ohm from 1 to 8 GHz (43 ohm with the same margin). The ring form
-stops at 4 turns, which can't reach 9 nH in 260 um, so the feed is sized as
-the model's octagonal coil with one underpass, 4 to 8 turns, 6 to 20 um
-wide, and its form is still to be drawn.
+above 56 ohm from 1 to 8 GHz (43 ohm with the same margin). It was sized
+first as the model's octagonal coil with one underpass, because the ring
+form stopped at 4 turns. An octagonal feed beside square line coils can't
+share the one inductor2 model that the kit's deck allows, so it is now
+sized in the ring form, square, 2 to 8 turns, 6 to 20 um wide and 2.0 to
+3.0 um space, with the same targets. Its IR drop is given at 78.5 mA, the
+80 mA row less the replica bias (8 fingers at 0.1875 mA).
 
-``leopard-ladder spirals`` at f9c7b6d gives the same picks as at 7b9cb7c,
-before the skin ladder's bound, with these figures:
+``leopard-ladder spirals`` at 6ec452e gives the line coil of before and the
+feed below. The octagonal pick is from the same command at f9c7b6d.
 
 .. list-table::
    :header-rows: 1
 
    * - figure
      - line coil
-     - feed
+     - feed, ring form (now)
+     - feed, octagon (before)
    * - geometry
      - square, 3 turns, 10 um wide, 2.0 um space, 119.5 um outer
+     - square, 6 turns, 11 um wide, 2.0 um space, 260 um outer
      - octagon, 7 turns, 10 um wide, 2.0 um space, 258 um outer
    * - coils that met every bound
      - 71
+     - 48
      - 40
    * - L, modified Wheeler / current sheet (nH)
      - 1.081 / 1.070
+     - 9.12 / 9.03
      - 9.19 / 9.47
    * - R at DC, typical (maximum) (ohm)
      - 1.31 (1.65)
+     - 4.95 (6.34)
      - 5.09 (6.51)
    * - Q at 5 GHz over the shield
      - 15.78
      -
+     -
    * - self-resonance over the shield (GHz)
      - 30.5
+     - 4.96
      - 5.79
    * - lowest abs(Z) from 1 to 8 GHz (ohm)
      -
+     - 60.0
      - 59.7
-   * - IR drop at 60 mA, typical (maximum) (V)
+   * - IR drop, typical (maximum) (V)
      -
-     - 0.305 (0.391)
+     - 0.389 (0.498) at 78.5 mA
+     - 0.305 (0.391) at 60 mA
 
 The first cut of the line coil (8 um wide, 2.5 um space, 110 um) has
 Q = 14.05 at 5 GHz over the shield (figures command at f9c7b6d). The
-feed's drop is close to the plan's estimate (0.29 V at typical and 0.48 V
-at the maximum sheet resistance). The feed
-resonates at 5.8 GHz, inside the band. Its lowest impedance in the band is
-at 1 GHz, and above the resonance it stays above 500 ohm up to 8 GHz.
+square feed has 3% less DC resistance than the octagon and fills its
+260 um, and it resonates at 5.0 GHz, inside the band. Its lowest
+impedance in the band is at 1 GHz. At 78.5 mA its drop is 0.39 V at
+typical and 0.50 V at the maximum sheet resistance, against the plan's
+estimate of 0.29 and 0.48 V at 60 mA.
+
+Feed spiral
+-----------
+
+``feed_spiral`` is drawn by the same generator as the line spiral, from
+``spiral.feed`` in the sizing record, over the same patterned shield, and
+it is extracted the same way (``build/own_extract/feed_spiral.spice``):
+the coil as the inductor2 device, and Magic's capacitance from the drawn
+coil to the shield split half to each end. drc, lvs and pex pass in
+``signoff run``, and the coil check and the layout check run on it in
+``make coils`` and ``make layouts``. The bench ``benches/feed_sp.sp``
+prints the series branch's L, R and Q at 1 and 5 GHz, the self-resonance of
+the one port with LB grounded, its lowest abs(Z) from 1 to 8 GHz and the
+DC resistance. Stretch rows record them, and goals hold the inductance to
+at least 9.1 nH, the band impedance to at least 56 ohm and the DC
+resistance to at most 6.5 ohm.
+
+The tool's figures are from the figures command (``tools/spiral_figures.py``
+at 6ec452e) and the bench's from ``signoff sim signoff/twa.toml feed_sp
+--corner tt,ss,ff`` at 6ec452e.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tool, typical metal
+     - bench tt
+     - bench ss
+     - bench ff
+   * - L at 1 GHz, series branch (nH)
+     - 9.183 (9.120 without the crossing)
+     - 9.183
+     - 9.183
+     - 9.183
+   * - R at 1 GHz, series branch (ohm)
+     - 5.203
+     - 5.203
+     - 6.612
+     - 3.795
+   * - Q at 1 GHz, series branch
+     - 11.09
+     - 11.09
+     - 8.73
+     - 15.21
+   * - L at 5 GHz, series branch (nH)
+     - 11.07
+     - 11.07
+     - 11.07
+     - 11.07
+   * - Q at 5 GHz, series branch
+     - 28.5
+     - 28.5
+     - 24.4
+     - 34.4
+   * - self-resonance (GHz)
+     - 4.960
+     - 4.984
+     - 4.984
+     - 4.984
+   * - lowest abs(Z) from 1 to 8 GHz (ohm)
+     - 59.96
+     - 59.93
+     - 60.08
+     - 59.82
+   * - R at DC (ohm)
+     - 4.951 (3.563 minimum, 6.339 maximum)
+     - 4.951
+     - 6.339
+     - 3.564
+
+The figures agree where they should and differ for these reasons:
+
+- The series branch holds the model file's crossing capacitance across the
+  coil, 20.4 fF from its formula w p ((n - 1) + floor((n - 1)^2 / 4)) at
+  1573 um^2. At 5 GHz, near the resonance, it lifts L from 9.06 to
+  11.07 nH and Q from 34.9 to 28.5 against the coil alone, so those two
+  figures are of the branch and not of the winding. The drawn coil has
+  1298 um^2 of jumper under TopMetal2, 21% less than the formula, because
+  the jumpers of the stepped form cross fewer ring ends than the formula
+  counts. The formula's count for the line coil is a listed miss already.
+- The bench's self-resonance is 0.5% above the tool's, because Magic
+  finds 184 fF from the drawn coil to the shield where the tool's plates
+  give 193 fF.
+- The DC resistance is the model's at each metal corner, and the coil
+  check counts 4.967 ohm on the drawn path, of which 0.016 ohm is the
+  leads that the model leaves out (0.3%).
+
+The feed's self-resonance at 5.0 GHz lies inside the band. Above it the
+feed is capacitive, and its impedance stays above 56 ohm up to 8 GHz only
+because the shield's capacitance is small. Its end capacitance moves S22
+near 8 GHz, which the amplifier's network solve and its sp bench carry.
 
 Model file
 ----------

@@ -9,7 +9,9 @@ ROOT = Path(__file__).resolve().parent.parent
 # helper, in the folders that make gives the built coil.
 sys.path.insert(0, str(ROOT / "tests"))
 
-from leopard_ladder import cell, ngspice, record, spiral, stack  # noqa: E402
+import numpy as np  # noqa: E402
+
+from leopard_ladder import cell, coil_check, ngspice, record, sizing, spiral, stack  # noqa: E402
 import test_spiral_model as spiral_test  # noqa: E402
 
 KIT = cell.default_kit()
@@ -35,6 +37,39 @@ def model_table() -> None:
         print(f"  R at DC {model.dc_resistance():.4f} ohm, series branch R at 7 GHz {model.series(7e9)[0].real:.4f} ohm")
         print(f"  Q at 5 GHz with the shield end {model.quality(5e9, end=shield_end)[0]:.3f}")
         print(f"  C to the shield {model.oxide_shield * 1e15:.2f} fF, across the coil {model.crossing * 1e15:.3f} fF")
+
+
+# FEED
+# The tool's figures for the record's feed, beside which the feed bench's
+# are put. The model file puts its formula's crossing capacitance across
+# the coil, so the series branch is given with that one too.
+def feed_table() -> None:
+    layers = stack.load(str(STACK))
+    sizes = record.load(COILS["sized coil"])
+    coil = spiral.Coil.from_record(sizes, "feed")
+    model = spiral.model(coil, layers)
+    end = model.ends()[0]
+    band = np.linspace(1e9, 8e9, 141)
+    n, w, p = coil.turns, coil.width_um, coil.pitch_um
+    formula = w * p * ((n - 1) + (n - 1) ** 2 // 4)
+    crossing = model.crossing * formula / model.path.crossing_um2
+    print(f"\n# Python model of the feed, {n} turns, {w:g} / {coil.space_um:g} / {coil.outer_um:g} um")
+    print(f"  L modified Wheeler {model.inductance * 1e9:.4f} nH, current sheet {model.inductance_sheet * 1e9:.4f} nH")
+    print("  R at DC " + ", ".join(f"{corner} {model.dc_resistance(corner):.4f}" for corner in spiral.CORNERS) + " ohm")
+    print(f"  C to the shield {model.oxide_shield * 1e15:.2f} fF, across the coil {model.crossing * 1e15:.3f} fF "
+          f"drawn ({model.path.crossing_um2:.0f} um^2), {crossing * 1e15:.3f} fF in the model file ({formula:.0f} um^2)")
+    for frequency in (1e9, 5e9):
+        z = 1 / (1 / model.series(frequency)[0] + 2j * np.pi * frequency * crossing)
+        print(f"  series branch at {frequency / 1e9:g} GHz with the file's crossing: L {z.imag / (2 * np.pi * frequency) * 1e9:.4f} nH, "
+              f"R {z.real:.4f} ohm, Q {z.imag / z.real:.3f}")
+    print(f"  self-resonance with the shield end {model.self_resonance(end=end) / 1e9:.4f} GHz, lowest abs(Z) from 1 to "
+          f"8 GHz {np.abs(sizing.feed_impedance(model, band)).min():.3f} ohm")
+    built = ROOT / "build" / "gds" / "feed_spiral.gds"
+    if built.is_file():
+        counted = coil_check.resistance(built, sizes, "feed_spiral", "feed")
+        print(f"  drawn path {counted.ohms:.4f} ohm with {counted.lead_squares:.2f} squares of leads "
+              f"({counted.ohms - counted.lead_squares * coil_check.TOP_METAL2_OHM_PER_SQUARE:.4f} ohm without), "
+              f"against the model's {model.dc_resistance():.4f} ohm")
 
 
 # BENCH ON THE EXTRACTED COILS
@@ -63,6 +98,7 @@ def bench(label: str, netlist: Path, work: Path) -> None:
 
 def main() -> None:
     model_table()
+    feed_table()
     if not BUILT.is_file():
         raise SystemExit(f"{BUILT} is missing; run make")
     work = Path(tempfile.mkdtemp(prefix="spiral_figures_"))

@@ -1,16 +1,17 @@
 # leopard-ladder
 
-leopard-ladder sizes CMOS traveling wave (distributed) power amplifiers from closed-form line equations, and proves the method on a four-stage cascode amplifier in ihp-sg13g2, a 1 to 8 GHz transmit driver. This first release holds the two central cells of the amplifier, drawn, extracted and signed off, and the first sizing record that both of their views follow.
+leopard-ladder sizes CMOS traveling wave (distributed) power amplifiers from closed-form line equations, and proves the method on a four-stage cascode amplifier in ihp-sg13g2, a 1 to 8 GHz transmit driver. This first release holds the two central cells of the amplifier and its DC feed spiral, drawn, extracted and signed off, and the first sizing record that their views follow.
 
 | cell | what it is | views |
 |---|---|---|
 | `gain_cell` | one cascode stage: sg13_lv_nmos common source, sg13_hv_nmos cascode with a VG2 shield between its drain and source strips, rsil gate resistor, cap_cmim on the cascode gate, ptap guard ring | xschem schematic (generated from the record), Magic script |
 | `line_spiral` | one TopMetal2 line spiral of about 1.1 nH with a patterned Metal1 ground shield | Magic script, lumped model in `models/spiral.lib`, own extracted netlist |
+| `feed_spiral` | the self-resonant DC feed, a 6-turn TopMetal2 spiral of about 9.1 nH in the line spiral's ring form, with its patterned shield | Magic script, the same lumped model, own extracted netlist |
 | `replica_bias` | cascoded replica bias: one finger of each of the gain cell's transistors, both diode-connected, with IBIAS into the cascode gate node | xschem schematic (generated from the record); not laid out yet |
 
 The sizing tool so far holds the line model (alpha, beta and the image impedances of a lossy gate or drain line section, and the closed-form gain of N stages), the nodal solution of the whole lumped amplifier with the couplings between its coils, the match weighting, the feed split and the optimum stage count, the gain cell's small-signal values from ngspice at each corner and supply (from the extracted netlist also at three drain current densities, interpolated between them), and the spiral model from the kit's layer stack with the spiral sizing. Each has a note in `doc/`: Line model, Amplifier network, Cells and Spiral model.
 
-Device sizes and spiral geometry live in one place, the sizing record `sizing/twa.record.toml`, whose line coil is written by the spiral sizing. `leopard-ladder views` writes the schematics `xschem/gain_cell.sch` and `xschem/replica_bias.sch` and the Tcl sizes that the Magic scripts read, so one change reaches both views.
+Device sizes and spiral geometry live in one place, the sizing record `sizing/twa.record.toml`, whose line and feed coils are written by the spiral sizing. `leopard-ladder views` writes the schematics `xschem/gain_cell.sch` and `xschem/replica_bias.sch` and the Tcl sizes that the Magic scripts read, so one change reaches both views.
 
 ## Set-up and use
 
@@ -32,7 +33,7 @@ make test   # the tool's tests, then signoff run signoff/twa.toml on what make b
 .venv/bin/leopard-ladder stages FILE      # weighted gain of 1 to 10 stages and the best count; --plot OUT.png
 .venv/bin/leopard-ladder cell --corner ss --vdd 2.97   # the gain cell's small-signal values from tests/cases/cell/ (schematic)
 .venv/bin/leopard-ladder cell --netlist extracted --corner ss --vdd 2.97 --density 0.21   # the same from tests/cases/cell_extracted/, interpolated in density
-.venv/bin/leopard-ladder spirals --record sizing/twa.record.toml   # size the line and feed spirals, write the line coil
+.venv/bin/leopard-ladder spirals --record sizing/twa.record.toml   # size the line and feed spirals, write both coils
 .venv/bin/leopard-ladder stack            # rewrite sizing/stack.toml from the kit's ITF file and process specification
 .venv/bin/leopard-ladder spiral-model     # rewrite models/spiral.lib from the stack and the record
 .venv/bin/leopard-ladder coils GDS ...    # the drawn coil against the sizing record (make coils)
