@@ -1013,7 +1013,7 @@ model), which writes it into the sizing record: the coil of best Q at
 5 GHz for 1.08 nH within 2%, 120 um outer size and a self-resonance above
 16 GHz, with 2 to 8 turns, 4 to 16 um width and 2.0 to 4.0 um space (71
 coils met every bound in ``leopard-ladder spirals`` at b6d0b74, and again
-with 2 to 8 turns at 6ec452e). The first
+with 2 to 8 turns at 6c3f2c9). The first
 cut was 8 um wide at 2.5 um space in 110 um.
 
 Each turn is a TopMetal2 ring, open at the middle of its bottom side, and

@@ -467,7 +467,7 @@ sized in the ring form, square, 2 to 8 turns, 6 to 20 um wide and 2.0 to
 3.0 um space, with the same targets. Its IR drop is given at 78.5 mA, the
 80 mA row less the replica bias (8 fingers at 0.1875 mA).
 
-``leopard-ladder spirals`` at 6ec452e gives the line coil of before and the
+``leopard-ladder spirals`` at 6c3f2c9 gives the line coil of before and the
 feed below. The octagonal pick is from the same command at f9c7b6d.
 
 .. list-table::
