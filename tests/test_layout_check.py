@@ -190,6 +190,15 @@ def test_built_spiral_passes(spiral, sizing):
     assert f"{4 * per_side} strips across the current ({per_side} under each side)" in result.summary
 
 
+def test_built_feed_spiral_passes(sizing):
+    feed = sizing["spiral"]["feed"]
+    result = layout_check.check(built("feed_spiral"), sizing, "feed_spiral")
+    assert result.failures == []
+    per_side = layout_check.strips_per_side(feed)
+    assert f"{4 * per_side} strips across the current ({per_side} under each side)" in result.summary
+    assert f"of the coil's {feed['outer_um']:.3f} um square" in result.summary
+
+
 def test_built_gain_cell_passes(gain_cell, sizing):
     result = layout_check.check(gain_cell, sizing, GAIN_CELL)
     assert result.failures == []

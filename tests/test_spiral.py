@@ -54,13 +54,26 @@ def current_sheet_nh(line: dict) -> float:
 
 
 # VIEWS FOLLOW THE RECORD
-@pytest.mark.parametrize("path", ["build/netlist/line_spiral.spice", "build/own_extract/line_spiral.spice"])
-def test_coil_call_follows_record(path):
-    values = device_parameters(built(path))
-    assert values["w"] == pytest.approx(LINE["width_um"])
-    assert values["s"] == pytest.approx(LINE["space_um"])
-    assert values["d"] == pytest.approx(record.inner_diameter_um(LINE))
-    assert values["nr_r"] == LINE["turns"]
+@pytest.mark.parametrize("key", ["line", "feed"])
+@pytest.mark.parametrize("folder", ["netlist", "own_extract"])
+def test_coil_call_follows_record(key, folder):
+    coil = RECORD["spiral"][key]
+    values = device_parameters(built(f"build/{folder}/{key}_spiral.spice"))
+    assert values["w"] == pytest.approx(coil["width_um"])
+    assert values["s"] == pytest.approx(coil["space_um"])
+    assert values["d"] == pytest.approx(record.inner_diameter_um(coil))
+    assert values["nr_r"] == coil["turns"]
+
+
+def test_built_feed_matches_its_record_and_model(tmp_path):
+    """The coil check on the built feed, and its path's DC resistance against the model's within 5%."""
+    gds = ROOT / "build" / "gds" / "feed_spiral.gds"
+    if not gds.is_file():
+        pytest.fail("build/gds/feed_spiral.gds is missing; run make")
+    assert coil_check.check(gds, RECORD, "feed_spiral", "feed") == []
+    counted = coil_check.resistance(gds, RECORD, "feed_spiral", "feed")
+    model = model_rdc(tmp_path / "model", RECORD["spiral"]["feed"])
+    assert model == pytest.approx(counted.ohms, rel=0.05)
 
 
 # HAND COUNT OF THE RING FORM
