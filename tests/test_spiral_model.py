@@ -242,10 +242,16 @@ CROSSING_COUNT = ("the model file counts 360 um^2 of crossings where 396 um^2 ar
                   "so its R at 7 GHz is 0.19% below the Python model's")
 
 
+FEED_CROSSING_COUNT = ("the model file counts 1573 um^2 of crossings on the record's feed where 1298 um^2 are "
+                       "drawn, because the stepped form's jumpers cross fewer ring ends than the count")
+
+
 @pytest.mark.parametrize("coil", [
     pytest.param(LINE, id="record", marks=pytest.mark.xfail(strict=True, raises=AssertionError,
                                                             reason=CROSSING_COUNT)),
     pytest.param(FIRST_CUT, id="first_cut"),
+    pytest.param(spiral.Coil.from_record(RECORD, "feed"), id="feed",
+                 marks=pytest.mark.xfail(strict=True, raises=AssertionError, reason=FEED_CROSSING_COUNT)),
 ])
 def test_python_model_against_spice(tmp_path, coil):
     line = spiral.model(coil, STACK)
