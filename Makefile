@@ -9,7 +9,7 @@ RECORD := sizing/twa.record.toml
 
 export PDK := ihp-sg13g2
 
-CELLS := gain_cell line_spiral
+CELLS := gain_cell line_spiral replica_bias
 
 # Cells that the kit's LVS deck reads as one of its own devices, and that
 # device's name, which KLayout writes on the TEXT layer.
@@ -97,6 +97,11 @@ build/own_extract/line_spiral.spice: build/gds/line_spiral.gds layout/line_spira
 build/extracted/gain_cell.spice: build/gds/gain_cell.gds build/netlist/gain_cell.spice signoff/twa.toml
 	signoff extract signoff/twa.toml gain_cell
 
+# The replica bias as signoff extracts it, which the extracted set runs the
+# extracted cell on
+build/extracted/replica_bias.spice: build/gds/replica_bias.gds build/netlist/replica_bias.spice signoff/twa.toml
+	signoff extract signoff/twa.toml replica_bias
+
 # TESTS AND SIGN-OFF
 test: pytest coils layouts signoff
 
@@ -115,7 +120,7 @@ coils: $(ENV) build/gds/line_spiral.gds
 layouts: $(ENV) $(GDS)
 	$(TOOL) layouts $(GDS) --record $(RECORD)
 
-pytest: $(ENV) netlists layout build/extracted/gain_cell.spice
+pytest: $(ENV) netlists layout build/extracted/gain_cell.spice build/extracted/replica_bias.spice
 	$(PYTHON) -m pytest -q
 
 signoff: all
@@ -129,13 +134,14 @@ bench: $(ENV)
 
 # SMALL-SIGNAL VALUES OF THE GAIN CELL
 # Not part of test. The schematic set goes to tests/cases/cell and the set of
-# the extracted netlist, at three densities per finger, to
+# the extracted netlists, at three densities per finger, to
 # tests/cases/cell_extracted. Both are checked in, and the cell tests hold a
 # fresh run to each.
-cells: $(ENV) build/netlist/gain_cell.spice build/netlist/replica_bias.spice build/extracted/gain_cell.spice
+cells: $(ENV) build/netlist/gain_cell.spice build/netlist/replica_bias.spice build/extracted/gain_cell.spice \
+    build/extracted/replica_bias.spice
 	$(TOOL) cell --extract --record $(RECORD) --pdk-root $(PDK_ROOT)
 	$(TOOL) cell --extract --netlist extracted --extracted-netlist build/extracted/gain_cell.spice \
-	    --record $(RECORD) --pdk-root $(PDK_ROOT)
+	    --extracted-replica-netlist build/extracted/replica_bias.spice --record $(RECORD) --pdk-root $(PDK_ROOT)
 
 clean:
 	rm -rf build

@@ -33,7 +33,8 @@ Cout d p2 1
 
 .control
 * The gate bias is found by bisection on the drain current, in a fixed 40 steps,
-* because the replica bias is not drawn yet.
+* so that the cell is measured at exactly the record's current. The bench
+* bias_op runs it on the replica bias.
 let low = 0.2
 let high = 1.2
 let step = 0

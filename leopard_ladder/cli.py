@@ -73,6 +73,8 @@ def main(argv: list[str] | None = None) -> int:
     cell_parser.add_argument("--netlists", default="build/netlist", help="the folder of make netlists")
     cell_parser.add_argument("--extracted-netlist", default="build/extracted/gain_cell.spice",
                              help="the gain cell's extracted netlist, for --netlist extracted")
+    cell_parser.add_argument("--extracted-replica-netlist", default="build/extracted/replica_bias.spice",
+                             help="the replica bias's extracted netlist, for --netlist extracted")
     cell_parser.add_argument("--work", help="the folder of the ngspice runs (default build/cell/NETLIST)")
     cell_parser.add_argument("--jobs", type=int, help="ngspice runs at a time (default: the cores, at most)")
     cell_parser.add_argument("--pdk-root", help="the kits' folder (default: PDK_ROOT)")
@@ -128,7 +130,7 @@ def main(argv: list[str] | None = None) -> int:
             try:
                 print(cell.command(args.extract, args.corner, args.vdd, args.cases, args.record, args.netlists,
                                    args.work, args.pdk_root, args.timeout, args.netlist, args.extracted_netlist,
-                                   args.density, args.jobs), end="")
+                                   args.density, args.jobs, args.extracted_replica_netlist), end="")
             except cell.CellError as error:
                 print(f"leopard-ladder: {error}", file=sys.stderr)
                 return 2

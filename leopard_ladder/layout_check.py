@@ -68,6 +68,8 @@ GROUND = "VSS"
 SIDES = ("bottom", "right", "top", "left")
 DEFAULT_RECORD = "sizing/twa.record.toml"
 GAIN_CELL = "gain_cell"
+REPLICA = "replica_bias"
+RING_CELLS = {GAIN_CELL: "gain cell", REPLICA: "replica bias"}
 
 
 class LayoutCheckError(Exception):
@@ -414,22 +416,48 @@ def _record_devices(record: dict, dbu: float) -> list[Device]:
                                    "tell apart")
         seen[device] = part
         fields = ("width_um", "length_um", "fingers") if device in FINGERED else ("width_um", "length_um")
-        values = {}
-        for field in fields:
-            value = table.get(field)
-            whole = field == "fingers"
-            if (isinstance(value, bool) or not isinstance(value, int if whole else (int, float))
-                    or not math.isfinite(value) or value <= 0):
-                kind = "a whole number of at least 1" if whole else "a finite number above zero"
-                raise LayoutCheckError(f"{where}.{field} is {value!r}, not {kind}, so the devices inside the "
-                                       "guard ring are not checked")
-            values[field] = value
+        values = {field: _field(table, field, where) for field in fields}
         count = values.get("fingers", 1)
         devices.append(Device(part, device, count, int(round(values["width_um"] / count / dbu)),
                               int(round(values["length_um"] / dbu))))
     if not devices:
         raise LayoutCheckError("sizing record's [cell] table names no device, so the devices inside the guard ring "
                                "are not checked")
+    return devices
+
+
+def _field(table: dict, field: str, where: str) -> float:
+    value = table.get(field)
+    whole = field.endswith("fingers")
+    if (isinstance(value, bool) or not isinstance(value, int if whole else (int, float))
+            or not math.isfinite(value) or value <= 0):
+        kind = "a whole number of at least 1" if whole else "a finite number above zero"
+        raise LayoutCheckError(f"{where}.{field} is {value!r}, not {kind}, so the devices inside the "
+                               "guard ring are not checked")
+    return value
+
+
+# The replica's fingers have the width and length of the cell's, in the
+# counts of the record's [cell.replica] table.
+def _replica_devices(record: dict, dbu: float) -> list[Device]:
+    replica = record["cell"].get("replica")
+    if not isinstance(replica, dict):
+        raise LayoutCheckError("sizing record has no [cell.replica] table, so the devices inside the replica's "
+                               "guard ring are not checked")
+    devices = []
+    for part, expected in (("common_source", "sg13_lv_nmos"), ("cascode", "sg13_hv_nmos")):
+        table = record["cell"].get(part)
+        where = f"sizing record's cell.{part}"
+        if not isinstance(table, dict):
+            raise LayoutCheckError(f"{where} is missing, so the replica's devices are not checked")
+        if table.get("device") != expected:
+            raise LayoutCheckError(f"{where}.device {table.get('device')!r} is not {expected}, which the replica "
+                                   "bias draws")
+        values = {field: _field(table, field, where) for field in ("width_um", "length_um", "fingers")}
+        count = _field(replica, f"{part}_fingers", "sizing record's cell.replica")
+        devices.append(Device(f"replica.{part}", expected, count,
+                              int(round(values["width_um"] / values["fingers"] / dbu)),
+                              int(round(values["length_um"] / dbu))))
     return devices
 
 
@@ -527,7 +555,7 @@ def check_ring(gds_path: str | Path, record: dict, cell_name: str) -> Result:
     layout, cell = _read(gds_path, cell_name)
     dbu = layout.dbu
     name = cell.name
-    recorded = _record_devices(record, dbu)
+    recorded = _replica_devices(record, dbu) if cell_name == REPLICA else _record_devices(record, dbu)
 
     activ = _region(layout, cell, ACTIV)
     poly = _region(layout, cell, GATPOLY)
@@ -552,7 +580,8 @@ def check_ring(gds_path: str | Path, record: dict, cell_name: str) -> Result:
         return Result([f"{name}: has no closed guard ring: {reason}"], "")
     failures = []
     if len(rings) > 1:
-        failures.append(f"{name}: {len(rings)} ptap rings around the devices, the record gives one for each gain cell")
+        failures.append(f"{name}: {len(rings)} ptap rings around the devices, the record gives one for each "
+                        f"{RING_CELLS.get(cell_name, 'cell')}")
     ring = rings[0]
     outer, diffusion = _ring_figures(ring)
     narrow = _narrow(ring, RING_DIFFUSION_MIN_UM, dbu)
@@ -616,20 +645,21 @@ def check_ring(gds_path: str | Path, record: dict, cell_name: str) -> Result:
 
 # CHECK
 def check(gds_path: str | Path, record: dict, cell_name: str) -> Result:
-    """The shield check for a cell named after a spiral of the record, the ring check for the gain cell."""
-    if cell_name == GAIN_CELL:
+    """The shield check for a cell named after a spiral of the record, the ring check for the gain cell and the
+    replica bias."""
+    if cell_name in RING_CELLS:
         return check_ring(gds_path, record, cell_name)
     if cell_name.endswith("_spiral"):
         return check_shield(gds_path, record, cell_name)
-    raise LayoutCheckError(f"{cell_name}: not a cell that this check knows, expected {GAIN_CELL} or <key>_spiral "
-                           "for a [spiral.<key>] table of the sizing record")
+    raise LayoutCheckError(f"{cell_name}: not a cell that this check knows, expected {GAIN_CELL}, {REPLICA} or "
+                           "<key>_spiral for a [spiral.<key>] table of the sizing record")
 
 
 # COMMAND LINE
 def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(prog="leopard-ladder layouts",
-                                     description="check the line spirals' ground shields and the gain cell's "
-                                                 "guard ring in the built GDS files")
+                                     description="check the line spirals' ground shields and the guard rings "
+                                                 "of the gain cell and the replica bias in the built GDS files")
     parser.add_argument("gds", nargs="+", help="build/gds/CELL.gds, each holding the cell of its own name")
     parser.add_argument("--record", default=DEFAULT_RECORD)
     args = parser.parse_args(argv)

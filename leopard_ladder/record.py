@@ -27,6 +27,7 @@ SCHEMA = {
         "cascode": {**DEVICE_FIELDS, "fingers": int},
         "gate_resistor": dict(DEVICE_FIELDS),
         "cascode_decoupling": dict(DEVICE_FIELDS),
+        "replica": {"common_source_fingers": int, "cascode_fingers": int},
     },
     "spiral": {
         "line": {
@@ -48,6 +49,11 @@ DEVICES = {
     "cell.gate_resistor": "rsil",
     "cell.cascode_decoupling": "cap_cmim",
 }
+
+# A single-finger replica gave the cell current a sigma of 3.7% at ff and
+# 3.63 V, so that four cells at 18.5 mA passed the 80 mA supply row in about
+# 8% of parts. Eight fingers of each device bring it to about 1.3%.
+REPLICA_MIN_FINGERS = 8
 
 SHAPES = ("square", "octagon")
 MIN_TM2_SPACE_UM = 2.0                  # TM2.b; the kit checks no wider rule inside IND
@@ -93,6 +99,20 @@ def _check_design(record: dict) -> None:
         if finger < 0.15:
             raise RecordError(f"cell.{part}.fingers: finger width {finger:.3f} um is below 0.15 um")
 
+    # The replica's cascode must run at the cell's cascode density, so its
+    # finger ratio is the cell's.
+    replica = cell["replica"]
+    for part in ("common_source", "cascode"):
+        count = replica[f"{part}_fingers"]
+        if count < REPLICA_MIN_FINGERS:
+            raise RecordError(f"cell.replica.{part}_fingers: {count} is below the {REPLICA_MIN_FINGERS} fingers "
+                              "that hold the cell current's mismatch")
+    common_source, cascode = cell["common_source"]["fingers"], cell["cascode"]["fingers"]
+    if replica["cascode_fingers"] * common_source != replica["common_source_fingers"] * cascode:
+        raise RecordError(f"cell.replica: {replica['common_source_fingers']} common-source and "
+                          f"{replica['cascode_fingers']} cascode fingers are not in the cell's ratio of "
+                          f"{common_source} to {cascode}")
+
     line = record["spiral"]["line"]
     if line["shape"] not in SHAPES:
         raise RecordError(f"spiral.line.shape: must be one of {', '.join(SHAPES)}")
@@ -126,6 +146,7 @@ def derived(record: dict) -> dict[str, object]:
         table = record["cell"][part]
         values[f"cell.{part}.finger_width_um"] = table["width_um"] / table["fingers"]
         values[f"cell.{part}.last_finger"] = table["fingers"] - 1
+        values[f"cell.replica.{part}_last_finger"] = record["cell"]["replica"][f"{part}_fingers"] - 1
     return values
 
 

@@ -182,6 +182,29 @@ def test_committed_files_hold_every_case():
         np.testing.assert_allclose(frequency, cell.grid(), rtol=1e-9, atol=0)
 
 
+# REPLICA BIAS
+# IBIAS runs every finger of the replica's common-source device at the
+# record's density, so it is the density times those fingers.
+@pytest.mark.parametrize("case, replica_fingers, bias_ma", [
+    ("sizing/twa.record.toml", 8, 15.0 / 80 * 8),
+    ("tests/cases/record_wide_common_source.toml", 24, 15.0 / 72 * 24),
+    ("tests/cases/record_wide_cascode.toml", 8, 15.0 / 24 * 8),
+])
+def test_bias_current_is_the_density_on_every_replica_finger(case, replica_fingers, bias_ma):
+    design = cell.load_design(ROOT / case, NETLISTS)
+    assert design.replica_fingers == replica_fingers
+    assert design.bias_current * 1e3 == pytest.approx(bias_ma, rel=1e-12)
+    assert design.drain_current * 1e3 == pytest.approx(15.0, rel=1e-12)
+    sources = [line for line in cell.bench(KIT, TT, VDD, design) if line.startswith("Ibias ")]
+    assert sources == [f"Ibias vdd vg2 {bias_ma * 1e-3:.9g}"]
+
+
+def test_committed_summary_gives_the_replica():
+    data = cell.read_summary(CASES)
+    assert (data["replica_fingers"], data["density_ma"], data["bias_current_ma"]) == (8, 0.1875, 1.5)
+    assert "on the replica bias of 8 fingers at 1.5 mA" in COMMITTED.read_text().splitlines()[1]
+
+
 def test_line_file_takes_committed_touchstone():
     data = {
         "frequency": {"start_ghz": 1, "stop_ghz": 10, "points": 10},

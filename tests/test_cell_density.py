@@ -15,6 +15,7 @@ CASES = ROOT / "tests" / "cases" / "cell_extracted"
 SCHEMATIC_CASES = ROOT / "tests" / "cases" / "cell"
 NETLISTS = ROOT / "build" / "netlist"
 EXTRACTED = ROOT / "build" / "extracted" / "gain_cell.spice"
+EXTRACTED_REPLICA = ROOT / "build" / "extracted" / "replica_bias.spice"
 RECORD = ROOT / "sizing" / "twa.record.toml"
 KIT = cell.default_kit()
 TT = cell.corner("tt")
@@ -41,7 +42,7 @@ INTERPOLATION_BOUND = 6e-4
 # SIMULATIONS
 @pytest.fixture(scope="module")
 def design():
-    return cell.load_design(RECORD, NETLISTS, "extracted", EXTRACTED)
+    return cell.load_design(RECORD, NETLISTS, "extracted", EXTRACTED, EXTRACTED_REPLICA)
 
 
 @pytest.fixture(scope="module")
@@ -205,8 +206,8 @@ def synthetic_bias(density: float) -> dict[str, float]:
 
 
 def synthetic_set(folder: Path, densities=DENSITIES) -> Path:
-    design = cell.Design("", "", 80, RECORD_DENSITY * 1e-3, RECORD_DENSITY * 1e-3, "mid", "extracted",
-                         "synthetic record", "synthetic.spice")
+    design = cell.Design("", "", 80, 8, RECORD_DENSITY * 1e-3, RECORD_DENSITY * 1e-3, "mid", "extracted",
+                         "synthetic record", "synthetic.spice", "synthetic_replica.spice")
     identity = np.eye(2)
     cases = []
     for density in densities:
@@ -333,7 +334,7 @@ def test_missing_summary_fails(tmp_path):
     (lambda text: text.replace("[[case]]", "[[cases]]"), "holds no \\[\\[case\\]\\] tables"),
     (lambda text: re.sub(r"density_ma = 0\.225\n", "density_ma = \"0.225\"\n", text), "density_ma of a case at "
      "tt, 3.3 V is '0.225', not a finite number"),
-    (lambda text: re.sub(r"density_ma = 0\.15\n", "", text), "no density_ma, and the summary no bias_current_ma"),
+    (lambda text: re.sub(r"density_ma = 0\.15\n", "", text), "no density_ma, and the summary gives none"),
     (lambda text: re.sub(r"^record_density_ma = .*\n", "", text, flags=re.M), "neither record_density_ma"),
     (lambda text: text.replace('touchstone = "gain_cell_tt_3v30_0p15ma.s2p"', "touchstone = 3"), "names no "
      "touchstone file"),
@@ -436,6 +437,40 @@ def test_both_netlists_give_a_cascode_node(design):
 def test_missing_extracted_netlist_fails(tmp_path):
     with pytest.raises(CellError, match=r"absent\.spice: no such netlist \(make build/extracted/gain_cell\.spice"):
         cell.load_design(RECORD, NETLISTS, "extracted", tmp_path / "absent.spice")
+
+
+# The extracted set runs the extracted cell on the extracted replica.
+def test_extracted_design_takes_the_extracted_replica(design):
+    if not EXTRACTED_REPLICA.is_file():
+        pytest.fail(f"{EXTRACTED_REPLICA} is missing; run make build/extracted/replica_bias.spice")
+    assert design.replica_bias == EXTRACTED_REPLICA.read_text()
+    assert design.replica_source == str(EXTRACTED_REPLICA)
+    assert design.replica_fingers == 8
+    assert cell.load_design(RECORD, NETLISTS).replica_bias == (NETLISTS / "replica_bias.spice").read_text()
+
+
+def test_committed_extracted_summary_names_the_replica():
+    data = cell.read_summary(CASES)
+    assert (data["replica_netlist"], data["replica_fingers"]) == ("build/extracted/replica_bias.spice", 8)
+    header = (CASES / cell.SUMMARY).read_text().splitlines()[0]
+    assert "build/extracted/gain_cell.spice and build/extracted/replica_bias.spice" in header
+
+
+def test_missing_extracted_replica_fails(tmp_path, capsys):
+    with pytest.raises(CellError, match=r"absent\.spice: no such netlist \(make build/extracted/replica_bias\.spice"):
+        cell.load_design(RECORD, NETLISTS, "extracted", EXTRACTED, tmp_path / "absent.spice")
+    assert cli.main(["cell", "--extract", "--netlist", "extracted", "--extracted-netlist", str(EXTRACTED),
+                     "--extracted-replica-netlist", str(tmp_path / "absent.spice"), "--cases", str(tmp_path / "set"),
+                     "--work", str(tmp_path / "work")]) == 2
+    assert "no such netlist (make build/extracted/replica_bias.spice" in capsys.readouterr().err
+    assert not (tmp_path / "set").exists()
+
+
+def test_replica_netlist_of_another_cell_fails(tmp_path):
+    path = tmp_path / "replica_bias.spice"
+    path.write_text(EXTRACTED.read_text())
+    with pytest.raises(CellError, match=r"replica_bias\.spice: holds no \.subckt replica_bias VG2 VG1 VSS"):
+        cell.load_design(RECORD, NETLISTS, "extracted", EXTRACTED, path)
 
 
 # WORKERS

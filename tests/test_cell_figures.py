@@ -56,8 +56,8 @@ def test_netlist_without_wiring_fails():
 def write_set(folder: Path, least_siemens: dict[float, tuple[float, float]]) -> Path:
     """A set with one case per density, whose Re Y22 rises over the sweep from 1 mS except for a dip
     to the given value at the given frequency (GHz)."""
-    design = cell.Design("", "", 80, DENSITY_MA * 1e-3, DENSITY_MA * 1e-3, "mid", "extracted", "synthetic record",
-                         "synthetic.spice")
+    design = cell.Design("", "", 80, 8, DENSITY_MA * 1e-3, DENSITY_MA * 1e-3, "mid", "extracted", "synthetic record",
+                         "synthetic.spice", "synthetic_replica.spice")
     frequency = cell.grid()
     identity = np.eye(2)
     cases = []

@@ -17,6 +17,7 @@ RECORD = ROOT / "sizing" / "twa.record.toml"
 FIRST_CUT = ROOT / "tests" / "cases" / "record_line_110.toml"   # the line coil of 110 um outer
 SPIRAL = "line_spiral"
 GAIN_CELL = "gain_cell"
+REPLICA = "replica_bias"
 
 METAL1 = layout_check.METAL1.drawing
 VIA1 = layout_check.METAL1.via_above
@@ -53,6 +54,11 @@ def spiral():
 @pytest.fixture
 def gain_cell():
     return built(GAIN_CELL)
+
+
+@pytest.fixture
+def replica():
+    return built(REPLICA)
 
 
 def edited(source: Path, work: Path, change) -> Path:
@@ -887,8 +893,131 @@ def test_gain_cell_without_a_record_table_fails(gain_cell, sizing):
         layout_check.check(gain_cell, changed, GAIN_CELL)
 
 
+# REPLICA BIAS
+# The replica's fingers are the cell's in width and length, in the counts of
+# [cell.replica].
+REPLICA_PARTS = {"common_source": "sg13_lv_nmos", "cascode": "sg13_hv_nmos"}
+
+
+def test_built_replica_passes(replica, sizing):
+    counts = sizing["cell"]["replica"]
+    result = layout_check.check(replica, sizing, REPLICA)
+    assert result.failures == []
+    assert (f"around {counts['common_source_fingers']} gates of cell.replica.common_source, "
+            f"{counts['cascode_fingers']} gates of cell.replica.cascode, diffusion 0.500 um wide (bound 0.300)") \
+        in result.summary
+    assert "Metal1 band 2.000 um wide (bound 0.250) and closed, joined in metal to the VSS label" in result.summary
+
+
+def test_main_passes_the_replica(replica, capsys):
+    assert layout_check.main([str(replica), "--record", str(RECORD)]) == 0
+    assert capsys.readouterr().out.startswith(f"{REPLICA}: one ptap guard ring")
+
+
+def test_removed_replica_ring_fails(replica, sizing, tmp_path):
+    failures = failures_of(edited(replica, tmp_path, ring_removed(replica)), sizing)
+    assert failures == [f"{REPLICA}: {NO_RING}: no ptap diffusion (Activ 1/0 in pSD 14/0, outside NWell)"]
+
+
+@pytest.mark.parametrize("side", SIDES)
+def test_replica_side_without_contacts_fails(replica, sizing, tmp_path, side):
+    bottom, top, left, right = band(cell_box(replica).enlarged(0.1, 0.1), 0.7)
+    strip = {"bottom": bottom, "top": top, "left": left, "right": right}[side]
+    failures = failures_of(edited(replica, tmp_path, erase_inside(layout_check.CONT, strip)), sizing)
+    assert failures == [f"{REPLICA}: the guard ring has no contacts on its {side} side"]
+
+
+def test_second_replica_ring_fails(replica, sizing, tmp_path):
+    boxes = band(cell_box(replica).enlarged(2.5, 2.5), 0.5)
+    path = edited(replica, tmp_path, both(add(layout_check.ACTIV, *boxes), add(layout_check.PSD, *boxes)))
+    assert has(failures_of(path, sizing), "2 ptap rings around the devices, the record gives one for each replica bias")
+
+
+def test_replica_device_outside_its_ring_fails(replica, sizing, tmp_path):
+    outline = cell_box(replica)
+    path = edited(replica, tmp_path, add(layout_check.ACTIV, db.DBox(outline.left - 3, 8, outline.left - 1, 10)))
+    assert failures_of(path, sizing) == [f"{REPLICA}: {NO_RING}: no ptap loop encloses every transistor and "
+                                         "resistor (Activ and GatPoly)"]
+
+
+@pytest.mark.parametrize("side", ["bottom", "left"])
+@pytest.mark.parametrize("width, passes", [(0.300, True), (0.299, False)])
+def test_replica_ring_diffusion_limit(replica, sizing, tmp_path, side, width, passes):
+    path = edited(replica, tmp_path, narrowed(replica, layout_check.ACTIV, side, DIFFUSION_UM, width))
+    result = layout_check.check(path, sizing, REPLICA)
+    if passes:
+        assert result.failures == []
+        assert f"diffusion {width:.3f} um wide (bound 0.300)" in result.summary
+    else:
+        assert len(result.failures) == 1, result.failures
+        assert f"the guard ring's diffusion is {width:.3f} um wide near" in result.failures[0]
+
+
+def test_missing_vss_label_on_the_replica_fails(replica, sizing, tmp_path):
+    def change(layout, cell):
+        cell.shapes(layout.layer(*layout_check.METAL1.text)).clear()
+
+    failures = failures_of(edited(replica, tmp_path, change), sizing)
+    assert failures == [f"{REPLICA}: no VSS label on any metal, Metal1 to TopMetal2"]
+
+
+@pytest.mark.parametrize("part", REPLICA_PARTS)
+@pytest.mark.parametrize("change", [-1, 1])
+def test_replica_finger_count_against_the_record(replica, sizing, part, change):
+    drawn = sizing["cell"]["replica"][f"{part}_fingers"]
+    changed = with_fields(sizing, "cell.replica", **{f"{part}_fingers": drawn + change})
+    assert failures_of(replica, changed) == [
+        f"{REPLICA}: {drawn} gates of the record's cell.replica.{part} ({REPLICA_PARTS[part]}) inside the guard "
+        f"ring, the record gives {drawn + change}"]
+
+
+# The cell's finger moved by the step against the drawn replica
+@pytest.mark.parametrize("part", REPLICA_PARTS)
+@pytest.mark.parametrize("field", ["width_um", "length_um"])
+@pytest.mark.parametrize("sign", [1, -1])
+@pytest.mark.parametrize("step, passes", [(0.004, True), (0.005, False)])
+def test_replica_device_size_limit(replica, sizing, part, field, sign, step, passes):
+    table = sizing["cell"][part]
+    fingers = table["fingers"] if field == "width_um" else 1
+    changed = with_fields(sizing, f"cell.{part}", **{field: table[field] + sign * step * fingers})
+    failures = failures_of(replica, changed)
+    if passes:
+        assert failures == []
+    else:
+        assert len(failures) == 1, failures
+        assert f"of the record's cell.replica.{part} ({REPLICA_PARTS[part]}) are off the record's" in failures[0]
+
+
+@pytest.mark.parametrize("field, value", [
+    ("common_source_fingers", "eight"),
+    ("common_source_fingers", 0),
+    ("cascode_fingers", 8.0),
+    ("cascode_fingers", True),
+    ("cascode_fingers", None),
+])
+def test_garbled_replica_table_fails(replica, sizing, field, value):
+    changed = with_fields(sizing, "cell.replica", **{field: value})
+    if value is None:
+        del changed["cell"]["replica"][field]
+    with pytest.raises(layout_check.LayoutCheckError, match=rf"cell\.replica\.{field} is .*, not a whole number"):
+        layout_check.check(replica, changed, REPLICA)
+
+
+def test_record_without_a_replica_table_fails(replica, sizing):
+    changed = copy.deepcopy(sizing)
+    del changed["cell"]["replica"]
+    with pytest.raises(layout_check.LayoutCheckError, match=r"no \[cell\.replica\] table"):
+        layout_check.check(replica, changed, REPLICA)
+
+
+@pytest.mark.parametrize("part, device", [("common_source", "sg13_hv_nmos"), ("cascode", "nokit_nmos")])
+def test_replica_of_another_device_fails(replica, sizing, part, device):
+    with pytest.raises(layout_check.LayoutCheckError, match=f"cell.{part}.device '{device}' is not"):
+        layout_check.check(replica, with_fields(sizing, f"cell.{part}", device=device), REPLICA)
+
+
 # UNREADABLE INPUT
-@pytest.mark.parametrize("cell", [SPIRAL, GAIN_CELL])
+@pytest.mark.parametrize("cell", [SPIRAL, GAIN_CELL, REPLICA])
 def test_missing_gds_fails(sizing, tmp_path, capsys, cell):
     path = tmp_path / f"{cell}.gds"
     with pytest.raises(layout_check.LayoutCheckError, match="no such GDS file"):
@@ -897,7 +1026,7 @@ def test_missing_gds_fails(sizing, tmp_path, capsys, cell):
     assert "no such GDS file" in capsys.readouterr().err
 
 
-@pytest.mark.parametrize("cell", [SPIRAL, GAIN_CELL])
+@pytest.mark.parametrize("cell", [SPIRAL, GAIN_CELL, REPLICA])
 def test_garbled_gds_fails(sizing, tmp_path, capsys, cell):
     path = tmp_path / f"{cell}.gds"
     path.write_bytes(random.Random(7).randbytes(4096))

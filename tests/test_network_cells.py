@@ -103,10 +103,15 @@ def test_worst_of_each_column_is_named(capsys):
     assert code == 0, err
     rows = {" ".join(text.split()[:3]): [float(value) for value in text.split()[3:]]
             for text in table.splitlines() if text[:2] in ("tt", "ss", "ff")}
+    # The rows are rounded, so the named case need only tie with the worst printed value.
     for column, band in enumerate(bands.BANDS):
         pick = min if band.lowest else max
-        worst = pick(rows, key=lambda name: rows[name][column])
-        assert f"# worst {band.text} ({band.limit_text}): {worst}, " in table
+        extreme = pick(row[column] for row in rows.values())
+        tied = [name for name, row in rows.items() if row[column] == extreme]
+        named = re.search(rf"^# worst {re.escape(band.text)} \({re.escape(band.limit_text)}\): (\w+ \S+ V), ",
+                          table, re.M)
+        assert named is not None, band.text
+        assert named.group(1) in tied, (band.text, tied)
 
 
 def test_case_y_is_the_touchstone_file():

@@ -12,6 +12,7 @@ CASES = ROOT / "tests" / "cases"
 RECORD = ROOT / "sizing" / "twa.record.toml"
 FIRST_CUT = CASES / "record_line_110.toml"
 TEMPLATE = ROOT / "xschem" / "gain_cell.sch.in"
+REPLICA_TEMPLATE = ROOT / "xschem" / "replica_bias.sch.in"
 XSCHEM_RC = "/ihp-sg13g2/libs.tech/xschem/xschemrc"
 
 
@@ -65,7 +66,7 @@ def expected_sizes(loaded: dict) -> dict[str, tuple[float, float, str]]:
     cell = loaded["cell"]
     return {
         table["device"]: (table["width_um"], table["length_um"], str(table.get("fingers", "")))
-        for table in cell.values() if isinstance(table, dict)
+        for table in cell.values() if isinstance(table, dict) and "device" in table
     }
 
 
@@ -130,27 +131,42 @@ def test_transistors_are_one_device_per_finger():
             assert microns(sizes["w"]) == pytest.approx(table["width_um"] / table["fingers"]), part
 
 
-# The replica is one finger of each of the cell's transistors, so that every
-# finger of a cell runs at its current.
-def test_replica_is_one_finger_of_each_cell_device():
-    netlist = ROOT / "build" / "netlist" / "replica_bias.spice"
-    if not netlist.exists():
-        pytest.fail("build/netlist/replica_bias.spice is missing; run make netlists")
-    devices = netlist_devices(netlist.read_text())
-    loaded = record.load(RECORD)
+# The replica is fingers of the cell's own size, one device per finger as
+# in the cell, in the counts of the record's [cell.replica] table.
+def replica_devices(netlist: str, loaded: dict) -> None:
+    devices = netlist_devices(netlist)
     assert sorted(devices) == sorted(loaded["cell"][part]["device"] for part in ("common_source", "cascode"))
     for part in ("common_source", "cascode"):
         table = loaded["cell"][part]
-        sizes = devices[table["device"]]
-        assert len(sizes["instances"]) == 1 and sizes["ng"] == 1, part
-        assert sizes["w"] == pytest.approx(table["width_um"] / table["fingers"]), part
-        assert sizes["l"] == {table["length_um"]}, part
+        instances = devices[table["device"]]["instances"]
+        assert len(instances) == loaded["cell"]["replica"][f"{part}_fingers"], part
+        for sizes in instances:
+            assert sizes["ng"] == "1" and sizes["m"] == "1" and sizes["pre_layout"] == "0", sizes
+            assert microns(sizes["w"]) == pytest.approx(table["width_um"] / table["fingers"]), part
+            assert microns(sizes["l"]) == pytest.approx(table["length_um"]), part
 
-    # drain, gate, source, bulk: the cascode diode on VG2 stands on the common-source diode on VG1
-    pins = {fields[5]: fields[1:5] for fields in map(str.split, netlist.read_text().splitlines())
+    # drain, gate, source, bulk: the cascode diodes on VG2 stand on the common-source diodes on VG1
+    pins = {tuple(fields[1:5]) + (fields[5],) for fields in map(str.split, netlist.splitlines())
             if fields and fields[0].upper().startswith("X")}
-    assert pins["sg13_hv_nmos"] == ["VG2", "VG2", "VG1", "VSS"]
-    assert pins["sg13_lv_nmos"] == ["VG1", "VG1", "VSS", "VSS"]
+    assert pins == {("VG2", "VG2", "VG1", "VSS", "sg13_hv_nmos"), ("VG1", "VG1", "VSS", "VSS", "sg13_lv_nmos")}
+
+
+def test_replica_has_the_record_fingers():
+    netlist = ROOT / "build" / "netlist" / "replica_bias.spice"
+    if not netlist.exists():
+        pytest.fail("build/netlist/replica_bias.spice is missing; run make netlists")
+    replica_devices(netlist.read_text(), record.load(RECORD))
+
+
+@pytest.mark.parametrize("case", ["record_wide_common_source.toml", "record_wide_cascode.toml"])
+def test_replica_schematic_follows_record(case, tmp_path):
+    loaded = record.load(CASES / case)
+    counts = loaded["cell"]["replica"]
+    assert counts["common_source_fingers"] != counts["cascode_fingers"]
+
+    schematic = tmp_path / "replica_bias.sch"
+    views.write(loaded, case, [(str(REPLICA_TEMPLATE), str(schematic))], str(tmp_path / "record.tcl"))
+    replica_devices(xschem_netlist(schematic, tmp_path), loaded)
 
 
 def test_generated_schematic_says_so():
@@ -197,6 +213,17 @@ def test_garbled_record_fails():
         ("outer_um = 110.0", "outer_um = 58.0", "spiral.line: the turns do not fit"),
         ("lead_um = 10.0", "lead_um = 4.49", "spiral.line.lead_um: shorter than"),
         ('shape = "square"', 'shape = "circle"', "spiral.line.shape: must be one of"),
+        ("[cell.replica]\ncommon_source_fingers = 8\ncascode_fingers = 8\n", "",
+         "cell.replica: missing field"),
+        ("common_source_fingers = 8", "common_source_fingers = 8.0",
+         "cell.replica.common_source_fingers: must be a whole number"),
+        ("common_source_fingers = 8", "common_source_fingers = 7",
+         "cell.replica.common_source_fingers: 7 is below the 8 fingers"),
+        ("cascode_fingers = 8", "cascode_fingers = 7", "cell.replica.cascode_fingers: 7 is below the 8 fingers"),
+        ("cascode_fingers = 8", "cascode_fingers = 10",
+         "cell.replica: 8 common-source and 10 cascode fingers are not in the cell's ratio of 80 to 80"),
+        ("common_source_fingers = 8", "common_source_fingers = 10",
+         "cell.replica: 10 common-source and 8 cascode fingers are not in the cell's ratio of 80 to 80"),
     ],
 )
 def test_bad_record_fails(tmp_path, old, new, message):
@@ -208,6 +235,33 @@ def test_limits_hold_at_their_edge(tmp_path):
     record.load(mutate(tmp_path, "space_um = 2.5", "space_um = 2.0"))
     record.load(mutate(tmp_path, "outer_um = 110.0", "outer_um = 58.01"))
     record.load(mutate(tmp_path, "lead_um = 10.0", "lead_um = 4.5"))
+    record.load(mutate(tmp_path, "common_source_fingers = 8\ncascode_fingers = 8",
+                       "common_source_fingers = 9\ncascode_fingers = 9"))
+
+
+# The cell's ratio in both orders
+@pytest.mark.parametrize("cell_fingers, replica_fingers, passes", [
+    ((72, 24), (24, 8), True),
+    ((24, 72), (8, 24), True),
+    ((72, 24), (8, 24), False),
+    ((24, 72), (24, 8), False),
+])
+def test_replica_finger_ratio(tmp_path, cell_fingers, replica_fingers, passes):
+    text = FIRST_CUT.read_text()
+    text = text.replace("fingers = 80\n\n[cell.cascode]", f"fingers = {cell_fingers[0]}\n\n[cell.cascode]", 1)
+    text = text.replace("fingers = 80\n\n[cell.gate_resistor]", f"fingers = {cell_fingers[1]}\n\n[cell.gate_resistor]", 1)
+    text = text.replace("common_source_fingers = 8\ncascode_fingers = 8",
+                        f"common_source_fingers = {replica_fingers[0]}\ncascode_fingers = {replica_fingers[1]}", 1)
+    assert f"fingers = {cell_fingers[0]}\n\n[cell.cascode]" in text
+    assert f"fingers = {cell_fingers[1]}\n\n[cell.gate_resistor]" in text
+    assert f"cascode_fingers = {replica_fingers[1]}" in text
+    path = tmp_path / "record.toml"
+    path.write_text(text)
+    if passes:
+        assert record.load(path)["cell"]["replica"]["cascode_fingers"] == replica_fingers[1]
+    else:
+        with pytest.raises(record.RecordError, match="are not in the cell's ratio"):
+            record.load(path)
 
 
 def test_command_line_reports_bad_record(tmp_path, capsys):

@@ -31,7 +31,8 @@ def main() -> None:
     if not density_test.EXTRACTED.is_file():
         raise SystemExit(f"{density_test.EXTRACTED} is missing; run make build/extracted/gain_cell.spice")
     work = Path(tempfile.mkdtemp(prefix="cell_density_figures_"))
-    extracted = cell.load_design(density_test.RECORD, density_test.NETLISTS, "extracted", density_test.EXTRACTED)
+    extracted = cell.load_design(density_test.RECORD, density_test.NETLISTS, "extracted", density_test.EXTRACTED,
+                                 density_test.EXTRACTED_REPLICA)
     schematic = cell.load_design(density_test.RECORD, density_test.NETLISTS)
 
     # One run at a time, so that the times are those of a run alone

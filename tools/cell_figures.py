@@ -21,6 +21,7 @@ import test_cell_views as views_test  # noqa: E402
 KIT = cell.default_kit()
 SCHEMATIC = ROOT / "build" / "netlist" / "gain_cell.spice"
 EXTRACTED = ROOT / "build" / "extracted" / "gain_cell.spice"
+EXTRACTED_REPLICA = ROOT / "build" / "extracted" / "replica_bias.spice"
 CELL_SP = ROOT / "benches" / "cell_sp.sp"
 CELL_VIEWS = ROOT / "benches" / "cell_views.sp"
 CORNERS = ("tt", "ss", "ff")
@@ -255,7 +256,7 @@ def set_figures() -> None:
 
 def held_vg2_figures(work: Path) -> None:
     """Re Y22 at 7 GHz of the extracted cell on the replica, with VG2 free and with VG2 held by 1 F."""
-    design = cell.load_design(cell_test.RECORD, cell_test.NETLISTS, "extracted", EXTRACTED)
+    design = cell.load_design(cell_test.RECORD, cell_test.NETLISTS, "extracted", EXTRACTED, EXTRACTED_REPLICA)
     held = design.gain_cell.replace("\n.ends", "\nCheld VG2 0 1\n.ends")
     if held == design.gain_cell:
         raise SystemExit("the extracted gain cell has no .ends")

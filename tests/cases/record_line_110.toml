@@ -26,6 +26,10 @@ device = "cap_cmim"
 width_um = 40.0
 length_um = 40.0
 
+[cell.replica]
+common_source_fingers = 8
+cascode_fingers = 8
+
 [spiral.line]
 shape = "square"
 turns = 3

@@ -1,0 +1,261 @@
+if {![info exists ::env(LL_RECORD)]} {
+    puts stderr "replica_bias.tcl: set LL_RECORD to the sizing record's Tcl (build/record/twa_record.tcl)"
+    quit -noprompt
+}
+source $::env(LL_RECORD)
+
+proc rec {key} {
+    global record
+    if {![info exists record($key)]} {
+        puts stderr "replica_bias.tcl: the sizing record has no $key"
+        quit -noprompt
+    }
+    return $record($key)
+}
+
+# The replica's fingers have the cell's width and length.
+set cs_dev  [rec cell.common_source.device]
+set cs_l    [rec cell.common_source.length_um]
+set cs_wf   [expr {[rec cell.common_source.width_um] / [rec cell.common_source.fingers]}]
+set cs_nf   [rec cell.replica.common_source_fingers]
+set cc_dev  [rec cell.cascode.device]
+set cc_l    [rec cell.cascode.length_um]
+set cc_wf   [expr {[rec cell.cascode.width_um] / [rec cell.cascode.fingers]}]
+set cc_nf   [rec cell.replica.cascode_fingers]
+
+foreach {dev want} [list $cs_dev sg13_lv_nmos $cc_dev sg13_hv_nmos] {
+    if {$dev ne $want} {
+        puts stderr "replica_bias.tcl: this layout draws $want, the record asks for $dev"
+        quit -noprompt
+    }
+}
+if {$cs_nf % 2 || $cc_nf % 2} {
+    puts stderr "replica_bias.tcl: finger counts must be even (the outer strips of both rows are alike)"
+    quit -noprompt
+}
+
+# HELPERS
+
+# Round to the 5 nm grid.
+proc g {v} { return [expr {round($v * 200.0) / 200.0}] }
+
+proc R {layer x1 y1 x2 y2} {
+    box [g $x1]um [g $y1]um [g $x2]um [g $y2]um
+    paint $layer
+}
+
+proc child_of {inst} {
+    select cell $inst
+    return [lindex [lindex [lindex [what -list] 2] 0] 1]
+}
+
+# Bounding boxes of some layers of an instance, in the parent's microns,
+# keyed by layer, plus "bbox".  The instance must be unrotated.
+proc measure {top inst layers} {
+    select cell $inst
+    set pb [box values]
+    set child [child_of $inst]
+    load $child
+    select top cell
+    set cb [box values]
+    set dx [expr {[lindex $pb 0] - [lindex $cb 0]}]
+    set dy [expr {[lindex $pb 1] - [lindex $cb 1]}]
+    set out [dict create bbox $pb]
+    foreach l $layers {
+        select clear
+        select top cell
+        select area $l
+        set b [select bbox]
+        dict set out $l [list [expr {[lindex $b 0] + $dx}] [expr {[lindex $b 1] + $dy}] \
+                              [expr {[lindex $b 2] + $dx}] [expr {[lindex $b 3] + $dy}]]
+    }
+    select clear
+    load $top
+    return $out
+}
+
+proc place {inst x y} {
+    select cell $inst
+    move to [g $x]um [g $y]um
+    select clear
+}
+
+proc pin {name layer x1 y1 x2 y2} {
+    box [g $x1]um [g $y1]um [g $x2]um [g $y2]um
+    label $name c $layer
+    select area label
+    port make
+    select clear
+}
+
+proc W {b} { return [expr {[lindex $b 2] - [lindex $b 0]}] }
+
+# DEVICES
+
+set top replica_bias
+load $top
+units microns
+snap internal
+box 0 0 0 0
+
+# The generator's drain strips are the even ones. In the common-source row
+# they are VSS and carry Via1 and Metal2 for the VSS plane; in the cascode row
+# they are VG2. The odd strips of both rows are VG1.
+# Common-source: gate contacts at the bottom only.
+magic::gencell sg13g2::sg13_lv_nmos xm1 w $cs_wf l $cs_l nf $cs_nf m 1 \
+    topc 0 botc 1 conn_gates 1 guard 0 full_metal 1 \
+    viasrc 0 viadrn 100 viagate 0 doports 0
+# Cascode: gate contacts at the top only.
+box 0 0 0 0
+magic::gencell sg13g2::sg13_hv_nmos xm2 w $cc_wf l $cc_l nf $cc_nf m 1 \
+    topc 1 botc 0 conn_gates 1 guard 0 full_metal 1 \
+    viasrc 0 viadrn 0 viagate 0 doports 0
+
+# Stable names for the generated cells.
+foreach {inst name} {xm1 replica_bias_cs xm2 replica_bias_cc} {
+    set old [child_of $inst]
+    if {$old ne $name} { cellname rename $old $name }
+}
+select clear
+
+# FLOOR PLAN
+
+set ringw  2.0     ;# ring metal band (Metal1..Metal3)
+set psdw   0.50    ;# ring diffusion
+set margin 1.0     ;# ring inner edge to devices
+
+set m1 [measure $top xm1 {nmos ndiffc polycont}]
+set m2 [measure $top xm2 {hvnmos hvndiffc polycont}]
+set cs_bb [dict get $m1 bbox]
+set cc_bb [dict get $m2 bbox]
+
+# The wider row starts at the ring's inner edge plus margin, the other is centred on it.
+set x_in [expr {$ringw + $margin}]
+set wide [expr {max([W $cs_bb], [W $cc_bb])}]
+set cx [expr {$x_in + $wide / 2.0}]
+set cs_x0 [expr {$cx - [W $cs_bb] / 2.0}]
+set cc_x0 [expr {$cx - [W $cc_bb] / 2.0}]
+
+# Common-source row: its bounding box starts at the ring's inner edge plus margin.
+set cs_y0 $x_in
+place xm1 $cs_x0 $cs_y0
+set m1 [measure $top xm1 {nmos ndiffc polycont}]
+
+# Cascode row: its diffusion 2.0 um above the common-source diffusion.
+set cs_diff [dict get $m1 nmos]
+set cc_diff0 [dict get $m2 hvnmos]
+set cc_y0 [expr {[lindex $cs_diff 3] + 2.0 - ([lindex $cc_diff0 1] - [lindex $cc_bb 1])}]
+place xm2 $cc_x0 $cc_y0
+set m2 [measure $top xm2 {hvnmos hvndiffc polycont}]
+
+# Geometry of both rows after placement.
+set cs_pc [dict get $m1 polycont]
+set cs_cd [dict get $m1 ndiffc]
+set cc_pc [dict get $m2 polycont]
+set cc_cd [dict get $m2 hvndiffc]
+set cs_pitch [expr {([lindex $cs_cd 2] - [lindex $cs_cd 0] - 0.16) / $cs_nf}]
+set cc_pitch [expr {([lindex $cc_cd 2] - [lindex $cc_cd 0] - 0.16) / $cc_nf}]
+set cs_s0 [expr {[lindex $cs_cd 0] + 0.08}]   ;# centre of strip 0
+set cc_s0 [expr {[lindex $cc_cd 0] + 0.08}]
+set cs_lo [lindex $cs_cd 1] ; set cs_hi [lindex $cs_cd 3]
+set cc_lo [lindex $cc_cd 1] ; set cc_hi [lindex $cc_cd 3]
+set cs_sx0 [expr {$cs_s0 - 0.15}] ; set cs_sx1 [expr {$cs_s0 + $cs_nf * $cs_pitch + 0.15}]
+set cc_sx0 [expr {$cc_s0 - 0.15}] ; set cc_sx1 [expr {$cc_s0 + $cc_nf * $cc_pitch + 0.15}]
+set pc_lo [lindex $cs_pc 1] ; set pc_hi [lindex $cs_pc 3]
+set cc_pc_lo [lindex $cc_pc 1] ; set cc_pc_hi [lindex $cc_pc 3]
+
+# VG1: BUS, COMMON-SOURCE DIODE
+
+set bus_y0 [expr {$cs_hi + 0.40}]
+set bus_y1 [expr {$cc_lo - 0.40}]
+set bus_x0 [expr {min($cs_sx0, $cc_sx0)}]
+set bus_x1 [expr {max($cs_sx1, $cc_sx1)}]
+R metal1 $bus_x0 $bus_y0 $bus_x1 $bus_y1
+R metal2 $bus_x0 $bus_y0 $bus_x1 $bus_y1
+R via1 [expr {$bus_x0 + 0.06}] [expr {$bus_y0 + 0.06}] [expr {$bus_x1 - 0.06}] [expr {$bus_y1 - 0.06}]
+# Common-source drains (odd strips) up into the bus, cascode sources (odd strips) down into it.
+for {set k 1} {$k < $cs_nf} {incr k 2} {
+    set x [expr {$cs_s0 + $k * $cs_pitch}]
+    R metal1 [expr {$x - 0.15}] $cs_hi [expr {$x + 0.15}] $bus_y0
+}
+for {set k 1} {$k < $cc_nf} {incr k 2} {
+    set x [expr {$cc_s0 + $k * $cc_pitch}]
+    R metal1 [expr {$x - 0.15}] $bus_y1 [expr {$x + 0.15}] $cc_lo
+}
+# Gate rail under the common-source row, and the drains down into it.
+R metal1 $cs_sx0 $pc_lo $cs_sx1 $pc_hi
+for {set k 1} {$k < $cs_nf} {incr k 2} {
+    set x [expr {$cs_s0 + $k * $cs_pitch}]
+    R metal1 [expr {$x - 0.15}] $pc_hi [expr {$x + 0.15}] $cs_lo
+}
+
+# VG2: RAIL, CASCODE DIODE
+
+set rail_y1 [expr {$cc_pc_hi + 0.80}]
+R metal1 $cc_sx0 $cc_pc_lo $cc_sx1 $rail_y1
+R metal2 $cc_sx0 $cc_pc_lo $cc_sx1 $rail_y1
+R via1 [expr {$cc_sx0 + 0.06}] [expr {$cc_pc_hi + 0.06}] [expr {$cc_sx1 - 0.06}] [expr {$rail_y1 - 0.06}]
+# Cascode drains (even strips) up into the rail.
+for {set k 0} {$k <= $cc_nf} {incr k 2} {
+    set x [expr {$cc_s0 + $k * $cc_pitch}]
+    R metal1 [expr {$x - 0.15}] $cc_hi [expr {$x + 0.15}] $cc_pc_lo
+}
+
+# RING AND OUTLINE
+
+set X1 [expr {$x_in + $wide + $margin + $ringw}]
+set Y1 [expr {$rail_y1 + $margin + $ringw}]
+set rw $ringw
+
+# Diffusion ring with contacts, on the outer edge.
+R psd 0 0 $X1 $psdw
+R psd 0 [expr {$Y1 - $psdw}] $X1 $Y1
+R psd 0 0 $psdw $Y1
+R psd [expr {$X1 - $psdw}] 0 $X1 $Y1
+set c0 0.07 ; set c1 [expr {$psdw - 0.07}]
+R psc $c0 $c0 [expr {$X1 - $c0}] $c1
+R psc $c0 [expr {$Y1 - $c1}] [expr {$X1 - $c0}] [expr {$Y1 - $c0}]
+R psc $c0 $c1 $c1 [expr {$Y1 - $c1}]
+R psc [expr {$X1 - $c1}] $c1 [expr {$X1 - $c0}] [expr {$Y1 - $c1}]
+
+# Metal1 to Metal3 band, with Via1 and Via2 all round.
+proc band {x0 y0 x1 y1 layers} { foreach l $layers { R $l $x0 $y0 $x1 $y1 } }
+foreach side [list [list 0 0 $X1 $rw] [list 0 [expr {$Y1 - $rw}] $X1 $Y1] \
+                   [list 0 0 $rw $Y1] [list [expr {$X1 - $rw}] 0 $X1 $Y1]] {
+    band {*}$side {metal1 metal2 metal3}
+}
+set vi0 0.60 ; set vi1 [expr {$rw - 0.12}]
+foreach v {via1 via2} {
+    R $v $vi0 $vi0 [expr {$X1 - $vi0}] $vi1
+    R $v $vi0 [expr {$Y1 - $vi1}] [expr {$X1 - $vi0}] [expr {$Y1 - $vi0}]
+    R $v $vi0 $vi1 $vi1 [expr {$Y1 - $vi1}]
+    R $v [expr {$X1 - $vi1}] $vi1 [expr {$X1 - $vi0}] [expr {$Y1 - $vi1}]
+}
+
+# VSS plane (Metal3) from the ring's bottom side over the common-source row,
+# with Via2 on every source strip (even strips).
+set pl_y1 [expr {$cs_hi + 0.10}]
+R metal3 0 0 $X1 $pl_y1
+for {set k 0} {$k <= $cs_nf} {incr k 2} {
+    set x [expr {$cs_s0 + $k * $cs_pitch}]
+    R via2 [expr {$x - 0.10}] [expr {$cs_lo + 0.01}] [expr {$x + 0.10}] [expr {$cs_hi - 0.01}]
+}
+
+# PINS
+
+pin VG2 metal2 $cc_sx0 $cc_pc_hi $cc_sx1 $rail_y1
+pin VG1 metal2 $bus_x0 $bus_y0 $bus_x1 $bus_y1
+pin VSS metal1 0 0 $X1 $rw
+
+# WRITE
+
+select top cell
+puts "replica_bias: width [g $X1] um, height [g $Y1] um"
+puts "replica_bias: common-source $cs_nf fingers of [g $cs_wf] um at pitch [g $cs_pitch] um, gate contacts at the bottom"
+puts "replica_bias: cascode $cc_nf fingers of [g $cc_wf] um at pitch [g $cc_pitch] um, gate contacts at the top"
+select clear
+save $top
+foreach c {replica_bias_cs replica_bias_cc} { load $c ; save $c }
+load $top
+gds write $top
+quit -noprompt
