@@ -2,9 +2,10 @@ Cells
 =====
 
 The amplifier is built from two central cells, the cascode gain cell and the
-TopMetal2 line spiral. Their sizes come from the sizing record
-(``sizing/twa.record.toml``), which writes the gain cell's schematic and the
-Tcl sizes that both Magic scripts read.
+TopMetal2 line spiral, and the gain cells take their bias from a cascoded
+replica. Their sizes come from the sizing record
+(``sizing/twa.record.toml``), which writes the schematics and the Tcl sizes
+that the Magic scripts read.
 
 Gain cell
 ---------
@@ -151,21 +152,23 @@ without the shield. The figures are below.
      - 0.320
      - 0.276
    * - layout of 46d737e, on the replica bias at 3.3 V
-     - 0.997
-     - 0.942
-     - 1.060
+     - 1.004
+     - 0.947
+     - 1.069
 
 The cell bench rows are ``signoff sim signoff/twa.toml cell_sp --corner
 tt,ss,ff`` with the bench of 46d737e, on the layout script of 18580a6, on
 that of 46d737e with the fault's patch, and on that of 46d737e. The last
-row is the extracted set of the tool (``make cells`` at b2a18ff) at the
-record's density. Over all 27 of its cases Re Y22 at 7 GHz lies between
-0.91 and 1.17 mS and stays positive from 0.1 to 20 GHz, where the set
-taken on the old layout (12504e8) had -0.81 to -0.49 mS at 7 GHz.
+row is the extracted set of the tool (``make cells`` at 95ae79a, the cell on
+the extracted replica) at the record's density. Over all 27 of its cases
+Re Y22 at 7 GHz lies between 0.92 and 1.18 mS and stays positive from 0.1
+to 20 GHz, where the set taken on the old layout (12504e8) had -0.81 to
+-0.49 mS at 7 GHz.
 
 The tool's figure is about three times the bench's, because the two hold
-VG2 differently. With VG2 held by 1 F, the tool's bench gives 0.297 mS,
-the cell bench's figure (cell figures script at c18481b). The cell bench drives VG2 from an ideal source. The
+VG2 differently. With VG2 held by 1 F, the tool's bench gives 0.298 mS,
+the cell bench's figure to within 1 uS (cell figures script at 95ae79a).
+The cell bench drives VG2 from an ideal source. The
 tool's set feeds it from the replica bias, so VG2 is held only by the
 cell's 2.4 pF MIM, and the drain's 172 fF to VG2 moves the cascode gate
 with the drain. Through the cascode, that adds a conductance of about
@@ -177,11 +180,12 @@ Bench
 ~~~~~
 
 ``benches/cell_sp.sp`` biases the cell at the record's drain current and
-prints its small-signal figures from 1 to 12 GHz. The replica bias is not drawn
-yet, so the bench finds the gate voltage for 15 mA by bisection in a fixed 40
-steps, holds the cascode gate at 2.0 V, feeds the drain from VDD through
-1 mH and couples the 50 ohm ports through 1 F. These ideal elements are in
-the bench only. The figures are:
+prints its small-signal figures from 1 to 12 GHz. The bench finds the gate
+voltage for 15 mA by bisection in a fixed 40 steps, so that the cell is
+measured at exactly the record's current, holds the cascode gate at 2.0 V,
+feeds the drain from VDD through 1 mH and couples the 50 ohm ports through
+1 F. These ideal elements are in the bench only. The cell on its replica
+bias has a bench of its own (section Replica bias). The figures are:
 
 .. list-table::
    :header-rows: 1
@@ -547,11 +551,11 @@ rows must hold with it added, and K without it.
 Replica bias
 ------------
 
-Both gate biases come from IBIAS through a cascoded replica
-(``xschem/replica_bias.sch``, written from the record). It is one finger of
-the cell's cascode, diode-connected, standing on one finger of its
-common-source device, also diode-connected. IBIAS enters at the top, so the
-top node is VG2 and the middle node is VG1:
+Both gate biases come from IBIAS through a cascoded replica. Fingers of the
+cell's cascode, diode-connected, stand on fingers of its common-source
+device, also diode-connected. Every finger has the cell's width and length,
+and the record's ``[cell.replica]`` table gives the counts. IBIAS enters at
+the top, so the top node is VG2 and the middle node is VG1:
 
 .. list-table::
    :header-rows: 1
@@ -560,22 +564,245 @@ top node is VG2 and the middle node is VG1:
      - size
      - drain, gate, source
    * - sg13_hv_nmos
-     - 5 um, L = 0.45 um, one finger
+     - 8 fingers of 5 um, L = 0.45 um
      - VG2, VG2, VG1
    * - sg13_lv_nmos
-     - 2.5 um, L = 0.13 um, one finger
+     - 8 fingers of 2.5 um, L = 0.13 um
      - VG1, VG1, VSS
+
+.. list-table:: Ports
+   :header-rows: 1
+
+   * - port
+     - function
+   * - VG2
+     - IBIAS in, and the cascode gate bias of every gain cell
+   * - VG1
+     - the common-source gate bias of every gain cell
+   * - VSS
+     - ground and the guard ring
 
 Each cell's common-source gates take VG1 (through the gate line's
 termination) and its cascode gates take VG2. A cell finger then has the
 replica's gate voltage and, because its cascode runs at the replica's
 current density, a cascode node at VG2 - Vgs2 = VG1, the same drain
-voltage as the replica's common-source device. So every finger carries
-IBIAS, and IBIAS is the cell's drain current over its finger count
-(15 mA / 80 = 0.1875 mA), whatever the number of cells. VG2 does not follow
-VDD. It has no source other than IBIAS, so it should fall when IBIAS is
-absent (DR2), and the startup bench that is to show it is pending. The
-replica is not laid out yet.
+voltage as the replica's common-source device. So every cell finger
+carries the current of one replica finger, and IBIAS is the density times
+the replica's common-source fingers (15 mA / 80 x 8 = 1.5 mA), whatever the
+number of cells. The record is refused with fewer than 8 fingers of either
+device, or with a ratio of cascode to common-source fingers other than the
+cell's, because the replica's cascode must run at the cell's density as
+well. VG2 does not follow VDD. It has no source other than IBIAS, so it
+should fall when IBIAS is absent (DR2), and the startup bench that is to
+show it is pending.
+
+The replica has eight fingers of each device, not one, because of
+mismatch. All four cells follow the one replica, so its mismatch moves them
+together. With one finger of each device the cell current had a sigma of
+3.7% at ff and 3.63 V, and four cells at 18.5 mA passed the 80 mA supply
+row in about 8% of parts (Design review, AR3).
+
+The schematic (``xschem/replica_bias.sch``, written from the record) holds
+each transistor as an instance vector of one single-finger device per
+finger with pre_layout = 0, as the gain cell's does, because Magic extracts
+one device per gate stripe.
+
+Replica layout
+~~~~~~~~~~~~~~
+
+``layout/replica_bias.tcl`` draws the replica from the record with the
+kit's generators, as the gain cell's script does. The common-source row
+lies at the bottom with its gate contacts below it, and the cascode row
+above it with its gate contacts at the top:
+
+- A VG1 bus of Metal1 and Metal2 between the rows takes the common-source
+  drains and the cascode sources.
+- The common-source drains also run down in Metal1 to the row's gate rail,
+  and the cascode drains up to the VG2 rail of Metal1 and Metal2, so each
+  row is diode-connected within itself.
+- The common-source sources reach a Metal3 VSS plane through Via2, and the
+  plane joins the ptap guard ring, whose band carries Metal1 to Metal3.
+
+The ports are labelled in metal in the top cell, VG2 and VG1 on the Metal2
+of the rail and the bus, and VSS on the ring's Metal1. The cell is 12.94 by
+16.97 um. In ``signoff run signoff/twa.toml --only drc,lvs,pex,spec -v``
+at 95ae79a, drc has no violation, lvs matches 16 devices and 3 ports, and
+pex finds 14.95 fF and 171 resistors of wiring. The layout check
+(``make layouts``) traces the ring to the VSS label in metal as it does
+the gain cell's, and requires the record's 8 and 8 gates inside it at the
+cell's finger size.
+
+Replica bench
+~~~~~~~~~~~~~
+
+``benches/bias_op.sp`` runs one gain cell on the replica. IBIAS (1.5 mA)
+flows from VDD into VG2, the cell's gate is on VG1, its cascode gate on VG2
+and its drain on VDD. The bench prints the operating point:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - meaning
+   * - ``id_ma``
+     - the gain cell's drain current
+   * - ``vmid_v``
+     - the gain cell's cascode node
+   * - ``vg1_v``, ``vg2_v``
+     - the replica's two nodes
+   * - ``ibias_ma``
+     - IBIAS, the density times the replica's common-source fingers
+
+Four stretch rows take ``id_ma`` and ``vmid_v`` at tt, ss and ff and at
+2.97, 3.3 and 3.63 V, each with one bound, and goals hold the worst case of
+each. The drain current must lie within 5% of the record's 15 mA (14.25 to
+15.75 mA), and the cascode node within the gain cell's own 0.5 to 1.5 V.
+The figures below are ``signoff sim signoff/twa.toml bias_op --corner
+tt,ss,ff --at vdd=2.97,3.3,3.63 --samples 0`` at 95ae79a, on the extracted
+netlists and with ``--schematic``. The schematic's drain current, VG1 and
+VG2 equal those of the schematic set (``make cells`` at 95ae79a), which
+runs the same circuit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - VDD (V)
+     - Id, extracted (mA)
+     - Id, schematic (mA)
+     - cascode node (V)
+     - VG1 (V)
+     - VG2 (V)
+   * - tt
+     - 2.97
+     - 15.071
+     - 15.104
+     - 0.773
+     - 0.749
+     - 1.998
+   * - tt
+     - 3.3
+     - 15.108
+     - 15.142
+     - 0.780
+     - 0.749
+     - 1.998
+   * - tt
+     - 3.63
+     - 15.161
+     - 15.196
+     - 0.787
+     - 0.749
+     - 1.998
+   * - ss
+     - 2.97
+     - 15.047
+     - 15.079
+     - 0.825
+     - 0.805
+     - 2.146
+   * - ss
+     - 3.3
+     - 15.081
+     - 15.112
+     - 0.832
+     - 0.805
+     - 2.146
+   * - ss
+     - 3.63
+     - 15.126
+     - 15.159
+     - 0.840
+     - 0.805
+     - 2.146
+   * - ff
+     - 2.97
+     - 15.095
+     - 15.129
+     - 0.719
+     - 0.692
+     - 1.848
+   * - ff
+     - 3.3
+     - 15.136
+     - 15.172
+     - 0.726
+     - 0.692
+     - 1.848
+   * - ff
+     - 3.63
+     - 15.197
+     - 15.234
+     - 0.733
+     - 0.692
+     - 1.848
+
+The cascode node and the VG columns are the extracted netlists'. The runs
+show the following:
+
+- The drain current lies between 15.05 and 15.20 mA on the extracted
+  netlists, 0.3 to 1.3% above the record's 15 mA, lowest at ss and 2.97 V
+  and highest at ff and 3.63 V. The supply moves it by about 0.1 mA from
+  2.97 to 3.63 V, because the cell's drain follows VDD while the replica's
+  nodes do not.
+- The cascode node lies between 0.719 V (ff, 2.97 V) and 0.840 V (ss,
+  3.63 V). It stays 24 to 41 mV above VG1.
+- The extracted netlists give 0.21 to 0.24% less drain current than the
+  schematic at every corner and supply.
+
+Mismatch of the cell current
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The stretch row ``bias_current_mismatch`` runs the bench in 30 fixed-seed
+mismatch samples at ff and 3.63 V and gives sigma over mean of ``id_ma``.
+It runs at ff and 3.63 V only, where the design review measured the
+single-finger replica and where the cell draws the most current against
+the 80 mA supply row. The row has no bound and records the figure, since
+the record check already refuses a replica of fewer than 8 fingers.
+
+In the signoff run above (95ae79a) the row gives 1.26% on the extracted
+netlists, against the single finger's 3.7%. With the same seeds,
+``signoff sim`` puts the 30 samples between 14.77 and 15.48 mA. The table
+below adds two more draws of
+samples (``--seed 1`` and ``--seed 2``) of ``signoff sim signoff/twa.toml
+bias_op --corner ff --at vdd=3.63 --samples 30`` at 95ae79a, on the
+extracted netlists and with ``--schematic``. The row of one finger is the
+same command with ``--schematic`` on a replica of one finger of each
+device. For it, ``build/netlist/replica_bias.spice`` was cut to ``XM1[0]``
+and ``XM2[0]``, and the replica's common-source fingers in
+``build/record/twa_record.param`` set to 1, so that IBIAS is 0.1875 mA. The
+record check refuses such a replica, so no committed file holds it.
+
+.. list-table:: Sigma over mean of the cell current at ff and 3.63 V, 30 samples
+   :header-rows: 1
+
+   * - replica
+     - netlists
+     - default seeds
+     - seed 1
+     - seed 2
+   * - one finger of each device
+     - schematic
+     - 4.65%
+     - 3.44%
+     - 3.88%
+   * - 8 fingers of each device
+     - schematic
+     - 1.38%
+     - 1.50%
+     - 1.59%
+   * - 8 fingers of each device
+     - extracted
+     - 1.26%
+     - 1.62%
+     - 1.54%
+
+Eight fingers take the sigma from 3.4 to 4.7% down to 1.3 to 1.6%, in line
+with the design review's estimate of about 1.3%. Seed for seed, the
+schematic's sigma falls by a factor of 2.3 to 3.4, around the square root
+of 8 (2.8). The three draws of 30 samples differ by up to 0.36 points at
+8 fingers and 1.2 points at one finger. With one finger the samples of the
+default seeds reach 13.97 to 17.04 mA at 15 mA.
 
 Small-signal values per corner and supply
 -----------------------------------------
@@ -593,38 +820,43 @@ writes two sets of Touchstone files, each with a summary:
    :header-rows: 1
 
    * - set
-     - gain cell netlist
+     - netlists of the gain cell and the replica
      - densities (mA per finger)
      - files
      - used by
    * - schematic
-     - ``build/netlist/gain_cell.spice`` (``make netlists``)
+     - ``build/netlist/gain_cell.spice`` and
+       ``build/netlist/replica_bias.spice`` (``make netlists``)
      - 0.1875
      - ``tests/cases/cell/``
      - the comparison of the tool with ngspice on the pre-layout netlist
    * - extracted
-     - ``build/extracted/gain_cell.spice`` (``signoff extract
-       signoff/twa.toml gain_cell``)
+     - ``build/extracted/gain_cell.spice`` and
+       ``build/extracted/replica_bias.spice`` (``signoff extract
+       signoff/twa.toml gain_cell`` and ``replica_bias``)
      - 0.15, 0.1875, 0.225
      - ``tests/cases/cell_extracted/``
      - the network solve and the sizing search
 
 The schematic set is written by ``leopard-ladder cell --extract`` and the
-extracted set by ``leopard-ladder cell --extract --netlist extracted``. Both
-run the gain cell on the schematic's replica bias, because the replica is
-not laid out yet. The header of each file names the command that wrote it
-and the sizing record, and in the extracted set the gain cell's netlist as
-well. ``make cells`` deletes a set's old files before it writes the new
-ones.
+extracted set by ``leopard-ladder cell --extract --netlist extracted``, which
+runs the extracted gain cell on the extracted replica. The header of each
+file names the command that wrote it and the sizing record, and in the
+extracted set both netlists as well. ``make cells`` deletes a set's old
+files before it writes the new ones.
 
 The density is the drain current per common-source finger. The record's is
 15 mA over 80 fingers, 0.1875 mA, and the extracted set adds 0.8 and 1.2
 times that (0.15 and 0.225 mA), so that the sizing search can move the
-drain current and the finger count apart. IBIAS into the replica is one
-finger's share at the density, and a run is refused when its drain current
-is more than 5% away from the density times the record's 80 fingers.
-The summary of the extracted set gives each case's ``density_ma``, and the
-record's density as ``record_density_ma``.
+drain current and the finger count apart. IBIAS into the replica is the
+density times the replica's 8 common-source fingers (1.5 mA at the record's
+density), and a run is refused when its drain current is more than 5% away
+from the density times the record's 80 fingers. The summary of the
+schematic set gives its one density as ``density_ma``, IBIAS as
+``bias_current_ma`` and the replica's common-source fingers as
+``replica_fingers``. The summary of the extracted set gives each case's
+``density_ma``, the record's density as ``record_density_ma``, the
+replica's fingers and both netlists.
 
 The cascode node is the op voltage at the drain or source of the first
 sg13_hv_nmos in the netlist that sits on a node named mid or mid__*. In
@@ -657,7 +889,7 @@ netlist. Each of Y11, Y21, Y12 and Y22 at 1, 7 and 12 GHz must lie within
 6e-4 of the run's, relative. Under the square law gm goes as the root of
 the current, and the quadratic through the three densities misses that root
 by 1.7e-4 at 0.21 mA, so the bound allows 3.5 times that curvature error.
-``.venv/bin/python tools/cell_density_figures.py`` at 826daa9, which uses
+``.venv/bin/python tools/cell_density_figures.py`` at 95ae79a, which uses
 the test's own functions, printed the following relative differences from
 the run (largest and smallest of the 12 values):
 
@@ -674,25 +906,25 @@ the run (largest and smallest of the 12 values):
      - 0 of 12
    * - the nearest density (0.225 mA)
      - 4.8e-2 (Y21, 12 GHz)
-     - 2.3e-3 (Y22, 7 GHz)
+     - 2.4e-3 (Y22, 7 GHz)
      - 12 of 12
    * - the line through 0.15 and 0.1875 mA
      - 1.0e-2 (Y21, 12 GHz)
      - 4.2e-4 (Y22, 7 GHz)
-     - 9 of 12
+     - 10 of 12
    * - the quadratic at a density 20% low (0.168 mA)
      - 1.5e-1 (Y21, 12 GHz)
-     - 7.1e-3 (Y22, 7 GHz)
+     - 7.3e-3 (Y22, 7 GHz)
      - 12 of 12
    * - the line through 0.1875 and 0.225 mA
-     - 2.1e-3 (Y21, 12 GHz)
-     - 7.9e-5 (Y22, 7 GHz)
+     - 2.2e-3 (Y21, 12 GHz)
+     - 8.0e-5 (Y22, 7 GHz)
      - 3 of 12
 
 The test also requires each of the first three wrong rules in the table to
-miss the bound. The interpolated drain current is 16.6292 mA against
-16.6290 mA from the run. The same script timed one run of the bench alone
-at tt and 3.3 V, which took 1.0 s on the extracted netlist and 0.6 s on
+miss the bound. The interpolated drain current is 16.9060 mA against
+16.9059 mA from the run. The same script timed one run of the bench alone
+at tt and 3.3 V, which took 1.1 s on the extracted netlists and 0.7 s on
 the schematic's. The test runs two extracted cases side by side. One is
 the fourth density, and the other is the record's density, which the test
 holds to the committed file within 0.1% as the schematic set's test does.
@@ -700,22 +932,19 @@ holds to the committed file within 0.1% as the schematic set's test does.
 Extracted set
 ~~~~~~~~~~~~~
 
-``make cells`` at b2a18ff wrote the extracted set from the revised
-layout. At 826daa9, ``leopard-ladder cell --extract --netlist extracted
---extracted-netlist build/extracted/gain_cell.spice --cases DIR``, with
-DIR a folder outside the checkout, wrote files equal byte for byte to the
-committed ones. signoff extract does not write the same netlist twice from
-one layout, because the numbering of some of D's terminal nodes changes
-from run to run. Of four more extractions at 826daa9, one differed from
-that netlist in this way, and the set written from it moved Y by at most
-3.2e-9, relative, and left the summary as it was. The cascode node was
-``mid__a_758_1980t16`` in all five netlists. The extracted set is
-therefore reproduced within the test's 0.1%, but not always byte for
-byte. Over the 27 extracted cases the drain current lies between 1.4%
-below and 0.2% above the density times 80 fingers. At 3.3 V the extracted
-set gives the following (Cgs and abs gm at 1 GHz as in the schematic
-set's table below, from the summary as the cell figures script at
-826daa9 prints it):
+``make cells`` wrote the extracted set on the work that became 95ae79a,
+with the gain cell and the replica both as ``signoff extract`` gives them.
+``make cells`` at 95ae79a, after a fresh extraction of both cells, wrote the
+same summary, and Touchstone files whose Y differs from the committed ones
+by at most 1.6e-10, relative. signoff extract does not write the same
+netlist twice from one layout, because the numbering of some of D's
+terminal nodes changes from run to run, so the extracted set is reproduced
+within the test's 0.1%, but not always byte for byte. The cascode node is
+``mid__a_758_1980t16``, as at 826daa9. Over the 27
+extracted cases the drain current lies between 0.2% and 1.6% above the
+density times 80 fingers. At 3.3 V the extracted set gives the following
+(Cgs and abs gm at 1 GHz as in the schematic set's table below, from the
+summary as the cell figures script at 95ae79a prints it):
 
 .. list-table::
    :header-rows: 1
@@ -732,118 +961,118 @@ set's table below, from the summary as the cell figures script at
      - Re Y22 7 GHz (mS)
    * - tt 3.3
      - 0.15
-     - 11.94
-     - 0.714
+     - 12.11
+     - 0.716
      - 0.747
-     - 422.2
-     - 75.4
-     - 66.4
-     - 4.25
+     - 422.4
+     - 76.0
+     - 66.9
+     - 4.23
      - 0.96
    * - tt 3.3
      - 0.1875
-     - 14.88
-     - 0.747
+     - 15.11
+     - 0.749
      - 0.778
-     - 428.7
-     - 85.1
-     - 76.1
-     - 4.23
+     - 428.9
+     - 85.8
+     - 76.9
+     - 4.21
      - 1.00
    * - tt 3.3
      - 0.225
-     - 17.80
-     - 0.775
+     - 18.10
+     - 0.778
      - 0.806
-     - 434.1
-     - 93.4
-     - 84.6
-     - 4.22
-     - 1.03
+     - 434.2
+     - 94.3
+     - 85.4
+     - 4.19
+     - 1.04
    * - ss 3.3
      - 0.15
-     - 11.92
-     - 0.769
+     - 12.08
+     - 0.771
      - 0.798
-     - 417.9
-     - 74.1
-     - 64.7
-     - 4.29
-     - 0.91
+     - 418.1
+     - 74.6
+     - 65.2
+     - 4.27
+     - 0.92
    * - ss 3.3
      - 0.1875
-     - 14.86
-     - 0.802
+     - 15.08
+     - 0.805
      - 0.831
-     - 423.7
-     - 82.7
-     - 73.5
-     - 4.26
-     - 0.94
+     - 423.9
+     - 83.3
+     - 74.1
+     - 4.24
+     - 0.95
    * - ss 3.3
      - 0.225
-     - 17.78
-     - 0.832
+     - 18.07
+     - 0.835
      - 0.860
-     - 428.4
-     - 90.0
-     - 80.8
-     - 4.24
+     - 428.6
+     - 90.7
+     - 81.5
+     - 4.22
      - 0.97
    * - ff 3.3
      - 0.15
-     - 11.96
-     - 0.657
+     - 12.13
+     - 0.659
      - 0.693
-     - 429.3
-     - 76.6
-     - 67.8
-     - 4.27
-     - 1.01
+     - 429.4
+     - 77.2
+     - 68.4
+     - 4.25
+     - 1.02
    * - ff 3.3
      - 0.1875
-     - 14.90
-     - 0.689
+     - 15.14
+     - 0.692
      - 0.724
      - 435.8
-     - 86.8
-     - 78.1
-     - 4.24
-     - 1.06
+     - 87.5
+     - 78.8
+     - 4.21
+     - 1.07
    * - ff 3.3
      - 0.225
-     - 17.82
-     - 0.717
+     - 18.14
+     - 0.720
      - 0.751
-     - 441.3
-     - 95.6
-     - 87.0
-     - 4.22
-     - 1.10
+     - 441.2
+     - 96.5
+     - 87.9
+     - 4.18
+     - 1.12
 
 The extracted set shows the following:
 
-- At the record's density and at tt and 3.3 V, abs gm at 7 GHz is 76.1 mS,
-  5% below the schematic set's 80.2 mS, and Cgs at 1 GHz is 429 fF against
-  397 fF. ss at 2.97 V is again the lowest abs gm at 7 GHz (73.3 mS).
+- At the record's density and at tt and 3.3 V, abs gm at 7 GHz is 76.9 mS,
+  4% below the schematic set's 80.2 mS, and Cgs at 1 GHz is 429 fF against
+  396 fF. ss at 2.97 V is again the lowest abs gm at 7 GHz (73.9 mS).
 - Re Y22 is positive over the whole sweep in all 27 cases. It is least at
-  0.1 GHz, 0.31 mS at ss, 2.97 V and 0.15 mA, against 0.18 mS for the
-  schematic set at ss and 2.97 V (cell figures script at 826daa9).
+  0.1 GHz, 0.156 mS at ss, 2.97 V and 0.15 mA, against 0.115 mS for the
+  schematic set at ss and 2.97 V (cell figures script at 95ae79a). On the
+  single-finger replica these were 0.31 and 0.18 mS (the same script at
+  826daa9).
 - Re Y22 at 7 GHz is 1.00 mS at tt, 3.3 V and the record's density, and
   the cell bench gives 0.30 mS on the same netlist (see Results). The set
   runs the cell on the replica, while the bench holds VG2 with an ideal
-  source. Held by 1 F on the replica, VG2 gives the bench's 0.297 mS (cell
-  figures script at c18481b), so the difference is the cascode gate's
-  movement, which the section Layout explains.
+  source. Held by 1 F on the replica, VG2 gives 0.298 mS (cell figures
+  script at 95ae79a), so the difference is the cascode gate's movement,
+  which the section Layout explains.
 
 Schematic set
 ~~~~~~~~~~~~~
 
-The schematic set was written at c443401. ``leopard-ladder cell --extract
---cases DIR`` at b6d0b74, with DIR a folder outside the checkout, wrote
-files equal byte for byte to the committed ones and printed the table below
-(Cgs, Cds and Cgd at 1 GHz, with Cgd = -Im Y12 / w and Cgs and Cds the rest
-of Im Y11 and Im Y22):
+``make cells`` at 95ae79a wrote the schematic set equal byte for byte to
+the committed one and printed the table below (Cgs, Cds and Cgd at 1 GHz,
+with Cgd = -Im Y12 / w and Cgs and Cds the rest of Im Y11 and Im Y22):
 
 .. list-table::
    :header-rows: 1
@@ -864,100 +1093,100 @@ of Im Y11 and Im Y22):
      - 0.747
      - 1.993
      - 0.769
-     - 396.4
-     - 180.1
-     - 4.51
-     - 87.3
+     - 395.8
+     - 183.3
+     - 4.40
+     - 87.4
      - 80.0
-     - 3.46
+     - 3.43
    * - tt 3.3
      - 15.14
      - 0.747
      - 1.993
      - 0.776
-     - 396.5
-     - 174.4
-     - 4.38
-     - 87.5
+     - 395.9
+     - 177.4
+     - 4.28
+     - 87.6
      - 80.2
-     - 3.46
+     - 3.43
    * - tt 3.63
      - 15.20
      - 0.747
      - 1.993
      - 0.783
-     - 396.6
-     - 169.2
-     - 4.28
-     - 87.9
-     - 80.5
-     - 3.45
+     - 396.0
+     - 172.0
+     - 4.18
+     - 88.0
+     - 80.6
+     - 3.43
    * - ss 2.97
      - 15.08
      - 0.802
      - 2.142
      - 0.821
-     - 390.6
-     - 187.0
-     - 4.25
-     - 84.8
+     - 390.3
+     - 189.3
+     - 4.17
+     - 84.9
      - 77.0
-     - 3.50
+     - 3.48
    * - ss 3.3
      - 15.11
      - 0.802
      - 2.142
      - 0.828
-     - 390.8
-     - 181.3
-     - 4.13
+     - 390.4
+     - 183.5
+     - 4.05
      - 85.0
      - 77.2
-     - 3.50
+     - 3.48
    * - ss 3.63
      - 15.16
      - 0.802
      - 2.142
-     - 0.836
-     - 390.9
-     - 176.1
-     - 4.03
+     - 0.835
+     - 390.5
+     - 178.1
+     - 3.96
      - 85.3
      - 77.5
-     - 3.50
+     - 3.48
    * - ff 2.97
      - 15.13
      - 0.689
      - 1.844
      - 0.715
-     - 404.3
-     - 173.1
-     - 4.84
-     - 89.1
-     - 82.1
-     - 3.44
+     - 403.4
+     - 177.3
+     - 4.68
+     - 89.2
+     - 82.2
+     - 3.42
    * - ff 3.3
      - 15.17
      - 0.689
      - 1.844
-     - 0.722
-     - 404.4
-     - 167.4
-     - 4.69
-     - 89.4
+     - 0.721
+     - 403.6
+     - 171.4
+     - 4.54
+     - 89.5
      - 82.4
-     - 3.44
+     - 3.41
    * - ff 3.63
      - 15.23
      - 0.689
      - 1.844
      - 0.728
-     - 404.6
-     - 162.2
-     - 4.58
-     - 89.8
+     - 403.7
+     - 166.0
+     - 4.43
+     - 89.9
      - 82.8
-     - 3.44
+     - 3.41
 
 The schematic set shows the following:
 
@@ -967,15 +1196,18 @@ The schematic set shows the following:
   7 GHz is 77.0 mS, 4% below tt at 3.3 V. It is not the worst case for the
   cascode node. The replica raises VG2 to 2.14 V at ss, so the node sits
   highest there (0.82 to 0.84 V), and it is lowest at ff and 2.97 V
-  (0.715 V). The supply moves it by about 7 mV for 0.33 V.
+  (0.714 V). The supply moves it by about 7 mV for 0.33 V.
 - Cgd from Y12 is only 4 to 5 fF, because the cascode screens the drain.
   The common-source device's own Cgd, times the Miller factor, is part of
   Cgs here.
-- Re Y11 is slightly negative below about 0.2 GHz (-2.4 uS at 0.1 GHz, tt
-  and 3.3 V). It turns positive when VG2 is held at AC ground (+0.70 uS
-  at 0.1 GHz), so it comes from the impedance at the cascode gate (the
-  cap_cmim and the replica). Both figures are from the cell figures
-  script at 55dc79b, which runs the case as the cell command does. The
+- Re Y11 is slightly negative from 0.1 to 0.5 GHz at tt and 3.3 V, least
+  at 0.3 GHz (-11.0 uS, with -4.3 uS at 0.1 GHz). It turns positive when
+  VG2 is held at AC ground (+0.70 uS at 0.1 GHz), so it comes from the
+  impedance at the cascode gate (the cap_cmim and the replica). The figures
+  at 0.1 and 0.3 GHz are from the cell figures script at 95ae79a, which
+  runs the case as the cell command does, and the span from the set's file
+  of tt at 3.3 V. On the single-finger replica it was negative below about
+  0.2 GHz only (-2.4 uS at 0.1 GHz, the same script at 55dc79b). The
   network solution takes the full Y and so sees it.
 
 ``tests/test_cell.py`` runs tt at 3.3 V again on the schematic netlist and
@@ -983,16 +1215,16 @@ holds every Y entry to the schematic set's file within 0.1%. It also checks
 the .sp result against .ac with a small-signal source at the same bias, and
 gm and the input capacitance against the hand calculation above with the
 oxide thickness and overlap read from the kit's card. The test prints none of these
-figures, so the cell figures script at 55dc79b prints them with the
-test's own functions: .sp and .ac agree within 4.4e-8 at 1, 7 and 12 GHz,
-against 1% allowed, and the hand figures are 108.0 mS against 87.1 mS and
-433.8 fF against 396.5 fF, both within the test's 30%.
+figures, so the cell figures script at 95ae79a prints them with the
+test's own functions: .sp and .ac agree within 3.4e-8 at 1, 7 and 12 GHz,
+against 1% allowed, and the hand figures are 108.0 mS against 87.2 mS and
+433.8 fF against 395.9 fF, both within the test's 30%.
 
 The gate resistance (DR4) is checked on the schematic netlist with the
 rsil shorted. The kit's card (rfmode = 0) gives the common-source device
 its rint term only, 0.501 ohm over 80 fingers by hand. With the cascode node held at AC ground,
-Re(1/Y11) at 7 GHz is 0.502 ohm. With the cascode in place it is 9.4 ohm
-(both from the same script), because the cascode node lags the gate and
+Re(1/Y11) at 7 GHz is 0.502 ohm. With the cascode in place it is 9.3 ohm
+(both from the same script at 95ae79a), because the cascode node lags the gate and
 the current through the common-source device's Cgd gains a part in phase
 with the gate voltage.
 That share is about 18 times the gate resistance, and no hand figure of it

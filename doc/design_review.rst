@@ -39,14 +39,17 @@ First review
      - The cascode gate bias comes from a cascoded replica fed by IBIAS.
        Cell values are taken per corner and per supply, and ss at 2.97 V
        is the named worst case.
-     - The replica bias has its schematic, and the cell extraction
+     - The replica bias is laid out, and the cell extraction
        (``leopard-ladder cell --extract``) runs the cell on it at tt, ss
        and ff and at 2.97, 3.3 and 3.63 V (see the note on the cells). In
-       that command's run at b6d0b74, whose files equal the committed
-       ones, the cascode node at ss and 2.97 V is at 0.821 V, not 0.32 V,
+       ``make cells`` at 95ae79a, whose schematic set equals the committed one, the
+       cascode node at ss and 2.97 V is at 0.821 V, not 0.32 V,
        and ss at 2.97 V is the worst case for abs gm at 7 GHz (77.0 mS, 4%
        below tt at 3.3 V). The lowest cascode node is at ff and 2.97 V
-       (0.715 V).
+       (0.714 V). On the extracted netlists the replica's bench
+       (``bias_op``) puts the cascode node at 0.825 V at ss and 2.97 V
+       (``signoff sim`` at 95ae79a), and its rows hold it at every corner
+       and supply in each signoff run.
        ``tests/test_cell.py`` re-runs one case against the committed
        files. The sp bench at ss and 2.97 V (the locked rows) is pending.
    * - DR2
@@ -421,10 +424,12 @@ review's, and no command of this project makes them.
        1.3%), the search keeps the supply current at or below 80 mA with
        three sigma of mismatch added, and the supply current is a figure
        of the 30-sample mismatch run.
-     - Step 2, with the replica's layout and bench. Step 8: the 30-sample
-       mismatch row of the supply current. Neither is built yet. The
-       replica's schematic still has one finger of each device, and the
-       replica is on the pending list (cell:bias).
+     - Step 2 is built at 95ae79a, with 8 fingers of each device in the
+       record, the replica's layout and its bench (``bias_op``), whose
+       30-sample mismatch row gives a cell current sigma of 1.26% at ff and
+       3.63 V (``signoff run signoff/twa.toml --only drc,lvs,pex,spec -v``,
+       see the note on the cells). Step 8, the 30-sample mismatch row of the supply current, is
+       not built yet.
    * - AR4
      - medium
      - The search had the drain current and the finger count both free,
@@ -434,16 +439,16 @@ review's, and no command of this project makes them.
      - The cell data are taken at three densities per finger at every
        corner and supply and interpolated in density, and the line coil is
        re-sized with the cell.
-     - Step 1 (this part is built): ``make cells`` at b2a18ff writes the
+     - Step 1 (this part is built): ``make cells`` writes the
        extracted cell's set at 0.15, 0.1875 and 0.225 mA per finger, nine
        cases each, and ``leopard-ladder cell --density`` and
        ``cell.case_data`` interpolate on the quadratic through the three.
        ``tests/test_cell_density.py`` holds the interpolation at 0.21 mA,
        at tt and 3.3 V, to a run there within 6e-4 of each Y entry. The
-       largest difference is 3.27e-4 (Y21 at 12 GHz), against 4.76e-2 for
+       largest difference is 3.26e-4 (Y21 at 12 GHz), against 4.77e-2 for
        the nearest density and 1.01e-2 for the line through the two lower
        densities (``.venv/bin/python tools/cell_density_figures.py`` at
-       fa7ce36). Step 3: the search's scaling check at the pick, Y21 and
+       95ae79a). Step 3: the search's scaling check at the pick, Y21 and
        Y11 at 7 GHz within 5% of a run at the chosen size. Not built yet.
    * - AR5
      - low

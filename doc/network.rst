@@ -266,39 +266,41 @@ Touchstone file that is missing, garbled or does not span the sweep, and
 We solve the case with both sets of cell data, the schematic's
 (``tests/cases/cell``) and the extracted cell's at the record's density
 (``tests/cases/cell_extracted``), each at every corner and supply
-(``.venv/bin/leopard-ladder network FILE --cells DIR`` at fa7ce36). The
-third table is the extracted set of 12504e8, which ``make cells`` took on
-the gain cell's layout before its revision (Cells, section Layout), and
-the fourth is the same case with Cx of 0.073 pF
+(``.venv/bin/leopard-ladder network FILE --cells DIR`` at 95ae79a, with
+both sets taken on the replica of eight fingers). The third table is the
+extracted set of 12504e8, which ``make cells`` took on the gain cell's
+layout before its revision (Cells, section Layout), solved at fa7ce36. The
+fourth is the same case with Cx of 0.073 pF
 (``tests/cases/amplifier_touchstone_cell_cx073.toml``), the first cut's
-0.22 pF less the output capacitance that the extracted cell adds at tt and
-3.3 V (Cds and Cgd at 1 GHz, 326 fF against the schematic's 179 fF).
+0.22 pF less the output capacitance that the extracted cell added at tt and
+3.3 V in the sets of fa7ce36 (Cds and Cgd at 1 GHz, 326 fF against the
+schematic's 179 fF). The sets of 95ae79a give 334 fF and 182 fF.
 
 .. csv-table:: Schematic cell, Cx 0.22 pF
    :header: corner, VDD (V), S21 (dB), S11 (dB), S22 (dB), S12 (dB), K, abs(delta)
 
-   tt, 2.97, 15.981, -10.812, -12.293, -37.921, 6.1125, 0.9360
-   tt, 3.3, 16.032, -10.843, -12.226, -38.145, 6.2466, 0.9360
-   tt, 3.63, 16.054, -10.874, -12.042, -38.365, 6.3977, 0.9360
-   ss, 2.97, 15.633, -11.043, -12.412, -38.691, 6.9277, 0.9358
-   ss, 3.3, 15.686, -11.071, -12.355, -38.902, 7.0703, 0.9358
-   ss, 3.63, 15.711, -11.098, -12.193, -39.107, 7.2280, 0.9358
-   ff, 2.97, 16.194, -10.495, -12.176, -37.149, 5.4671, 0.9363
-   ff, 3.3, 16.244, -10.528, -12.095, -37.388, 5.5956, 0.9362
-   ff, 3.63, 16.261, -10.562, -11.887, -37.625, 5.7428, 0.9362
+   tt, 2.97, 16.008, -10.828, -12.387, -37.952, 6.1177, 0.9357
+   tt, 3.3, 16.059, -10.860, -12.315, -38.175, 6.2516, 0.9357
+   tt, 3.63, 16.081, -10.892, -12.125, -38.395, 6.4025, 0.9357
+   ss, 2.97, 15.655, -11.058, -12.483, -38.720, 6.9358, 0.9356
+   ss, 3.3, 15.707, -11.086, -12.424, -38.930, 7.0782, 0.9356
+   ss, 3.63, 15.732, -11.114, -12.258, -39.135, 7.2357, 0.9356
+   ff, 2.97, 16.229, -10.512, -12.296, -37.182, 5.4693, 0.9358
+   ff, 3.3, 16.278, -10.545, -12.210, -37.420, 5.5976, 0.9358
+   ff, 3.63, 16.295, -10.579, -11.994, -37.657, 5.7446, 0.9358
 
 .. csv-table:: Extracted cell, Cx 0.22 pF
    :header: corner, VDD (V), S21 (dB), S11 (dB), S22 (dB), S12 (dB), K, abs(delta)
 
-   tt, 2.97, 13.216, -9.706, -7.512, -32.715, 3.8650, 0.9372
-   tt, 3.3, 13.299, -9.688, -7.559, -32.782, 3.8840, 0.9372
-   tt, 3.63, 13.360, -9.672, -7.621, -32.857, 3.9138, 0.9372
-   ss, 2.97, 12.974, -9.904, -7.444, -33.382, 4.2825, 0.9369
-   ss, 3.3, 13.055, -9.887, -7.485, -33.444, 4.3010, 0.9369
-   ss, 3.63, 13.117, -9.873, -7.538, -33.511, 4.3307, 0.9369
-   ff, 2.97, 13.331, -9.487, -7.613, -32.016, 3.5225, 0.9375
-   ff, 3.3, 13.412, -9.465, -7.665, -32.086, 3.5408, 0.9375
-   ff, 3.63, 13.471, -9.448, -7.737, -32.169, 3.5710, 0.9375
+   tt, 2.97, 13.300, -9.689, -7.480, -32.760, 3.8425, 0.9365
+   tt, 3.3, 13.383, -9.670, -7.526, -32.826, 3.8614, 0.9365
+   tt, 3.63, 13.445, -9.654, -7.590, -32.903, 3.8916, 0.9365
+   ss, 2.97, 13.048, -9.891, -7.418, -33.423, 4.2615, 0.9364
+   ss, 3.3, 13.130, -9.875, -7.459, -33.486, 4.2802, 0.9364
+   ss, 3.63, 13.192, -9.861, -7.513, -33.553, 4.3100, 0.9364
+   ff, 2.97, 13.420, -9.466, -7.573, -32.065, 3.5002, 0.9366
+   ff, 3.3, 13.503, -9.445, -7.624, -32.135, 3.5183, 0.9366
+   ff, 3.63, 13.562, -9.427, -7.698, -32.218, 3.5486, 0.9366
 
 .. csv-table:: Extracted cell of the layout before the revision, Cx 0.22 pF
    :header: corner, VDD (V), S21 (dB), S11 (dB), S22 (dB), S12 (dB), K, abs(delta)
@@ -316,15 +318,15 @@ the fourth is the same case with Cx of 0.073 pF
 .. csv-table:: Extracted cell, Cx 0.073 pF
    :header: corner, VDD (V), S21 (dB), S11 (dB), S22 (dB), S12 (dB), K, abs(delta)
 
-   tt, 2.97, 14.451, -9.002, -11.631, -31.541, 3.4119, 0.9373
-   tt, 3.3, 14.501, -9.005, -11.587, -31.616, 3.4314, 0.9373
-   tt, 3.63, 14.525, -9.013, -11.446, -31.705, 3.4623, 0.9373
-   ss, 2.97, 14.247, -9.267, -11.719, -32.128, 3.7488, 0.9370
-   ss, 3.3, 14.297, -9.270, -11.787, -32.197, 3.7680, 0.9370
-   ss, 3.63, 14.322, -9.279, -11.662, -32.277, 3.7989, 0.9370
-   ff, 2.97, 14.513, -8.714, -11.438, -30.933, 3.1403, 0.9376
-   ff, 3.3, 14.563, -8.716, -11.386, -31.014, 3.1598, 0.9376
-   ff, 3.63, 14.584, -8.725, -11.229, -31.113, 3.1917, 0.9376
+   tt, 2.97, 14.544, -8.983, -11.629, -31.586, 3.3925, 0.9366
+   tt, 3.3, 14.596, -8.986, -11.734, -31.662, 3.4121, 0.9366
+   tt, 3.63, 14.620, -8.995, -11.589, -31.751, 3.4431, 0.9366
+   ss, 2.97, 14.329, -9.253, -11.648, -32.170, 3.7309, 0.9365
+   ss, 3.3, 14.380, -9.257, -11.906, -32.239, 3.7501, 0.9365
+   ss, 3.63, 14.405, -9.265, -11.777, -32.321, 3.7812, 0.9365
+   ff, 2.97, 14.615, -8.692, -11.621, -30.980, 3.1209, 0.9367
+   ff, 3.3, 14.666, -8.694, -11.568, -31.063, 3.1402, 0.9367
+   ff, 3.63, 14.687, -8.702, -11.405, -31.162, 3.1722, 0.9367
 
 The tables show the following:
 
@@ -334,18 +336,18 @@ The tables show the following:
   (``test_row_at_tt_and_3v3_is_the_plain_network``).
 - The cell of the old layout held K to 1.54 near 12.4 GHz and S12 to
   -29.9 dB, past the stretch limit, because its output conductance was
-  negative at 7 GHz (Cells, section Layout). The revised cell gives K of 3.52 at least and
-  S12 of -32.0 dB at most, with the same Cx.
+  negative at 7 GHz (Cells, section Layout). The revised cell gives K of 3.50 at least and
+  S12 of -32.1 dB at most, with the same Cx.
 - With Cx unchanged, the revised cell's extra output capacitance makes the
   drain line slower and lower in impedance than the gate line, so S21
-  falls to 12.97 dB at ss and 2.97 V and S22 rises to -7.44 dB. Taking the
-  added capacitance out of Cx restores S22 to -11.2 dB and S21 to
-  14.25 dB, and leaves K at 3.14 or more and S12 at -30.9 dB.
+  falls to 13.05 dB at ss and 2.97 V and S22 rises to -7.42 dB. Taking the
+  added capacitance out of Cx restores S22 to -11.4 dB and S21 to
+  14.33 dB, and leaves K at 3.12 or more and S12 at -31.0 dB.
 - The extracted cell's S21 stays 1.4 dB below the schematic's at the same
-  drain capacitance (14.25 against 15.67 dB at ss and 2.97 V, the
+  drain capacitance (14.33 against 15.69 dB at ss and 2.97 V, the
   schematic's cell in the case with Cx of 0.073 pF). Its abs Y21 at
-  7 GHz is 5% lower (76.1 against 80.2 mS at tt and 3.3 V,
-  ``leopard-ladder cell`` on each set at fa7ce36), and its gate line loses
+  7 GHz is 4% lower (76.9 against 80.2 mS at tt and 3.3 V,
+  ``leopard-ladder cell`` on each set at 95ae79a), and its gate line loses
   more per section (Cells, section Results). The sizing search takes its Cx and its line coil from the
   extracted set.
 - The worst corner is ss at 2.97 V for S21 in every table, and ff at

@@ -1,12 +1,12 @@
 # leopard-ladder
 
-leopard-ladder sizes CMOS traveling wave (distributed) power amplifiers from closed-form line equations, and proves the method on a four-stage cascode amplifier in ihp-sg13g2, a 1 to 8 GHz transmit driver. This first release holds the two central cells of the amplifier, drawn, extracted and signed off, and the first sizing record that both of their views follow.
+leopard-ladder sizes CMOS traveling wave (distributed) power amplifiers from closed-form line equations, and proves the method on a four-stage cascode amplifier in ihp-sg13g2, a 1 to 8 GHz transmit driver. This first release holds the two central cells of the amplifier and the replica bias of its gain cells, drawn, extracted and signed off, and the first sizing record that all of their views follow.
 
 | cell | what it is | views |
 |---|---|---|
 | `gain_cell` | one cascode stage: sg13_lv_nmos common source, sg13_hv_nmos cascode with a VG2 shield between its drain and source strips, rsil gate resistor, cap_cmim on the cascode gate, ptap guard ring | xschem schematic (generated from the record), Magic script |
 | `line_spiral` | one TopMetal2 line spiral of about 1.1 nH with a patterned Metal1 ground shield | Magic script, lumped model in `models/spiral.lib`, own extracted netlist |
-| `replica_bias` | cascoded replica bias: one finger of each of the gain cell's transistors, both diode-connected, with IBIAS into the cascode gate node | xschem schematic (generated from the record); not laid out yet |
+| `replica_bias` | cascoded replica bias: 8 fingers of each of the gain cell's transistors at the cell's finger size, both diode-connected, with IBIAS into the cascode gate node, inside its own ptap guard ring | xschem schematic (generated from the record), Magic script |
 
 The sizing tool so far holds the line model (alpha, beta and the image impedances of a lossy gate or drain line section, and the closed-form gain of N stages), the nodal solution of the whole lumped amplifier with the couplings between its coils, the match weighting, the feed split and the optimum stage count, the gain cell's small-signal values from ngspice at each corner and supply (from the extracted netlist also at three drain current densities, interpolated between them), and the spiral model from the kit's layer stack with the spiral sizing. Each has a note in `doc/`: Line model, Amplifier network, Cells and Spiral model.
 
@@ -37,7 +37,7 @@ make test   # the tool's tests, then signoff run signoff/twa.toml on what make b
 .venv/bin/leopard-ladder spiral-model     # rewrite models/spiral.lib from the stack and the record
 .venv/bin/leopard-ladder coils GDS ...    # the drawn coil against the sizing record (make coils)
 .venv/bin/leopard-ladder layouts GDS ...  # shields and guard rings traced to VSS in metal (make layouts)
-make cells                                # run the cell on its replica bias at 3 corners and 3 supplies, rewriting tests/cases/cell/ (schematic netlist, 0.1875 mA per finger) and tests/cases/cell_extracted/ (extracted netlist, 0.15, 0.1875 and 0.225 mA per finger)
+make cells                                # run the cell on its replica bias at 3 corners and 3 supplies, rewriting tests/cases/cell/ (schematic netlists, 0.1875 mA per finger) and tests/cases/cell_extracted/ (extracted netlists of both cells, 0.15, 0.1875 and 0.225 mA per finger)
 make bench                                # speed against scikit-rf and ngspice, not run in CI
 ```
 
