@@ -98,9 +98,9 @@ units microns
 snap internal
 box 0 0 0 0
 
-# The generator's drain strips are the even ones. In the common-source row
-# they are VSS and carry Via1 and Metal2 for the VSS plane; in the cascode row
-# they are VG2. The odd strips of both rows are VG1.
+# The generator's drain strips are the even ones. They are VSS in the
+# common-source row, where they carry Via1 and Metal2 for the VSS plane, and
+# VG2 in the cascode row. The odd strips of both rows are VG1.
 # Common-source: gate contacts at the bottom only.
 magic::gencell sg13g2::sg13_lv_nmos xm1 w $cs_wf l $cs_l nf $cs_nf m 1 \
     topc 0 botc 1 conn_gates 1 guard 0 full_metal 1 \

@@ -43,3 +43,20 @@ def test_cells_writes_both_sets_after_the_extraction():
     assert len(extraction) == len(schematic) == len(extracted) == 1
     assert extraction[0] < extracted[0]
     assert "--extracted-netlist build/extracted/gain_cell.spice" in " ".join(lines[extracted[0]:extracted[0] + 2])
+
+
+def test_cells_runs_the_extracted_set_on_the_extracted_replica():
+    lines = dry_run("cells")
+    extraction = [k for k, line in enumerate(lines) if line.startswith("signoff extract signoff/twa.toml replica_bias")]
+    extracted = [k for k, line in enumerate(lines) if "leopard-ladder cell --extract --netlist extracted" in line]
+    assert len(extraction) == len(extracted) == 1
+    assert extraction[0] < extracted[0]
+    command = " ".join(lines[extracted[0]:extracted[0] + 2])
+    assert "--extracted-replica-netlist build/extracted/replica_bias.spice" in command
+
+
+def test_every_layout_goes_to_the_layout_check():
+    lines = dry_run("layouts")
+    checks = [line for line in lines if "leopard-ladder layouts" in line]
+    assert len(checks) == 1
+    assert all(f"build/gds/{cell}.gds" in checks[0] for cell in ("gain_cell", "line_spiral", "replica_bias"))
