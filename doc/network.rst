@@ -266,11 +266,12 @@ Touchstone file that is missing, garbled or does not span the sweep, and
 We solve the case with both sets of cell data, the schematic's
 (``tests/cases/cell``) and the extracted cell's at the record's density
 (``tests/cases/cell_extracted``), each at every corner and supply
-(``.venv/bin/leopard-ladder network FILE --cells DIR`` at 95ae79a, with
-both sets taken on the replica of eight fingers). The third table is the
+(``.venv/bin/leopard-ladder network FILE --cells DIR`` at 8cdb4f2, with
+both sets taken on the replica of eight fingers and the square feed of
+six turns that the spiral sizing now picks). The third table is the
 extracted set of 12504e8, which ``make cells`` took on the gain cell's
-layout before its revision (Cells, section Layout), solved at fa7ce36. The
-fourth is the same case with Cx of 0.073 pF
+layout before its revision (Cells, section Layout), solved with the same
+case at 8cdb4f2. The fourth is the same case with Cx of 0.073 pF
 (``tests/cases/amplifier_touchstone_cell_cx073.toml``), the first cut's
 0.22 pF less the output capacitance that the extracted cell added at tt and
 3.3 V in the sets of fa7ce36 (Cds and Cgd at 1 GHz, 326 fF against the
@@ -279,54 +280,54 @@ schematic's 179 fF). The sets of 95ae79a give 334 fF and 182 fF.
 .. csv-table:: Schematic cell, Cx 0.22 pF
    :header: corner, VDD (V), S21 (dB), S11 (dB), S22 (dB), S12 (dB), K, abs(delta)
 
-   tt, 2.97, 16.008, -10.828, -12.387, -37.952, 6.1177, 0.9357
-   tt, 3.3, 16.059, -10.860, -12.315, -38.175, 6.2516, 0.9357
-   tt, 3.63, 16.081, -10.892, -12.125, -38.395, 6.4025, 0.9357
-   ss, 2.97, 15.655, -11.058, -12.483, -38.720, 6.9358, 0.9356
-   ss, 3.3, 15.707, -11.086, -12.424, -38.930, 7.0782, 0.9356
-   ss, 3.63, 15.732, -11.114, -12.258, -39.135, 7.2357, 0.9356
-   ff, 2.97, 16.229, -10.512, -12.296, -37.182, 5.4693, 0.9358
-   ff, 3.3, 16.278, -10.545, -12.210, -37.420, 5.5976, 0.9358
-   ff, 3.63, 16.295, -10.579, -11.994, -37.657, 5.7446, 0.9358
+   tt, 2.97, 16.022, -10.908, -12.425, -37.915, 6.1186, 0.9362
+   tt, 3.3, 16.073, -10.939, -12.354, -38.140, 6.2526, 0.9362
+   tt, 3.63, 16.095, -10.971, -12.163, -38.359, 6.4036, 0.9362
+   ss, 2.97, 15.669, -11.130, -12.523, -38.682, 6.9368, 0.9362
+   ss, 3.3, 15.720, -11.158, -12.463, -38.895, 7.0793, 0.9361
+   ss, 3.63, 15.746, -11.186, -12.296, -39.098, 7.2369, 0.9361
+   ff, 2.97, 16.243, -10.597, -12.335, -37.146, 5.4701, 0.9363
+   ff, 3.3, 16.292, -10.630, -12.248, -37.386, 5.5985, 0.9363
+   ff, 3.63, 16.310, -10.664, -12.031, -37.622, 5.7455, 0.9363
 
 .. csv-table:: Extracted cell, Cx 0.22 pF
    :header: corner, VDD (V), S21 (dB), S11 (dB), S22 (dB), S12 (dB), K, abs(delta)
 
-   tt, 2.97, 13.300, -9.689, -7.480, -32.760, 3.8425, 0.9365
-   tt, 3.3, 13.383, -9.670, -7.526, -32.826, 3.8614, 0.9365
-   tt, 3.63, 13.445, -9.654, -7.590, -32.903, 3.8916, 0.9365
-   ss, 2.97, 13.048, -9.891, -7.418, -33.423, 4.2615, 0.9364
-   ss, 3.3, 13.130, -9.875, -7.459, -33.486, 4.2802, 0.9364
-   ss, 3.63, 13.192, -9.861, -7.513, -33.553, 4.3100, 0.9364
-   ff, 2.97, 13.420, -9.466, -7.573, -32.065, 3.5002, 0.9366
-   ff, 3.3, 13.503, -9.445, -7.624, -32.135, 3.5183, 0.9366
-   ff, 3.63, 13.562, -9.427, -7.698, -32.218, 3.5486, 0.9366
+   tt, 2.97, 13.387, -9.725, -8.144, -32.723, 3.8430, 0.9370
+   tt, 3.3, 13.468, -9.708, -8.195, -32.788, 3.8620, 0.9370
+   tt, 3.63, 13.528, -9.693, -8.273, -32.863, 3.8921, 0.9370
+   ss, 2.97, 13.134, -9.925, -8.076, -33.383, 4.2620, 0.9370
+   ss, 3.3, 13.214, -9.910, -8.121, -33.446, 4.2808, 0.9370
+   ss, 3.63, 13.274, -9.897, -8.189, -33.514, 4.3106, 0.9370
+   ff, 2.97, 13.508, -9.503, -8.247, -32.028, 3.5006, 0.9371
+   ff, 3.3, 13.588, -9.483, -8.304, -32.099, 3.5188, 0.9371
+   ff, 3.63, 13.646, -9.466, -8.389, -32.181, 3.5491, 0.9371
 
 .. csv-table:: Extracted cell of the layout before the revision, Cx 0.22 pF
    :header: corner, VDD (V), S21 (dB), S11 (dB), S22 (dB), S12 (dB), K, abs(delta)
 
-   tt, 2.97, 15.526, -8.330, -6.853, -30.057, 1.5963, 0.9367
-   tt, 3.3, 15.569, -8.324, -7.021, -30.100, 1.5423, 0.9367
-   tt, 3.63, 15.604, -8.326, -7.234, -30.167, 1.5715, 0.9367
-   ss, 2.97, 15.282, -8.566, -6.711, -30.183, 1.7493, 0.9365
-   ss, 3.3, 15.319, -8.561, -6.861, -30.213, 1.6790, 0.9365
-   ss, 3.63, 15.351, -8.563, -7.054, -30.263, 1.6676, 0.9365
-   ff, 2.97, 15.675, -8.080, -7.051, -29.897, 1.6281, 0.9369
-   ff, 3.3, 15.718, -8.073, -7.238, -29.953, 1.6081, 0.9369
-   ff, 3.63, 15.756, -8.075, -7.471, -30.040, 1.6478, 0.9369
+   tt, 2.97, 15.576, -8.445, -7.436, -30.022, 1.5966, 0.9372
+   tt, 3.3, 15.619, -8.442, -7.614, -30.063, 1.5425, 0.9372
+   tt, 3.63, 15.653, -8.446, -7.844, -30.130, 1.5717, 0.9372
+   ss, 2.97, 15.333, -8.680, -7.279, -30.144, 1.7495, 0.9370
+   ss, 3.3, 15.370, -8.678, -7.437, -30.174, 1.6791, 0.9370
+   ss, 3.63, 15.401, -8.682, -7.645, -30.223, 1.6678, 0.9370
+   ff, 2.97, 15.724, -8.194, -7.656, -29.865, 1.6283, 0.9375
+   ff, 3.3, 15.768, -8.189, -7.856, -29.920, 1.6082, 0.9374
+   ff, 3.63, 15.805, -8.193, -8.109, -30.004, 1.6480, 0.9374
 
 .. csv-table:: Extracted cell, Cx 0.073 pF
    :header: corner, VDD (V), S21 (dB), S11 (dB), S22 (dB), S12 (dB), K, abs(delta)
 
-   tt, 2.97, 14.544, -8.983, -11.629, -31.586, 3.3925, 0.9366
-   tt, 3.3, 14.596, -8.986, -11.734, -31.662, 3.4121, 0.9366
-   tt, 3.63, 14.620, -8.995, -11.589, -31.751, 3.4431, 0.9366
-   ss, 2.97, 14.329, -9.253, -11.648, -32.170, 3.7309, 0.9365
-   ss, 3.3, 14.380, -9.257, -11.906, -32.239, 3.7501, 0.9365
-   ss, 3.63, 14.405, -9.265, -11.777, -32.321, 3.7812, 0.9365
-   ff, 2.97, 14.615, -8.692, -11.621, -30.980, 3.1209, 0.9367
-   ff, 3.3, 14.666, -8.694, -11.568, -31.063, 3.1402, 0.9367
-   ff, 3.63, 14.687, -8.702, -11.405, -31.162, 3.1722, 0.9367
+   tt, 2.97, 14.571, -9.085, -11.810, -31.549, 3.3931, 0.9371
+   tt, 3.3, 14.621, -9.089, -11.766, -31.624, 3.4128, 0.9371
+   tt, 3.63, 14.645, -9.098, -11.621, -31.714, 3.4438, 0.9371
+   ss, 2.97, 14.354, -9.350, -11.976, -32.132, 3.7316, 0.9370
+   ss, 3.3, 14.403, -9.355, -11.939, -32.200, 3.7507, 0.9370
+   ss, 3.63, 14.428, -9.364, -11.810, -32.281, 3.7818, 0.9370
+   ff, 2.97, 14.644, -8.796, -11.652, -30.944, 3.1214, 0.9372
+   ff, 3.3, 14.694, -8.800, -11.599, -31.026, 3.1408, 0.9372
+   ff, 3.63, 14.715, -8.809, -11.435, -31.127, 3.1727, 0.9372
 
 The tables show the following:
 
@@ -337,14 +338,14 @@ The tables show the following:
 - The cell of the old layout held K to 1.54 near 12.4 GHz and S12 to
   -29.9 dB, past the stretch limit, because its output conductance was
   negative at 7 GHz (Cells, section Layout). The revised cell gives K of 3.50 at least and
-  S12 of -32.1 dB at most, with the same Cx.
+  S12 of -32.0 dB at most, with the same Cx.
 - With Cx unchanged, the revised cell's extra output capacitance makes the
   drain line slower and lower in impedance than the gate line, so S21
-  falls to 13.05 dB at ss and 2.97 V and S22 rises to -7.42 dB. Taking the
+  falls to 13.13 dB at ss and 2.97 V and S22 rises to -8.08 dB. Taking the
   added capacitance out of Cx restores S22 to -11.4 dB and S21 to
-  14.33 dB, and leaves K at 3.12 or more and S12 at -31.0 dB.
+  14.35 dB, and leaves K at 3.12 or more and S12 at -30.9 dB.
 - The extracted cell's S21 stays 1.4 dB below the schematic's at the same
-  drain capacitance (14.33 against 15.69 dB at ss and 2.97 V, the
+  drain capacitance (14.35 against 15.72 dB at ss and 2.97 V, the
   schematic's cell in the case with Cx of 0.073 pF). Its abs Y21 at
   7 GHz is 4% lower (76.9 against 80.2 mS at tt and 3.3 V,
   ``leopard-ladder cell`` on each set at 95ae79a), and its gate line loses
@@ -353,6 +354,13 @@ The tables show the following:
 - The worst corner is ss at 2.97 V for S21 in every table, and ff at
   2.97 V for K and S12 in every table but the old layout's, whose lowest K
   is at tt and 3.3 V.
+- The octagonal feed of 7 turns that these tables held before (at
+  95ae79a) put S22 of the extracted cell with Cx of 0.22 pF at -7.42 dB at
+  ss and 2.97 V, where the square feed of 6 turns gives -8.08 dB. The
+  square feed has 193 fF to its shield in the model against the octagon's
+  150 fF, so it resonates at 5.0 GHz against 5.8 GHz, and at 7.8 GHz,
+  where S22 peaks, it is a shunt of -303 ohm against the octagon's
+  -551 ohm (the spiral model at 8cdb4f2). S21 moved by 0.1 dB or less.
 
 The coils in every table are at typical metal, so the corners move the
 cell only.
