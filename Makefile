@@ -9,7 +9,17 @@ RECORD := sizing/twa.record.toml
 
 export PDK := ihp-sg13g2
 
+# TERMINATIONS AND DC BLOCKS
+# Magic writes no EXTBlock for rppd, so layout/extblock.py adds it to the
+# cells that hold one.
+TERMINATIONS := gate_termination drain_termination
+PASSIVES := $(TERMINATIONS) dc_block_in dc_block_out
+EXTBLOCK_CELLS := $(TERMINATIONS)
+PASSIVE_VIEWS := $(PASSIVES:%=build/views/%.sch)
+PASSIVE_NETLISTS := $(PASSIVES:%=build/netlist/%.spice)
+
 CELLS := gain_cell line_spiral
+CELLS += $(PASSIVES)
 
 # Cells that the kit's LVS deck reads as one of its own devices, and that
 # device's name, which KLayout writes on the TEXT layer.
@@ -38,22 +48,24 @@ $(ENV): requirements.txt pyproject.toml
 	touch $@
 
 # VIEWS FROM THE SIZING RECORD
-VIEWS := build/views/gain_cell.sch build/views/replica_bias.sch build/views/line_spiral.spice
+VIEWS := build/views/gain_cell.sch build/views/replica_bias.sch build/views/line_spiral.spice $(PASSIVE_VIEWS)
 RECORD_VIEWS := $(VIEWS) build/record/twa_record.tcl build/record/twa_record.param
 
 views: $(RECORD_VIEWS)
 
-$(RECORD_VIEWS) &: $(ENV) $(RECORD) xschem/gain_cell.sch.in xschem/replica_bias.sch.in xschem/line_spiral.spice.in $(wildcard leopard_ladder/*.py)
+$(RECORD_VIEWS) &: $(ENV) $(RECORD) xschem/gain_cell.sch.in xschem/replica_bias.sch.in xschem/line_spiral.spice.in \
+	    $(PASSIVES:%=xschem/%.sch.in) $(wildcard leopard_ladder/*.py)
 	mkdir -p build/views build/record
 	$(TOOL) views $(RECORD) \
 	    --schematic xschem/gain_cell.sch.in=build/views/gain_cell.sch \
 	    --schematic xschem/replica_bias.sch.in=build/views/replica_bias.sch \
 	    --schematic xschem/line_spiral.spice.in=build/views/line_spiral.spice \
+	    $(foreach cell,$(PASSIVES),--schematic xschem/$(cell).sch.in=build/views/$(cell).sch) \
 	    --tcl build/record/twa_record.tcl
 
 # NETLISTS
 # xschem needs a writable .xschem folder under HOME, so it gets one of its own.
-netlists: build/netlist/gain_cell.spice build/netlist/replica_bias.spice build/netlist/line_spiral.spice
+netlists: build/netlist/gain_cell.spice build/netlist/replica_bias.spice build/netlist/line_spiral.spice $(PASSIVE_NETLISTS)
 
 build/netlist/%.spice: build/views/%.sch
 	mkdir -p build/netlist build/home/.xschem
@@ -76,6 +88,8 @@ build/gds/%.gds: layout/%.tcl build/record/twa_record.tcl $(wildcard layout/*.tc
 	    || { tail -20 magic.out; exit 1; }
 	$(if $(DEVICE_$*),cd build/layout/$* && klayout -zz -r ../../../layout/ind_marks.py \
 	    -rd gds=$*.gds -rd device=$(DEVICE_$*) >klayout.out 2>&1 || { cat klayout.out; exit 1; })
+	$(if $(filter $*,$(EXTBLOCK_CELLS)),cd build/layout/$* && klayout -zz -r ../../../layout/extblock.py \
+	    -rd gds=$*.gds >extblock.out 2>&1 || { cat extblock.out; exit 1; })
 	cp build/layout/$*/$*.gds $@
 
 # The spiral's own extracted netlist: the coil as one device from a pin-only

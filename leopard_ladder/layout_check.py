@@ -23,6 +23,7 @@ SALBLOCK = (28, 0)
 NWELL = (31, 0)
 MIM = (36, 0)
 THICK_GATE_OX = (44, 0)
+EXTBLOCK = (111, 0)
 POLY_RES = (128, 0)
 VMIM = (129, 0)
 
@@ -68,6 +69,16 @@ GROUND = "VSS"
 SIDES = ("bottom", "right", "top", "left")
 DEFAULT_RECORD = "sizing/twa.record.toml"
 GAIN_CELL = "gain_cell"
+
+# TERMINATIONS AND DC BLOCKS
+# Each cell's table of the sizing record. A termination's rppd needs the
+# substrate tied, so it has a guard ring, and a DC block has its plates alone.
+PASSIVES = {
+    "gate_termination": "termination.gate",
+    "drain_termination": "termination.drain",
+    "dc_block_in": "block.input",
+    "dc_block_out": "block.output",
+}
 
 
 class LayoutCheckError(Exception):
@@ -379,57 +390,69 @@ def _narrow(ring: db.Polygon, bound_um: float, dbu: float) -> db.EdgePairs:
 
 
 # RECORD DEVICES
-# Each device of the record's [cell] table is found as the kit's LVS deck
-# derives it: an nmos gate is GatPoly over Activ outside pSD, thick-oxide for
+# Each device of a record table is found as the kit's LVS deck derives it:
+# an nmos gate is GatPoly over Activ outside pSD, thick-oxide for
 # sg13_hv_nmos, an rsil body is PolyRes in RES outside pSD, nSD and SalBlock,
-# and a cap_cmim is its MIM plate, whose W runs along x as the kit's Magic
+# an rppd body is PolyRes in EXTBlock, pSD and SalBlock outside nSD, and a
+# cap_cmim is its MIM plate, whose W runs along x as the kit's Magic
 # generator draws it.
 @dataclass(frozen=True)
 class Device:
-    part: str
+    part: str                           # the table's path in the record
     device: str
-    count: int                          # gates for a transistor, else one
+    count: int                          # gates for a transistor, plates for a capacitor, else one
     width: int                          # of one gate, body or plate, in database units
     length: int
 
 
 UNITS = {"sg13_lv_nmos": ("gate", "gates"), "sg13_hv_nmos": ("gate", "gates"), "rsil": ("body", "bodies"),
-         "cap_cmim": ("MIM plate", "MIM plates")}
+         "rppd": ("body", "bodies"), "cap_cmim": ("MIM plate", "MIM plates")}
 FINGERED = ("sg13_lv_nmos", "sg13_hv_nmos")
 
 
-def _record_devices(record: dict, dbu: float) -> list[Device]:
+def _record_table(record: dict, path: str, cell_name: str, what: str) -> dict:
+    table = record
+    for key in path.split("."):
+        table = table.get(key) if isinstance(table, dict) else None
+    if not isinstance(table, dict):
+        raise LayoutCheckError(f"sizing record has no [{path}] table, so {cell_name} has no {what} to check")
+    return table
+
+
+def _record_devices(tables: dict, path: str, dbu: float) -> list[Device]:
     devices = []
     seen = {}
-    for part, table in record["cell"].items():
+    for part, table in tables.items():
         if not isinstance(table, dict) or "device" not in table:
             continue
-        where = f"sizing record's cell.{part}"
+        where = f"sizing record's {path}.{part}"
         device = table["device"]
         if device not in UNITS:
             raise LayoutCheckError(f"{where}.device {device!r} is not a device that the ring check can find, "
                                    f"expected one of {', '.join(UNITS)}")
         if device in seen:
-            raise LayoutCheckError(f"{where} and cell.{seen[device]} are both {device}, which the ring check cannot "
-                                   "tell apart")
+            raise LayoutCheckError(f"{where} and {path}.{seen[device]} are both {device}, which the ring check "
+                                   "cannot tell apart")
         seen[device] = part
         fields = ("width_um", "length_um", "fingers") if device in FINGERED else ("width_um", "length_um")
+        if device == "cap_cmim" and "plates" in table:
+            fields += ("plates",)
         values = {}
         for field in fields:
             value = table.get(field)
-            whole = field == "fingers"
+            whole = field in ("fingers", "plates")
             if (isinstance(value, bool) or not isinstance(value, int if whole else (int, float))
                     or not math.isfinite(value) or value <= 0):
                 kind = "a whole number of at least 1" if whole else "a finite number above zero"
-                raise LayoutCheckError(f"{where}.{field} is {value!r}, not {kind}, so the devices inside the "
-                                       "guard ring are not checked")
+                raise LayoutCheckError(f"{where}.{field} is {value!r}, not {kind}, so the drawn devices are not "
+                                       "checked")
             values[field] = value
         count = values.get("fingers", 1)
-        devices.append(Device(part, device, count, int(round(values["width_um"] / count / dbu)),
-                              int(round(values["length_um"] / dbu))))
+        devices.append(Device(f"{path}.{part}", device, values.get("plates", count),
+                              int(round(values["width_um"] / count / dbu)), int(round(values["length_um"] / dbu))))
     if not devices:
-        raise LayoutCheckError("sizing record's [cell] table names no device, so the devices inside the guard ring "
-                               "are not checked")
+        raise LayoutCheckError(f"sizing record's [{path}] table names no device, so the drawn devices are not "
+                               "checked")
     return devices
 
 
@@ -449,6 +472,11 @@ def _drawn(layout: db.Layout, cell: db.Cell, device: str) -> tuple[db.Region, db
     if device == "rsil":
         excluded = _region(layout, cell, PSD) + _region(layout, cell, NSD) + _region(layout, cell, SALBLOCK)
         body = (_region(layout, cell, POLY_RES) & _region(layout, cell, RES)) - excluded
+        return body, poly.interacting(body) - body
+    if device == "rppd":
+        body = (_region(layout, cell, POLY_RES) & _region(layout, cell, EXTBLOCK) & _region(layout, cell, PSD)
+                & _region(layout, cell, SALBLOCK)) - _region(layout, cell, NSD)
+        body = body.interacting(poly)
         return body, poly.interacting(body) - body
     return _region(layout, cell, MIM), db.Region()
 
@@ -474,16 +502,20 @@ def _size(polygon: db.Polygon, ends: db.Region, device: str) -> tuple[int, int] 
 
 
 def _devices_in_ring(layout: db.Layout, cell: db.Cell, ring: db.Polygon, devices: list[Device]) -> tuple[list[str], str]:
+    return _devices_within(layout, cell, _hull(ring) - db.Region(ring), devices, "the guard ring")
+
+
+def _devices_within(layout: db.Layout, cell: db.Cell, within: db.Region, devices: list[Device],
+                    bound: str) -> tuple[list[str], str]:
     dbu = layout.dbu
     name = cell.name
     tolerance = int(round(DEVICE_TOLERANCE_UM / dbu))
-    within = _hull(ring) - db.Region(ring)
 
     failures = []
     found = []
     for device in devices:
         unit = UNITS[device.device][0]
-        label = f"the record's cell.{device.part} ({device.device})"
+        label = f"the record's {device.part} ({device.device})"
         shapes, ends = _drawn(layout, cell, device.device)
         if shapes.is_empty():
             failures.append(f"{name}: no {unit} of {label} is drawn")
@@ -492,9 +524,9 @@ def _devices_in_ring(layout: db.Layout, cell: db.Cell, ring: db.Polygon, devices
         outside = shapes - inside
         if not outside.is_empty():
             failures.append(f"{name}: {_counted(outside.count(), device.device)} of {label} near "
-                            f"{_where(outside, dbu)} outside the guard ring")
+                            f"{_where(outside, dbu)} outside {bound}")
         if inside.count() != device.count:
-            failures.append(f"{name}: {_counted(inside.count(), device.device)} of {label} inside the guard ring, "
+            failures.append(f"{name}: {_counted(inside.count(), device.device)} of {label} inside {bound}, "
                             f"the record gives {device.count}")
 
         odd = []
@@ -517,17 +549,16 @@ def _devices_in_ring(layout: db.Layout, cell: db.Cell, ring: db.Polygon, devices
                             f"the record's {device.width * dbu:.3f} by {device.length * dbu:.3f} um (W by L) by "
                             f"{DEVICE_TOLERANCE_UM} um or more, one is {width * dbu:.3f} by {length * dbu:.3f} um near "
                             f"{_where(polygon.bbox(), dbu)}")
-        found.append(f"{_counted(inside.count(), device.device)} of cell.{device.part}")
+        found.append(f"{_counted(inside.count(), device.device)} of {device.part}")
     return failures, ", ".join(found)
 
 
-def check_ring(gds_path: str | Path, record: dict, cell_name: str) -> Result:
-    if not isinstance(record, dict) or not isinstance(record.get("cell"), dict):
-        raise LayoutCheckError(f"sizing record has no [cell] table, so {cell_name} has no guard ring to check")
+def check_ring(gds_path: str | Path, record: dict, cell_name: str, path: str = "cell") -> Result:
+    tables = _record_table(record, path, cell_name, "guard ring")
     layout, cell = _read(gds_path, cell_name)
     dbu = layout.dbu
     name = cell.name
-    recorded = _record_devices(record, dbu)
+    recorded = _record_devices(tables, path, dbu)
 
     activ = _region(layout, cell, ACTIV)
     poly = _region(layout, cell, GATPOLY)
@@ -552,7 +583,8 @@ def check_ring(gds_path: str | Path, record: dict, cell_name: str) -> Result:
         return Result([f"{name}: has no closed guard ring: {reason}"], "")
     failures = []
     if len(rings) > 1:
-        failures.append(f"{name}: {len(rings)} ptap rings around the devices, the record gives one for each gain cell")
+        kind = "gain cell" if path == "cell" else "termination"
+        failures.append(f"{name}: {len(rings)} ptap rings around the devices, the record gives one for each {kind}")
     ring = rings[0]
     outer, diffusion = _ring_figures(ring)
     narrow = _narrow(ring, RING_DIFFUSION_MIN_UM, dbu)
@@ -614,22 +646,46 @@ def check_ring(gds_path: str | Path, record: dict, cell_name: str) -> Result:
     return Result(failures, summary)
 
 
+# DC BLOCK PLATES
+def check_plates(gds_path: str | Path, record: dict, cell_name: str, path: str) -> Result:
+    table = _record_table(record, path, cell_name, "MIM plates")
+    if table.get("device") != "cap_cmim":
+        raise LayoutCheckError(f"sizing record's {path}.device is {table.get('device')!r}, not 'cap_cmim', so the "
+                               f"plates of {cell_name} are not checked")
+    parent, part = path.rsplit(".", 1)
+    layout, cell = _read(gds_path, cell_name)
+    devices = _record_devices({part: table}, parent, layout.dbu)
+    failures, found = _devices_within(layout, cell, db.Region(cell.bbox()), devices, "the cell")
+    device = devices[0]
+    dbu = layout.dbu
+    summary = (f"{cell.name}: {found}, each {device.width * dbu:.3f} by {device.length * dbu:.3f} um (W by L) as "
+               "the record gives")
+    return Result(failures, summary)
+
+
 # CHECK
 def check(gds_path: str | Path, record: dict, cell_name: str) -> Result:
-    """The shield check for a cell named after a spiral of the record, the ring check for the gain cell."""
+    """The shield check for a cell named after a spiral of the record, the ring check for the gain cell and the
+    terminations, and the plate check for the DC blocks."""
     if cell_name == GAIN_CELL:
         return check_ring(gds_path, record, cell_name)
+    if cell_name in PASSIVES:
+        path = PASSIVES[cell_name]
+        if path.startswith("termination."):
+            return check_ring(gds_path, record, cell_name, path)
+        return check_plates(gds_path, record, cell_name, path)
     if cell_name.endswith("_spiral"):
         return check_shield(gds_path, record, cell_name)
-    raise LayoutCheckError(f"{cell_name}: not a cell that this check knows, expected {GAIN_CELL} or <key>_spiral "
-                           "for a [spiral.<key>] table of the sizing record")
+    raise LayoutCheckError(f"{cell_name}: not a cell that this check knows, expected {GAIN_CELL}, "
+                           f"{', '.join(PASSIVES)} or <key>_spiral for a [spiral.<key>] table of the sizing record")
 
 
 # COMMAND LINE
 def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(prog="leopard-ladder layouts",
-                                     description="check the line spirals' ground shields and the gain cell's "
-                                                 "guard ring in the built GDS files")
+                                     description="check the line spirals' ground shields, the guard rings of the "
+                                                 "gain cell and the terminations, and the DC blocks' plates in the "
+                                                 "built GDS files")
     parser.add_argument("gds", nargs="+", help="build/gds/CELL.gds, each holding the cell of its own name")
     parser.add_argument("--record", default=DEFAULT_RECORD)
     args = parser.parse_args(argv)

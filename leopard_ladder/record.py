@@ -20,6 +20,10 @@ DEVICE_FIELDS = {
     "length_um": float,
 }
 
+# A tuple lists the whole numbers that a field may take.
+TERMINATION_RESISTOR = {**DEVICE_FIELDS, "ohm": float, "bar": (0, 1), "peak_current_ma": float}
+MIM_BLOCK = {**DEVICE_FIELDS, "pf": float, "plates": int}
+
 SCHEMA = {
     "cell": {
         "drain_current_ma": float,
@@ -40,6 +44,15 @@ SCHEMA = {
             "shield_slot_um": float,
         },
     },
+    # TERMINATIONS AND DC BLOCKS
+    "termination": {
+        "gate": {"resistor": dict(TERMINATION_RESISTOR), "return_cap": dict(MIM_BLOCK)},
+        "drain": {"resistor": dict(TERMINATION_RESISTOR), "return_cap": dict(MIM_BLOCK)},
+    },
+    "block": {
+        "input": dict(MIM_BLOCK),
+        "output": dict(MIM_BLOCK),
+    },
 }
 
 DEVICES = {
@@ -47,11 +60,27 @@ DEVICES = {
     "cell.cascode": "sg13_hv_nmos",
     "cell.gate_resistor": "rsil",
     "cell.cascode_decoupling": "cap_cmim",
+    "termination.gate.resistor": "rppd",
+    "termination.gate.return_cap": "cap_cmim",
+    "termination.drain.resistor": "rppd",
+    "termination.drain.return_cap": "cap_cmim",
+    "block.input": "cap_cmim",
+    "block.output": "cap_cmim",
 }
 
 SHAPES = ("square", "octagon")
 MIN_TM2_SPACE_UM = 2.0                  # TM2.b; the kit checks no wider rule inside IND
 MIN_TM2_WIDTH_UM = 2.0                  # TM2.a
+
+# SG13G2 Layout Rules, Sections 5.14 (Cont), 6.3 (Rppd) and 6.11 (MIM), and
+# the SG13G2 Process Specification, Sections 2.8 (IMRPPD) and 2.15 (JMAXCNT)
+MIN_RPPD_WIDTH_UM = 0.50                # Rppd.a
+MIN_RPPD_LENGTH_UM = 0.50               # Rppd.e, the SalBlock length
+RPPD_CURRENT_MA_PER_UM = 1.2            # IMRPPD, the body
+CONTACT_CURRENT_MA = 0.3                # JMAXCNT
+CONTACT_PITCH_UM = 0.34                 # Cnt.a 0.16 plus Cnt.b 0.18, one row at each head
+MIN_MIM_WIDTH_UM = 1.14                 # MIM.a
+MAX_MIM_AREA_UM2 = 5625.0               # MIM.g, per plate
 
 
 def _check(table: dict, schema: dict, where: str) -> None:
@@ -70,6 +99,9 @@ def _check(table: dict, schema: dict, where: str) -> None:
         elif kind is str:
             if not isinstance(value, str) or not value:
                 raise RecordError(f"{name}: must be a non-empty string")
+        elif isinstance(kind, tuple):
+            if isinstance(value, bool) or not isinstance(value, int) or value not in kind:
+                raise RecordError(f"{name}: must be one of {', '.join(map(str, kind))}")
         elif kind is int:
             if isinstance(value, bool) or not isinstance(value, int) or value < 1:
                 raise RecordError(f"{name}: must be a whole number of at least 1")
@@ -80,13 +112,20 @@ def _check(table: dict, schema: dict, where: str) -> None:
                 raise RecordError(f"{name}: must be a finite number above zero")
 
 
+def table_at(record: dict, path: str) -> dict:
+    table = record
+    for key in path.split("."):
+        table = table[key]
+    return table
+
+
 def _check_design(record: dict) -> None:
-    cell = record["cell"]
     for path, device in DEVICES.items():
-        table = cell[path.split(".")[1]]
+        table = table_at(record, path)
         if table["device"] != device:
             raise RecordError(f"{path}.device: must be {device}, not {table['device']}")
 
+    cell = record["cell"]
     for part in ("common_source", "cascode"):
         table = cell[part]
         finger = table["width_um"] / table["fingers"]
@@ -104,6 +143,50 @@ def _check_design(record: dict) -> None:
         raise RecordError("spiral.line: the turns do not fit inside the outer size")
     if line["lead_um"] < MIN_TM2_SPACE_UM + line["space_um"]:
         raise RecordError("spiral.line.lead_um: shorter than the space plus 2.0 um that the leads need")
+
+    _check_terminations(record)
+
+
+# TERMINATIONS AND DC BLOCKS
+def _check_terminations(record: dict) -> None:
+    for path, device in DEVICES.items():
+        if not path.startswith(("termination.", "block.")):
+            continue
+        table = table_at(record, path)
+        if device == "rppd":
+            _check_rppd(table, path)
+        else:
+            _check_plate(table, path)
+
+
+def _check_rppd(table: dict, path: str) -> None:
+    if table["width_um"] < MIN_RPPD_WIDTH_UM:
+        raise RecordError(f"{path}.width_um: below the rppd width of {MIN_RPPD_WIDTH_UM} um (Rppd.a)")
+    if table["length_um"] < MIN_RPPD_LENGTH_UM:
+        raise RecordError(f"{path}.length_um: below the rppd length of {MIN_RPPD_LENGTH_UM} um (Rppd.e)")
+    # The generator's contact bars at the heads break the Metal1 enclosure of ContBar.
+    if table["bar"] != 0:
+        raise RecordError(f"{path}.bar: must be 0, because the generator's contact bars fail CntB.h1")
+    # The width must carry the peak current in the body and through each head's one contact row.
+    current = table["peak_current_ma"]
+    body = current / RPPD_CURRENT_MA_PER_UM
+    heads = current / CONTACT_CURRENT_MA * CONTACT_PITCH_UM
+    needed = max(body, heads)
+    if table["width_um"] < needed:
+        rule = (f"{RPPD_CURRENT_MA_PER_UM} mA/um in the body (IMRPPD)" if body >= heads else
+                f"{CONTACT_CURRENT_MA} mA a contact at {CONTACT_PITCH_UM} um pitch in the heads (JMAXCNT)")
+        raise RecordError(f"{path}.width_um: {table['width_um']} um is below the {needed:.3f} um that "
+                          f"{current} mA needs at {rule}")
+
+
+def _check_plate(table: dict, path: str) -> None:
+    for field in ("width_um", "length_um"):
+        if table[field] < MIN_MIM_WIDTH_UM:
+            raise RecordError(f"{path}.{field}: below the MIM width of {MIN_MIM_WIDTH_UM} um (MIM.a)")
+    area = table["width_um"] * table["length_um"]
+    if area > MAX_MIM_AREA_UM2:
+        raise RecordError(f"{path}: a plate of {area:.1f} um2 is above the {MAX_MIM_AREA_UM2:.0f} um2 of one MIM "
+                          "device (MIM.g); use more plates")
 
 
 def inner_diameter_um(line: dict) -> float:

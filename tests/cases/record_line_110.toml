@@ -35,3 +35,48 @@ outer_um = 110.0
 lead_um = 10.0                      # straight lead from the coil to the IND edge
 shield_width_um = 2.0               # Metal1 strip of the ground shield
 shield_slot_um = 1.0
+
+# TERMINATIONS AND DC BLOCKS
+[termination.gate.resistor]
+device = "rppd"
+ohm = 50.0
+width_um = 19.0
+length_um = 3.39
+bar = 0                             # contact rows at the heads (CntB.h1)
+peak_current_ma = 16.0
+
+[termination.gate.return_cap]
+device = "cap_cmim"
+pf = 10.0
+width_um = 57.7                     # of one plate
+length_um = 57.7
+plates = 2
+
+[termination.drain.resistor]
+device = "rppd"
+ohm = 50.0
+width_um = 35.0
+length_um = 6.46
+bar = 0
+peak_current_ma = 30.0
+
+[termination.drain.return_cap]
+device = "cap_cmim"
+pf = 10.0
+width_um = 57.7
+length_um = 57.7
+plates = 2
+
+[block.input]
+device = "cap_cmim"
+pf = 10.0
+width_um = 57.7
+length_um = 57.7
+plates = 2
+
+[block.output]
+device = "cap_cmim"
+pf = 10.0
+width_um = 57.7
+length_um = 57.7
+plates = 2

@@ -1,0 +1,2 @@
+source [file join [file dirname [info script]] passives.tcl]
+draw_block dc_block_out block.output RFOUT D
