@@ -126,6 +126,8 @@ coils: $(ENV) build/gds/line_spiral.gds
 # metal. It measures the shield's strips against the sizing record, holds
 # the ring's diffusion and Metal1 band to one contact row and one Via1 row,
 # and requires every device of the record's cell inside the ring at its size.
+# The terminations get the same ring check, and the DC blocks have their
+# plates measured against the record.
 layouts: $(ENV) $(GDS)
 	$(TOOL) layouts $(GDS) --record $(RECORD)
 

@@ -1,6 +1,3 @@
-# Floor plans shared by the terminations and the DC blocks. A cell's script
-# sets its name and record table and calls draw_termination or draw_block.
-
 if {![info exists ::env(LL_RECORD)]} {
     puts stderr "passives.tcl: set LL_RECORD to the sizing record's Tcl (build/record/twa_record.tcl)"
     quit -noprompt

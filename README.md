@@ -7,6 +7,10 @@ leopard-ladder sizes CMOS traveling wave (distributed) power amplifiers from clo
 | `gain_cell` | one cascode stage: sg13_lv_nmos common source, sg13_hv_nmos cascode with a VG2 shield between its drain and source strips, rsil gate resistor, cap_cmim on the cascode gate, ptap guard ring | xschem schematic (generated from the record), Magic script |
 | `line_spiral` | one TopMetal2 line spiral of about 1.1 nH with a patterned Metal1 ground shield | Magic script, lumped model in `models/spiral.lib`, own extracted netlist |
 | `replica_bias` | cascoded replica bias: one finger of each of the gain cell's transistors, both diode-connected, with IBIAS into the cascode gate node | xschem schematic (generated from the record); not laid out yet |
+| `gate_termination` | the gate line's 50 ohm rppd termination into the gate bias node VG1, with its 10 pF cap_cmim to VSS, in a ptap ring | xschem schematic (generated from the record), Magic script |
+| `drain_termination` | the drain line's 50 ohm rppd termination in series with its 10 pF cap_cmim to VSS, in a ptap ring | xschem schematic (generated from the record), Magic script |
+| `dc_block_in` | the 10 pF cap_cmim input DC block from RFIN to the gate line | xschem schematic (generated from the record), Magic script |
+| `dc_block_out` | the 10 pF cap_cmim output DC block from the drain line to RFOUT | xschem schematic (generated from the record), Magic script |
 
 The sizing tool so far holds the line model (alpha, beta and the image impedances of a lossy gate or drain line section, and the closed-form gain of N stages), the nodal solution of the whole lumped amplifier with the couplings between its coils, the match weighting, the feed split and the optimum stage count, the gain cell's small-signal values from ngspice at each corner and supply (from the extracted netlist also at three drain current densities, interpolated between them), and the spiral model from the kit's layer stack with the spiral sizing. Each has a note in `doc/`: Line model, Amplifier network, Cells and Spiral model.
 
@@ -62,7 +66,7 @@ Other tools used as installed: Magic, xschem, ngspice, netgen and KLayout, with 
 
 ## Verification
 
-The Design review note lists the findings of the plan's reviews and what covers each, and the Cells note gives both cells' figures from their benches, with the hand calculations. The Line model note states the line model and its checks against scikit-rf, a nodal solution and hand calculations, the Amplifier network note the amplifier network and its check against ngspice, and the Spiral model note the spiral model and its checks. Each figure in them names the command and the commit that made it.
+The Design review note lists the findings of the plan's reviews and what covers each, and the Cells note gives both cells' figures from their benches, with the hand calculations. The Terminations and DC blocks note gives their sizes from the kit's figures, the choice of the resistors' width and their impedance at the three corners. The Line model note states the line model and its checks against scikit-rf, a nodal solution and hand calculations, the Amplifier network note the amplifier network and its check against ngspice, and the Spiral model note the spiral model and its checks. Each figure in them names the command and the commit that made it.
 
 ### Time of each step
 
