@@ -9,7 +9,17 @@ RECORD := sizing/twa.record.toml
 
 export PDK := ihp-sg13g2
 
+# TERMINATIONS AND DC BLOCKS
+# Magic writes no EXTBlock for rppd, so layout/extblock.py adds it to the
+# cells that hold one.
+TERMINATIONS := gate_termination drain_termination
+PASSIVES := $(TERMINATIONS) dc_block_in dc_block_out
+EXTBLOCK_CELLS := $(TERMINATIONS)
+PASSIVE_VIEWS := $(PASSIVES:%=build/views/%.sch)
+PASSIVE_NETLISTS := $(PASSIVES:%=build/netlist/%.spice)
+
 CELLS := gain_cell line_spiral feed_spiral replica_bias
+CELLS += $(PASSIVES)
 SPIRALS := line_spiral feed_spiral
 
 # Cells that the kit's LVS deck reads as one of its own devices, and that
@@ -40,24 +50,26 @@ $(ENV): requirements.txt pyproject.toml
 	touch $@
 
 # VIEWS FROM THE SIZING RECORD
-VIEWS := build/views/gain_cell.sch build/views/replica_bias.sch build/views/line_spiral.spice build/views/feed_spiral.spice
+VIEWS := build/views/gain_cell.sch build/views/replica_bias.sch build/views/line_spiral.spice build/views/feed_spiral.spice \
+    $(PASSIVE_VIEWS)
 RECORD_VIEWS := $(VIEWS) build/record/twa_record.tcl build/record/twa_record.param
 
 views: $(RECORD_VIEWS)
 
 $(RECORD_VIEWS) &: $(ENV) $(RECORD) xschem/gain_cell.sch.in xschem/replica_bias.sch.in xschem/line_spiral.spice.in \
-    xschem/feed_spiral.spice.in $(wildcard leopard_ladder/*.py)
+    xschem/feed_spiral.spice.in $(PASSIVES:%=xschem/%.sch.in) $(wildcard leopard_ladder/*.py)
 	mkdir -p build/views build/record
 	$(TOOL) views $(RECORD) \
 	    --schematic xschem/gain_cell.sch.in=build/views/gain_cell.sch \
 	    --schematic xschem/replica_bias.sch.in=build/views/replica_bias.sch \
 	    --schematic xschem/line_spiral.spice.in=build/views/line_spiral.spice \
 	    --schematic xschem/feed_spiral.spice.in=build/views/feed_spiral.spice \
+	    $(foreach cell,$(PASSIVES),--schematic xschem/$(cell).sch.in=build/views/$(cell).sch) \
 	    --tcl build/record/twa_record.tcl
 
 # NETLISTS
 # xschem needs a writable .xschem folder under HOME, so it gets one of its own.
-netlists: build/netlist/gain_cell.spice build/netlist/replica_bias.spice $(SPIRALS:%=build/netlist/%.spice)
+netlists: build/netlist/gain_cell.spice build/netlist/replica_bias.spice $(SPIRALS:%=build/netlist/%.spice) $(PASSIVE_NETLISTS)
 
 build/netlist/%.spice: build/views/%.sch
 	mkdir -p build/netlist build/home/.xschem
@@ -80,6 +92,8 @@ build/gds/%.gds: layout/%.tcl build/record/twa_record.tcl $(wildcard layout/*.tc
 	    || { tail -20 magic.out; exit 1; }
 	$(if $(DEVICE_$*),cd build/layout/$* && klayout -zz -r ../../../layout/ind_marks.py \
 	    -rd gds=$*.gds -rd device=$(DEVICE_$*) >klayout.out 2>&1 || { cat klayout.out; exit 1; })
+	$(if $(filter $*,$(EXTBLOCK_CELLS)),cd build/layout/$* && klayout -zz -r ../../../layout/extblock.py \
+	    -rd gds=$*.gds >extblock.out 2>&1 || { cat extblock.out; exit 1; })
 	cp build/layout/$*/$*.gds $@
 
 # A spiral's own extracted netlist: the coil as one device from a pin-only
@@ -122,6 +136,8 @@ coils: $(ENV) $(SPIRALS:%=build/gds/%.gds)
 # metal. It measures the shield's strips against the sizing record, holds
 # the ring's diffusion and Metal1 band to one contact row and one Via1 row,
 # and requires every device of the record's cell inside the ring at its size.
+# The terminations get the same ring check, and the DC blocks have their
+# plates measured against the record.
 layouts: $(ENV) $(GDS)
 	$(TOOL) layouts $(GDS) --record $(RECORD)
 
