@@ -67,7 +67,7 @@ Other tools used as installed: Magic, xschem, ngspice, netgen and KLayout, with 
 
 ## Verification
 
-The Design review note lists the findings of the plan's reviews and what covers each, and the Cells note gives both cells' figures from their benches, with the hand calculations. The Terminations and DC blocks note gives their sizes from the kit's figures, the choice of the resistors' width and their impedance at the three corners. The Line model note states the line model and its checks against scikit-rf, a nodal solution and hand calculations, the Amplifier network note the amplifier network and its check against ngspice, and the Spiral model note the spiral model and its checks. Each figure in them names the command and the commit that made it.
+The Design review note lists the findings of the plan's reviews and what covers each, and the Cells note gives the figures of the gain cell and the replica bias from their benches, with the hand calculations and the replica's mismatch run. The Terminations and DC blocks note gives their sizes from the kit's figures, the choice of the resistors' width and their impedance at the three corners. The Line model note states the line model and its checks against scikit-rf, a nodal solution and hand calculations, the Amplifier network note the amplifier network and its check against ngspice, and the Spiral model note the spiral model, the ring form that both spirals are drawn in, the feed's bench beside the model, and their checks. Each figure in them names the command and the commit that made it.
 
 ### Time of each step
 
