@@ -1,17 +1,4 @@
-if {![info exists ::env(LL_RECORD)]} {
-    puts stderr "gain_cell.tcl: set LL_RECORD to the sizing record's Tcl (build/record/twa_record.tcl)"
-    quit -noprompt
-}
-source $::env(LL_RECORD)
-
-proc rec {key} {
-    global record
-    if {![info exists record($key)]} {
-        puts stderr "gain_cell.tcl: the sizing record has no $key"
-        quit -noprompt
-    }
-    return $record($key)
-}
+source [file join [file dirname [info script]] draw.tcl]
 
 set cs_dev  [rec cell.common_source.device]
 set cs_w    [rec cell.common_source.width_um]
@@ -41,63 +28,11 @@ if {$cs_nf % 2 || $cc_nf % 2} {
 
 # HELPERS
 
-# Round to the 5 nm grid.
-proc g {v} { return [expr {round($v * 200.0) / 200.0}] }
-
-proc R {layer x1 y1 x2 y2} {
-    box [g $x1]um [g $y1]um [g $x2]um [g $y2]um
-    paint $layer
-}
-
 # Contact (via) region with metal painted around it by a margin on both sides.
 proc V {via below above x1 y1 x2 y2 {m 0.06}} {
     R $below [expr {$x1 - $m}] [expr {$y1 - $m}] [expr {$x2 + $m}] [expr {$y2 + $m}]
     R $above [expr {$x1 - $m}] [expr {$y1 - $m}] [expr {$x2 + $m}] [expr {$y2 + $m}]
     R $via $x1 $y1 $x2 $y2
-}
-
-proc child_of {inst} {
-    select cell $inst
-    return [lindex [lindex [lindex [what -list] 2] 0] 1]
-}
-
-# Bounding boxes of some layers of an instance, in the parent's microns,
-# keyed by layer, plus "bbox".  The instance must be unrotated.
-proc measure {top inst layers} {
-    select cell $inst
-    set pb [box values]
-    set child [child_of $inst]
-    load $child
-    select top cell
-    set cb [box values]
-    set dx [expr {[lindex $pb 0] - [lindex $cb 0]}]
-    set dy [expr {[lindex $pb 1] - [lindex $cb 1]}]
-    set out [dict create bbox $pb]
-    foreach l $layers {
-        select clear
-        select top cell
-        select area $l
-        set b [select bbox]
-        dict set out $l [list [expr {[lindex $b 0] + $dx}] [expr {[lindex $b 1] + $dy}] \
-                              [expr {[lindex $b 2] + $dx}] [expr {[lindex $b 3] + $dy}]]
-    }
-    select clear
-    load $top
-    return $out
-}
-
-proc place {inst x y} {
-    select cell $inst
-    move to [g $x]um [g $y]um
-    select clear
-}
-
-proc pin {name layer x1 y1 x2 y2} {
-    box [g $x1]um [g $y1]um [g $x2]um [g $y2]um
-    label $name c $layer
-    select area label
-    port make
-    select clear
 }
 
 # DEVICES
@@ -131,11 +66,7 @@ box 0 0 0 0
 magic::gencell sg13g2::cap_cmim xc1 w $cd_w l $cd_l wmax $cd_w lmax $cd_l doports 0
 
 # Stable names for the generated cells.
-foreach {inst name} {xm1 gain_cell_cs xm2 gain_cell_cc xr1 gain_cell_rg xc1 gain_cell_cd} {
-    set old [child_of $inst]
-    if {$old ne $name} { cellname rename $old $name }
-}
-select clear
+rename_children {xm1 gain_cell_cs xm2 gain_cell_cc xr1 gain_cell_rg xc1 gain_cell_cd}
 
 # FLOOR PLAN
 
@@ -147,9 +78,6 @@ set m1 [measure $top xm1 {nmos ndiffc polycont}]
 set m2 [measure $top xm2 {hvnmos hvndiffc polycont}]
 set mr [measure $top xr1 {npolyres}]
 set mc [measure $top xc1 {mimcc}]
-
-proc W {b} { return [expr {[lindex $b 2] - [lindex $b 0]}] }
-proc H {b} { return [expr {[lindex $b 3] - [lindex $b 1]}] }
 
 set cs_bb [dict get $m1 bbox]
 set cc_bb [dict get $m2 bbox]
@@ -346,7 +274,6 @@ R psc [expr {$X1 - $c1}] $c1 [expr {$X1 - $c0}] [expr {$Y1 - $c1}]
 # Metal2..Metal4 on the sides and the top; Metal2 leaves a gap for G on the bottom side.
 set gap0 [expr {$g_x0 - 0.6}] ; set gap1 [expr {$g_x1 + 0.6}]
 set vi0 0.60 ; set vi1 [expr {$rw - 0.12}]
-proc band {x0 y0 x1 y1 layers} { foreach l $layers { R $l $x0 $y0 $x1 $y1 } }
 band 0 [expr {$Y1 - $rw}] $X1 $Y1 {metal2 metal3 metal4}
 band 0 0 $rw $Y1 {metal2 metal3 metal4}
 band [expr {$X1 - $rw}] 0 $X1 $Y1 {metal2 metal3 metal4}

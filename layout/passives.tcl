@@ -1,71 +1,14 @@
-if {![info exists ::env(LL_RECORD)]} {
-    puts stderr "passives.tcl: set LL_RECORD to the sizing record's Tcl (build/record/twa_record.tcl)"
-    quit -noprompt
-}
-source $::env(LL_RECORD)
-
-proc rec {key} {
-    global record
-    if {![info exists record($key)]} {
-        puts stderr "passives.tcl: the sizing record has no $key"
-        quit -noprompt
-    }
-    return $record($key)
-}
+source [file join [file dirname [info script]] draw.tcl]
 
 proc want {key device} {
     set found [rec $key.device]
     if {$found ne $device} {
-        puts stderr "passives.tcl: this layout draws $device for $key, the record asks for $found"
+        puts stderr "[file tail [info script]]: this layout draws $device for $key, the record asks for $found"
         quit -noprompt
     }
 }
 
 # HELPERS
-
-# Round to the 5 nm grid.
-proc g {v} { return [expr {round($v * 200.0) / 200.0}] }
-
-proc R {layer x1 y1 x2 y2} {
-    box [g $x1]um [g $y1]um [g $x2]um [g $y2]um
-    paint $layer
-}
-
-proc child_of {inst} {
-    select cell $inst
-    return [lindex [lindex [lindex [what -list] 2] 0] 1]
-}
-
-# Bounding boxes of some layers of an unrotated instance, in the parent's
-# microns, keyed by layer, plus "bbox".
-proc measure {top inst layers} {
-    select cell $inst
-    set pb [box values]
-    set child [child_of $inst]
-    load $child
-    select top cell
-    set cb [box values]
-    set dx [expr {[lindex $pb 0] - [lindex $cb 0]}]
-    set dy [expr {[lindex $pb 1] - [lindex $cb 1]}]
-    set out [dict create bbox $pb]
-    foreach l $layers {
-        select clear
-        select top cell
-        select area $l
-        set b [select bbox]
-        dict set out $l [list [expr {[lindex $b 0] + $dx}] [expr {[lindex $b 1] + $dy}] \
-                              [expr {[lindex $b 2] + $dx}] [expr {[lindex $b 3] + $dy}]]
-    }
-    select clear
-    load $top
-    return $out
-}
-
-proc place {inst x y} {
-    select cell $inst
-    move to [g $x]um [g $y]um
-    select clear
-}
 
 # Move an instance so that the lower left corner of one of its layers lands
 # on a point.
@@ -75,17 +18,6 @@ proc place_by {top inst layer x y} {
     set l [dict get $m $layer]
     place $inst [expr {[lindex $b 0] + $x - [lindex $l 0]}] [expr {[lindex $b 1] + $y - [lindex $l 1]}]
 }
-
-proc pin {name layer x1 y1 x2 y2} {
-    box [g $x1]um [g $y1]um [g $x2]um [g $y2]um
-    label $name c $layer
-    select area label
-    port make
-    select clear
-}
-
-proc W {b} { return [expr {[lindex $b 2] - [lindex $b 0]}] }
-proc H {b} { return [expr {[lindex $b 3] - [lindex $b 1]}] }
 
 # Metals from one level to another over a box, joined by via regions inset
 # by each via's enclosure (1 is Metal1, 6 TopMetal1, 7 TopMetal2).

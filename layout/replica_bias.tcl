@@ -1,17 +1,4 @@
-if {![info exists ::env(LL_RECORD)]} {
-    puts stderr "replica_bias.tcl: set LL_RECORD to the sizing record's Tcl (build/record/twa_record.tcl)"
-    quit -noprompt
-}
-source $::env(LL_RECORD)
-
-proc rec {key} {
-    global record
-    if {![info exists record($key)]} {
-        puts stderr "replica_bias.tcl: the sizing record has no $key"
-        quit -noprompt
-    }
-    return $record($key)
-}
+source [file join [file dirname [info script]] draw.tcl]
 
 # The replica's fingers have the cell's width and length.
 set cs_dev  [rec cell.common_source.device]
@@ -33,62 +20,6 @@ if {$cs_nf % 2 || $cc_nf % 2} {
     puts stderr "replica_bias.tcl: finger counts must be even (the outer strips of both rows are alike)"
     quit -noprompt
 }
-
-# HELPERS
-
-# Round to the 5 nm grid.
-proc g {v} { return [expr {round($v * 200.0) / 200.0}] }
-
-proc R {layer x1 y1 x2 y2} {
-    box [g $x1]um [g $y1]um [g $x2]um [g $y2]um
-    paint $layer
-}
-
-proc child_of {inst} {
-    select cell $inst
-    return [lindex [lindex [lindex [what -list] 2] 0] 1]
-}
-
-# Bounding boxes of some layers of an instance, in the parent's microns,
-# keyed by layer, plus "bbox".  The instance must be unrotated.
-proc measure {top inst layers} {
-    select cell $inst
-    set pb [box values]
-    set child [child_of $inst]
-    load $child
-    select top cell
-    set cb [box values]
-    set dx [expr {[lindex $pb 0] - [lindex $cb 0]}]
-    set dy [expr {[lindex $pb 1] - [lindex $cb 1]}]
-    set out [dict create bbox $pb]
-    foreach l $layers {
-        select clear
-        select top cell
-        select area $l
-        set b [select bbox]
-        dict set out $l [list [expr {[lindex $b 0] + $dx}] [expr {[lindex $b 1] + $dy}] \
-                              [expr {[lindex $b 2] + $dx}] [expr {[lindex $b 3] + $dy}]]
-    }
-    select clear
-    load $top
-    return $out
-}
-
-proc place {inst x y} {
-    select cell $inst
-    move to [g $x]um [g $y]um
-    select clear
-}
-
-proc pin {name layer x1 y1 x2 y2} {
-    box [g $x1]um [g $y1]um [g $x2]um [g $y2]um
-    label $name c $layer
-    select area label
-    port make
-    select clear
-}
-
-proc W {b} { return [expr {[lindex $b 2] - [lindex $b 0]}] }
 
 # DEVICES
 
@@ -112,11 +43,7 @@ magic::gencell sg13g2::sg13_hv_nmos xm2 w $cc_wf l $cc_l nf $cc_nf m 1 \
     viasrc 0 viadrn 0 viagate 0 doports 0
 
 # Stable names for the generated cells.
-foreach {inst name} {xm1 replica_bias_cs xm2 replica_bias_cc} {
-    set old [child_of $inst]
-    if {$old ne $name} { cellname rename $old $name }
-}
-select clear
+rename_children {xm1 replica_bias_cs xm2 replica_bias_cc}
 
 # FLOOR PLAN
 
@@ -219,7 +146,6 @@ R psc $c0 $c1 $c1 [expr {$Y1 - $c1}]
 R psc [expr {$X1 - $c1}] $c1 [expr {$X1 - $c0}] [expr {$Y1 - $c1}]
 
 # Metal1 to Metal3 band, with Via1 and Via2 all round.
-proc band {x0 y0 x1 y1 layers} { foreach l $layers { R $l $x0 $y0 $x1 $y1 } }
 foreach side [list [list 0 0 $X1 $rw] [list 0 [expr {$Y1 - $rw}] $X1 $Y1] \
                    [list 0 0 $rw $Y1] [list [expr {$X1 - $rw}] 0 $X1 $Y1]] {
     band {*}$side {metal1 metal2 metal3}
