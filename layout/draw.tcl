@@ -83,3 +83,34 @@ proc place {inst x y} {
     move to [g $x]um [g $y]um
     select clear
 }
+
+# CASCODE ROWS
+# The cascode instance xm2 placed at x with its diffusion 2.0 um above the
+# diffusion of the common-source instance xm1, from their measures before;
+# its measure after.
+proc place_cascode_row {top m1 m2 x} {
+    set cs_diff [dict get $m1 nmos]
+    set cc_diff [dict get $m2 hvnmos]
+    set cc_bb [dict get $m2 bbox]
+    place xm2 $x [expr {[lindex $cs_diff 3] + 2.0 - ([lindex $cc_diff 1] - [lindex $cc_bb 1])}]
+    return [measure $top xm2 {hvnmos hvndiffc polycont}]
+}
+
+# Both rows' contacts and strips after placement, for dict with: the poly
+# and diffusion contact boxes, the strip pitch, the centre of strip 0, the
+# diffusion contacts' bottom and top and the strips' outer x of each row.
+proc row_geometry {m1 m2 cs_nf cc_nf} {
+    set cs_pc [dict get $m1 polycont]
+    set cs_cd [dict get $m1 ndiffc]
+    set cc_pc [dict get $m2 polycont]
+    set cc_cd [dict get $m2 hvndiffc]
+    set cs_pitch [expr {([lindex $cs_cd 2] - [lindex $cs_cd 0] - 0.16) / $cs_nf}]
+    set cc_pitch [expr {([lindex $cc_cd 2] - [lindex $cc_cd 0] - 0.16) / $cc_nf}]
+    set cs_s0 [expr {[lindex $cs_cd 0] + 0.08}]
+    set cc_s0 [expr {[lindex $cc_cd 0] + 0.08}]
+    return [dict create cs_pc $cs_pc cs_cd $cs_cd cc_pc $cc_pc cc_cd $cc_cd \
+        cs_pitch $cs_pitch cc_pitch $cc_pitch cs_s0 $cs_s0 cc_s0 $cc_s0 \
+        cs_lo [lindex $cs_cd 1] cs_hi [lindex $cs_cd 3] cc_lo [lindex $cc_cd 1] cc_hi [lindex $cc_cd 3] \
+        cs_sx0 [expr {$cs_s0 - 0.15}] cs_sx1 [expr {$cs_s0 + $cs_nf * $cs_pitch + 0.15}] \
+        cc_sx0 [expr {$cc_s0 - 0.15}] cc_sx1 [expr {$cc_s0 + $cc_nf * $cc_pitch + 0.15}]]
+}

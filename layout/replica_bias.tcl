@@ -69,25 +69,9 @@ place xm1 $cs_x0 $cs_y0
 set m1 [measure $top xm1 {nmos ndiffc polycont}]
 
 # Cascode row: its diffusion 2.0 um above the common-source diffusion.
-set cs_diff [dict get $m1 nmos]
-set cc_diff0 [dict get $m2 hvnmos]
-set cc_y0 [expr {[lindex $cs_diff 3] + 2.0 - ([lindex $cc_diff0 1] - [lindex $cc_bb 1])}]
-place xm2 $cc_x0 $cc_y0
-set m2 [measure $top xm2 {hvnmos hvndiffc polycont}]
-
-# Geometry of both rows after placement.
-set cs_pc [dict get $m1 polycont]
-set cs_cd [dict get $m1 ndiffc]
-set cc_pc [dict get $m2 polycont]
-set cc_cd [dict get $m2 hvndiffc]
-set cs_pitch [expr {([lindex $cs_cd 2] - [lindex $cs_cd 0] - 0.16) / $cs_nf}]
-set cc_pitch [expr {([lindex $cc_cd 2] - [lindex $cc_cd 0] - 0.16) / $cc_nf}]
-set cs_s0 [expr {[lindex $cs_cd 0] + 0.08}]   ;# centre of strip 0
-set cc_s0 [expr {[lindex $cc_cd 0] + 0.08}]
-set cs_lo [lindex $cs_cd 1] ; set cs_hi [lindex $cs_cd 3]
-set cc_lo [lindex $cc_cd 1] ; set cc_hi [lindex $cc_cd 3]
-set cs_sx0 [expr {$cs_s0 - 0.15}] ; set cs_sx1 [expr {$cs_s0 + $cs_nf * $cs_pitch + 0.15}]
-set cc_sx0 [expr {$cc_s0 - 0.15}] ; set cc_sx1 [expr {$cc_s0 + $cc_nf * $cc_pitch + 0.15}]
+set m2 [place_cascode_row $top $m1 $m2 $cc_x0]
+set rows [row_geometry $m1 $m2 $cs_nf $cc_nf]
+dict with rows {}
 set pc_lo [lindex $cs_pc 1] ; set pc_hi [lindex $cs_pc 3]
 set cc_pc_lo [lindex $cc_pc 1] ; set cc_pc_hi [lindex $cc_pc 3]
 

@@ -226,6 +226,16 @@ def model_rdc(work: Path, line: dict) -> float:
     return run_model(work, "res_typ", netlist=(work / "coil.spice").read_text())["rdc"]
 
 
+def coil_under_test(work: Path, turns: int, outer_um: float | None) -> tuple[Path, dict]:
+    """The built line spiral where outer_um is None, else the record's coil drawn at other turns and size."""
+    if outer_um is None:
+        gds = ROOT / "build" / "gds" / "line_spiral.gds"
+        if not gds.is_file():
+            pytest.fail("build/gds/line_spiral.gds is missing; run make")
+        return gds, LINE
+    return draw_coil(work, turns, outer_um), dict(LINE, turns=turns, outer_um=outer_um)
+
+
 # THE KIT'S LVS DECK ON THE RING FORM
 # The deck counts the TopMetal2 pieces inside IND as turns, measures w and s
 # as the narrowest TopMetal2 width and space, and takes d from the outer
@@ -258,13 +268,7 @@ def kit_deck_inductor(gds: Path, work: Path) -> dict[str, str]:
 
 @pytest.mark.parametrize("turns, outer_um", [(3, None), (5, 200.0), (7, 258.0)])
 def test_kit_deck_reads_ring_form(tmp_path, turns, outer_um):
-    if outer_um is None:
-        gds, line = ROOT / "build" / "gds" / "line_spiral.gds", LINE
-        if not gds.is_file():
-            pytest.fail("build/gds/line_spiral.gds is missing; run make")
-    else:
-        gds = draw_coil(tmp_path, turns, outer_um)
-        line = dict(LINE, turns=turns, outer_um=outer_um)
+    gds, line = coil_under_test(tmp_path, turns, outer_um)
     assert coil_check.check(gds, {"spiral": {"line": line}}, "line_spiral", "line") == []
     work = tmp_path / "deck"
     work.mkdir()
@@ -278,13 +282,7 @@ def test_kit_deck_reads_ring_form(tmp_path, turns, outer_um):
 # IND edge, one square each here, which the count holds.
 @pytest.mark.parametrize("turns, outer_um", [(3, None), (2, 110.0), (4, 140.0), (5, 200.0), (7, 258.0)])
 def test_model_resistance_follows_drawn_path(tmp_path, turns, outer_um):
-    if outer_um is None:
-        gds, line = ROOT / "build" / "gds" / "line_spiral.gds", LINE
-        if not gds.is_file():
-            pytest.fail("build/gds/line_spiral.gds is missing; run make")
-    else:
-        gds = draw_coil(tmp_path, turns, outer_um)
-        line = dict(LINE, turns=turns, outer_um=outer_um)
+    gds, line = coil_under_test(tmp_path, turns, outer_um)
     counted = coil_check.resistance(gds, {"spiral": {"line": line}}, "line_spiral", "line")
     model = model_rdc(tmp_path / "model", line)
     assert model == pytest.approx(counted.ohms, rel=0.05)
