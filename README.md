@@ -71,26 +71,26 @@ The Design review note lists the findings of the plan's reviews and what covers 
 
 ### Time of each step
 
-The figures below come from two runs of `.ci/run` at 215b503 in fresh clones of main with an empty HOME, on this project's machine (8 cores, 24 GiB). One run had all 8 cores, and the other was held to cores 0 and 1 with `taskset -c 0,1`, which stands in for a machine of 2 cores. signoff runs its groups side by side, so the whole run takes less than their sum.
+The figures below come from two runs of `.ci/run` at 46d871d in fresh clones of main with an empty HOME, on this project's machine (8 cores, 24 GiB). One run had all 8 cores, and the other was held to cores 0 and 1 with `taskset -c 0,1`, which stands in for a machine of 2 cores. signoff runs its groups side by side, so the whole run takes less than their sum. The eight cells are the gain cell, the replica bias, the line and feed spirals, both terminations and both DC blocks.
 
 | step | 8 cores (s) | 2 cores (s) |
 |---|---|---|
-| installs (apt: nothing to install; pip into .venv) | 33 | 32 |
-| views, netlists and layouts from source | 4 | 2 |
-| the tool's tests (pytest, with the cell runs and the ngspice checks) | 54 | 43 |
-| signoff drc | 9 | 12 |
-| signoff lvs | 4 | 7 |
-| signoff pex | 5 | 7 |
-| signoff spec (cell and spiral benches at tt, ss and ff) | 8 | 13 |
-| signoff faults (eight, each rebuilding what it touches) | 25 | 29 |
-| `make test` (the tool's tests, coil check, layout check and the whole signoff run) | 96 | 92 |
-| `.ci/run`, whole | 133 | 126 |
+| installs (apt: nothing to install; pip into .venv) | 31 | 29 |
+| views, netlists and layouts from source | 6 | 7 |
+| the tool's tests (pytest, with the cell runs, the ngspice checks and the kit's LVS deck on drawn coils) | 75 | 67 |
+| signoff drc | 9 | 22 |
+| signoff lvs | 4 | 16 |
+| signoff pex | 5 | 21 |
+| signoff spec (cell, replica, spiral, feed and termination benches at tt, ss and ff, 30 mismatch samples of the replica) | 11 | 38 |
+| signoff faults (eight, each rebuilding what it touches) | 38 | 50 |
+| `make test` (the tool's tests, coil check, layout check and the whole signoff run) | 131 | 162 |
+| `.ci/run`, whole | 168 | 198 |
 
 On a machine that lacks make, patch or poppler-utils, `.ci/run` first runs `apt-get update`, whose time is not in the table.
 
 ### Estimate for the whole amplifier
 
-The estimate scales the two-cell figures on 2 cores by the content of the block (four gain cells, ten line spirals and the feed spiral). It is not measured, and the benches of the amplifier are not written yet.
+The estimate scales the figures of the cells on 2 cores by the content of the block (four gain cells, ten line spirals, the feed spiral, the replica bias, two terminations and two DC blocks). It is not measured, and the benches of the amplifier are not written yet. Its basis column gives the two-cell figures at 215b503, before the other six cells were drawn.
 
 | step | plan's budget (min) | estimate (min) | basis |
 |---|---|---|---|
