@@ -535,8 +535,8 @@ at least 9.1 nH, the band impedance to at least 56 ohm and the DC
 resistance to at most 6.5 ohm.
 
 The tool's figures are from the figures command (``tools/spiral_figures.py``
-at 6ec452e) and the bench's from ``signoff sim signoff/twa.toml feed_sp
---corner tt,ss,ff`` at 6ec452e.
+at 63cb6f0) and the bench's from ``signoff sim signoff/twa.toml feed_sp
+--corner tt,ss,ff`` at 63cb6f0.
 
 .. list-table::
    :header-rows: 1
