@@ -617,9 +617,10 @@ Model file
 ``models/spiral.lib``, which must not be edited. The subcircuit keeps the
 name, ports and parameters that the kit's LVS deck reads (inductor2 with
 w, s, d and nr_r). The header keeps the reasoning of the hand-written file,
-with its figures computed for the record's line spiral. The writer refuses
-the record if the subcircuit's own count of the path differs from the drawn
-centreline. The writer leaves ``models/spiral.lib`` as it is when the new
+with its figures computed for the record's line spiral and the feed's
+path, length and resistance. The writer refuses the record if the
+subcircuit's own count of either coil's path (its lengths on both layers
+and its corners) differs from the drawn centreline. The writer leaves ``models/spiral.lib`` as it is when the new
 text is the same, so that make does not rebuild what reads it, and it says
 whether it wrote the file or left it unchanged. A template that is not
 UTF-8 text is refused with its name.
