@@ -114,3 +114,26 @@ proc row_geometry {m1 m2 cs_nf cc_nf} {
         cs_sx0 [expr {$cs_s0 - 0.15}] cs_sx1 [expr {$cs_s0 + $cs_nf * $cs_pitch + 0.15}] \
         cc_sx0 [expr {$cc_s0 - 0.15}] cc_sx1 [expr {$cc_s0 + $cc_nf * $cc_pitch + 0.15}]]
 }
+
+# Metal1 and Metal2 bus between the two rows, 0.4 um clear of both rows'
+# diffusion contacts, with Metal1 from the common-source row's odd strips up
+# into it and from the cascode row's odd strips down into it; its box.
+proc row_bus {rows cs_nf cc_nf} {
+    dict with rows {}
+    set y0 [expr {$cs_hi + 0.40}]
+    set y1 [expr {$cc_lo - 0.40}]
+    set x0 [expr {min($cs_sx0, $cc_sx0)}]
+    set x1 [expr {max($cs_sx1, $cc_sx1)}]
+    R metal1 $x0 $y0 $x1 $y1
+    R metal2 $x0 $y0 $x1 $y1
+    R via1 [expr {$x0 + 0.06}] [expr {$y0 + 0.06}] [expr {$x1 - 0.06}] [expr {$y1 - 0.06}]
+    for {set k 1} {$k < $cs_nf} {incr k 2} {
+        set x [expr {$cs_s0 + $k * $cs_pitch}]
+        R metal1 [expr {$x - 0.15}] $cs_hi [expr {$x + 0.15}] $y0
+    }
+    for {set k 1} {$k < $cc_nf} {incr k 2} {
+        set x [expr {$cc_s0 + $k * $cc_pitch}]
+        R metal1 [expr {$x - 0.15}] $y1 [expr {$x + 0.15}] $cc_lo
+    }
+    return [list $x0 $y0 $x1 $y1]
+}

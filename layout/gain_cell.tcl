@@ -133,22 +133,9 @@ R metal2 $g_x0 0 $g_x1 [expr {$rg_cy - 0.60}]
 
 # MID NODE
 
-set mid_y0 [expr {$cs_hi + 0.40}]
-set mid_y1 [expr {$cc_lo - 0.40}]
-set mid_x0 [expr {min($cs_sx0, $cc_sx0)}]
-set mid_x1 [expr {max($cs_sx1, $cc_sx1)}]
-R metal1 $mid_x0 $mid_y0 $mid_x1 $mid_y1
-R metal2 $mid_x0 $mid_y0 $mid_x1 $mid_y1
-R via1 [expr {$mid_x0 + 0.06}] [expr {$mid_y0 + 0.06}] [expr {$mid_x1 - 0.06}] [expr {$mid_y1 - 0.06}]
-# Common-source drains (odd strips) up into the bus, cascode sources (odd strips) down into it, in Metal1.
-for {set k 1} {$k < $cs_nf} {incr k 2} {
-    set x [expr {$cs_s0 + $k * $cs_pitch}]
-    R metal1 [expr {$x - 0.15}] $cs_hi [expr {$x + 0.15}] $mid_y0
-}
-for {set k 1} {$k < $cc_nf} {incr k 2} {
-    set x [expr {$cc_s0 + $k * $cc_pitch}]
-    R metal1 [expr {$x - 0.15}] $mid_y1 [expr {$x + 0.15}] $cc_lo
-}
+# Metal1 and Metal2 bus between the rows, with the common-source drains and
+# the cascode sources (the odd strips of both rows) joined to it in Metal1.
+lassign [row_bus $rows $cs_nf $cc_nf] mid_x0 mid_y0 mid_x1 mid_y1
 
 # VSS: SOURCES, PLANE, RING
 

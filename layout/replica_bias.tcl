@@ -77,22 +77,9 @@ set cc_pc_lo [lindex $cc_pc 1] ; set cc_pc_hi [lindex $cc_pc 3]
 
 # VG1: BUS, COMMON-SOURCE DIODE
 
-set bus_y0 [expr {$cs_hi + 0.40}]
-set bus_y1 [expr {$cc_lo - 0.40}]
-set bus_x0 [expr {min($cs_sx0, $cc_sx0)}]
-set bus_x1 [expr {max($cs_sx1, $cc_sx1)}]
-R metal1 $bus_x0 $bus_y0 $bus_x1 $bus_y1
-R metal2 $bus_x0 $bus_y0 $bus_x1 $bus_y1
-R via1 [expr {$bus_x0 + 0.06}] [expr {$bus_y0 + 0.06}] [expr {$bus_x1 - 0.06}] [expr {$bus_y1 - 0.06}]
-# Common-source drains (odd strips) up into the bus, cascode sources (odd strips) down into it.
-for {set k 1} {$k < $cs_nf} {incr k 2} {
-    set x [expr {$cs_s0 + $k * $cs_pitch}]
-    R metal1 [expr {$x - 0.15}] $cs_hi [expr {$x + 0.15}] $bus_y0
-}
-for {set k 1} {$k < $cc_nf} {incr k 2} {
-    set x [expr {$cc_s0 + $k * $cc_pitch}]
-    R metal1 [expr {$x - 0.15}] $bus_y1 [expr {$x + 0.15}] $cc_lo
-}
+# Metal1 and Metal2 bus between the rows, with the common-source drains and
+# the cascode sources (the odd strips of both rows) joined to it in Metal1.
+lassign [row_bus $rows $cs_nf $cc_nf] bus_x0 bus_y0 bus_x1 bus_y1
 # Gate rail under the common-source row, and the drains down into it.
 R metal1 $cs_sx0 $pc_lo $cs_sx1 $pc_hi
 for {set k 1} {$k < $cs_nf} {incr k 2} {
