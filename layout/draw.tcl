@@ -137,3 +137,18 @@ proc row_bus {rows cs_nf cc_nf} {
     }
     return [list $x0 $y0 $x1 $y1]
 }
+
+# GUARD RING
+# Ptap diffusion of the given width along the inside of a box, with one row
+# of contacts 0.07 um inside it.
+proc ptap_ring {x0 y0 x1 y1 {width 0.50}} {
+    R psd $x0 $y0 $x1 [expr {$y0 + $width}]
+    R psd $x0 [expr {$y1 - $width}] $x1 $y1
+    R psd $x0 $y0 [expr {$x0 + $width}] $y1
+    R psd [expr {$x1 - $width}] $y0 $x1 $y1
+    set c0 0.07 ; set c1 [expr {$width - 0.07}]
+    R psc [expr {$x0 + $c0}] [expr {$y0 + $c0}] [expr {$x1 - $c0}] [expr {$y0 + $c1}]
+    R psc [expr {$x0 + $c0}] [expr {$y1 - $c1}] [expr {$x1 - $c0}] [expr {$y1 - $c0}]
+    R psc [expr {$x0 + $c0}] [expr {$y0 + $c1}] [expr {$x0 + $c1}] [expr {$y1 - $c1}]
+    R psc [expr {$x1 - $c1}] [expr {$y0 + $c1}] [expr {$x1 - $c0}] [expr {$y1 - $c1}]
+}

@@ -227,20 +227,12 @@ set X1 $cell_x1 ; set Y1 $cell_y1
 set rw $ringw
 
 # Diffusion ring with contacts, on the outer edge.
-R psd 0 0 $X1 $psdw
-R psd 0 [expr {$Y1 - $psdw}] $X1 $Y1
-R psd 0 0 $psdw $Y1
-R psd [expr {$X1 - $psdw}] 0 $X1 $Y1
+ptap_ring 0 0 $X1 $Y1 $psdw
 # Metal1 band.
 R metal1 0 0 $X1 $rw
 R metal1 0 [expr {$Y1 - $rw}] $X1 $Y1
 R metal1 0 0 $rw $Y1
 R metal1 [expr {$X1 - $rw}] 0 $X1 $Y1
-set c0 0.07 ; set c1 [expr {$psdw - 0.07}]
-R psc $c0 $c0 [expr {$X1 - $c0}] $c1
-R psc $c0 [expr {$Y1 - $c1}] [expr {$X1 - $c0}] [expr {$Y1 - $c0}]
-R psc $c0 $c1 $c1 [expr {$Y1 - $c1}]
-R psc [expr {$X1 - $c1}] $c1 [expr {$X1 - $c0}] [expr {$Y1 - $c1}]
 
 # Metal2..Metal4 on the sides and the top; Metal2 leaves a gap for G on the bottom side.
 set gap0 [expr {$g_x0 - 0.6}] ; set gap1 [expr {$g_x1 + 0.6}]

@@ -47,16 +47,7 @@ proc plates {key inst name} {
 
 # Ptap ring with contacts and a band of Metal1 to Metal5 around a box.
 proc ring {x0 y0 x1 y1 band} {
-    set psdw 0.50
-    R psd $x0 $y0 $x1 [expr {$y0 + $psdw}]
-    R psd $x0 [expr {$y1 - $psdw}] $x1 $y1
-    R psd $x0 $y0 [expr {$x0 + $psdw}] $y1
-    R psd [expr {$x1 - $psdw}] $y0 $x1 $y1
-    set c0 0.07 ; set c1 [expr {$psdw - 0.07}]
-    R psc [expr {$x0 + $c0}] [expr {$y0 + $c0}] [expr {$x1 - $c0}] [expr {$y0 + $c1}]
-    R psc [expr {$x0 + $c0}] [expr {$y1 - $c1}] [expr {$x1 - $c0}] [expr {$y1 - $c0}]
-    R psc [expr {$x0 + $c0}] [expr {$y0 + $c1}] [expr {$x0 + $c1}] [expr {$y1 - $c1}]
-    R psc [expr {$x1 - $c1}] [expr {$y0 + $c1}] [expr {$x1 - $c0}] [expr {$y1 - $c1}]
+    ptap_ring $x0 $y0 $x1 $y1
     foreach side [list \
         [list $x0 $y0 $x1 [expr {$y0 + $band}]] \
         [list $x0 [expr {$y1 - $band}] $x1 $y1] \

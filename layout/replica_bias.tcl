@@ -106,15 +106,7 @@ set Y1 [expr {$rail_y1 + $margin + $ringw}]
 set rw $ringw
 
 # Diffusion ring with contacts, on the outer edge.
-R psd 0 0 $X1 $psdw
-R psd 0 [expr {$Y1 - $psdw}] $X1 $Y1
-R psd 0 0 $psdw $Y1
-R psd [expr {$X1 - $psdw}] 0 $X1 $Y1
-set c0 0.07 ; set c1 [expr {$psdw - 0.07}]
-R psc $c0 $c0 [expr {$X1 - $c0}] $c1
-R psc $c0 [expr {$Y1 - $c1}] [expr {$X1 - $c0}] [expr {$Y1 - $c0}]
-R psc $c0 $c1 $c1 [expr {$Y1 - $c1}]
-R psc [expr {$X1 - $c1}] $c1 [expr {$X1 - $c0}] [expr {$Y1 - $c1}]
+ptap_ring 0 0 $X1 $Y1 $psdw
 
 # Metal1 to Metal3 band, with Via1 and Via2 all round.
 foreach side [list [list 0 0 $X1 $rw] [list 0 [expr {$Y1 - $rw}] $X1 $Y1] \
