@@ -262,6 +262,20 @@ def test_python_model_against_spice(tmp_path, coil):
     assert line.dc_resistance() == pytest.approx(figures["rdc"], rel=1e-4)
 
 
+# The model file's path count in n, w and s against the Python model's
+# drawn path, for coils of the stepped form and the record's feed. A pitch
+# of path is about 0.3% of a coil's resistance, so the comparison is tight.
+@pytest.mark.parametrize("coil", [
+    pytest.param(spiral.Coil.from_outer("square", 5, 10.0, 2.0, 200.0), id="5_turns"),
+    pytest.param(spiral.Coil.from_record(RECORD, "feed"), id="feed"),
+    pytest.param(spiral.Coil.from_outer("square", 7, 10.0, 2.0, 258.0), id="7_turns"),
+    pytest.param(spiral.Coil.from_outer("square", 8, 8.0, 2.5, 300.0), id="8_turns"),
+])
+def test_model_file_dc_resistance_follows_the_drawn_path(tmp_path, coil):
+    figures = run_subcircuit(tmp_path, "res_typ", coil)
+    assert figures["rdc"] == pytest.approx(spiral.model(coil, STACK).dc_resistance(), rel=1e-5)
+
+
 # The record's coil has its skin ladder held by the internal inductance, and
 # the wide coil of 20 um has it below, so the model file's min() is held on
 # both sides
