@@ -16,6 +16,14 @@ proc rec {key} {
     return $record($key)
 }
 
+proc want {key device} {
+    set found [rec $key.device]
+    if {$found ne $device} {
+        puts stderr "[file tail [info script]]: this layout draws $device for $key, the record asks for $found"
+        quit -noprompt
+    }
+}
+
 # SHAPES
 # Round to the 5 nm grid.
 proc g {v} { return [expr {round($v * 200.0) / 200.0}] }

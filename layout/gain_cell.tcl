@@ -1,25 +1,19 @@
 source [file join [file dirname [info script]] draw.tcl]
 
-set cs_dev  [rec cell.common_source.device]
 set cs_w    [rec cell.common_source.width_um]
 set cs_l    [rec cell.common_source.length_um]
 set cs_nf   [rec cell.common_source.fingers]
-set cc_dev  [rec cell.cascode.device]
 set cc_w    [rec cell.cascode.width_um]
 set cc_l    [rec cell.cascode.length_um]
 set cc_nf   [rec cell.cascode.fingers]
-set rg_dev  [rec cell.gate_resistor.device]
 set rg_w    [rec cell.gate_resistor.width_um]
 set rg_l    [rec cell.gate_resistor.length_um]
-set cd_dev  [rec cell.cascode_decoupling.device]
 set cd_w    [rec cell.cascode_decoupling.width_um]
 set cd_l    [rec cell.cascode_decoupling.length_um]
 
-foreach {dev want} [list $cs_dev sg13_lv_nmos $cc_dev sg13_hv_nmos $rg_dev rsil $cd_dev cap_cmim] {
-    if {$dev ne $want} {
-        puts stderr "gain_cell.tcl: this layout draws $want, the record asks for $dev"
-        quit -noprompt
-    }
+foreach {key device} {cell.common_source sg13_lv_nmos cell.cascode sg13_hv_nmos cell.gate_resistor rsil
+                      cell.cascode_decoupling cap_cmim} {
+    want $key $device
 }
 if {$cs_nf % 2 || $cc_nf % 2} {
     puts stderr "gain_cell.tcl: finger counts must be even (sources on both outer strips)"

@@ -1,13 +1,5 @@
 source [file join [file dirname [info script]] draw.tcl]
 
-proc want {key device} {
-    set found [rec $key.device]
-    if {$found ne $device} {
-        puts stderr "[file tail [info script]]: this layout draws $device for $key, the record asks for $found"
-        quit -noprompt
-    }
-}
-
 # HELPERS
 
 # Move an instance so that the lower left corner of one of its layers lands

@@ -1,21 +1,15 @@
 source [file join [file dirname [info script]] draw.tcl]
 
 # The replica's fingers have the cell's width and length.
-set cs_dev  [rec cell.common_source.device]
 set cs_l    [rec cell.common_source.length_um]
 set cs_wf   [expr {[rec cell.common_source.width_um] / [rec cell.common_source.fingers]}]
 set cs_nf   [rec cell.replica.common_source_fingers]
-set cc_dev  [rec cell.cascode.device]
 set cc_l    [rec cell.cascode.length_um]
 set cc_wf   [expr {[rec cell.cascode.width_um] / [rec cell.cascode.fingers]}]
 set cc_nf   [rec cell.replica.cascode_fingers]
 
-foreach {dev want} [list $cs_dev sg13_lv_nmos $cc_dev sg13_hv_nmos] {
-    if {$dev ne $want} {
-        puts stderr "replica_bias.tcl: this layout draws $want, the record asks for $dev"
-        quit -noprompt
-    }
-}
+want cell.common_source sg13_lv_nmos
+want cell.cascode sg13_hv_nmos
 if {$cs_nf % 2 || $cc_nf % 2} {
     puts stderr "replica_bias.tcl: finger counts must be even (the outer strips of both rows are alike)"
     quit -noprompt
