@@ -97,8 +97,8 @@ build/gds/%.gds: layout/%.tcl build/record/twa_record.tcl $(wildcard layout/*.tc
 	cp build/layout/$*/$*.gds $@
 
 # A spiral's own extracted netlist: the coil as one device from a pin-only
-# view, plus the coil's capacitance to the shield from Magic's flat
-# extraction of the drawn view.
+# view. The coil's model holds its capacitance to the shield along its
+# ladder, so the netlist only notes Magic's total from the drawn view.
 build/own_extract/%_spiral.spice: build/gds/%_spiral.gds layout/%_spiral_extract.tcl layout/%_spiral_cap.tcl
 	rm -rf build/layout/$*_spiral_extract build/layout/$*_spiral_cap
 	mkdir -p build/layout/$*_spiral_extract build/layout/$*_spiral_cap build/own_extract

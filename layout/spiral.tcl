@@ -275,7 +275,7 @@ proc spiral::extraction_view {key name} {
 # the drawn view, where the coil's own metal shorts LA to LB. That
 # capacitance is split half to each end and added to the netlist of the
 # extraction view, which the model of the coil leaves it to.
-proc spiral::with_shield_capacitance {name} {
+proc spiral::own_netlist {name} {
     gds read ../$name/$name.gds
     load $name
     select top cell
@@ -308,12 +308,13 @@ proc spiral::with_shield_capacitance {name} {
         error "no capacitance from the coil to VSS in the drawn view"
     }
 
-    # composed netlist
-    set half [format %.4f [expr {$total / 2.0}]]
+    # The coil's model holds its capacitance to the shield along its ladder,
+    # so none is put at the pins, where it would be held twice.
     set handle [open ../${name}_extract/$name.spice]
     set netlist [read $handle]
     close $handle
-    if {[regsub {\n\.ends} $netlist "\nCshield_a LA VSS ${half}f\nCshield_b LB VSS ${half}f\n.ends" netlist] != 1} {
+    set note "* Magic's flat extraction of the drawn view: [format %.4f $total] fF from the coil to VSS, held by the coil's model"
+    if {[regsub {\n\.ends} $netlist "\n$note\n.ends" netlist] != 1} {
         error "the extraction view's netlist has no .ends"
     }
     set handle [open $name.spice w]

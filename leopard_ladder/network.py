@@ -15,15 +15,102 @@ GROUND = "0"
 
 # PARTS
 @dataclass(frozen=True)
+class Sections:
+    """A coil as a ladder of coupled sections, from its first node to its last.
+
+    Section k runs from node k to node k + 1 through its resistance, its
+    skin ladder (Rx || Lx) and its inductance, which is coupled to every
+    other section's. Each node has its capacitance to ground, and each pair
+    of nodes may have a capacitance between them.
+    """
+
+    resistance: np.ndarray              # ohm, each section's
+    skin_resistance: np.ndarray         # ohm, each section's Rx
+    skin_inductance: np.ndarray         # H, each section's Lx
+    inductance: np.ndarray              # H, (sections, sections), outside the skin ladders
+    shield: np.ndarray                  # F, each node's to ground
+    pairs: tuple = ()                   # (node, node, F)
+
+    @property
+    def count(self) -> int:
+        return self.resistance.size
+
+    @property
+    def share(self) -> np.ndarray:
+        """Each section's part of the whole inductance, its skin ladder's Lx included."""
+        total = self.inductance + np.diag(self.skin_inductance)
+        return total.sum(axis=1) / total.sum()
+
+    def check(self, name: str) -> None:
+        count = self.count
+        for field_name, shape in (("resistance", (count,)), ("skin_resistance", (count,)),
+                                  ("skin_inductance", (count,)), ("inductance", (count, count)),
+                                  ("shield", (count + 1,))):
+            value = np.asarray(getattr(self, field_name), dtype=float)
+            if value.shape != shape:
+                raise SectionError(f"{name}.sections.{field_name}: has shape {value.shape}, expected {shape}")
+            if not np.all(np.isfinite(value)):
+                raise SectionError(f"{name}.sections.{field_name}: holds a value that is not a finite number")
+        for field_name in ("resistance", "skin_resistance", "skin_inductance", "shield"):
+            if np.any(np.asarray(getattr(self, field_name)) < 0):
+                raise SectionError(f"{name}.sections.{field_name}: holds a negative value")
+        if np.any(self.skin_resistance * self.skin_inductance == 0) and np.any(self.skin_resistance + self.skin_inductance):
+            raise SectionError(f"{name}.sections: a skin ladder needs both its Rx and its Lx")
+        if not np.allclose(self.inductance, self.inductance.T, rtol=1e-12, atol=0):
+            raise SectionError(f"{name}.sections.inductance: is not symmetric")
+        if np.linalg.eigvalsh(self.inductance).min() <= 0:
+            raise SectionError(f"{name}.sections.inductance: is not positive definite")
+        for a, b, value in self.pairs:
+            if not (0 <= a < b <= count) or not math.isfinite(value) or value < 0:
+                raise SectionError(f"{name}.sections.pairs: ({a}, {b}, {value}) is not two nodes and a capacitance")
+
+    def branch_impedance(self, omega: np.ndarray) -> np.ndarray:
+        """ohm, (points, sections, sections), the branches' impedance matrix."""
+        omega = omega[:, None]
+        skin = np.zeros(omega.shape[:1] + (self.count,), dtype=complex)
+        ladder = self.skin_inductance > 0
+        skin[:, ladder] = 1 / (1 / self.skin_resistance[ladder] + 1 / (1j * omega * self.skin_inductance[ladder]))
+        diagonal = self.resistance + skin
+        return diagonal[:, :, None] * np.eye(self.count) + 1j * omega[:, :, None] * self.inductance
+
+    def admittance(self, frequency) -> np.ndarray:
+        """S, (points, 2, 2), the two-port from the first node to the last with ground as the common terminal."""
+        omega = 2 * np.pi * frequency_grid(frequency)
+        count = self.count
+        incidence = np.zeros((count + 1, count))
+        incidence[np.arange(count), np.arange(count)] = 1.0
+        incidence[np.arange(count) + 1, np.arange(count)] = -1.0
+        matrix = incidence @ np.linalg.inv(self.branch_impedance(omega)) @ incidence.T
+        capacitance = np.diag(np.asarray(self.shield, dtype=float))
+        for a, b, value in self.pairs:
+            capacitance[a, a] += value
+            capacitance[b, b] += value
+            capacitance[a, b] -= value
+            capacitance[b, a] -= value
+        matrix = matrix + 1j * omega[:, None, None] * capacitance
+        ports, inner = [0, count], list(range(1, count))
+        outer = matrix[:, ports][:, :, ports]
+        coupling = matrix[:, ports][:, :, inner]
+        middle = matrix[:, inner][:, :, inner]
+        return outer - coupling @ np.linalg.solve(middle, coupling.transpose(0, 2, 1))
+
+
+@dataclass(frozen=True)
 class Spiral:
     """A spiral's lumped model: Ls and Rs in series, an optional winding capacitance across
-    them, and a substrate or shield branch at each end."""
+    them, and a substrate or shield branch at each end.
+
+    Where ``sections`` is given, the network solve takes the coil as that
+    ladder in place of the pi section, and the pi's values serve only the
+    closed forms of the line model.
+    """
 
     inductance: float                   # H
     resistance: object                  # ohm, scalar or per frequency (skin effect)
     left: Substrate | None = None
     right: Substrate | None = None
     winding: float | None = None        # F, across the coil, for its self-resonance
+    sections: Sections | None = None
 
 
 @dataclass(frozen=True)
@@ -131,6 +218,7 @@ class Elements:
     cells: list = field(default_factory=list)           # (name, gate, drain, Cell)
     couplings: list = field(default_factory=list)       # (coil name, coil name, H)
     ports: tuple = ()
+    sectioned: dict = field(default_factory=dict)       # coil name: (its sections' coil names, their shares)
 
     def nodes(self) -> list[str]:
         """Every node but ground, the ports first."""
@@ -145,11 +233,39 @@ class Elements:
         return [name for name in dict.fromkeys(names) if name != GROUND]
 
 
+def _sections(elements: Elements, name: str, a: str, b: str, sections: Sections, check: bool) -> None:
+    """Adds a laddered coil: each section a coupled coil and its skin ladder, and the capacitances."""
+    if check:
+        sections.check(name)
+    count = sections.count
+    nodes = [a, *(f"{name}_n{k}" for k in range(1, count)), b]
+    for k in range(count):
+        inner = f"{name}_s{k + 1}" if sections.skin_inductance[k] > 0 else nodes[k + 1]
+        elements.coils.append((f"{name}.{k + 1}", nodes[k], inner, float(sections.inductance[k, k]),
+                               float(sections.resistance[k])))
+        if inner != nodes[k + 1]:
+            elements.resistors.append((f"{name}_skin{k + 1}", inner, nodes[k + 1], float(sections.skin_resistance[k])))
+            elements.coils.append((f"{name}.skin{k + 1}", inner, nodes[k + 1], float(sections.skin_inductance[k]), 0.0))
+    for i in range(count):
+        for j in range(i + 1, count):
+            elements.couplings.append((f"{name}.{i + 1}", f"{name}.{j + 1}", float(sections.inductance[i, j])))
+    for k, value in enumerate(sections.shield):
+        if value > 0 and nodes[k] != GROUND:
+            elements.capacitors.append((f"{name}_shield{k}", nodes[k], GROUND, float(value)))
+    for first, second, value in sections.pairs:
+        if value > 0 and nodes[first] != nodes[second]:
+            elements.capacitors.append((f"{name}_c{first}_{second}", nodes[first], nodes[second], float(value)))
+    elements.sectioned[name] = ([f"{name}.{k + 1}" for k in range(count)], sections.share)
+
+
 def _spiral(elements: Elements, name: str, a: str, b: str, spiral: Spiral, seen: set) -> None:
     """Adds a spiral's elements. A spiral object met before in ``seen`` is not checked again."""
     points = elements.frequency.size
     check = id(spiral) not in seen
     seen.add(id(spiral))
+    if spiral.sections is not None:
+        _sections(elements, name, a, b, spiral.sections, check)
+        return
     if check:
         checked(f"{name}.inductance", spiral.inductance, points, "positive")
         checked(f"{name}.resistance", spiral.resistance, points, "non-negative")
@@ -229,7 +345,8 @@ def elements_of(amplifier: Amplifier, frequency) -> Elements:
         add_c(("pad_in", "in", GROUND, amplifier.pad))
         add_c(("pad_out", "out", GROUND, amplifier.pad))
 
-    coils = {item[0] for item in elements.coils}
+    coils = {item[0] for item in elements.coils} | set(elements.sectioned)
+    given = []
     for coupling in amplifier.couplings:
         for name in (coupling.first, coupling.second):
             if name not in coils:
@@ -239,9 +356,17 @@ def elements_of(amplifier: Amplifier, frequency) -> Elements:
         if not math.isfinite(coupling.mutual):
             raise SectionError(f"couplings: {coupling.first}-{coupling.second} is not a finite number")
         pair = {coupling.first, coupling.second}
-        if any({first, second} == pair for first, second, _ in elements.couplings):
+        if any({first, second} == pair for first, second in given):
             raise SectionError(f"couplings: {coupling.first}-{coupling.second} is given twice")
-        elements.couplings.append((coupling.first, coupling.second, coupling.mutual))
+        given.append((coupling.first, coupling.second))
+
+        # A laddered coil takes the coupling in its sections' shares
+        def parts(name):
+            return zip(*elements.sectioned[name]) if name in elements.sectioned else [(name, 1.0)]
+
+        for first, first_share in parts(coupling.first):
+            for second, second_share in parts(coupling.second):
+                elements.couplings.append((first, second, coupling.mutual * first_share * second_share))
     _check_inductance_matrix(elements)
     return elements
 
@@ -486,9 +611,9 @@ def solve(amplifier: Amplifier, frequency) -> Solution:
 def feed_impedances(amplifier: Amplifier, frequency) -> tuple[np.ndarray, np.ndarray]:
     """Z_DC of the feed branch and Z_L of the load branch at the output node.
 
-    Z_DC is the feed spiral with its ends and the decoupling capacitor to
-    ground, or with its supply end at AC ground where there is no decoupling
-    capacitor. Z_L is the output DC block, the pad and the output port's
+    Z_DC is the feed spiral with its ends (or its ladder) and the decoupling
+    capacitor to ground, or with its supply end at AC ground where there is
+    no decoupling capacitor. Z_L is the output DC block, the pad and the output port's
     reference. The coils' couplings are left out of both.
     """
     grid = frequency_grid(frequency)
@@ -503,14 +628,22 @@ def feed_impedances(amplifier: Amplifier, frequency) -> tuple[np.ndarray, np.nda
         ground = 1 / branch.resistance + 1j * omega * branch.capacitance
         return 1 / (1 / (1j * omega * branch.oxide) + 1 / ground)
 
-    coil = 1 / (np.asarray(feed.resistance, dtype=float) + 1j * omega * feed.inductance)
-    if feed.winding is not None:
-        coil = coil + 1j * omega * feed.winding
-    if amplifier.decoupling is None:
-        z_dc = 1 / (end(feed.left) + coil)
+    if feed.sections is not None:
+        y = feed.sections.admittance(grid)
+        if amplifier.decoupling is None:
+            z_dc = 1 / y[:, 0, 0]
+        else:
+            supply = y[:, 1, 1] + 1j * omega * amplifier.decoupling
+            z_dc = 1 / (y[:, 0, 0] - y[:, 0, 1] * y[:, 1, 0] / supply)
     else:
-        supply = end(feed.right) + 1j * omega * amplifier.decoupling
-        z_dc = 1 / (end(feed.left) + 1 / (1 / coil + 1 / supply))
+        coil = 1 / (np.asarray(feed.resistance, dtype=float) + 1j * omega * feed.inductance)
+        if feed.winding is not None:
+            coil = coil + 1j * omega * feed.winding
+        if amplifier.decoupling is None:
+            z_dc = 1 / (end(feed.left) + coil)
+        else:
+            supply = end(feed.right) + 1j * omega * amplifier.decoupling
+            z_dc = 1 / (end(feed.left) + 1 / (1 / coil + 1 / supply))
 
     port = 1 / amplifier.reference + (1j * omega * amplifier.pad if amplifier.pad is not None else 0.0)
     z_load = 1 / (1j * omega * amplifier.output_block) + 1 / port

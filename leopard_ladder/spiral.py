@@ -558,14 +558,9 @@ def model_values(stack: Stack, record: dict) -> dict[str, str]:
     ratio = (7e9 / line.skin_hz) ** 2
     at_one, at_five, at_seven = line.series([1e9, 5e9, 7e9])
     exit_lead = (n - 1) * p + w / 2
-    cross_formula = w * p * ((n - 1) + spread)
     open_tm2 = path.area_um2["TopMetal2"] - path.covered_um2
     cox = {layer: EPS0 * depth_er[layer] * area / depth[layer] * 1e-6 * 1e15
            for layer, area in (("TopMetal2", open_tm2), ("TopMetal1", path.area_um2["TopMetal1"]))}
-    others = {}
-    for turns, outer in ((4, coil.outer_um + 2 * p), (2, coil.outer_um)):
-        other = ring_form(Coil.from_outer("square", turns, w, s, outer, coil.lead_um))
-        others[turns] = (w * p * ((turns - 1) + (turns - 1) ** 2 // 4), other.crossing_um2, outer)
     lead_inside = coil.lead_um - PORT_BAND_UM
     via = line.via_spread
     feed_coil = Coil.from_record(record, "feed")
@@ -619,12 +614,7 @@ def model_values(stack: Stack, record: dict) -> dict[str, str]:
         "cox_tm2": _fixed(cox["TopMetal2"], 1), "cox_tm1": _fixed(cox["TopMetal1"], 1),
         "cox": _fixed(line.oxide_shield * 1e15, 1),
         "h_gap": f"{gap_um:g}", "er_gap": f"{gap_er:.3g}",
-        "cross_formula": f"{cross_formula:g}", "cross_drawn": f"{path.crossing_um2:.0f}",
-        "cross_four": f"{others[4][0]:g}", "cross_four_drawn": f"{others[4][1]:.0f}",
-        "outer_four": f"{others[4][2]:g}",
-        "cross_two": f"{others[2][0]:g}", "cross_two_drawn": f"{others[2][1]:.0f}",
-        "outer_two": f"{others[2][2]:g}",
-        "c_cross": _fixed(EPS0 * gap_er * cross_formula / gap_um * 1e-6 * 1e15, 2),
+        "cross_drawn": f"{path.crossing_um2:.0f}",
         "feed_turns": f"{feed_coil.turns}", "feed_width": f"{feed_coil.width_um:g}",
         "feed_space": f"{feed_coil.space_um:g}", "feed_outer": f"{feed_coil.outer_um:g}",
         "feed_inner": f"{feed_coil.inner_um:g}", "feed_length_tm2": f"{feed_tm2:g}", "feed_length_tm1": f"{feed_tm1:g}",
@@ -650,7 +640,53 @@ def model_values(stack: Stack, record: dict) -> dict[str, str]:
         values[f"rs_{key}"] = _spice(sheet[layer].typical)
         values[f"rs_{key}_up"] = _spice(sheet[layer].maximum - sheet[layer].typical)
         values[f"rs_{key}_down"] = _spice(sheet[layer].typical - sheet[layer].minimum)
+    values.update(ladder_values(stack, {"line": line, "feed": feed}))
     return values
+
+
+def ladder_values(stack: Stack, models: dict[str, Model]) -> dict[str, str]:
+    """The ladders of the record's coils for the model file, and the line coil's figures of its ladder."""
+    from . import winding
+
+    ladders = {key: winding.ladder(item, stack) for key, item in models.items()}
+    line, ladder = models["line"], ladders["line"]
+    geometry = winding.geometry_of(line)
+    pieces = winding.split(winding._outline_path(geometry), np.linspace(
+        0.0, winding.metal_length(winding._outline_path(geometry)), winding.SEGMENTED_PIECES + 1)[1:-1])
+    facing = sum(length for _, _, length in winding.sidewall_pairs(pieces, line.coil.space_um))
+    top = stack.conductor("TopMetal2")
+    per_um = winding._sidewall_per_um(line, stack)
+    crossing = winding.crossing_pairs(pieces)
+    crossing_total = sum(area for _, _, area in crossing)
+    side = per_um * facing
+
+    # one block for each geometry, so that two equal coils are not laid in twice
+    lines, keys, seen = [], [], {}
+    for key, item in ladders.items():
+        coil = item.model.coil
+        shape = (coil.turns, coil.width_um, coil.space_um, coil.inner_um)
+        if shape in seen:
+            continue
+        seen[shape] = key
+        keys.append(key)
+        lines.append(winding.condition(key, item.model))
+    for key in keys:
+        lines += ["", *winding.spice_block(key, ladders[key])]
+    known = " + ".join(f"coil_{key}" for key in keys)
+    lines += ["", "* any other geometry", f".if ({known} == 0)", "Cgeometry LA LB the_record_has_no_coil_of_this_geometry",
+              ".endif"]
+    return {
+        "sections": f"{winding.SECTIONS}",
+        "sidewall_um": f"{facing:.0f}",
+        "er_side": f"{top.thickness_um / stack.plate_distance(top.top_um, top.bottom_um):.3g}",
+        "c_side": _fixed((side - 0.0) * 1e15, 1),
+        "c_dropped": _fixed(ladder.dropped * 1e15, 2),
+        "c_cross": _fixed(line.crossing * 1e15, 2),
+        "cross_pieces": f"{crossing_total:.0f}",
+        "srf_ladder": _fixed(ladder.self_resonance() / 1e9, 2),
+        "srf_pi": _fixed(line.self_resonance(end=line.ends()[0]) / 1e9, 2),
+        "ladders": "\n".join(lines),
+    }
 
 
 def fill_model(template: str, stack: Stack, record: dict, sources: str) -> str:

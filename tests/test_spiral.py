@@ -10,6 +10,7 @@ import pytest
 from leopard_ladder import coil_check, record
 
 import kit_decks
+import model_files
 
 ROOT = Path(__file__).resolve().parent.parent
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
@@ -104,8 +105,8 @@ def hand_path(line: dict) -> dict[str, float]:
 # SHIELD CAPACITANCE AGAINST A HAND CALCULATION
 def test_extracted_shield_capacitance_matches_hand_value():
     text = built("build/own_extract/line_spiral.spice")
-    values = [float(value) for value in re.findall(r"^Cshield_[ab] L[AB] VSS ([0-9.]+)f$", text, re.M)]
-    assert len(values) == 2
+    values = [float(value) for value in re.findall(r"^\* Magic.s flat extraction of the drawn view: ([0-9.]+) fF from the coil to VSS", text, re.M)]
+    assert len(values) == 1
 
     # Parallel plates to the shield in the kit's typical ITF stack, 9.73 um
     # below TopMetal2 and 4.93 um below TopMetal1, fringe field left out.
@@ -121,14 +122,15 @@ def test_extracted_shield_capacitance_matches_hand_value():
 
 
 # MODEL AGAINST THE SECOND CLOSED FORM AND THE METAL CORNERS
-def run_model(work: Path, corner: str, netlist: str | None = None) -> dict[str, float]:
+def run_model(work: Path, corner: str, netlist: str | None = None,
+              model_file: Path = ROOT / "models" / "spiral.lib") -> dict[str, float]:
     """DC resistance and L at 1 GHz of the line spiral with LB and VSS grounded, run in the folder work/corner."""
     netlist = netlist or built("build/netlist/line_spiral.spice")
     # The DC source of 0 V would give no current, so the DC resistance is taken with 1 mV.
     deck = "\n".join([
         "* line spiral model at one resistor corner",
         f".lib cornerRES.lib {corner}",
-        f".include {ROOT / 'models' / 'spiral.lib'}",
+        f".include {model_file}",
         netlist,
         "Xdut la 0 0 line_spiral",
         "Vin la 0 dc 1m ac 1",
@@ -223,7 +225,8 @@ def model_rdc(work: Path, line: dict) -> float:
             f"d={record.inner_diameter_um(line)}u nr_r={line['turns']}")
     work.mkdir(exist_ok=True)
     (work / "coil.spice").write_text(f".subckt line_spiral LA LB VSS\nX1 LA LB VSS {call}\n.ends\n")
-    return run_model(work, "res_typ", netlist=(work / "coil.spice").read_text())["rdc"]
+    return run_model(work, "res_typ", netlist=(work / "coil.spice").read_text(),
+                     model_file=model_files.for_line(work / "model_file", line))["rdc"]
 
 
 def coil_under_test(work: Path, turns: int, outer_um: float | None) -> tuple[Path, dict]:

@@ -9,10 +9,11 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from leopard_ladder import cli, record, spiral, stack, views
+from leopard_ladder import cli, record, spiral, stack, views, winding
 from leopard_ladder.section import Substrate
 
 import kit_decks
+import model_files
 
 ROOT = Path(__file__).resolve().parent.parent
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
@@ -39,11 +40,18 @@ FEED = spiral.Coil.from_outer("square", 5, 8.0, 2.5, 250.0)
 
 # HELPERS
 def run_subcircuit(work: Path, corner: str, coil: spiral.Coil = LINE,
-                   model_file: Path = ROOT / "models" / "spiral.lib") -> dict[str, float]:
+                   model_file: Path | None = None) -> dict[str, float]:
     """DC resistance, and L, R and Q at 1, 5 and 7 GHz, of a model file's subcircuit with LB and VSS grounded.
 
-    The run goes in the folder work/corner.
+    The run goes in the folder work/corner. Without a model file, a coil
+    that is not one of the record's gets a file generated for it.
     """
+    if model_file is None:
+        record_coils = (LINE, spiral.Coil.from_record(RECORD, "feed"))
+        known = any(dataclasses.replace(coil, lead_um=0.0, where="") == dataclasses.replace(item, lead_um=0.0, where="")
+                    for item in record_coils)
+        model_file = ROOT / "models" / "spiral.lib" if known else \
+            model_files.for_line(work / "model_file", model_files.line_table(coil))
     if not model_file.is_file():
         pytest.fail(f"{model_file} is missing")
     deck = "\n".join([
@@ -98,9 +106,9 @@ def shield_extraction(netlist: Path) -> tuple[tuple[float, float, float, int], f
     """The coil device's geometry and the capacitance to the shield in fF of an extracted line_spiral."""
     text = netlist.read_text()
     device = re.search(r"^X\S+ LA LB VSS inductor2 (.+)$", text, re.M)
-    values = re.findall(r"^Cshield_[ab] L[AB] VSS ([0-9.]+)f$", text, re.M)
-    if device is None or len(values) != 2:
-        pytest.fail(f"{netlist} has no inductor2 from LA to LB or not two shield capacitors")
+    values = re.findall(r"^\* Magic.s flat extraction of the drawn view: ([0-9.]+) fF from the coil to VSS", text, re.M)
+    if device is None or len(values) != 1:
+        pytest.fail(f"{netlist} has no inductor2 from LA to LB or not one note of Magic's capacitance to VSS")
     found = dict(re.findall(r"(\w+)=(\S+)", device.group(1)))
     if set(found) != {"w", "s", "d", "nr_r"}:
         pytest.fail(f"{netlist}: inductor2 has {sorted(found)}, not w, s, d and nr_r")
@@ -211,7 +219,9 @@ def test_hand_file_fixture():
 # made there, with the model file generated from the first cut's record. The
 # hand file's skin ladder took Lx = 2 dR / (2 pi fskin), and the generated one
 # holds Lx to the internal inductance. Rx follows Lx with the corner kept, so
-# the ladder's part of R at 7 GHz scales by the ratio of the two Lx.
+# the series branch's part of R at 7 GHz scales by the ratio of the two Lx.
+# The hand file had no capacitance, and the generated file's ladder has, so
+# its R at 7 GHz is held to the tool's ladder instead.
 def test_generated_file_matches_the_hand_file(tmp_path, monkeypatch):
     monkeypatch.chdir(ROOT)
     generated = tmp_path / "spiral.lib"
@@ -229,37 +239,41 @@ def test_generated_file_matches_the_hand_file(tmp_path, monkeypatch):
     line = spiral.model(FIRST_CUT, STACK)
     scale = line.skin_ladder()[1] / (2 * line.skin_resistance() / (2 * math.pi * line.skin_hz))
     assert scale < 0.6
-    assert figures["r7"] == pytest.approx(hand["rdc"] + (hand["r7"] - hand["rdc"]) * scale, rel=0.005)
+    assert line.impedance(7e9).real[0] == pytest.approx(hand["rdc"] + (hand["r7"] - hand["rdc"]) * scale, rel=0.005)
+    assert figures["r7"] == pytest.approx(winding.ladder(line, STACK).impedance(7e9).real[0], rel=1e-4)
 
 
 # PYTHON MODEL AGAINST THE SPICE MODEL
-# The Python model takes the crossing capacitance from the drawn area, and the
-# model file from the count w p ((n - 1) + floor((n - 1)^2 / 4)). That count
-# is 252 against 249.75 um^2 drawn for the first cut, but 360 against 396 um^2
-# drawn for the record's coil of 10 um at 2 um, which puts R at 7 GHz 0.19%
-# apart. The comparison with the file's count holds everything else.
-CROSSING_COUNT = ("the model file counts 360 um^2 of crossings where 396 um^2 are drawn, "
-                  "so its R at 7 GHz is 0.19% below the Python model's")
+# The model file's ladder is written from the tool's, so the two agree to the
+# digits that the file holds. The record's coil has its skin ladder held by
+# the internal inductance, and the wide coil of 20 um has it below, so the
+# min() of both is held on both sides.
+WIDE = spiral.Coil.from_outer("square", 2, 20.0, 2.0, 180.0, LINE.lead_um)
 
 
-FEED_CROSSING_COUNT = ("the model file counts 1573 um^2 of crossings on the record's feed where 1298 um^2 are "
-                       "drawn, because the stepped form's jumpers cross fewer ring ends than the count")
-
-
-@pytest.mark.parametrize("coil", [
-    pytest.param(LINE, id="record", marks=pytest.mark.xfail(strict=True, raises=AssertionError,
-                                                            reason=CROSSING_COUNT)),
-    pytest.param(FIRST_CUT, id="first_cut"),
-    pytest.param(spiral.Coil.from_record(RECORD, "feed"), id="feed",
-                 marks=pytest.mark.xfail(strict=True, raises=AssertionError, reason=FEED_CROSSING_COUNT)),
+@pytest.mark.parametrize("coil, bound", [
+    pytest.param(LINE, True, id="record"),
+    pytest.param(FIRST_CUT, True, id="first_cut"),
+    pytest.param(spiral.Coil.from_record(RECORD, "feed"), True, id="feed"),
+    pytest.param(WIDE, False, id="wide"),
 ])
-def test_python_model_against_spice(tmp_path, coil):
+def test_python_ladder_against_spice(tmp_path, coil, bound):
     line = spiral.model(coil, STACK)
+    wanted = 2 * line.skin_resistance() / (2 * math.pi * line.skin_hz)
+    assert (wanted > line.internal_inductance()) == bound
+    ladder = winding.ladder(line, STACK)
     figures = run_subcircuit(tmp_path, "res_typ", coil)
-    assert line.impedance(1e9).imag[0] / (2 * math.pi * 1e9) == pytest.approx(figures["l1"], rel=0.001)
-    assert line.impedance(7e9).real[0] == pytest.approx(figures["r7"], rel=0.001)
-    assert line.quality(5e9)[0] == pytest.approx(figures["q5"], rel=0.001)
-    assert line.dc_resistance() == pytest.approx(figures["rdc"], rel=1e-4)
+    at_one, at_five, at_seven = ladder.impedance([1e9, 5e9, 7e9])
+    assert at_one.imag / (2 * math.pi * 1e9) == pytest.approx(figures["l1"], rel=1e-4)
+    assert at_seven.real == pytest.approx(figures["r7"], rel=1e-4)
+    assert at_five.imag / at_five.real == pytest.approx(figures["q5"], rel=1e-4)
+    assert line.dc_resistance() == pytest.approx(figures["rdc"], rel=1e-5)
+
+
+def test_model_file_refuses_a_coil_that_the_record_does_not_hold(tmp_path):
+    with pytest.raises(pytest.fail.Exception, match="Error on line"):
+        run_subcircuit(tmp_path, "res_typ", WIDE, ROOT / "models" / "spiral.lib")
+    assert "the_record_has_no_coil_of_this_geometry" in (tmp_path / "res_typ" / "ngspice.out").read_text()
 
 
 # The model file's path count in n, w and s against the Python model's
@@ -274,27 +288,6 @@ def test_python_model_against_spice(tmp_path, coil):
 def test_model_file_dc_resistance_follows_the_drawn_path(tmp_path, coil):
     figures = run_subcircuit(tmp_path, "res_typ", coil)
     assert figures["rdc"] == pytest.approx(spiral.model(coil, STACK).dc_resistance(), rel=1e-5)
-
-
-# The record's coil has its skin ladder held by the internal inductance, and
-# the wide coil of 20 um has it below, so the model file's min() is held on
-# both sides
-WIDE = spiral.Coil.from_outer("square", 2, 20.0, 2.0, 180.0)
-
-
-@pytest.mark.parametrize("coil, bound", [(LINE, True), (WIDE, False)], ids=["record", "wide"])
-def test_python_model_with_the_files_crossing_count_against_spice(tmp_path, coil, bound):
-    n, w, p = coil.turns, coil.width_um, coil.pitch_um
-    counted = w * p * ((n - 1) + (n - 1) ** 2 // 4)
-    line = spiral.model(coil, STACK)
-    line = dataclasses.replace(line, crossing=spiral.crossing_capacitance(counted, STACK))
-    wanted = 2 * line.skin_resistance() / (2 * math.pi * line.skin_hz)
-    assert (wanted > line.internal_inductance()) == bound
-    figures = run_subcircuit(tmp_path, "res_typ", coil)
-    assert line.impedance(1e9).imag[0] / (2 * math.pi * 1e9) == pytest.approx(figures["l1"], rel=0.001)
-    assert line.impedance(7e9).real[0] == pytest.approx(figures["r7"], rel=0.001)
-    assert line.quality(5e9)[0] == pytest.approx(figures["q5"], rel=0.001)
-    assert line.dc_resistance() == pytest.approx(figures["rdc"], rel=1e-4)
 
 
 # A dropped element line leaves a run that exits with 0 and prints every

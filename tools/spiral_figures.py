@@ -82,11 +82,11 @@ def bench_deck(netlist: str, corner: str) -> str:
 
 def bench(label: str, netlist: Path, work: Path) -> None:
     text = netlist.read_text()
-    shield = [float(value) for value in re.findall(r"^Cshield_[ab] L[AB] VSS ([0-9.]+)f$", text, re.M)]
+    shield = [float(value) for value in re.findall(r"^\* Magic.s flat extraction of the drawn view: ([0-9.]+) fF from the coil to VSS", text, re.M)]
     device = re.search(r"^X\S+ LA LB VSS inductor2 (.+)$", text, re.M)
-    if len(shield) != 2 or device is None:
-        raise SystemExit(f"{netlist}: no inductor2 from LA to LB or not two shield capacitors")
-    print(f"{label}: {device.group(1)}, shield {shield[0]:.2f} + {shield[1]:.2f} = {sum(shield):.2f} fF")
+    if len(shield) != 1 or device is None:
+        raise SystemExit(f"{netlist}: no inductor2 from LA to LB or not one note of Magic's capacitance to VSS")
+    print(f"{label}: {device.group(1)}, Magic's capacitance to VSS {shield[0]:.2f} fF, held by the model's ladder")
     for corner in CORNERS:
         output = ngspice.run(bench_deck(text, corner), work / f"{label.replace(' ', '_')}_{corner}", timeout_s=120,
                              spiceinit=KIT.spiceinit, pdk=KIT.name, pdk_root=KIT.root).output
