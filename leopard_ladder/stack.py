@@ -1,4 +1,5 @@
-"""The kit's layer stack, read from its ITF file, its process specification and its resistor corners."""
+"""The kit's layer stack, read from its ITF file, its process specification and its resistor and capacitor
+corners."""
 
 from __future__ import annotations
 
@@ -16,6 +17,7 @@ KIT = "ihp-sg13g2"
 ITF = Path("libs.tech/parasitics/itf/sg13g2_typ.itf")
 SPECIFICATION = Path("libs.doc/doc/SG13G2_os_process_spec.pdf")
 RESISTOR_CORNERS = Path("libs.tech/ngspice/models/cornerRES.lib")
+CAPACITOR_CORNERS = Path("libs.tech/ngspice/models/cornerCAP.lib")
 
 # The rows read from the process specification, by section and row name
 SHEET_SECTION = "2.13"
@@ -30,6 +32,9 @@ VIA_ROWS = {"TopVia2": "TopMetal2 - TopMetal1"}
 REQUIRED_CONDUCTORS = ("TopMetal2", "TopMetal1", "Metal1")
 REQUIRED_VIAS = ("TopVia2",)
 CORNERS = ("res_typ", "res_wcs", "res_bcs")
+CAP_CORNERS = ("cap_typ", "cap_wcs", "cap_bcs")
+RESISTOR_PARAMETERS = ("rsh_rsil", "rsh_rppd")
+CAPACITOR_PARAMETERS = ("cap_carea", "cap_cpara")
 
 # pdftotext writes the specification's ohm sign from the Symbol font as a
 # private-use character, so that one counts as an ohm sign too.
@@ -89,7 +94,10 @@ class Stack:
     conductors: tuple[Conductor, ...]     # from the top down
     vias: tuple[Via, ...]
     substrate_ohm_cm: Spread
-    rsh_rsil: dict[str, float]            # the resistor corner parameter at each corner
+    rsh_rsil: dict[str, float]            # ohm per square at each resistor corner
+    rsh_rppd: dict[str, float]            # ohm per square at each resistor corner
+    cap_carea: dict[str, float]           # fF per um2 of MIM plate at each capacitor corner
+    cap_cpara: dict[str, float]           # factor at each capacitor corner
     specification: str                    # the process specification's title
     sources: tuple[str, ...] = field(default=(), compare=False)
 
@@ -349,20 +357,40 @@ def parse_specification(text: str, where: str) -> dict[str, object]:
     }
 
 
-# RESISTOR CORNERS
-def parse_corners(text: str, where: str) -> dict[str, float]:
-    """rsh_rsil in each resistor corner's section of the kit's corner library."""
-    values = {}
-    for corner in CORNERS:
+# RESISTOR AND CAPACITOR CORNERS
+PLAIN_NUMBER = re.compile(r"[0-9]+(?:\.[0-9]*)?(?:[eE][+-]?[0-9]+)?|\.[0-9]+(?:[eE][+-]?[0-9]+)?")
+
+
+def _product(where: str, text: str) -> float:
+    """A plain number, or a product of plain numbers such as 0.9*1.5E-15."""
+    factors = [factor.strip() for factor in text.split("*")]
+    if not all(PLAIN_NUMBER.fullmatch(factor) for factor in factors):
+        raise StackError(f"{where}: {text!r} is not a number or a product of plain numbers")
+    value = math.prod(float(factor) for factor in factors)
+    return _positive(where, repr(value))
+
+
+def parse_corners(text: str, where: str, corners: tuple[str, ...] = CORNERS,
+                  parameters: tuple[str, ...] = RESISTOR_PARAMETERS) -> dict[str, dict[str, float]]:
+    """Each parameter in each corner's section of a kit corner library, by parameter and corner.
+
+    The sections are in the order typical, worst and best, and every
+    parameter must be lowest at the best case and highest at the worst.
+    """
+    typical, worst, best = corners
+    values: dict[str, dict[str, float]] = {parameter: {} for parameter in parameters}
+    for corner in corners:
         match = re.search(rf"^\s*\.lib\s+{corner}\s*$(.*?)^\s*\.endl\b", text, re.M | re.S | re.I)
         if match is None:
             raise StackError(f"{where}: no section {corner}")
-        found = re.findall(r"^\s*\.param\s+rsh_rsil\s*=\s*(\S+)\s*$", match.group(1), re.M | re.I)
-        if len(found) != 1:
-            raise StackError(f"{where}, {corner}: {len(found)} settings of rsh_rsil, not one")
-        values[corner] = _positive(f"{where}, {corner}, rsh_rsil", found[0])
-    if not values["res_bcs"] < values["res_typ"] < values["res_wcs"]:
-        raise StackError(f"{where}: rsh_rsil is not lowest at res_bcs and highest at res_wcs")
+        for parameter in parameters:
+            found = re.findall(rf"^\s*\.param\s+{parameter}\s*=\s*(.*?)\s*$", match.group(1), re.M | re.I)
+            if len(found) != 1:
+                raise StackError(f"{where}, {corner}: {len(found)} settings of {parameter}, not one")
+            values[parameter][corner] = _product(f"{where}, {corner}, {parameter}", found[0])
+    for parameter, value in values.items():
+        if not value[best] < value[typical] < value[worst]:
+            raise StackError(f"{where}: {parameter} is not lowest at {best} and highest at {worst}")
     return values
 
 
@@ -390,8 +418,11 @@ def read(pdk_root: str | Path | None = None, kit: str = KIT) -> Stack:
     dielectrics, conductors, vias = parse_itf(itf_text, str(folder / ITF))
     technology = re.search(r"^\s*TECHNOLOGY\s*=\s*(\S+)", itf_text, re.M)
     specification = parse_specification(specification_text(folder / SPECIFICATION), str(folder / SPECIFICATION))
-    corners = parse_corners(_read_text(folder / RESISTOR_CORNERS, "the resistor corner library"),
-                            str(folder / RESISTOR_CORNERS))
+    resistors = parse_corners(_read_text(folder / RESISTOR_CORNERS, "the resistor corner library"),
+                              str(folder / RESISTOR_CORNERS))
+    capacitors = parse_corners(_read_text(folder / CAPACITOR_CORNERS, "the capacitor corner library"),
+                               str(folder / CAPACITOR_CORNERS), CAP_CORNERS, CAPACITOR_PARAMETERS)
+    area = {corner: round(value * 1e15, 9) for corner, value in capacitors["cap_carea"].items()}
 
     conductors = tuple(Conductor(c.name, c.thickness_um, c.sheet_ohm, c.min_width_um, c.min_space_um, c.bottom_um,
                                  specification["sheets"].get(c.name)) for c in conductors)
@@ -404,9 +435,10 @@ def read(pdk_root: str | Path | None = None, kit: str = KIT) -> Stack:
         f"{specification['title']}, Section {SHEET_SECTION} ({sections[SHEET_SECTION]}) and Section "
         f"{VIA_SECTION} ({sections[VIA_SECTION]}), {SPECIFICATION} under PDK_ROOT/{kit}",
         f"The kit's ngspice resistor corners ({', '.join(CORNERS)}), {RESISTOR_CORNERS} under PDK_ROOT/{kit}",
+        f"The kit's ngspice capacitor corners ({', '.join(CAP_CORNERS)}), {CAPACITOR_CORNERS} under PDK_ROOT/{kit}",
     )
-    return Stack(kit, dielectrics, conductors, vias, specification["substrate"], corners, specification["title"],
-                 sources)
+    return Stack(kit, dielectrics, conductors, vias, specification["substrate"], resistors["rsh_rsil"],
+                 resistors["rsh_rppd"], area, capacitors["cap_cpara"], specification["title"], sources)
 
 
 # STACK FILE
@@ -426,7 +458,12 @@ def render(stack: Stack) -> str:
     lines += ["", f'kit = "{stack.kit}"', f'specification = "{stack.specification}"', ""]
 
     lines += ["[substrate]", *_spread("resistivity_ohm_cm", stack.substrate_ohm_cm), ""]
-    lines += ["[rsh_rsil]"] + [f"{corner} = {_number(value)}" for corner, value in stack.rsh_rsil.items()] + [""]
+    for name, values in (("rsh_rsil", stack.rsh_rsil), ("rsh_rppd", stack.rsh_rppd)):
+        lines += [f"[{name}]"] + [f"{corner} = {_number(value)}" for corner, value in values.items()] + [""]
+    lines.append("# fF per um2, the kit's cap_carea in F per um2 times 1e15")
+    lines += ["[cap_carea]"] + [f"{corner} = {_number(value)}" for corner, value in stack.cap_carea.items()] + [""]
+    lines.append("# scales the extracted parasitic capacitors (cparasitic), not the cap_cmim perimeter")
+    lines += ["[cap_cpara]"] + [f"{corner} = {_number(value)}" for corner, value in stack.cap_cpara.items()] + [""]
 
     lines.append("# from the top down, heights above the substrate")
     for dielectric in stack.dielectrics:
@@ -482,14 +519,22 @@ def load(path: str | Path) -> Stack:
     text = textfile.read(path, StackError, "the stack file")
     data = textfile.parse_toml(text, path, StackError, "the stack file")
     where = str(path)
-    for key in ("kit", "specification", "substrate", "rsh_rsil", "dielectric", "conductor", "via"):
+    for key in ("kit", "specification", "substrate", *RESISTOR_PARAMETERS, *CAPACITOR_PARAMETERS, "dielectric",
+                "conductor", "via"):
         if key not in data:
             raise StackError(f"{where}: no {key}")
 
     substrate = _load_spread(data["substrate"], "resistivity_ohm_cm", f"{where}: substrate")
     if substrate is None:
         raise StackError(f"{where}: substrate has no resistivity")
-    corners = {corner: _field(data["rsh_rsil"], corner, f"{where}: rsh_rsil") for corner in CORNERS}
+    corners = {}
+    for names, parameters in ((CORNERS, RESISTOR_PARAMETERS), (CAP_CORNERS, CAPACITOR_PARAMETERS)):
+        typical, worst, best = names
+        for parameter in parameters:
+            values = {corner: _field(data[parameter], corner, f"{where}: {parameter}") for corner in names}
+            if not values[best] < values[typical] < values[worst]:
+                raise StackError(f"{where}: {parameter} is not lowest at {best} and highest at {worst}")
+            corners[parameter] = values
     dielectrics = tuple(
         Dielectric(_field(table, "name", f"{where}: dielectric {i + 1}", str),
                    _field(table, "thickness_um", f"{where}: dielectric {i + 1}"),
@@ -511,7 +556,8 @@ def load(path: str | Path) -> Stack:
                         _field(table, "area_um2", at), _field(table, "resistance_ohm", at),
                         _load_spread(table, "resistance_ohm", at)))
     sources = tuple(line[2:] for line in text.splitlines()[2:] if line.startswith("# ") and "PDK_ROOT" in line)
-    stack = Stack(_field(data, "kit", where, str), dielectrics, tuple(conductors), tuple(vias), substrate, corners,
+    stack = Stack(_field(data, "kit", where, str), dielectrics, tuple(conductors), tuple(vias), substrate,
+                  corners["rsh_rsil"], corners["rsh_rppd"], corners["cap_carea"], corners["cap_cpara"],
                   _field(data, "specification", where, str), sources)
     for name in REQUIRED_CONDUCTORS:
         stack.conductor(name)
