@@ -2,7 +2,7 @@
 
 from __future__ import annotations
 
-from dataclasses import dataclass
+from dataclasses import dataclass, field, replace
 
 import numpy as np
 
@@ -231,6 +231,10 @@ class Floorplan:
         return mutual.couplings(self.placements(stages), self.geometry, self.threshold)
 
 
+# A corner may set these fields of the ladder besides the Amplifier's
+CORNER_SPIRALS = ("gate_spiral", "drain_spiral")
+
+
 @dataclass(frozen=True)
 class Ladder:
     """An amplifier of equal stages, from which the network of any stage count is built."""
@@ -240,6 +244,25 @@ class Ladder:
     cell: network.Cell
     parts: dict                         # the Amplifier's other fields
     floorplan: Floorplan | None = None  # the line coils' couplings, for every stage count
+    corners: dict = field(default_factory=dict)   # corner name to the fields that differ there
+
+    def __post_init__(self):
+        allowed = set(self.parts) | set(CORNER_SPIRALS)
+        for name, overrides in self.corners.items():
+            for key in overrides:
+                if key not in allowed:
+                    raise SectionError(f"corner {name}: {key} is not a field of the amplifier")
+
+    def at_corner(self, name: str) -> Ladder:
+        """The ladder with the fields that ``name`` sets, or itself where no field differs by corner."""
+        if not self.corners:
+            return self
+        if name not in self.corners:
+            raise SectionError(f"corner {name}: the network gives values at {', '.join(self.corners)} only")
+        overrides = self.corners[name]
+        spirals = {key: value for key, value in overrides.items() if key in CORNER_SPIRALS}
+        parts = {**self.parts, **{key: value for key, value in overrides.items() if key not in spirals}}
+        return replace(self, parts=parts, **spirals)
 
     def amplifier(self, stages: int) -> network.Amplifier:
         """The amplifier of ``stages`` stages, with the couplings whose coils it has."""

@@ -106,6 +106,11 @@ class Corner:
     cap: str                            # section of cornerCAP.lib
 
 
+# Signoff's corners take the resistors and capacitors at these sections too
+# (ss at worst case, ff at best case). The cell runs load them, so the cell's
+# data already holds its rsil gate resistor and its decoupling cap_cmim at
+# the corner. The terminations' rppd and the MIM plates outside the cell take
+# the same sections through leopard_ladder.passives.
 CORNERS = (
     Corner("tt", "mos_tt", "res_typ", "cap_typ"),
     Corner("ss", "mos_ss", "res_wcs", "cap_wcs"),

@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 import skrf
 
-from . import mutual
+from . import mutual, passives
 from . import record as record_module
 from . import textfile
 from .amplifier import Floorplan, Ladder
@@ -20,7 +20,8 @@ from .section import Section, SectionError, Substrate
 # Each key carries its unit, and its scale to SI, and how low it may go.
 # A value is a number or a table {f_ghz = [...], value = [...]}, which is
 # interpolated linearly and must span the whole sweep. The [network] keys
-# take numbers only.
+# take numbers only, and those of the terminations and DC blocks may instead
+# give one number for each corner.
 SUBSTRATE_FIELDS = {
     "cox_ff": (1e-15, "positive"),
     "csi_ff": (1e-15, "positive"),
@@ -58,6 +59,7 @@ NETWORK_FIELDS = {
     "reference_ohm": (1.0, "positive"),
 }
 NETWORK_OPTIONAL = {"pad_ff", "gate_bias_kohm", "reference_ohm", "decoupling_pf"}
+NETWORK_CORNER_FIELDS = passives.KEYS
 FEED_FIELDS = {
     "ls_nh": (1e-9, "positive"),
     "rs_ohm": (1.0, "non-negative"),
@@ -92,8 +94,9 @@ class LineFile:
     stages: int | None
     statements: tuple[Statement, ...]
     title: str
-    ladder: Ladder | None = None        # with a [network] table
+    ladder: Ladder | None = None        # with a [network] table, at the cell's corner
     touchstone: Path | None = None      # the cell's Touchstone file, where [cell] names one
+    corner: str | None = None           # the cell's corner, where [cell] names one
 
 
 # HELPERS
@@ -253,11 +256,49 @@ def _spiral_of(section: Section) -> Spiral:
     return Spiral(section.inductance, section.resistance, section.left, section.right)
 
 
-def _ladder(table, gate: Section, drain: Section, cell: Cell, base: Path, frequency: np.ndarray) -> Ladder:
+def _corner_values(name: str, value, scale: float, lowest: str) -> dict[str, float]:
+    """A table of one number for each corner, scaled."""
+    for key in value:
+        if key not in passives.CORNER_NAMES:
+            raise SectionError(f"{name}.{key}: not a corner ({', '.join(passives.CORNER_NAMES)})")
+    for key in passives.CORNER_NAMES:
+        if key not in value:
+            raise SectionError(f"{name}.{key}: missing corner, as a table gives every corner")
+    return {key: _number(f"{name}.{key}", value[key], lowest) * scale for key in passives.CORNER_NAMES}
+
+
+# The Amplifier field of each [network] key
+NETWORK_PARTS = {
+    "input_block_pf": "input_block",
+    "output_block_pf": "output_block",
+    "gate_termination_ohm": "gate_termination",
+    "drain_termination_ohm": "drain_termination",
+    "gate_termination_block_pf": "gate_termination_block",
+    "drain_termination_block_pf": "drain_termination_block",
+}
+
+
+def _ladder(table, gate: Section, drain: Section, cell: Cell, base: Path, frequency: np.ndarray,
+            corner: str | None = None) -> Ladder:
     required = [key for key in NETWORK_FIELDS if key not in NETWORK_OPTIONAL] + ["feed"]
     table = _keys(table, set(NETWORK_FIELDS) | {"feed", "coupling", "floorplan"}, required, "network")
-    values = {key: _number(f"network.{key}", table[key], lowest) * scale
-              for key, (scale, lowest) in NETWORK_FIELDS.items() if key in table}
+    values = {}
+    by_corner = {}
+    for key, (scale, lowest) in NETWORK_FIELDS.items():
+        if key not in table:
+            continue
+        if key in NETWORK_CORNER_FIELDS and isinstance(table[key], dict):
+            by_corner[key] = _corner_values(f"network.{key}", table[key], scale, lowest)
+            if corner is None:
+                raise SectionError(f"network.{key}: gives a value for each corner, so [cell] must name the corner "
+                                   "that network FILE solves at (corner = \"tt\", \"ss\" or \"ff\")")
+            values[key] = by_corner[key][corner]
+        else:
+            values[key] = _number(f"network.{key}", table[key], lowest) * scale
+    corners = {}
+    if by_corner:
+        corners = {name: {NETWORK_PARTS[key]: by_corner[key][name] for key in by_corner}
+                   for name in passives.CORNER_NAMES}
 
     feed = _keys(table["feed"], set(FEED_FIELDS) | {"left", "right"}, ("ls_nh", "rs_ohm"), "network.feed")
     feed_values = {key: _sweep_value(f"network.feed.{key}", feed[key], scale, lowest, frequency)
@@ -283,12 +324,7 @@ def _ladder(table, gate: Section, drain: Section, cell: Cell, base: Path, freque
     parts = dict(
         feed=Spiral(feed_values["ls_nh"], feed_values["rs_ohm"], sides.get("left"), sides.get("right"),
                     feed_values.get("winding_ff")),
-        input_block=values["input_block_pf"],
-        output_block=values["output_block_pf"],
-        gate_termination=values["gate_termination_ohm"],
-        drain_termination=values["drain_termination_ohm"],
-        gate_termination_block=values["gate_termination_block_pf"],
-        drain_termination_block=values["drain_termination_block_pf"],
+        **{part: values[key] for key, part in NETWORK_PARTS.items()},
         decoupling=values.get("decoupling_pf"),
         padding=drain.padding,
         pad=values.get("pad_ff"),
@@ -297,7 +333,7 @@ def _ladder(table, gate: Section, drain: Section, cell: Cell, base: Path, freque
         reference=values.get("reference_ohm", 50.0),
     )
     floorplan = _floorplan(table["floorplan"], base) if "floorplan" in table else None
-    return Ladder(_spiral_of(gate), _spiral_of(drain), cell, parts, floorplan)
+    return Ladder(_spiral_of(gate), _spiral_of(drain), cell, parts, floorplan, corners)
 
 
 def _floorplan(table, base: Path) -> Floorplan:
@@ -354,10 +390,15 @@ def parse(data: dict, base: Path = Path(".")) -> LineFile:
 
     measured = None
     touchstone = None
+    corner = None
     cell = data.get("cell")
     if cell is not None:
         if isinstance(cell, dict) and "touchstone" in cell:
-            cell = _keys(cell, {"touchstone", "stages"}, ("touchstone", "stages"), "cell")
+            cell = _keys(cell, {"touchstone", "stages", "corner"}, ("touchstone", "stages"), "cell")
+            if "corner" in cell:
+                corner = cell["corner"]
+                if not isinstance(corner, str) or corner not in passives.CORNER_NAMES:
+                    raise SectionError(f"cell.corner: {corner!r} is not one of {', '.join(passives.CORNER_NAMES)}")
             measured = _touchstone(cell["touchstone"], base, frequency)
             touchstone = base / cell["touchstone"]
         else:
@@ -388,8 +429,8 @@ def parse(data: dict, base: Path = Path(".")) -> LineFile:
     if "network" in data:
         if model is None:
             raise SectionError("cell: missing key, and the [network] table needs the cell")
-        ladder = _ladder(data["network"], gate, drain, model, base, frequency)
-    return LineFile(frequency, gate, drain, transconductance, stages, statements, title, ladder, touchstone)
+        ladder = _ladder(data["network"], gate, drain, model, base, frequency, corner)
+    return LineFile(frequency, gate, drain, transconductance, stages, statements, title, ladder, touchstone, corner)
 
 
 def load(path: str | Path) -> LineFile:

@@ -178,9 +178,12 @@ def _unilateral_bounds(s: np.ndarray, unilateral: np.ndarray) -> list[str]:
             for flag, limit, sign in zip(unilateral, limits, signs)]
 
 
-def _solve(line, path, stages: int | None, cell=None):
-    """The amplifier of the line file, with ``cell`` in place of its own where given."""
+def _solve(line, path, stages: int | None, cell=None, corner: str | None = None):
+    """The amplifier of the line file, with ``cell`` in place of its own and the network's values at
+    ``corner`` where given."""
     ladder = _ladder(line, path)
+    if corner is not None:
+        ladder = ladder.at_corner(corner)
     if cell is not None:
         ladder = replace(ladder, cell=cell)
     count = stages if stages is not None else line.stages
@@ -248,7 +251,7 @@ def network_report(path, touchstone: str | None = None, stages: int | None = Non
 # EVERY CORNER AND SUPPLY
 def case_figures(line, path, folder, stages: int | None = None) -> tuple[dict, object, int]:
     """The figures of each corner and supply in ``folder``, each case's cell in place of the file's
-    Touchstone file, with the ladder and the stage count."""
+    Touchstone file and the network at the case's corner, with the ladder and the stage count."""
     from . import cell as cell_module
 
     if line.touchstone is None:
@@ -261,7 +264,7 @@ def case_figures(line, path, folder, stages: int | None = None) -> tuple[dict, o
             data = cell_module.case_data(folder, entry.name, vdd)
             y = linefile.interpolated_y(np.asarray(data.frequency, dtype=float), np.asarray(data.y),
                                         line.frequency, "--cells", f"the case at {entry.name}, {vdd:g} V")
-            ladder, count, _, solution = _solve(line, path, stages, network.Cell(y, None))
+            ladder, count, _, solution = _solve(line, path, stages, network.Cell(y, None), entry.name)
             cases[(entry.name, vdd)] = bands.figures(line.frequency, solution.s, solution.k, solution.delta)
     return cases, ladder, count
 
