@@ -551,7 +551,9 @@ Both read a line file with a ``[network]`` table:
      - ``input_block_pf``, ``output_block_pf``, ``gate_termination_ohm``,
        ``drain_termination_ohm``, ``gate_termination_block_pf``,
        ``drain_termination_block_pf``, and optionally ``decoupling_pf``,
-       ``pad_ff``, ``gate_bias_kohm``, ``reference_ohm``
+       ``pad_ff``, ``gate_bias_kohm``, ``reference_ohm``. The first six
+       may each be a table of the three corners (for example
+       ``{ tt = 50.06, ss = 54.70, ff = 45.42 }``).
    * - ``[network.feed]``
      - ``ls_nh``, ``rs_ohm``, and optionally ``winding_ff`` and
        ``left``/``right`` ends, each value a number or a table over
@@ -563,8 +565,19 @@ Both read a line file with a ``[network]`` table:
        ``pitch_um``, ``rows_um``, ``threshold``
    * - ``[cell]``
      - ``gm_ms``, ``gm_phase_deg``, ``cgd_ff`` and ``stages``, or
-       ``touchstone`` (relative to the line file) and ``stages``, in which
-       case the gate and drain tables give no Cgs, Ggs, Cds or Gds
+       ``touchstone`` (relative to the line file), ``stages`` and
+       optionally ``corner`` (``tt``, ``ss`` or ``ff``), in which case the
+       gate and drain tables give no Cgs, Ggs, Cds or Gds
+
+A table of the three corners holds the terminations and DC blocks at
+each corner, as ``leopard_ladder.passives`` works them out from the
+record's rppd and cap_cmim devices with the kit's rsh_rppd and cap_carea
+(ss at res_wcs and cap_wcs, ff at res_bcs and cap_bcs, as in signoff).
+The perimeter term of a MIM plate is the same at every corner, because
+the kit's cap_cpara does not scale the cmim_core card.
+``network FILE`` solves at the ``[cell]`` corner, and ``--cells`` solves
+each case at its own corner. A file with such a table and no ``[cell]``
+corner is refused, and so is a table that lacks a corner or names another.
 
 A missing or garbled Touchstone or TOML file, arrays of different lengths,
 a stage count below 1 or not whole, a missing Z_DC or Z_L, a non-positive
