@@ -80,7 +80,7 @@ def main(argv: list[str] | None = None) -> int:
     cell_parser.add_argument("--pdk-root", help="the kits' folder (default: PDK_ROOT)")
     cell_parser.add_argument("--timeout", type=float, default=120.0, help="seconds a run may take (default 120)")
     stack_parser = commands.add_parser("stack", help="write the kit's layer stack from its ITF file, process "
-                                       "specification and resistor corners")
+                                       "specification and resistor and capacitor corners")
     stack_parser.add_argument("--output", default="sizing/stack.toml")
     stack_parser.add_argument("--kit", default="ihp-sg13g2")
     stack_parser.add_argument("--pdk-root", help="the kits' folder (default: PDK_ROOT)")

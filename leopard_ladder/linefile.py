@@ -59,7 +59,15 @@ NETWORK_FIELDS = {
     "reference_ohm": (1.0, "positive"),
 }
 NETWORK_OPTIONAL = {"pad_ff", "gate_bias_kohm", "reference_ohm", "decoupling_pf"}
-NETWORK_CORNER_FIELDS = passives.KEYS
+# The Amplifier field of each [network] key that may give a value for each corner
+NETWORK_PARTS = {
+    "input_block_pf": "input_block",
+    "output_block_pf": "output_block",
+    "gate_termination_ohm": "gate_termination",
+    "drain_termination_ohm": "drain_termination",
+    "gate_termination_block_pf": "gate_termination_block",
+    "drain_termination_block_pf": "drain_termination_block",
+}
 FEED_FIELDS = {
     "ls_nh": (1e-9, "positive"),
     "rs_ohm": (1.0, "non-negative"),
@@ -267,17 +275,6 @@ def _corner_values(name: str, value, scale: float, lowest: str) -> dict[str, flo
     return {key: _number(f"{name}.{key}", value[key], lowest) * scale for key in passives.CORNER_NAMES}
 
 
-# The Amplifier field of each [network] key
-NETWORK_PARTS = {
-    "input_block_pf": "input_block",
-    "output_block_pf": "output_block",
-    "gate_termination_ohm": "gate_termination",
-    "drain_termination_ohm": "drain_termination",
-    "gate_termination_block_pf": "gate_termination_block",
-    "drain_termination_block_pf": "drain_termination_block",
-}
-
-
 def _ladder(table, gate: Section, drain: Section, cell: Cell, base: Path, frequency: np.ndarray,
             corner: str | None = None) -> Ladder:
     required = [key for key in NETWORK_FIELDS if key not in NETWORK_OPTIONAL] + ["feed"]
@@ -287,7 +284,7 @@ def _ladder(table, gate: Section, drain: Section, cell: Cell, base: Path, freque
     for key, (scale, lowest) in NETWORK_FIELDS.items():
         if key not in table:
             continue
-        if key in NETWORK_CORNER_FIELDS and isinstance(table[key], dict):
+        if key in NETWORK_PARTS and isinstance(table[key], dict):
             by_corner[key] = _corner_values(f"network.{key}", table[key], scale, lowest)
             if corner is None:
                 raise SectionError(f"network.{key}: gives a value for each corner, so [cell] must name the corner "

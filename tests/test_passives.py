@@ -251,3 +251,9 @@ def test_ladder_takes_each_corners_fields():
         ladder.at_corner("ff")
     with pytest.raises(SectionError, match="corner ss: gate_termination_ohm is not a field of the amplifier"):
         replace(line.ladder, corners={"ss": {"gate_termination_ohm": 55.0}})
+
+
+def test_line_file_takes_a_table_for_each_value():
+    from leopard_ladder import linefile
+
+    assert set(linefile.NETWORK_PARTS) == set(passives.KEYS)
