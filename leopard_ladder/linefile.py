@@ -3,7 +3,7 @@
 from __future__ import annotations
 
 import math
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 import numpy as np
@@ -11,7 +11,9 @@ import skrf
 
 from . import mutual, passives
 from . import record as record_module
-from . import textfile
+from . import spiral as spiral_module
+from . import stack as stack_module
+from . import textfile, winding
 from .amplifier import Floorplan, Ladder
 from .network import Cell, Coupling, Spiral
 from .section import Section, SectionError, Substrate
@@ -73,7 +75,8 @@ FEED_FIELDS = {
     "rs_ohm": (1.0, "non-negative"),
     "winding_ff": (1e-15, "positive"),
 }
-TOP_LEVEL = {"title", "frequency", "gate", "drain", "cell", "network", "published"}
+TOP_LEVEL = {"title", "frequency", "gate", "drain", "cell", "network", "published", "coils"}
+COIL_TABLES = ("gate", "drain", "network.feed")
 FIGURES = {
     "alpha_ratio": "alpha_g / alpha_d - 1",
     "beta_ratio": "beta_g / beta_d - 1",
@@ -202,7 +205,7 @@ def _line(table, name: str, fields: dict, frequency: np.ndarray, measured=None) 
             if isinstance(table, dict) and key in table:
                 raise SectionError(f"{name}.{key}: given here and by the cell's Touchstone file")
         fields = {key: value for key, value in fields.items() if key not in tap_keys}
-    allowed = set(fields) | {"left", "right"}
+    allowed = set(fields) | {"left", "right", "coil"}
     required = [key for key in fields if key not in OPTIONAL]
     table = _keys(table, allowed, required, name)
     values = {key: _sweep_value(f"{name}.{key}", table[key], scale, lowest, frequency)
@@ -275,8 +278,45 @@ def _corner_values(name: str, value, scale: float, lowest: str) -> dict[str, flo
     return {key: _number(f"{name}.{key}", value[key], lowest) * scale for key in passives.CORNER_NAMES}
 
 
+def _coils(table, base: Path) -> tuple[dict, stack_module.Stack]:
+    """The sizing record and the layer stack that a line file's record coils come from."""
+    table = _keys(table, {"record", "stack"}, ("record", "stack"), "coils")
+    for key in ("record", "stack"):
+        if not isinstance(table[key], str) or not table[key]:
+            raise SectionError(f"coils.{key}: must be the path of a file, relative to the line file")
+    try:
+        return record_module.load(base / table["record"]), stack_module.load(base / table["stack"])
+    except record_module.RecordError as error:
+        raise SectionError(f"coils.record: {error}") from None
+    except stack_module.StackError as error:
+        raise SectionError(f"coils.stack: {error}") from None
+
+
+def _coil_ladder(where: str, key, coils) -> winding.Ladder:
+    """The ladder of the record's coil ``key``, which a line table names with ``coil``."""
+    if coils is None:
+        raise SectionError(f"{where}.coil: needs the [coils] table, which names the record and the stack")
+    if not isinstance(key, str) or not key:
+        raise SectionError(f"{where}.coil: must name a coil of the record's [spiral] table")
+    record, stack = coils
+    try:
+        model = spiral_module.model(spiral_module.Coil.from_record(record, key), stack)
+        return winding.ladder(model, stack)
+    except (spiral_module.SpiralError, winding.WindingError, mutual.MutualError) as error:
+        raise SectionError(f"{where}.coil: {error}") from None
+
+
+def _laddered(spiral: Spiral, ladder: winding.Ladder | None, corner: str | None) -> Spiral:
+    if ladder is None:
+        return spiral
+    return replace(spiral, sections=ladder.at(passives.metal(corner) if corner else "typical"))
+
+
 def _ladder(table, gate: Section, drain: Section, cell: Cell, base: Path, frequency: np.ndarray,
-            corner: str | None = None) -> Ladder:
+            corner: str | None = None, ladders: dict | None = None) -> Ladder:
+    """The network. ``ladders`` maps gate, drain and network.feed to the record coil's ladder where a
+    table names one, which the network takes at the metal corner of each case."""
+    ladders = ladders or {}
     required = [key for key in NETWORK_FIELDS if key not in NETWORK_OPTIONAL] + ["feed"]
     table = _keys(table, set(NETWORK_FIELDS) | {"feed", "coupling", "floorplan"}, required, "network")
     values = {}
@@ -297,9 +337,12 @@ def _ladder(table, gate: Section, drain: Section, cell: Cell, base: Path, freque
         corners = {name: {NETWORK_PARTS[key]: by_corner[key][name] for key in by_corner}
                    for name in passives.CORNER_NAMES}
 
-    feed = _keys(table["feed"], set(FEED_FIELDS) | {"left", "right"}, ("ls_nh", "rs_ohm"), "network.feed")
+    feed = _keys(table["feed"], set(FEED_FIELDS) | {"left", "right", "coil"}, ("ls_nh", "rs_ohm"), "network.feed")
     feed_values = {key: _sweep_value(f"network.feed.{key}", feed[key], scale, lowest, frequency)
                    for key, (scale, lowest) in FEED_FIELDS.items() if key in feed}
+    if "network.feed" in ladders and any(key in feed for key in ("winding_ff", "left", "right")):
+        raise SectionError("network.feed: winding_ff and the ends belong to a pi section, and the coil's ladder "
+                           "holds its own capacitance")
     sides = {}
     for side in ("left", "right"):
         if side in feed:
@@ -318,9 +361,17 @@ def _ladder(table, gate: Section, drain: Section, cell: Cell, base: Path, freque
         couplings.append(Coupling(entry["first"], entry["second"],
                                   _number(f"{where}.mutual_ph", entry["mutual_ph"], "any") * 1e-12))
 
+    feed_spiral = Spiral(feed_values["ls_nh"], feed_values["rs_ohm"], sides.get("left"), sides.get("right"),
+                         feed_values.get("winding_ff"))
+    spirals = {"gate_spiral": (_spiral_of(gate), ladders.get("gate")),
+               "drain_spiral": (_spiral_of(drain), ladders.get("drain")),
+               "feed": (feed_spiral, ladders.get("network.feed"))}
+    if ladders:
+        for name in passives.CORNER_NAMES:
+            corners.setdefault(name, {}).update(
+                {field: _laddered(item, ladder, name) for field, (item, ladder) in spirals.items() if ladder})
     parts = dict(
-        feed=Spiral(feed_values["ls_nh"], feed_values["rs_ohm"], sides.get("left"), sides.get("right"),
-                    feed_values.get("winding_ff")),
+        feed=_laddered(feed_spiral, ladders.get("network.feed"), corner),
         **{part: values[key] for key, part in NETWORK_PARTS.items()},
         decoupling=values.get("decoupling_pf"),
         padding=drain.padding,
@@ -330,7 +381,8 @@ def _ladder(table, gate: Section, drain: Section, cell: Cell, base: Path, freque
         reference=values.get("reference_ohm", 50.0),
     )
     floorplan = _floorplan(table["floorplan"], base) if "floorplan" in table else None
-    return Ladder(_spiral_of(gate), _spiral_of(drain), cell, parts, floorplan, corners)
+    return Ladder(_laddered(*spirals["gate_spiral"], corner), _laddered(*spirals["drain_spiral"], corner), cell,
+                  parts, floorplan, corners)
 
 
 def _floorplan(table, base: Path) -> Floorplan:
@@ -403,6 +455,18 @@ def parse(data: dict, base: Path = Path(".")) -> LineFile:
     gate = _line(data["gate"], "gate", GATE_FIELDS, frequency, measured)
     drain = _line(data["drain"], "drain", DRAIN_FIELDS, frequency, measured)
 
+    # COILS AS LADDERS
+    coils = _coils(data["coils"], base) if "coils" in data else None
+    ladders = {}
+    for where in COIL_TABLES:
+        network_table = data.get("network")
+        table = network_table.get("feed") if where == "network.feed" and isinstance(network_table, dict) \
+            else data.get(where) if where != "network.feed" else None
+        if isinstance(table, dict) and "coil" in table:
+            ladders[where] = _coil_ladder(where, table["coil"], coils)
+    if coils is not None and not ladders:
+        raise SectionError("coils: no table names a coil of the record with its coil key")
+
     transconductance = None
     stages = None
     model = None
@@ -426,7 +490,7 @@ def parse(data: dict, base: Path = Path(".")) -> LineFile:
     if "network" in data:
         if model is None:
             raise SectionError("cell: missing key, and the [network] table needs the cell")
-        ladder = _ladder(data["network"], gate, drain, model, base, frequency, corner)
+        ladder = _ladder(data["network"], gate, drain, model, base, frequency, corner, ladders)
     return LineFile(frequency, gate, drain, transconductance, stages, statements, title, ladder, touchstone, corner)
 
 

@@ -571,10 +571,23 @@ def eliminated(system: NodalSystem, kept: int) -> tuple[np.ndarray, np.ndarray]:
     return np.ascontiguousarray(matrix[:kept, :kept].transpose(2, 0, 1)), largest
 
 
+# The elimination's numpy steps cost more per update than LAPACK's blocked
+# LU once the network is large. The four-stage case with its coils as coupled
+# ladders (267 unknowns, 2.4 million updates a point) took 5.6 s by
+# elimination and 0.5 s by LAPACK, and the same case with pi sections (24
+# unknowns, 1,609 updates) 4 ms either way, so above this many updates a
+# point the whole sweep goes to LAPACK.
+ELIMINATION_UPDATES = 100_000
+
+
 def port_admittance(elements: Elements) -> np.ndarray:
     """The two-port Y at the ports, (points, 2, 2)."""
     kept = len(elements.ports)
-    y, largest = eliminated(nodal_system(elements), kept)
+    system = nodal_system(elements)
+    updates = sum(len(below) * len(right) for _, below, right in elimination_order(system, kept))
+    if updates > ELIMINATION_UPDATES:
+        return _pivoted_admittance(system.matrix, kept)
+    y, largest = eliminated(system, kept)
 
     # A multiplier that is not a number fails the comparison too
     unsure = ~(largest * PIVOT_THRESHOLD <= 1)

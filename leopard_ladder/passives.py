@@ -6,6 +6,7 @@ import math
 
 from . import cell
 from . import record as record_module
+from .spiral import SPICE_CORNERS
 from .stack import Stack
 
 
@@ -46,6 +47,11 @@ def sections(corner: str) -> tuple[str, str]:
     except cell.CellError:
         raise PassivesError(f"corner {corner!r}: not one of {', '.join(CORNER_NAMES)}") from None
     return entry.res, entry.cap
+
+
+def metal(corner: str) -> str:
+    """The metal corner of the coils at a process corner, as models/spiral.lib maps rsh_rsil onto it."""
+    return SPICE_CORNERS[sections(corner)[0]]
 
 
 def _corner_value(values: dict[str, float], parameter: str, section: str) -> float:

@@ -258,9 +258,9 @@ class Ladder:
         return first_resonance(lambda f: self.impedance(f, corner))
 
 
-def first_resonance(impedance, low: float = 1e8, high: float = 2e11) -> float:
+def first_resonance(impedance, low: float = 1e8, high: float = 2e11, points: int = 800) -> float:
     """Hz, the lowest frequency where the reactance falls through zero."""
-    grid = np.geomspace(low, high, 800)
+    grid = np.geomspace(low, high, points)
     reactance = impedance(grid).imag
     falls = np.flatnonzero((reactance[:-1] > 0) & (reactance[1:] <= 0))
     if falls.size == 0:
@@ -385,50 +385,103 @@ def ladder(model: Model, stack: Stack, sections: int = SECTIONS) -> Ladder:
 
 
 # SEGMENTED SECOND CALCULATION
-def segmented_impedance(model: Model, stack: Stack, frequency, corner: str = "typical", sidewall: float = 1.0,
-                        pieces: int = SEGMENTED_PIECES) -> np.ndarray:
-    """ohm at LA with LB grounded, the coil cut into about ``pieces`` straight pieces.
+def partial_matrix(segments: list[mutual.Segment]) -> np.ndarray:
+    """H, the partial inductance of every pair of straight segments, each with itself at its cross-section's GMD."""
+    filaments = mutual._filaments(segments)
+    count = len(segments)
+    matrix = np.zeros((count, count))
+    for axis in range(3):
+        members = np.flatnonzero(filaments.axis == axis)
+        if members.size == 0:
+            continue
+        across = [k for k in range(3) if k != axis]
+        gap = filaments.position[members][:, None, across] - filaments.position[members][None, :, across]
+        distance = np.sqrt((gap**2).sum(axis=2))
+        same = members[:, None] == members[None, :]
+        distance = np.where(same, filaments.gmd[members][:, None], distance)
+        length = filaments.length[members]
+        offset = filaments.low[members][None, :] - filaments.low[members][:, None]
+        overlap = np.minimum(length[:, None], offset + length[None, :]) - np.maximum(0.0, offset)
+        if np.any((distance <= mutual.COLLINEAR_UM) & (overlap > mutual.COLLINEAR_UM)):
+            raise WindingError("segments: two pieces lie on one line and overlap")
+        sign = filaments.sign[members][:, None] * filaments.sign[members][None, :]
+        block = sign * mutual._second_difference(length[:, None], length[None, :], offset, distance)
+        matrix[np.ix_(members, members)] = block * mutual.HENRY_PER_UM
+    return matrix
+
+
+@dataclass(frozen=True)
+class Segmented:
+    """The coil cut into about SEGMENTED_PIECES straight pieces, as a second calculation of the ladder.
 
     Every pair of pieces keeps its own mutual inductance from the filament
     sums, scaled so that the whole equals the closed form as in the ladder,
-    and each capacitance is split between the two ends of its own piece,
-    so only the placement differs from the ladder. ``sidewall`` scales the
-    capacitance between the rings' side walls, whose fringe is not known.
+    and each capacitance is split between the two ends of its own piece, so
+    the two differ only in where the inductance and the capacitance sit.
+    ``sidewall`` scales the capacitance between the rings' side walls, whose
+    fringe is not known.
     """
+
+    partial: np.ndarray                 # H, (pieces, pieces)
+    resistance: dict[str, np.ndarray]   # ohm, each piece's at each metal corner
+    length_share: np.ndarray            # of the metal length
+    capacitance: np.ndarray             # F, (nodes, nodes), the nodal capacitance matrix
+    model: Model
+
+    def impedance(self, frequency, corner: str = "typical") -> np.ndarray:
+        """ohm at LA with LB grounded."""
+        grid = np.atleast_1d(np.asarray(frequency, dtype=float))
+        count = self.partial.shape[0]
+        incidence = np.zeros((count + 1, count))
+        incidence[np.arange(count), np.arange(count)] = 1.0
+        incidence[np.arange(count) + 1, np.arange(count)] = -1.0
+        kept = incidence[:-1]
+        rx, lx = self.model.skin_ladder(corner)
+        metal = self.length_share > 0
+        result = np.empty(grid.size, dtype=complex)
+        for index, f in enumerate(grid):
+            omega = 2 * math.pi * f
+            skin = np.zeros(count, dtype=complex)
+            skin[metal] = 1 / (1 / (rx * self.length_share[metal]) + 1 / (1j * omega * lx * self.length_share[metal]))
+            branches = 1j * omega * self.partial + np.diag(self.resistance[corner] + skin
+                                                           - 1j * omega * lx * self.length_share)
+            nodal = kept @ np.linalg.solve(branches, kept.T) + 1j * omega * self.capacitance[:-1, :-1]
+            source = np.zeros(count, dtype=complex)
+            source[0] = 1.0
+            result[index] = np.linalg.solve(nodal, source)[0]
+        return result
+
+    def self_resonance(self, corner: str = "typical") -> float:
+        return first_resonance(lambda f: self.impedance(f, corner), low=1e9, high=1e11, points=120)
+
+
+def segmented(model: Model, stack: Stack, sidewall: float = 1.0, pieces: int = SEGMENTED_PIECES) -> Segmented:
     geometry = geometry_of(model)
     path = _outline_path(geometry)
     length = metal_length(path)
     cut = split(path, np.linspace(0.0, length, pieces + 1)[1:-1])
     count = len(cut)
-    nodes = count + 1
 
     # INDUCTANCE AND RESISTANCE OF EACH PIECE
-    filaments = [[piece.segment] for piece in cut]
-    partial = np.empty((count, count))
-    for i in range(count):
-        partial[i, i] = mutual.filament_self(filaments[i])
-        for j in range(i + 1, count):
-            partial[i, j] = partial[j, i] = mutual.filament_mutual(filaments[i], filaments[j])
+    partial = partial_matrix([piece.segment for piece in cut])
     partial *= model.inductance / partial.sum()
-
     squares = np.array([(p.end_um - p.start_um) / p.segment.width_um for p in cut])
-    sheet = np.array([getattr(model.sheet[p.layer], corner) if p.layer in LAYERS else 0.0 for p in cut])
-    resistance = squares * sheet
-    resistance += np.array([model.via_ohm / model.path.cuts if p.layer == "TopVia2" else 0.0 for p in cut])
-    position = 0.0
-    for previous, segment in zip(path, path[1:]):
-        if previous.layer != "TopVia2":
-            position += previous.length_um
-        if previous.layer == segment.layer and previous.layer != "TopVia2":
-            owner = next(k for k, p in enumerate(cut) if p.layer == segment.layer and p.start_um >= position - NEAR_UM)
-            resistance[owner] -= (1 - CORNER_SQUARES) * getattr(model.sheet[segment.layer], corner)
-    rx, lx = model.skin_ladder(corner)
-    fraction = np.array([(p.end_um - p.start_um) / length for p in cut])
+    vias = np.array([1.0 if p.layer == "TopVia2" else 0.0 for p in cut])
+    corners = _corners(path)
+    resistance = {}
+    for corner in CORNERS:
+        sheet = np.array([getattr(model.sheet[p.layer], corner) if p.layer in LAYERS else 0.0 for p in cut])
+        values = squares * sheet + vias * model.via_ohm / model.path.cuts
+        for layer, position in corners:
+            owner = next(k for k, p in enumerate(cut) if p.layer == layer and p.start_um >= position - NEAR_UM)
+            values[owner] -= (1 - CORNER_SQUARES) * getattr(model.sheet[layer], corner)
+        resistance[corner] = values
+    length_share = np.array([(p.end_um - p.start_um) / length for p in cut])
 
     # CAPACITANCE AT THE PIECES' ENDS
     shield, pairs = capacitances(cut, model, stack)
-    crossing = set((i, j) for i, j, _ in crossing_pairs(cut))
-    capacitance = np.zeros((nodes, nodes))
+    crossing = {(i, j) for i, j, _ in crossing_pairs(cut)}
+    capacitance = np.zeros((count + 1, count + 1))
     for k, value in enumerate(shield):
         capacitance[k, k] += value / 2
         capacitance[k + 1, k + 1] += value / 2
@@ -436,88 +489,11 @@ def segmented_impedance(model: Model, stack: Stack, frequency, corner: str = "ty
         scale = 1.0 if (i, j) in crossing else sidewall
         for a in (i, i + 1):
             for b in (j, j + 1):
-                part = scale * value / 4
                 if a == b:
                     continue
+                part = scale * value / 4
                 capacitance[a, a] += part
                 capacitance[b, b] += part
                 capacitance[a, b] -= part
                 capacitance[b, a] -= part
-
-    # MODIFIED NODAL EQUATIONS, LB GROUNDED
-    grid = np.atleast_1d(np.asarray(frequency, dtype=float))
-    result = np.empty(grid.size, dtype=complex)
-    incidence = np.zeros((nodes, count))
-    for k in range(count):
-        incidence[k, k] = 1.0
-        incidence[k + 1, k] = -1.0
-    kept = list(range(nodes - 1))
-    for index, f in enumerate(grid):
-        omega = 2 * math.pi * f
-        metal = fraction > 0
-        skin = np.zeros(count, dtype=complex)
-        skin[metal] = 1 / (1 / (rx * fraction[metal]) + 1 / (1j * omega * lx * fraction[metal]))
-        impedance = 1j * omega * partial + np.diag(resistance + skin - 1j * omega * lx * fraction)
-        size = len(kept) + count
-        matrix = np.zeros((size, size), dtype=complex)
-        matrix[:len(kept), :len(kept)] = 1j * omega * capacitance[np.ix_(kept, kept)]
-        matrix[:len(kept), len(kept):] = incidence[kept]
-        matrix[len(kept):, :len(kept)] = incidence[kept].T
-        matrix[len(kept):, len(kept):] = -impedance
-        source = np.zeros(size, dtype=complex)
-        source[0] = 1.0
-        result[index] = np.linalg.solve(matrix, source)[0]
-    return result
-
-
-# MODEL FILE
-def _number(value: float) -> str:
-    return format(float(value), ".10g")
-
-
-def condition(key: str, model: Model) -> str:
-    """The .param that is 1 where the subcircuit's w, s, d and nr_r are this coil's, in um as the subcircuit has them."""
-    coil = model.coil
-    return (f".param coil_{key} = {{abs(turns - {coil.turns}) < 0.5 && abs(width - {_number(coil.width_um)}) < 1e-3"
-            f" && abs(space - {_number(coil.space_um)}) < 1e-3 && abs(d_in - {_number(coil.inner_um)}) < 1e-3}}")
-
-
-def spice_block(key: str, ladder: Ladder) -> list[str]:
-    """The ladder's elements for the model file, inside an .if on the coil's geometry.
-
-    The totals (l_total, r_tm2 and r_tm1 at the corner, r_skin and l_skin)
-    are the subcircuit's own closed forms, and the sections' parts of them
-    are this ladder's.
-    """
-    count = ladder.sections
-    fraction = {layer: ladder.squares[layer] / ladder.squares[layer].sum() for layer in LAYERS}
-    total = ladder.partial.sum()
-    part = ladder.partial / total
-    nodes = ["LA", *(f"n{k}" for k in range(1, count)), "LB"]
-    coil = ladder.model.coil
-    lines = [f"* {key} spiral: nr_r = {coil.turns}, w = {coil.width_um:g}, s = {coil.space_um:g}, "
-             f"d = {coil.inner_um:g}, {count} sections",
-             f".if (coil_{key})"]
-
-    def main(k: int) -> str:
-        return f"(l_total * {_number(part[k, k])} - l_skin * {_number(ladder.length_share[k])})"
-
-    for k in range(count):
-        a, b = f"{key}_a{k + 1}", f"{key}_b{k + 1}"
-        lines += [
-            f"R{key}{k + 1} {nodes[k]} {a} {{r_tm2 * {_number(fraction['TopMetal2'][k])} + r_tm1 * "
-            f"{_number(fraction['TopMetal1'][k])} + {_number(ladder.via_arrays[k])} * r_cut / cuts}}",
-            f"L{key}{k + 1} {a} {b} {{{main(k)}}}",
-            f"R{key}_skin{k + 1} {b} {nodes[k + 1]} {{r_skin * {_number(ladder.length_share[k])}}}",
-            f"L{key}_skin{k + 1} {b} {nodes[k + 1]} {{l_skin * {_number(ladder.length_share[k])}}}",
-        ]
-    for i in range(count):
-        for j in range(i + 1, count):
-            lines.append(f"K{key}{i + 1}_{j + 1} L{key}{i + 1} L{key}{j + 1} "
-                         f"{{l_total * {_number(part[i, j])} / sqrt({main(i)} * {main(j)})}}")
-    for k, value in enumerate(ladder.shield):
-        lines.append(f"C{key}{k} {nodes[k]} VSS {_number(value)}")
-    for a, b, value in ladder.pairs:
-        lines.append(f"C{key}{a}_{b} {nodes[a]} {nodes[b]} {_number(value)}")
-    lines.append(".endif")
-    return lines
+    return Segmented(partial, resistance, length_share, capacitance, model)
