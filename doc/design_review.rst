@@ -459,3 +459,97 @@ review's, and no command of this project makes them.
      - N Idc Z0 / 2.
      - Step 3: the search's output-estimate test against a hand figure.
        Not built yet.
+
+Review of the leaf cells
+------------------------
+
+These cases come from a review of the feed, the replica, the terminations
+and the DC blocks, read with the network solve on the extracted cell, and
+from a second review of the plan's changes that followed it. The figures of
+the failing cases are the review's, and no command of this project makes
+them. The rows of the decoupling cell and the replica's dummies (LR1, LR4,
+PR1 and PR4) belong to the next repair and are not listed yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 34 26 26
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covering test or run
+   * - LR2
+     - medium
+     - The feed is one pi section. A segmented calculation puts its
+       self-resonance at 5.8 to 6.3 GHz (pi section 4.96 GHz) and its
+       impedance at 8 GHz at -j400 to -j630 ohm (-j286 ohm), so the worst
+       S22 moves from -8.08 to -7.41 dB at ss and 2.97 V. It also shows a
+       series resonance at 15 to 18 GHz that no pi section holds.
+     - Every coil is a ladder of 8 sections of equal metal length, coupled
+       by their mutual inductance, with the shield capacitance, the
+       jumpers' crossings and the side walls between turns along the
+       winding (Spiral model note, section Ladder of sections).
+     - ``test_ladder_against_segmented_calculation`` holds the ladder to
+       our own segmented calculation (252 pieces for the feed) within 5%
+       in self-resonance and 20% in abs(Z) at 8 GHz. The feed's ladder
+       gives 5.94 GHz and 21.7 - j494.1 ohm, the segmented calculation
+       5.99 GHz and 23.0 - j509.3 ohm, and the ladder's series resonance
+       lies at 16.5 GHz (13.6 ohm). The worst S22 of the extracted cell
+       set is -7.45 dB with the ladders and -7.86 dB with pi sections, both
+       with the passives at their corners (``tools/ladder_figures.py`` at
+       158085d).
+   * - LR3
+     - medium
+     - The cases held 50 ohm and 10 pF at every corner and the coils at
+       typical metal, while signoff's ss and ff take the passives at their
+       worst and best case. The extracted terminations span 46.9 to
+       56.5 ohm.
+     - The tool's nine cases take rppd and cap_cmim from the kit's corner
+       files, and the coils at their metal corners, as signoff's corners
+       do (ss at worst case, ff at best case). rsil is inside the cell
+       data, whose runs load the same corners.
+     - ``tests/test_passives.py`` holds the gate termination at ss to
+       286 x 3.39 / 19.006 + 70 / 19 = 54.70 ohm from the kit's sheet
+       resistance (1.1 times 260 ohm per square), and the caps to 1.1 and
+       0.9 times typical. ``test_nine_cases_take_the_coils_at_their_metal_corners``
+       holds the coils' ladders at maximum metal at ss and minimum at ff.
+       The nine-case tables of the Amplifier network note are run again.
+   * - PR2
+     - high
+     - Magic's extraction put each coil's capacitance to the shield at its
+       two pins (92 fF at each end of the feed), so the signed-off netlist
+       held the pi section whatever the model said, or the capacitance
+       twice if the ladder added its own.
+     - The ladder holds the capacitance, the own extraction of the coils
+       puts none at the pins, and the total is held once.
+     - ``test_signed_off_netlist_holds_magics_capacitance_once`` runs each
+       coil's netlist with the model file and finds 42.6 and 193.5 fF
+       against Magic's 41.0 and 184.0 fF (bound 10%); the same netlist with
+       Magic's halves put back at the pins fails it. signoff counts only
+       the capacitors written in the netlist, so its pex item and the
+       coils' benches are open as ``tool:`` rows in ``signoff/pending``,
+       and ``test_coil_benches_on_the_signed_off_netlists`` runs the
+       benches in its place.
+   * - PR3
+     - medium
+     - The filament sums give 8.60 nH for the feed against 9.12 nH by
+       modified Wheeler (0.979 against 1.081 nH for the line coil). A
+       ladder built from them alone is 7% off the pi section at 1 GHz and
+       fails the feed's goals.
+     - The filament sums only share out the closed-form total.
+     - ``test_inductance_is_the_closed_form_shared_by_the_filament_sums``,
+       and ``test_ladder_against_pi_at_1ghz`` within 2% (1.4% for the feed,
+       59.10 against 59.96 ohm). The feed's bench on the ladder reads
+       9.047 nH at 1 GHz by -1 / Y12, under its goal of 9.1 nH, because the
+       capacitance along the winding lowers -1 / Y12. That is kept as a
+       strict expected failure and a pending row, for the sizing search.
+   * - PR5
+     - low
+     - The plan quoted the terminations as 51.7 to 56.5 ohm, tt to ss
+       only. ff gives 46.9 ohm (drain) and 47.3 ohm (gate).
+     - 46.9 to 56.5 ohm, about 9% either side of tt.
+     - The corner test of LR3. The tool's corner values are the schematic
+       figures, 45.42 to 54.70 ohm for the gate termination, and the
+       extracted cells lie about 2 ohm above them from wiring
+       (Terminations and DC blocks note).

@@ -35,7 +35,11 @@ has ten line spirals:
 
 Each spiral is its Ls and Rs (Rs may vary with frequency), an optional
 winding capacitance across them, and a substrate or shield branch at each
-end. The cell is its full two-port Y matrix at each frequency, Y12 included.
+end, or else a record coil's ladder of 8 coupled sections with its
+capacitance along the winding (Spiral model note, section Ladder of
+sections). A ladder's sections are coupled coils of their own, and a
+coupling to another coil is shared out over the sections by their part
+of the coil's inductance. The cell is its full two-port Y matrix at each frequency, Y12 included.
 It is either built from linear elements (Cgs, Ggs, Cgd, Cds, Gds and a gm
 that may be complex) or read from a two-port Touchstone file, which is
 interpolated linearly onto the sweep and must span it.
@@ -50,7 +54,11 @@ towards each coil that it is coupled to, so the coils' impedance matrix is
 never inverted on its own.
 
 Every unknown but the two ports is then eliminated at all points at once,
-and what remains is the port Y. The coil currents go first, and the nodes
+and what remains is the port Y. A network whose elimination would take
+more than 100,000 updates a point goes whole to LAPACK's batched solve
+instead, because numpy's steps then cost more per update. The four-stage
+case with its coils as ladders (267 unknowns, 2.4 million updates a point)
+took 5.6 s by elimination and 0.5 s by LAPACK on this project's machine. The coil currents go first, and the nodes
 follow in Markowitz order (each time the node of the fewest updates). Each
 entry of the matrix holds its points side by side, and each step is a few
 numpy operations on the rows and columns that its pivot touches.
@@ -206,21 +214,22 @@ The amplifier with the cell's data
 with the gain cell read from its Touchstone file at tt and 3.3 V (Cells,
 section Small-signal values per corner and supply). It is written by
 ``.venv/bin/python tools/touchstone_cell_case.py``, which refuses to run on
-uncommitted sources and names its commit (b6dcd46) in the file. It holds:
+uncommitted sources and names its commit in the file. It holds:
 
-- the record's line coil at typical metal for every gate and drain spiral,
-  with L and R of the spiral model's series branch at each of the 200
-  points, and half the coil's capacitance to the shield (21.3 fF) at each
-  end. The crossing capacitance across the coil (5.13 fF) is left out,
-  because the line tables have no key for it;
-- the feed that ``leopard-ladder spirals`` picks (octagon, 7 turns,
-  9.188 nH, 5.090 ohm at DC), with its L and R over frequency in the same
-  way, its crossing capacitance as the winding capacitance and half its
-  capacitance to the shield at the output end. Its supply end is at AC
-  ground, as in the feed sizing;
-- Cx of 0.22 pF, 10 pF DC blocks, 50 ohm terminations, and the couplings
-  of the floorplan (160 um pitch, rows 300 um apart), with no pads and no
-  gate bias resistors.
+- the record's line coil for every gate and drain spiral, and the record's
+  feed (square, 6 turns, 9.120 nH and 4.951 ohm at DC), each as its ladder
+  at the metal corner of each case (``coil`` keys and the ``[coils]``
+  table). The feed's supply end is at AC ground, as in the feed sizing.
+  The line coil's pi values (L and R of the series branch at each of the
+  200 points, and half its 42.6 fF at each end) stay for the closed forms;
+- Cx of 0.22 pF, the record's terminations and DC blocks at each corner's
+  rppd and cap_cmim, and the couplings of the floorplan (160 um pitch, rows
+  300 um apart), with no pads and no gate bias resistors.
+
+``amplifier_touchstone_cell_pi.toml`` is the same case with single pi
+sections at typical metal in place of the ladders, written with ``--pi``,
+and ``amplifier_touchstone_cell_cx073.toml`` the case with Cx of
+0.073 pF.
 
 ``network`` prints the worst point of each band of the specification under
 its table. A point lies in a band when it is within 1 Hz of it, so that
@@ -266,68 +275,67 @@ Touchstone file that is missing, garbled or does not span the sweep, and
 We solve the case with both sets of cell data, the schematic's
 (``tests/cases/cell``) and the extracted cell's at the record's density
 (``tests/cases/cell_extracted``), each at every corner and supply
-(``.venv/bin/leopard-ladder network FILE --cells DIR`` at 8cdb4f2, with
-both sets taken on the replica of eight fingers and the square feed of
-six turns that the spiral sizing now picks). The third table is the
-extracted set of 12504e8, which ``make cells`` took on the gain cell's
-layout before its revision (Cells, section Layout), solved with the same
-case at 8cdb4f2. The fourth is the same case with Cx of 0.073 pF
-(``tests/cases/amplifier_touchstone_cell_cx073.toml``), the first cut's
-0.22 pF less the output capacitance that the extracted cell added at tt and
-3.3 V in the sets of fa7ce36 (Cds and Cgd at 1 GHz, 326 fF against the
-schematic's 179 fF). The sets of 95ae79a give 334 fF and 182 fF.
+(``.venv/bin/leopard-ladder network FILE --cells DIR`` at 158085d, with the
+coils as ladders at their metal corners and the passives at their
+corners). The third table is the extracted set of 12504e8, which ``make
+cells`` took on the gain cell's layout before its revision (Cells, section
+Layout), solved with the same case at 158085d. The fourth is the case with
+Cx of 0.073 pF, the first cut's 0.22 pF less the output capacitance that
+the extracted cell added at tt and 3.3 V in the sets of fa7ce36 (Cds and
+Cgd at 1 GHz, 326 fF against the schematic's 179 fF). The sets of 95ae79a
+give 334 fF and 182 fF.
 
 .. csv-table:: Schematic cell, Cx 0.22 pF
    :header: corner, VDD (V), S21 (dB), S11 (dB), S22 (dB), S12 (dB), K, abs(delta)
 
-   tt, 2.97, 16.022, -10.908, -12.425, -37.915, 6.1186, 0.9362
-   tt, 3.3, 16.073, -10.939, -12.354, -38.140, 6.2526, 0.9362
-   tt, 3.63, 16.095, -10.971, -12.163, -38.359, 6.4036, 0.9362
-   ss, 2.97, 15.669, -11.130, -12.523, -38.682, 6.9368, 0.9362
-   ss, 3.3, 15.720, -11.158, -12.463, -38.895, 7.0793, 0.9361
-   ss, 3.63, 15.746, -11.186, -12.296, -39.098, 7.2369, 0.9361
-   ff, 2.97, 16.243, -10.597, -12.335, -37.146, 5.4701, 0.9363
-   ff, 3.3, 16.292, -10.630, -12.248, -37.386, 5.5985, 0.9363
-   ff, 3.63, 16.310, -10.664, -12.031, -37.622, 5.7455, 0.9363
+   tt, 2.97, 15.992, -10.869, -12.283, -37.957, 6.1374, 0.9361
+   tt, 3.3, 16.042, -10.901, -12.211, -38.181, 6.2723, 0.9361
+   tt, 3.63, 16.063, -10.934, -12.023, -38.400, 6.4237, 0.9361
+   ss, 2.97, 15.494, -11.076, -11.894, -38.946, 7.2405, 0.9118
+   ss, 3.3, 15.553, -11.101, -11.973, -39.160, 7.3919, 0.9118
+   ss, 3.63, 15.583, -11.125, -12.053, -39.364, 7.5582, 0.9118
+   ff, 2.97, 16.312, -10.660, -10.778, -36.915, 5.2257, 0.9565
+   ff, 3.3, 16.324, -10.700, -10.726, -37.150, 5.3479, 0.9565
+   ff, 3.63, 16.302, -10.742, -10.568, -37.387, 5.4870, 0.9565
 
 .. csv-table:: Extracted cell, Cx 0.22 pF
    :header: corner, VDD (V), S21 (dB), S11 (dB), S22 (dB), S12 (dB), K, abs(delta)
 
-   tt, 2.97, 13.387, -9.725, -8.144, -32.723, 3.8430, 0.9370
-   tt, 3.3, 13.468, -9.708, -8.195, -32.788, 3.8620, 0.9370
-   tt, 3.63, 13.528, -9.693, -8.273, -32.863, 3.8921, 0.9370
-   ss, 2.97, 13.134, -9.925, -8.076, -33.383, 4.2620, 0.9370
-   ss, 3.3, 13.214, -9.910, -8.121, -33.446, 4.2808, 0.9370
-   ss, 3.63, 13.274, -9.897, -8.189, -33.514, 4.3106, 0.9370
-   ff, 2.97, 13.508, -9.503, -8.247, -32.028, 3.5006, 0.9371
-   ff, 3.3, 13.588, -9.483, -8.304, -32.099, 3.5188, 0.9371
-   ff, 3.63, 13.646, -9.466, -8.389, -32.181, 3.5491, 0.9371
+   tt, 2.97, 13.295, -9.701, -7.507, -32.765, 3.8492, 0.9369
+   tt, 3.3, 13.378, -9.683, -7.555, -32.832, 3.8684, 0.9369
+   tt, 3.63, 13.440, -9.668, -7.623, -32.908, 3.8984, 0.9369
+   ss, 2.97, 12.741, -9.889, -7.448, -33.642, 4.4320, 0.9128
+   ss, 3.3, 12.824, -9.874, -7.482, -33.706, 4.4530, 0.9128
+   ss, 3.63, 12.888, -9.860, -7.541, -33.777, 4.4856, 0.9128
+   ff, 2.97, 13.744, -9.522, -7.621, -31.822, 3.3576, 0.9572
+   ff, 3.3, 13.825, -9.501, -7.673, -31.893, 3.3744, 0.9571
+   ff, 3.63, 13.882, -9.484, -7.747, -31.975, 3.4028, 0.9571
 
 .. csv-table:: Extracted cell of the layout before the revision, Cx 0.22 pF
    :header: corner, VDD (V), S21 (dB), S11 (dB), S22 (dB), S12 (dB), K, abs(delta)
 
-   tt, 2.97, 15.576, -8.445, -7.436, -30.022, 1.5966, 0.9372
-   tt, 3.3, 15.619, -8.442, -7.614, -30.063, 1.5425, 0.9372
-   tt, 3.63, 15.653, -8.446, -7.844, -30.130, 1.5717, 0.9372
-   ss, 2.97, 15.333, -8.680, -7.279, -30.144, 1.7495, 0.9370
-   ss, 3.3, 15.370, -8.678, -7.437, -30.174, 1.6791, 0.9370
-   ss, 3.63, 15.401, -8.682, -7.645, -30.223, 1.6678, 0.9370
-   ff, 2.97, 15.724, -8.194, -7.656, -29.865, 1.6283, 0.9375
-   ff, 3.3, 15.768, -8.189, -7.856, -29.920, 1.6082, 0.9374
-   ff, 3.63, 15.805, -8.193, -8.109, -30.004, 1.6480, 0.9374
+   tt, 2.97, 15.505, -8.365, -6.926, -30.057, 1.6394, 0.9371
+   tt, 3.3, 15.547, -8.360, -7.096, -30.102, 1.5936, 0.9371
+   tt, 3.63, 15.582, -8.363, -7.313, -30.167, 1.6130, 0.9371
+   ss, 2.97, 15.024, -8.599, -6.684, -30.537, 1.9894, 0.9129
+   ss, 3.3, 15.067, -8.593, -6.821, -30.569, 1.9667, 0.9129
+   ss, 3.63, 15.102, -8.594, -7.000, -30.621, 1.9717, 0.9129
+   ff, 2.97, 15.856, -8.129, -7.281, -29.499, 1.2976, 0.9574
+   ff, 3.3, 15.894, -8.124, -7.492, -29.555, 1.2485, 0.9574
+   ff, 3.63, 15.876, -8.129, -7.753, -29.636, 1.3377, 0.9574
 
 .. csv-table:: Extracted cell, Cx 0.073 pF
    :header: corner, VDD (V), S21 (dB), S11 (dB), S22 (dB), S12 (dB), K, abs(delta)
 
-   tt, 2.97, 14.571, -9.085, -11.810, -31.549, 3.3931, 0.9371
-   tt, 3.3, 14.621, -9.089, -11.766, -31.624, 3.4128, 0.9371
-   tt, 3.63, 14.645, -9.098, -11.621, -31.714, 3.4438, 0.9371
-   ss, 2.97, 14.354, -9.350, -11.976, -32.132, 3.7316, 0.9370
-   ss, 3.3, 14.403, -9.355, -11.939, -32.200, 3.7507, 0.9370
-   ss, 3.63, 14.428, -9.364, -11.810, -32.281, 3.7818, 0.9370
-   ff, 2.97, 14.644, -8.796, -11.652, -30.944, 3.1214, 0.9372
-   ff, 3.3, 14.694, -8.800, -11.599, -31.026, 3.1408, 0.9372
-   ff, 3.63, 14.715, -8.809, -11.435, -31.127, 3.1727, 0.9372
+   tt, 2.97, 14.535, -9.016, -11.694, -31.591, 3.4015, 0.9370
+   tt, 3.3, 14.586, -9.020, -11.650, -31.667, 3.4212, 0.9370
+   tt, 3.63, 14.609, -9.029, -11.505, -31.757, 3.4523, 0.9370
+   ss, 2.97, 14.111, -9.270, -11.446, -32.413, 3.8879, 0.9129
+   ss, 3.3, 14.165, -9.273, -11.555, -32.483, 3.9088, 0.9129
+   ss, 3.63, 14.194, -9.280, -11.612, -32.564, 3.9419, 0.9129
+   ff, 2.97, 14.835, -8.758, -10.173, -30.722, 2.9970, 0.9572
+   ff, 3.3, 14.880, -8.763, -10.140, -30.805, 3.0155, 0.9572
+   ff, 3.63, 14.898, -8.775, -10.020, -30.904, 3.0462, 0.9572
 
 The tables show the following:
 
@@ -335,35 +343,63 @@ The tables show the following:
   stretch limit of S12 included. Its row of tt at 3.3 V equals the
   figures of ``network`` on the file with its own Touchstone file
   (``test_row_at_tt_and_3v3_is_the_plain_network``).
-- The cell of the old layout held K to 1.54 near 12.4 GHz and S12 to
-  -29.9 dB, past the stretch limit, because its output conductance was
-  negative at 7 GHz (Cells, section Layout). The revised cell gives K of 3.50 at least and
-  S12 of -32.0 dB at most, with the same Cx.
+- The cell of the old layout held K to 1.25 near 12.5 GHz and S12 to
+  -29.5 dB, past the stretch limit, because its output conductance was
+  negative at 7 GHz (Cells, section Layout). The revised cell gives K of
+  3.36 at least and S12 of -31.8 dB at most, with the same Cx.
 - With Cx unchanged, the revised cell's extra output capacitance makes the
   drain line slower and lower in impedance than the gate line, so S21
-  falls to 13.13 dB at ss and 2.97 V and S22 rises to -8.08 dB. Taking the
-  added capacitance out of Cx restores S22 to -11.4 dB and S21 to
-  14.35 dB, and leaves K at 3.12 or more and S12 at -30.9 dB.
+  falls to 12.74 dB at ss and 2.97 V and S22 rises to -7.45 dB. Taking the
+  added capacitance out of Cx restores S22 to -10.0 dB at worst (ff and
+  3.63 V, at 1 GHz) and S21 to 14.11 dB, and leaves K at 3.00 or more and
+  S12 at -30.7 dB.
 - The extracted cell's S21 stays 1.4 dB below the schematic's at the same
-  drain capacitance (14.35 against 15.72 dB at ss and 2.97 V, the
-  schematic's cell in the case with Cx of 0.073 pF). Its abs Y21 at
-  7 GHz is 4% lower (76.9 against 80.2 mS at tt and 3.3 V,
-  ``leopard-ladder cell`` on each set at 95ae79a), and its gate line loses
-  more per section (Cells, section Results). The sizing search takes its Cx and its line coil from the
-  extracted set.
-- The worst corner is ss at 2.97 V for S21 in every table, and ff at
-  2.97 V for K and S12 in every table but the old layout's, whose lowest K
-  is at tt and 3.3 V.
-- The octagonal feed of 7 turns that these tables held before (at
-  95ae79a) put S22 of the extracted cell with Cx of 0.22 pF at -7.42 dB at
-  ss and 2.97 V, where the square feed of 6 turns gives -8.08 dB. The
-  square feed has 193 fF to its shield in the model against the octagon's
-  150 fF, so it resonates at 5.0 GHz against 5.8 GHz, and at 7.8 GHz,
-  where S22 peaks, it is a shunt of -303 ohm against the octagon's
-  -551 ohm (the spiral model at 8cdb4f2). S21 moved by 0.1 dB or less.
+  drain capacitance (Cells, section Results). Its abs Y21 at 7 GHz is 4%
+  lower (76.9 against 80.2 mS at tt and 3.3 V, ``leopard-ladder cell`` on
+  each set at 95ae79a), and its gate line loses more per section. The
+  sizing search takes its Cx and its line coil from the extracted set.
+- The worst corner is ss at 2.97 V for S21 in every table, and ff for K
+  and S12 in every table.
 
-The coils in every table are at typical metal, so the corners move the
-cell only.
+Against the tables of 8cdb4f2, which held pi sections at typical metal and
+50 ohm and 10 pF at every corner, the extracted cell with Cx of 0.22 pF
+moves as follows (the pi case with the passives at their corners,
+``network tests/cases/amplifier_touchstone_cell_pi.toml --cells
+tests/cases/cell_extracted`` at 158085d, stands between):
+
+.. list-table::
+   :header-rows: 1
+
+   * - case
+     - S21, ss 2.97 V (dB)
+     - worst S22 (dB)
+     - worst S12 (dB)
+     - lowest K
+   * - pi sections, nominal passives (8cdb4f2)
+     - 13.134
+     - -8.076 (ss 2.97 V)
+     - -32.028 (ff 2.97 V)
+     - 3.501 (ff 2.97 V)
+   * - pi sections, passives at their corners
+     - 13.022
+     - -7.865 (ss 2.97 V)
+     - -31.972 (ff 2.97 V)
+     - 3.509 (ff 2.97 V)
+   * - ladders at their metal corners, passives at their corners
+     - 12.741
+     - -7.448 (ss 2.97 V)
+     - -31.822 (ff 2.97 V)
+     - 3.358 (ff 2.97 V)
+
+The rppd at its worst case raises both terminations by 9% at ss, and the
+cap_cmim at its worst case adds 10%, which takes S22 at ss and 2.97 V up by
+0.21 dB and S21 down by 0.11 dB. The ladders put less of the feed's
+capacitance at the output node (the feed alone is -j494 against -j286 ohm
+at 8 GHz), and S22 at ss and 2.97 V rises by another 0.42 dB to
+-7.45 dB. The ladders, at maximum metal at ss, take 0.28 dB more of S21
+there. The review of the leaf cells (Design
+review, LR2) estimated -7.41 dB with the ladder alone and -7.16 dB with the
+passives at their corners as well.
 
 Checks
 ------
@@ -557,7 +593,12 @@ Both read a line file with a ``[network]`` table:
    * - ``[network.feed]``
      - ``ls_nh``, ``rs_ohm``, and optionally ``winding_ff`` and
        ``left``/``right`` ends, each value a number or a table over
-       frequency as in the line tables
+       frequency as in the line tables, or ``coil`` in place of the
+       winding and the ends
+   * - ``[coils]``
+     - ``record`` and ``stack`` (relative to the line file), whose coils
+       the ``coil`` keys of ``[gate]``, ``[drain]`` and ``[network.feed]``
+       name (``coil = "line"``)
    * - ``[[network.coupling]]``
      - ``first``, ``second`` (g1.., d1.. or feed), ``mutual_ph``
    * - ``[network.floorplan]``
@@ -578,6 +619,15 @@ the kit's cap_cpara does not scale the cmim_core card.
 ``network FILE`` solves at the ``[cell]`` corner, and ``--cells`` solves
 each case at its own corner. A file with such a table and no ``[cell]``
 corner is refused, and so is a table that lacks a corner or names another.
+
+A ``coil`` key makes the network solve take that record coil's ladder in
+place of the table's pi section, at the metal corner of each case (typical
+at tt, maximum at ss and minimum at ff, as ``models/spiral.lib`` maps the
+kit's resistor corners onto the metal), and at typical metal where the file
+names no corner. The gate and drain tables keep their pi values for the
+closed forms. A ``coil`` key without ``[coils]``, a name that the record's
+``[spiral]`` table does not hold, a ``[coils]`` table that no table uses,
+and a feed with both ``coil`` and ``winding_ff`` or an end are refused.
 
 A missing or garbled Touchstone or TOML file, arrays of different lengths,
 a stage count below 1 or not whole, a missing Z_DC or Z_L, a non-positive

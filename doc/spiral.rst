@@ -359,16 +359,13 @@ The capacitances are parallel plates without fringe fields:
   R C = rho e0 e_si. That is 1854 ohm and 28.4 fF for the line spiral at
   typical resistivity.
 - Across the coil, the jumpers lie under the rings and the exit lead over
-  396 um^2 at 2.8 um, 5.13 fF. The model file's count of 360 um^2 gives
-  4.67 fF.
+  396 um^2 at 2.8 um, 5.13 fF.
 
-The model file's count of the crossings was 1% above the drawn area for the
-first cut (252 against 250 um^2), but it is 9% below it at 10 um width and
-2 um space. That puts the file's R at 7 GHz 0.19% below the Python
-model's, outside the 0.1% that the tests hold the two to, so that test is
-marked as an expected failure for the record's coil until the count follows
-the drawn crossings. The same test passes with the file's count put into
-the Python model.
+The model file used to count the crossings as w p ((n - 1) + floor((n -
+1)^2 / 4)), which is 9% below the drawn area for the line coil and 21%
+above it for the feed. Its ladders now take the drawn crossings, piece by
+piece (section Ladder of sections), so the count is gone from the file and
+its two listed misses with it.
 
 ``Model.ends()`` gives the line model its ``Substrate`` at each end. Over
 the shield each end takes half the oxide capacitance. Without a shield each
@@ -524,19 +521,22 @@ Feed spiral
 ``feed_spiral`` is drawn by the same generator as the line spiral, from
 ``spiral.feed`` in the sizing record, over the same patterned shield, and
 it is extracted the same way (``build/own_extract/feed_spiral.spice``):
-the coil as the inductor2 device, and Magic's capacitance from the drawn
-coil to the shield split half to each end. drc, lvs and pex pass in
-``signoff run``, and the coil check and the layout check run on it in
-``make coils`` and ``make layouts``. The bench ``benches/feed_sp.sp``
+the coil as the inductor2 device, whose ladder holds the capacitance to
+the shield. drc and lvs pass in ``signoff run``, and the coil check and
+the layout check run on it in ``make coils`` and ``make layouts``. The pex
+item and the feed's rows are open in ``signoff/pending`` (section Ladder
+of sections). The bench ``benches/feed_sp.sp``
 prints the series branch's L, R and Q at 1 and 5 GHz, the self-resonance of
 the one port with LB grounded, its lowest abs(Z) from 1 to 8 GHz and the
 DC resistance. Stretch rows record them, and goals hold the inductance to
 at least 9.1 nH, the band impedance to at least 56 ohm and the DC
 resistance to at most 6.5 ohm.
 
-The tool's figures are from the figures command (``tools/spiral_figures.py``
-at 63cb6f0) and the bench's from ``signoff sim signoff/twa.toml feed_sp
---corner tt,ss,ff`` at 63cb6f0.
+The table below is of the single pi section that the model file held
+before the ladder. The tool's figures are from the figures command
+(``tools/spiral_figures.py`` at 63cb6f0) and the bench's from ``signoff
+sim signoff/twa.toml feed_sp --corner tt,ss,ff`` at 63cb6f0. The bench's
+figures on the ladder follow the table.
 
 .. list-table::
    :header-rows: 1
@@ -604,10 +604,204 @@ The figures agree where they should and differ for these reasons:
   check counts 4.967 ohm on the drawn path, of which 0.016 ohm is the
   leads that the model leaves out (0.3%).
 
-The feed's self-resonance at 5.0 GHz lies inside the band. Above it the
-feed is capacitive, and its impedance stays above 56 ohm up to 8 GHz only
-because the shield's capacitance is small. Its end capacitance moves S22
-near 8 GHz, which the amplifier's network solve and its sp bench carry.
+With the ladder the same bench, run on the signed-off netlist by
+``tests/test_winding.py -k benches`` at 158085d, gives:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss
+     - ff
+   * - L at 1 GHz, -1 / Y12 (nH)
+     - 9.047
+     - 9.047
+     - 9.047
+   * - R at 1 GHz, -1 / Y12 (ohm)
+     - 5.046
+     - 6.412
+     - 3.681
+   * - Q at 1 GHz, -1 / Y12
+     - 11.26
+     - 8.87
+     - 15.44
+   * - L at 5 GHz, -1 / Y12 (nH)
+     - 7.450
+     - 7.451
+     - 7.449
+   * - self-resonance (GHz)
+     - 5.940
+     - 5.940
+     - 5.940
+   * - lowest abs(Z) from 1 to 8 GHz (ohm)
+     - 59.10
+     - 59.24
+     - 58.99
+   * - R at DC (ohm)
+     - 4.951
+     - 6.339
+     - 3.563
+
+The ladder's capacitance in the middle of the winding lowers -1 / Y12 by
+about omega^2 L1 L2 C, so the bench now reads the feed's series inductance
+at 1 GHz as 9.047 nH, under the goal of 9.1 nH, although the coil's
+inductance is still the closed form's 9.12 nH. The spiral sizing judges the
+feed by its pi section, which does not show this. The miss is kept as a
+strict expected failure, and the sizing search must pick the feed by its
+ladder. The band impedance and the DC resistance hold their goals.
+
+The feed's self-resonance at 5.9 GHz lies inside the band. Above it the
+feed is capacitive, and its impedance stays above 56 ohm up to 8 GHz. The
+output node sees its capacitance at the top of the band, which moves S22
+near 8 GHz (section Ladder of sections).
+
+Ladder of sections
+------------------
+
+A single pi section puts half of the coil's capacitance to the shield at
+each end. With the feed's supply end at AC ground the turn voltages fall
+along the winding, so the output node sees less than that half. The model
+file and the tool (``leopard_ladder/winding.py``) therefore give every coil
+as a ladder of 8 sections of equal metal length from LA to LB. The count
+is fixed because one inductor2 subcircuit serves every coil and a SPICE
+subcircuit can't change its element count with nr_r.
+
+- Each section holds the squares and via arrays of its part of the drawn
+  path, and its part of the skin ladder (Rx || Lx) by length. The sections
+  add up to the model's DC resistance at every metal corner.
+- The sections' inductance matrix comes from the filament sums over the
+  drawn centreline (the same Greenhouse sums as ``mutual.py``), and it is
+  scaled so that it sums to the closed form. The filament sums give
+  0.979 nH for the line coil and 8.60 nH for the feed against 1.081 and
+  9.12 nH by modified Wheeler, so they only share the total out.
+- Every pair of sections is coupled by its mutual inductance (K elements
+  in the model file). We first gave each section only its share of the
+  whole (its row of the matrix) with no coupling between sections. That
+  ladder puts the feed at -j286 ohm at 8 GHz, as the pi section does,
+  against -j509 ohm of the segmented calculation below, because near the
+  resonance the current varies along the winding and only the mutual terms
+  carry that.
+- The capacitance to the shield is shared out along the path by each
+  piece's metal area over its depth and scaled to the model's total (42.6
+  and 193.5 fF). The jumpers' capacitance to the TopMetal2 above them is
+  taken from the drawn overlaps away from the via landings, which come to
+  the drawn 396 and 1298 um^2 (5.13 and 16.83 fF). The side walls of
+  neighbouring rings face each other as parallel plates, 3 um tall and
+  2 um apart at er = 4.1 (0.0545 fF per um, no fringe), 29.7 fF for the
+  line coil and 176.6 fF for the feed.
+- Each capacitance goes to the two ladder nodes nearest its place in
+  linear shares. Side-wall capacitance whose two ends fall on one node is
+  left out (none for the line coil, 12.45 fF of the feed's 176.6 fF).
+
+The model file writes one ladder for each of the record's two coils inside
+an ``.if`` on w, s, d and nr_r, from the tool's numbers, and the subcircuit
+keeps its closed forms for the totals. A call with another geometry stops
+ngspice on an unknown model. The tests hold the file's ladder to the
+tool's at 1, 5 and 7 GHz and at DC within 1e-4 for both coils, the first
+cut's coil and a 2-turn coil of 20 um, each with a file written for its
+record where it is not the record's.
+
+The project's own extraction of a coil now puts no capacitance at its pins,
+because the ladder holds it, and the netlist only notes Magic's total from
+the drawn view. ``test_signed_off_netlist_holds_magics_capacitance_once``
+runs each coil's netlist with the model file at 10 MHz, LA and LB driven
+together, and holds the capacitance to VSS within 10% of Magic's total. It
+finds 42.6 fF against Magic's 41.0 fF and 193.5 fF against 184.0 fF, and
+the same netlist with Magic's halves put back at the pins fails it.
+
+signoff counts only the capacitors written in an own netlist, so it reads
+0 fF for both coils, takes neither netlist as an extraction and runs
+neither coil's bench. The two pex items and the coils' goals are open as
+``tool:`` rows in ``signoff/pending``. ``test_coil_benches_on_the_signed_off_netlists``
+runs ``benches/spiral_sp.sp`` and ``benches/feed_sp.sp`` on the netlists
+at tt, ss and ff, with the kit's corner sections as signoff loads them, and
+holds the goals (the feed's inductance excepted, above).
+
+Segmented calculation
+~~~~~~~~~~~~~~~~~~~~~
+
+The second calculation cuts the path into about 200 straight pieces (226
+for the line coil and 252 for the feed, with the cuts at the corners) and
+keeps every piece's mutual inductance to every other from the filament
+sums, scaled to the closed form as in the ladder. Each piece's capacitance
+to the shield and each capacitance between pieces is split between the
+two ends of its own piece. It shares the element values with the ladder
+and differs in where the inductance and the capacitance sit. The side
+walls' fringe is not known, so it is run with their capacitance at 0, 1
+and 2 times the parallel plates.
+
+The figures below are from ``tools/ladder_figures.py`` at 158085d, each
+coil with LB grounded at typical metal.
+
+.. list-table::
+   :header-rows: 1
+
+   * - coil, model
+     - self-resonance (GHz)
+     - Z at 8 GHz (ohm)
+     - Z at 16 GHz (ohm)
+     - lowest abs(Z), 10 to 20 GHz
+   * - line, pi section
+     - 30.48
+     - 3.1 + j57.0
+     - 6.6 + j144.3
+     - 74.0 ohm at 10 GHz
+   * - line, ladder
+     - 34.94
+     - 2.9 + j55.8
+     - 5.5 + j130.5
+     - 71.5 ohm at 10 GHz
+   * - line, segmented, side walls 0 / 1 / 2
+     - 38.77 / 35.01 / 32.02
+     - j55.1 / j55.8 / j56.4
+     - j123.8 / j130.2 / j137.4
+     - 70.2 / 71.5 / 72.8 ohm at 10 GHz
+   * - feed, pi section
+     - 4.96
+     - 4.2 - j285.6
+     - 0.2 - j97.0
+     - 74.7 ohm at 20 GHz
+   * - feed, ladder
+     - 5.94
+     - 21.7 - j494.1
+     - 11.5 - j20.2
+     - 13.6 ohm at 16.5 GHz
+   * - feed, segmented, side walls 0 / 1 / 2
+     - 6.21 / 5.99 / 5.78
+     - 31.5 - j597.5 / 23.0 - j509.3 / 17.6 - j443.1
+     - 6.4 - j51.6 / 10.4 - j24.5 / 30.3 + j40.4
+     - 8.0 / 12.6 / 19.6 ohm at 18.15 / 16.65 / 15.40 GHz
+
+The ladder and the segmented calculation (side walls at 1) agree within
+0.8% in self-resonance and 3.0% in abs(Z) at 8 GHz for the feed, and the
+ladder holds the winding's series resonance near 16.5 GHz, which no pi
+section can. The pi section is 17% low in self-resonance and 44% low in
+abs(Z) at 8 GHz for the feed. At 1 GHz the ladder and the pi section agree
+within 1.4% for the feed (59.10 against 59.96 ohm) and 0.1% for the line
+coil, which the tests hold to 2%. The tests hold the ladder to the
+segmented calculation within 5% in self-resonance and 20% in abs(Z) at
+8 GHz, and show that the pi section fails both bounds on the feed.
+
+In the amplifier's network solve (four stages, the extracted cell set at
+every corner and supply, the passives at their corners,
+``tools/ladder_figures.py`` at 158085d) the feed's capacitance moves S22
+as follows. The worst S22 from 1 to 8 GHz was -8.08 dB at ss and 2.97 V
+with pi sections and 50 ohm and 10 pF at every corner (Amplifier network
+note at 8cdb4f2).
+
+.. list-table::
+   :header-rows: 1
+
+   * - coils
+     - S22 at 8 GHz (dB)
+     - worst S22, 1 to 8 GHz (dB)
+   * - pi sections
+     - -8.03 (ss, 2.97 V) to -8.64 (ff, 3.63 V)
+     - -7.86 (ss, 2.97 V)
+   * - ladders
+     - -7.59 (ss, 2.97 V) to -7.77 (ff, 3.63 V)
+     - -7.45 (ss, 2.97 V)
 
 Model file
 ----------
@@ -643,10 +837,11 @@ in these points:
 
 The hand file gives 1.078630 nH at 1 GHz, 1.621497 ohm at DC and
 4.04129 ohm at 7 GHz at res_typ in ngspice. The generated file agrees with
-it at 1 GHz and at DC. At 7 GHz its ladder adds 0.466 times as much, and
-the Python model gives 2.760 ohm (figures command at f9c7b6d). The test
-holds the generated file's R at 7 GHz to the hand file's ladder scaled by
-that ratio.
+it at 1 GHz and at DC. At 7 GHz its skin ladder adds 0.466 times as much,
+and the test holds the Python pi section's R at 7 GHz to the hand file's
+ladder scaled by that ratio. The hand file held no capacitance to the
+shield, and the generated file's ladders do, so the generated file's R at
+7 GHz is held to the tool's ladder instead.
 
 Checks
 ------
@@ -670,13 +865,37 @@ Checks
        file's scaled ladder)
      - 0.5%
      - ``test_generated_file_matches_the_hand_file``
-   * - Python model against the SPICE file (L at 1 GHz, R at 7 GHz, Q at
-       5 GHz), first cut's coil, and with the file's count of the
-       crossings the record's coil (ladder held by the internal
-       inductance) and a 2-turn coil of 20 um (ladder below it)
-     - 0.1%
-     - ``test_python_model_against_spice``,
-       ``test_python_model_with_the_files_crossing_count_against_spice``
+   * - tool's ladder against the SPICE file (L at 1 GHz, R at 7 GHz, Q at
+       5 GHz, R at DC), the record's two coils and the first cut's (skin
+       ladder held by the internal inductance) and a 2-turn coil of 20 um
+       (below it)
+     - 1e-4
+     - ``test_python_ladder_against_spice``
+   * - the model file refuses a coil that the record does not hold
+     - ngspice error
+     - ``test_model_file_refuses_a_coil_that_the_record_does_not_hold``
+   * - ladder's sections against the model's totals (R at each metal
+       corner, L, shield capacitance) and the drawn crossings
+     - 1e-9
+     - ``test_sections_add_up_to_the_model``,
+       ``test_crossings_of_the_pieces_are_the_drawn_crossings``
+   * - ladder against the pi section, abs(Z) at 1 GHz, both coils
+     - 2%
+     - ``test_ladder_against_pi_at_1ghz``
+   * - ladder against the segmented calculation, self-resonance and
+       abs(Z) at 8 GHz, both coils; the pi section fails both on the feed
+     - 5% and 20%
+     - ``test_ladder_against_segmented_calculation``,
+       ``test_pi_section_misses_the_segmented_feed``
+   * - each coil's capacitance to VSS in the signed-off netlist against
+       Magic's total, and with Magic's put back at the pins
+     - 10%
+     - ``test_signed_off_netlist_holds_magics_capacitance_once``
+   * - the coils' benches on the signed-off netlists at tt, ss and ff
+       against the goals of ``signoff/twa.toml`` (the feed's inductance a
+       listed miss)
+     - the goals
+     - ``test_coil_benches_on_the_signed_off_netlists``
    * - skin ladder's Lx at most mu0 l / (8 pi) of the drawn path, five
        coils
      - 1e-12

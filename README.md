@@ -13,7 +13,7 @@ leopard-ladder sizes CMOS traveling wave (distributed) power amplifiers from clo
 | `dc_block_in` | the 10 pF cap_cmim input DC block from RFIN to the gate line | xschem schematic (generated from the record), Magic script |
 | `dc_block_out` | the 10 pF cap_cmim output DC block from the drain line to RFOUT | xschem schematic (generated from the record), Magic script |
 
-The sizing tool so far holds the line model (alpha, beta and the image impedances of a lossy gate or drain line section, and the closed-form gain of N stages), the nodal solution of the whole lumped amplifier with the couplings between its coils, the match weighting, the feed split and the optimum stage count, the gain cell's small-signal values from ngspice at each corner and supply (from the extracted netlist also at three drain current densities, interpolated between them), and the spiral model from the kit's layer stack with the spiral sizing. Each has a note in `doc/`: Line model, Amplifier network, Cells and Spiral model.
+The sizing tool so far holds the line model (alpha, beta and the image impedances of a lossy gate or drain line section, and the closed-form gain of N stages), the nodal solution of the whole lumped amplifier with the couplings between its coils, the match weighting, the feed split and the optimum stage count, the gain cell's small-signal values from ngspice at each corner and supply (from the extracted netlist also at three drain current densities, interpolated between them), the spiral model from the kit's layer stack with the spiral sizing, each coil as a ladder of eight coupled sections with its capacitance along the winding, and the terminations and DC blocks at the kit's resistor and capacitor corners. Each has a note in `doc/`: Line model, Amplifier network, Cells and Spiral model.
 
 Device sizes and spiral geometry live in one place, the sizing record `sizing/twa.record.toml`, whose line and feed coils are written by the spiral sizing. `leopard-ladder views` writes the schematics `xschem/gain_cell.sch` and `xschem/replica_bias.sch` and the Tcl sizes that the Magic scripts read, so one change reaches both views.
 
