@@ -293,6 +293,16 @@ def test_pdftotext_missing(tmp_path, monkeypatch):
         stack.read(tmp_path)
 
 
+def refused_library(tmp_path, name: str, old: str, new: str, message: str) -> None:
+    """A copy of the kit with one corner library changed must be refused with the message."""
+    library = copy_kit(tmp_path) / name
+    text = library.read_text()
+    assert old in text
+    library.write_text(text.replace(old, new, 1))
+    with pytest.raises(stack.StackError, match=message):
+        stack.read(tmp_path)
+
+
 def test_missing_resistor_corners(tmp_path):
     (copy_kit(tmp_path) / stack.RESISTOR_CORNERS).unlink()
     with pytest.raises(stack.StackError, match="the resistor corner library is missing"):
@@ -306,12 +316,7 @@ def test_missing_resistor_corners(tmp_path):
     ("rsh_rsil  = 6.02", "rsh_rsil  = 7.5", r"not lowest at res_bcs and highest at res_wcs"),
 ])
 def test_garbled_resistor_corners(tmp_path, old, new, message):
-    library = copy_kit(tmp_path) / stack.RESISTOR_CORNERS
-    text = library.read_text()
-    assert old in text
-    library.write_text(text.replace(old, new, 1))
-    with pytest.raises(stack.StackError, match=message):
-        stack.read(tmp_path)
+    refused_library(tmp_path, stack.RESISTOR_CORNERS, old, new, message)
 
 
 @pytest.mark.parametrize("old, new, message", [
@@ -324,12 +329,7 @@ def test_garbled_resistor_corners(tmp_path, old, new, message):
      r"res_wcs: 2 settings of rsh_rppd, not one"),
 ])
 def test_garbled_rppd_corners(tmp_path, old, new, message):
-    library = copy_kit(tmp_path) / stack.RESISTOR_CORNERS
-    text = library.read_text()
-    assert old in text
-    library.write_text(text.replace(old, new, 1))
-    with pytest.raises(stack.StackError, match=message):
-        stack.read(tmp_path)
+    refused_library(tmp_path, stack.RESISTOR_CORNERS, old, new, message)
 
 
 def test_missing_capacitor_corners(tmp_path):
@@ -353,12 +353,7 @@ def test_missing_capacitor_corners(tmp_path):
     (".param cap_cpara  = 0.9\n", "", r"cap_bcs: 0 settings of cap_cpara, not one"),
 ])
 def test_garbled_capacitor_corners(tmp_path, old, new, message):
-    library = copy_kit(tmp_path) / stack.CAPACITOR_CORNERS
-    text = library.read_text()
-    assert old in text
-    library.write_text(text.replace(old, new, 1))
-    with pytest.raises(stack.StackError, match=message):
-        stack.read(tmp_path)
+    refused_library(tmp_path, stack.CAPACITOR_CORNERS, old, new, message)
 
 
 @pytest.mark.parametrize("old, new, value", [
