@@ -497,3 +497,56 @@ def segmented(model: Model, stack: Stack, sidewall: float = 1.0, pieces: int = S
                 capacitance[a, b] -= part
                 capacitance[b, a] -= part
     return Segmented(partial, resistance, length_share, capacitance, model)
+
+
+# MODEL FILE
+def _number(value: float) -> str:
+    return format(float(value), ".10g")
+
+
+def condition(key: str, model: Model) -> str:
+    """The .param that is 1 where the subcircuit's w, s, d and nr_r are this coil's, in um as the subcircuit has them."""
+    coil = model.coil
+    return (f".param coil_{key} = {{abs(turns - {coil.turns}) < 0.5 && abs(width - {_number(coil.width_um)}) < 1e-3"
+            f" && abs(space - {_number(coil.space_um)}) < 1e-3 && abs(d_in - {_number(coil.inner_um)}) < 1e-3}}")
+
+
+def spice_block(key: str, ladder: Ladder) -> list[str]:
+    """The ladder's elements for the model file, inside an .if on the coil's geometry.
+
+    The totals (l_total, r_tm2 and r_tm1 at the corner, r_skin and l_skin)
+    are the subcircuit's own closed forms, and the sections' parts of them
+    are this ladder's.
+    """
+    count = ladder.sections
+    fraction = {layer: ladder.squares[layer] / ladder.squares[layer].sum() for layer in LAYERS}
+    total = ladder.partial.sum()
+    part = ladder.partial / total
+    nodes = ["LA", *(f"n{k}" for k in range(1, count)), "LB"]
+    coil = ladder.model.coil
+    lines = [f"* {key} spiral: nr_r = {coil.turns}, w = {coil.width_um:g}, s = {coil.space_um:g}, "
+             f"d = {coil.inner_um:g}, {count} sections",
+             f".if (coil_{key})"]
+
+    def main(k: int) -> str:
+        return f"(l_total * {_number(part[k, k])} - l_skin * {_number(ladder.length_share[k])})"
+
+    for k in range(count):
+        a, b = f"{key}_a{k + 1}", f"{key}_b{k + 1}"
+        lines += [
+            f"R{key}{k + 1} {nodes[k]} {a} {{r_tm2 * {_number(fraction['TopMetal2'][k])} + r_tm1 * "
+            f"{_number(fraction['TopMetal1'][k])} + {_number(ladder.via_arrays[k])} * r_cut / cuts}}",
+            f"L{key}{k + 1} {a} {b} {{{main(k)}}}",
+            f"R{key}_skin{k + 1} {b} {nodes[k + 1]} {{r_skin * {_number(ladder.length_share[k])}}}",
+            f"L{key}_skin{k + 1} {b} {nodes[k + 1]} {{l_skin * {_number(ladder.length_share[k])}}}",
+        ]
+    for i in range(count):
+        for j in range(i + 1, count):
+            lines.append(f"K{key}{i + 1}_{j + 1} L{key}{i + 1} L{key}{j + 1} "
+                         f"{{l_total * {_number(part[i, j])} / sqrt({main(i)} * {main(j)})}}")
+    for k, value in enumerate(ladder.shield):
+        lines.append(f"C{key}{k} {nodes[k]} VSS {_number(value)}")
+    for a, b, value in ladder.pairs:
+        lines.append(f"C{key}{a}_{b} {nodes[a]} {nodes[b]} {_number(value)}")
+    lines.append(".endif")
+    return lines

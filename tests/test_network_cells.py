@@ -266,8 +266,11 @@ HAND = {
     "ss": (286 * 3.39 / 19.006 + 70 / 19, 286 * 6.46 / 35.006 + 70 / 35, 2 * (1.65 * 57.7**2 + 0.16 * 57.7) / 1000),
     "ff": (234 * 3.39 / 19.006 + 70 / 19, 234 * 6.46 / 35.006 + 70 / 35, 2 * (1.35 * 57.7**2 + 0.16 * 57.7) / 1000),
 }
-NETWORK_LINES = ("input_block_pf = 10\noutput_block_pf = 10\ngate_termination_ohm = 50\ndrain_termination_ohm = 50\n"
-                 "gate_termination_block_pf = 10\ndrain_termination_block_pf = 10\n")
+# The case with pi sections, which solves fast, with its corner and its
+# per-corner [network] lines taken out
+PI_CASE = ROOT / "tests" / "cases" / "amplifier_touchstone_cell_pi.toml"
+NETWORK_LINES = re.compile(r"^(input_block_pf|output_block_pf|gate_termination_ohm|drain_termination_ohm|"
+                           r"gate_termination_block_pf|drain_termination_block_pf) = \{[^\n]*\}\n", re.M)
 
 
 def per_corner(corner: str) -> dict[str, str]:
@@ -287,12 +290,14 @@ def tables() -> dict[str, str]:
 
 
 def corner_case(tmp_path: Path, values: dict[str, str], corner: str | None = '"tt"', name: str = "case") -> Path:
-    """The Touchstone case with its [network] values and [cell] corner replaced, in a folder of its own."""
-    text = CASE.read_text()
+    """The Touchstone case of pi sections with its [network] values and [cell] corner replaced."""
+    text = PI_CASE.read_text()
     for old, new in (('touchstone = "cell/', f'touchstone = "{CASE.parent}/cell/'),
-                     ('record = "../../sizing/', f'record = "{ROOT}/sizing/'), (NETWORK_LINES, "")):
+                     ('record = "../../sizing/', f'record = "{ROOT}/sizing/'), ('corner = "tt"\n', "")):
         assert text.count(old) == 1, old
         text = text.replace(old, new)
+    text, count = NETWORK_LINES.subn("", text)
+    assert count == 6
     lines = "".join(f"{key} = {value}\n" for key, value in values.items())
     text = text.replace("[network]\n", "[network]\n" + lines)
     if corner is not None:
@@ -309,7 +314,7 @@ def test_plain_run_solves_at_the_files_corner(tmp_path, capsys):
     assert line.corner == "ss"
     parts = line.ladder.parts
     assert parts["gate_termination"] == pytest.approx(286 * 3.39 / 19.006 + 70 / 19, rel=1e-12)
-    assert parts["output_block"] == pytest.approx(2 * (1.65 * 57.7**2 + 0.16 * 57.7) * 1e-15, rel=1e-12)
+    assert parts["output_block"] == pytest.approx(2 * (1.65 * 57.7**2 + 0.16 * 57.7) * 1e-15, rel=1e-12, abs=0)
     code, out, err = run(capsys, ["network", str(with_tables)])
     assert code == 0, err
     assert out == run(capsys, ["network", str(numbers)])[1]
@@ -333,7 +338,7 @@ def test_each_case_solves_at_its_own_corner(tmp_path, monkeypatch):
         assert amplifier.gate_termination == pytest.approx(gate, rel=1e-12), corner
         assert amplifier.drain_termination == pytest.approx(drain, rel=1e-12), corner
         for field in ("input_block", "output_block", "gate_termination_block", "drain_termination_block"):
-            assert getattr(amplifier, field) == pytest.approx(block * 1e-12, rel=1e-12), (corner, field)
+            assert getattr(amplifier, field) == pytest.approx(block * 1e-12, rel=1e-12, abs=0), (corner, field)
 
 
 def test_each_corners_rows_are_those_of_its_own_values(tmp_path):

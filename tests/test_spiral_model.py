@@ -264,7 +264,7 @@ def test_python_ladder_against_spice(tmp_path, coil, bound):
     ladder = winding.ladder(line, STACK)
     figures = run_subcircuit(tmp_path, "res_typ", coil)
     at_one, at_five, at_seven = ladder.impedance([1e9, 5e9, 7e9])
-    assert at_one.imag / (2 * math.pi * 1e9) == pytest.approx(figures["l1"], rel=1e-4)
+    assert at_one.imag / (2 * math.pi * 1e9) == pytest.approx(figures["l1"], rel=1e-4, abs=0)
     assert at_seven.real == pytest.approx(figures["r7"], rel=1e-4)
     assert at_five.imag / at_five.real == pytest.approx(figures["q5"], rel=1e-4)
     assert line.dc_resistance() == pytest.approx(figures["rdc"], rel=1e-5)

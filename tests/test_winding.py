@@ -44,8 +44,8 @@ def test_sections_add_up_to_the_model(ladders, key):
     assert ladder.sections == winding.SECTIONS
     for corner in spiral.CORNERS:
         assert ladder.resistance(corner).sum() == pytest.approx(model.dc_resistance(corner), rel=1e-12)
-    assert ladder.partial.sum() == pytest.approx(model.inductance, rel=1e-12)
-    assert ladder.shield.sum() == pytest.approx(model.oxide_shield, rel=1e-12)
+    assert ladder.partial.sum() == pytest.approx(model.inductance, rel=1e-12, abs=0)
+    assert ladder.shield.sum() == pytest.approx(model.oxide_shield, rel=1e-12, abs=0)
     assert ladder.length_share.sum() == pytest.approx(1.0, rel=1e-12)
     assert ladder.share.sum() == pytest.approx(1.0, rel=1e-12)
     assert np.all(ladder.shield > 0)
@@ -75,7 +75,7 @@ def test_crossings_of_the_pieces_are_the_drawn_crossings(key):
 def test_sidewall_per_length_by_hand():
     """Parallel plates 3 um tall and 2 um apart in the oxide around TopMetal2, er = 4.1."""
     hand = 8.8541878e-12 * 4.1 * 3.0 / 2.0 * 1e-6
-    assert winding._sidewall_per_um(model_of("line"), STACK) == pytest.approx(hand, rel=1e-6)
+    assert winding._sidewall_per_um(model_of("line"), STACK) == pytest.approx(hand, rel=1e-6, abs=0)
 
 
 def test_coupled_sections_are_positive_definite(ladders):
@@ -155,7 +155,7 @@ def test_coupling_to_a_laddered_coil_is_shared_by_its_sections(ladders):
     parts = [mutual for first, second, mutual in elements.couplings
              if first.startswith("feed.") and second.startswith("d5.")]
     assert len(parts) == winding.SECTIONS ** 2
-    assert sum(parts) == pytest.approx(20e-12, rel=1e-12)
+    assert sum(parts) == pytest.approx(20e-12, rel=1e-12, abs=0)
 
 
 def test_feed_impedance_of_a_laddered_feed(ladders):
