@@ -11,6 +11,7 @@ from leopard_ladder import bands, cell, cli, linefile, linereport, network
 
 ROOT = Path(__file__).resolve().parent.parent
 CASE = ROOT / "tests" / "cases" / "amplifier_touchstone_cell.toml"
+PI_CASE = ROOT / "tests" / "cases" / "amplifier_touchstone_cell_pi.toml"
 CELLS = ROOT / "tests" / "cases" / "cell"
 BASIC = ROOT / "tests" / "cases" / "amplifier_basic.toml"
 
@@ -122,6 +123,8 @@ def test_case_y_is_the_touchstone_file():
 
 
 # REFUSALS
+# The refusals of a cell folder do not depend on the coils, so they run on the
+# case with pi sections, which solves in a small part of the time.
 def test_file_without_a_touchstone_cell_is_refused(capsys):
     refused(capsys, ["network", str(BASIC), "--cells", str(CELLS)], "cell.touchstone: missing key")
 
@@ -135,25 +138,25 @@ def test_folder_that_lacks_a_case_is_refused(capsys, cells):
     text = summary.read_text()
     start = text.index('corner = "ss"\nvdd_v = 3.63')
     summary.write_text(text[:start] + text[start:].replace('corner = "ss"', 'corner = "none"', 1))
-    refused(capsys, ["network", str(CASE), "--cells", str(cells)], "0 densities at ss, 3.63 V (none mA per finger), expected 1 or 3")
+    refused(capsys, ["network", str(PI_CASE), "--cells", str(cells)], "0 densities at ss, 3.63 V (none mA per finger), expected 1 or 3")
 
 
 def test_folder_with_a_case_twice_is_refused(capsys, cells):
     summary = cells / "summary.toml"
     text = summary.read_text()
     summary.write_text(text + text[text.index("[[case]]"):])
-    refused(capsys, ["network", str(CASE), "--cells", str(cells)], "two cases at tt, 2.97 V, 0.1875 mA per finger")
+    refused(capsys, ["network", str(PI_CASE), "--cells", str(cells)], "two cases at tt, 2.97 V, 0.1875 mA per finger")
 
 
 def test_folder_that_lacks_a_file_is_refused(capsys, cells):
     (cells / "gain_cell_ff_3v63.s2p").unlink()
-    refused(capsys, ["network", str(CASE), "--cells", str(cells)], "gain_cell_ff_3v63.s2p: no such Touchstone file")
+    refused(capsys, ["network", str(PI_CASE), "--cells", str(cells)], "gain_cell_ff_3v63.s2p: no such Touchstone file")
 
 
 def test_case_that_names_no_file_is_refused(capsys, cells):
     summary = cells / "summary.toml"
     summary.write_text(summary.read_text().replace('touchstone = "gain_cell_ss_3v30.s2p"\n', ""))
-    refused(capsys, ["network", str(CASE), "--cells", str(cells)], "the case at ss, 3.3 V, 0.1875 mA per finger names no touchstone file")
+    refused(capsys, ["network", str(PI_CASE), "--cells", str(cells)], "the case at ss, 3.3 V, 0.1875 mA per finger names no touchstone file")
 
 
 @pytest.mark.parametrize("garble, words", [
@@ -164,20 +167,20 @@ def test_case_that_names_no_file_is_refused(capsys, cells):
 def test_garbled_touchstone_is_refused(capsys, cells, garble, words):
     path = cells / "gain_cell_tt_3v63.s2p"
     path.write_text(garble(path.read_text()))
-    refused(capsys, ["network", str(CASE), "--cells", str(cells)], words)
+    refused(capsys, ["network", str(PI_CASE), "--cells", str(cells)], words)
 
 
 def test_touchstone_that_misses_the_sweep_is_refused(capsys, cells):
     path = cells / "gain_cell_ff_2v97.s2p"
     lines = path.read_text().splitlines(keepends=True)
     path.write_text("".join(lines[:-1]))
-    refused(capsys, ["network", str(CASE), "--cells", str(cells)],
+    refused(capsys, ["network", str(PI_CASE), "--cells", str(cells)],
             "--cells: the sweep from 0.1 to 20 GHz is outside the file's 0.1 to 19.9 GHz (the case at ff, 2.97 V)")
 
 
 def test_garbled_summary_is_refused(capsys, cells):
     (cells / "summary.toml").write_text("[[case]\ncorner = tt\n")
-    refused(capsys, ["network", str(CASE), "--cells", str(cells)], "is not valid TOML")
+    refused(capsys, ["network", str(PI_CASE), "--cells", str(cells)], "is not valid TOML")
 
 
 def test_garbled_line_file_is_refused(capsys, tmp_path):
@@ -266,9 +269,8 @@ HAND = {
     "ss": (286 * 3.39 / 19.006 + 70 / 19, 286 * 6.46 / 35.006 + 70 / 35, 2 * (1.65 * 57.7**2 + 0.16 * 57.7) / 1000),
     "ff": (234 * 3.39 / 19.006 + 70 / 19, 234 * 6.46 / 35.006 + 70 / 35, 2 * (1.35 * 57.7**2 + 0.16 * 57.7) / 1000),
 }
-# The case with pi sections, which solves fast, with its corner and its
-# per-corner [network] lines taken out
-PI_CASE = ROOT / "tests" / "cases" / "amplifier_touchstone_cell_pi.toml"
+# The case with pi sections, with its corner and its per-corner [network]
+# lines taken out
 NETWORK_LINES = re.compile(r"^(input_block_pf|output_block_pf|gate_termination_ohm|drain_termination_ohm|"
                            r"gate_termination_block_pf|drain_termination_block_pf) = \{[^\n]*\}\n", re.M)
 
