@@ -458,12 +458,16 @@ def parse(data: dict, base: Path = Path(".")) -> LineFile:
     # COILS AS LADDERS
     coils = _coils(data["coils"], base) if "coils" in data else None
     ladders = {}
+    built = {}                          # one ladder for each record coil, which both lines may name
     for where in COIL_TABLES:
         network_table = data.get("network")
         table = network_table.get("feed") if where == "network.feed" and isinstance(network_table, dict) \
             else data.get(where) if where != "network.feed" else None
         if isinstance(table, dict) and "coil" in table:
-            ladders[where] = _coil_ladder(where, table["coil"], coils)
+            key = table["coil"]
+            ladder = built.get(key) if isinstance(key, str) else None
+            ladders[where] = ladder or _coil_ladder(where, key, coils)
+            built[key] = ladders[where]
     if coils is not None and not ladders:
         raise SectionError("coils: no table names a coil of the record with its coil key")
 
