@@ -71,20 +71,22 @@ The Design review note lists the findings of the plan's reviews and what covers 
 
 ### Time of each step
 
-The figures below come from two runs of `.ci/run` at 46d871d in fresh clones of main with an empty HOME, on this project's machine (8 cores, 24 GiB). One run had all 8 cores, and the other was held to cores 0 and 1 with `taskset -c 0,1`, which stands in for a machine of 2 cores. signoff runs its groups side by side, so the whole run takes less than their sum. The eight cells are the gain cell, the replica bias, the line and feed spirals, both terminations and both DC blocks.
+The figures below come from two runs of `.ci/run` at a5b356a in fresh clones of main with an empty HOME, on this project's machine (8 cores, 24 GiB). One run had all 8 cores, and the other was held to cores 0 and 1 with `taskset -c 0,1`, which stands in for a machine of 2 cores. signoff runs its groups side by side, so the whole run takes less than their sum. The eight cells are the gain cell, the replica bias, the line and feed spirals, both terminations and both DC blocks.
 
 | step | 8 cores (s) | 2 cores (s) |
 |---|---|---|
-| installs (apt: nothing to install; pip into .venv) | 31 | 29 |
-| views, netlists and layouts from source | 6 | 7 |
-| the tool's tests (pytest, with the cell runs, the ngspice checks and the kit's LVS deck on drawn coils) | 75 | 67 |
-| signoff drc | 9 | 22 |
-| signoff lvs | 4 | 16 |
-| signoff pex | 5 | 21 |
-| signoff spec (cell, replica, spiral, feed and termination benches at tt, ss and ff, 30 mismatch samples of the replica) | 11 | 38 |
-| signoff faults (eight, each rebuilding what it touches) | 38 | 50 |
-| `make test` (the tool's tests, coil check, layout check and the whole signoff run) | 131 | 162 |
-| `.ci/run`, whole | 168 | 198 |
+| installs (apt: nothing to install; pip into .venv) | 44 | 45 |
+| views, netlists and layouts from source | 8 | 8 |
+| the tool's tests (pytest, with the cell runs, the ngspice checks, the kit's LVS deck on drawn coils and the nine-case runs with the coils as ladders) | 177 | 147 |
+| signoff drc | 13 | 24 |
+| signoff lvs | 8 | 25 |
+| signoff pex | 5 | 27 |
+| signoff spec (cell, replica and termination benches at tt, ss and ff, 30 mismatch samples of the replica) | 14 | 42 |
+| signoff faults (eight, each rebuilding what it touches) | 51 | 57 |
+| `make test` (the tool's tests, coil check, layout check and the whole signoff run) | 255 | 258 |
+| `.ci/run`, whole | 307 | 311 |
+
+The tool's tests took 75 s and 67 s at 46d871d. Most of the rise is the nine-case runs of the four-stage case with its coils as ladders, whose network of 267 unknowns goes to LAPACK's batched solve, and that solve does not gain from 8 threads on matrices of this size. The coils' benches run in the tool's tests, not in signoff, while signoff's pex items for the coils are open (`signoff/pending`).
 
 On a machine that lacks make, patch or poppler-utils, `.ci/run` first runs `apt-get update`, whose time is not in the table.
 
