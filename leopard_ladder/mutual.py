@@ -313,9 +313,8 @@ def _second_difference(l, m, s, d):
     return (_primitive(s + m, d) - _primitive(s + m - l, d) - _primitive(s, d) + _primitive(s - l, d))
 
 
-def _pair_sum(first: _Filaments, second: _Filaments, itself: bool) -> float:
-    """Sum of the Neumann integral over every parallel pair, in H. Pairs at right angles add nothing."""
-    total = 0.0
+def _pair_blocks(first: _Filaments, second: _Filaments, itself: bool):
+    """For each axis, the rows, the columns and the Neumann integrals (um) of the parallel pairs along it."""
     for axis in range(3):
         i = np.flatnonzero(first.axis == axis)
         j = np.flatnonzero(second.axis == axis)
@@ -335,8 +334,24 @@ def _pair_sum(first: _Filaments, second: _Filaments, itself: bool) -> float:
         if np.any(touching):
             raise MutualError("segments: two filaments lie on one line and overlap, so the conductors touch")
         sign = first.sign[i][:, None] * second.sign[j][None, :]
-        total += float((sign * _second_difference(l, m, offset, distance)).sum())
+        yield i, j, sign * _second_difference(l, m, offset, distance)
+
+
+def _pair_sum(first: _Filaments, second: _Filaments, itself: bool) -> float:
+    """Sum of the Neumann integral over every parallel pair, in H. Pairs at right angles add nothing."""
+    total = 0.0
+    for _, _, block in _pair_blocks(first, second, itself):
+        total += float(block.sum())
     return total * HENRY_PER_UM
+
+
+def partial_matrix(segments: list[Segment]) -> np.ndarray:
+    """H, the partial inductance of every pair of the segments, each with itself at its cross-section's GMD."""
+    filaments = _filaments(segments)
+    matrix = np.zeros((len(segments), len(segments)))
+    for i, j, block in _pair_blocks(filaments, filaments, itself=True):
+        matrix[np.ix_(i, j)] = block * HENRY_PER_UM
+    return matrix
 
 
 def filament_mutual(first: list[Segment], second: list[Segment]) -> float:

@@ -54,7 +54,7 @@ class Sections:
         for field_name in ("resistance", "skin_resistance", "skin_inductance", "shield"):
             if np.any(np.asarray(getattr(self, field_name)) < 0):
                 raise SectionError(f"{name}.sections.{field_name}: holds a negative value")
-        if np.any(self.skin_resistance * self.skin_inductance == 0) and np.any(self.skin_resistance + self.skin_inductance):
+        if np.any((np.asarray(self.skin_resistance) > 0) != (np.asarray(self.skin_inductance) > 0)):
             raise SectionError(f"{name}.sections: a skin ladder needs both its Rx and its Lx")
         if not np.allclose(self.inductance, self.inductance.T, rtol=1e-12, atol=0):
             raise SectionError(f"{name}.sections.inductance: is not symmetric")

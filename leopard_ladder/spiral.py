@@ -650,15 +650,7 @@ def ladder_values(stack: Stack, models: dict[str, Model]) -> dict[str, str]:
 
     ladders = {key: winding.ladder(item, stack) for key, item in models.items()}
     line, ladder = models["line"], ladders["line"]
-    geometry = winding.geometry_of(line)
-    pieces = winding.split(winding._outline_path(geometry), np.linspace(
-        0.0, winding.metal_length(winding._outline_path(geometry)), winding.SEGMENTED_PIECES + 1)[1:-1])
-    facing = sum(length for _, _, length in winding.sidewall_pairs(pieces, line.coil.space_um))
     top = stack.conductor("TopMetal2")
-    per_um = winding._sidewall_per_um(line, stack)
-    crossing = winding.crossing_pairs(pieces)
-    crossing_total = sum(area for _, _, area in crossing)
-    side = per_um * facing
 
     # one block for each geometry, so that two equal coils are not laid in twice
     lines, keys, seen = [], [], {}
@@ -677,12 +669,11 @@ def ladder_values(stack: Stack, models: dict[str, Model]) -> dict[str, str]:
               ".endif"]
     return {
         "sections": f"{winding.SECTIONS}",
-        "sidewall_um": f"{facing:.0f}",
+        "sidewall_um": f"{ladder.sidewall / winding._sidewall_per_um(line, stack):.0f}",
         "er_side": f"{top.thickness_um / stack.plate_distance(top.top_um, top.bottom_um):.3g}",
-        "c_side": _fixed((side - 0.0) * 1e15, 1),
+        "c_side": _fixed(ladder.sidewall * 1e15, 1),
         "c_dropped": _fixed(ladder.dropped * 1e15, 2),
         "c_cross": _fixed(line.crossing * 1e15, 2),
-        "cross_pieces": f"{crossing_total:.0f}",
         "srf_ladder": _fixed(ladder.self_resonance() / 1e9, 2),
         "srf_pi": _fixed(line.self_resonance(end=line.ends()[0]) / 1e9, 2),
         "ladders": "\n".join(lines),

@@ -370,6 +370,14 @@ def _product(where: str, text: str) -> float:
     return _positive(where, repr(value))
 
 
+def _ordered(values: dict[str, float], corners: tuple[str, ...], parameter: str, where: str) -> dict[str, float]:
+    """The values, which must be lowest at the best case and highest at the worst (corners typical, worst, best)."""
+    typical, worst, best = corners
+    if not values[best] < values[typical] < values[worst]:
+        raise StackError(f"{where}: {parameter} is not lowest at {best} and highest at {worst}")
+    return values
+
+
 def parse_corners(text: str, where: str, corners: tuple[str, ...] = CORNERS,
                   parameters: tuple[str, ...] = RESISTOR_PARAMETERS) -> dict[str, dict[str, float]]:
     """Each parameter in each corner's section of a kit corner library, by parameter and corner.
@@ -377,7 +385,6 @@ def parse_corners(text: str, where: str, corners: tuple[str, ...] = CORNERS,
     The sections are in the order typical, worst and best, and every
     parameter must be lowest at the best case and highest at the worst.
     """
-    typical, worst, best = corners
     values: dict[str, dict[str, float]] = {parameter: {} for parameter in parameters}
     for corner in corners:
         match = re.search(rf"^\s*\.lib\s+{corner}\s*$(.*?)^\s*\.endl\b", text, re.M | re.S | re.I)
@@ -389,8 +396,7 @@ def parse_corners(text: str, where: str, corners: tuple[str, ...] = CORNERS,
                 raise StackError(f"{where}, {corner}: {len(found)} settings of {parameter}, not one")
             values[parameter][corner] = _product(f"{where}, {corner}, {parameter}", found[0])
     for parameter, value in values.items():
-        if not value[best] < value[typical] < value[worst]:
-            raise StackError(f"{where}: {parameter} is not lowest at {best} and highest at {worst}")
+        _ordered(value, corners, parameter, where)
     return values
 
 
@@ -529,12 +535,9 @@ def load(path: str | Path) -> Stack:
         raise StackError(f"{where}: substrate has no resistivity")
     corners = {}
     for names, parameters in ((CORNERS, RESISTOR_PARAMETERS), (CAP_CORNERS, CAPACITOR_PARAMETERS)):
-        typical, worst, best = names
         for parameter in parameters:
             values = {corner: _field(data[parameter], corner, f"{where}: {parameter}") for corner in names}
-            if not values[best] < values[typical] < values[worst]:
-                raise StackError(f"{where}: {parameter} is not lowest at {best} and highest at {worst}")
-            corners[parameter] = values
+            corners[parameter] = _ordered(values, names, parameter, where)
     dielectrics = tuple(
         Dielectric(_field(table, "name", f"{where}: dielectric {i + 1}", str),
                    _field(table, "thickness_um", f"{where}: dielectric {i + 1}"),

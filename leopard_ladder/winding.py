@@ -102,6 +102,22 @@ def _corners(segments: list[mutual.Segment]) -> list[tuple[str, float]]:
     return found
 
 
+def _squares(pieces: list[Piece], path: list[mutual.Segment]) -> tuple[dict[str, np.ndarray], np.ndarray]:
+    """Each piece's squares on each layer, a square corner counted as CORNER_SQUARES on the piece after it,
+    and each piece's TopVia2 arrays."""
+    squares = {layer: np.zeros(len(pieces)) for layer in LAYERS}
+    vias = np.zeros(len(pieces))
+    for k, piece in enumerate(pieces):
+        if piece.layer == "TopVia2":
+            vias[k] = 1.0
+        else:
+            squares[piece.layer][k] = (piece.end_um - piece.start_um) / piece.segment.width_um
+    for layer, position in _corners(path):
+        owner = next(k for k, p in enumerate(pieces) if p.layer == layer and p.start_um >= position - NEAR_UM)
+        squares[layer][owner] -= 1 - CORNER_SQUARES
+    return squares, vias
+
+
 # CAPACITANCE BETWEEN PIECES
 def _rectangle(piece: Piece) -> tuple[float, float, float, float]:
     """The drawn metal of a piece, squared off by half the width only at the drawn segment's own ends."""
@@ -215,6 +231,7 @@ class Ladder:
     pairs: tuple[tuple[int, int, float], ...]   # (node, node, F)
     model: Model
     dropped: float                      # F between turns that fell on one node and is left out
+    sidewall: float                     # F between the side walls of neighbouring rings, before it is placed
 
     @property
     def sections(self) -> int:
@@ -302,8 +319,8 @@ def _spread(position: float, length: float, sections: int) -> list[tuple[int, fl
     return [(low, 1 - t), (low + 1, t)]
 
 
-def capacitances(pieces: list[Piece], model: Model, stack: Stack) -> tuple[np.ndarray, list[tuple[int, int, float]]]:
-    """F, each piece's capacitance to the shield and each pair's capacitance, scaled to the model's totals.
+def capacitances(pieces: list[Piece], model: Model, stack: Stack) -> tuple[np.ndarray, list, list]:
+    """F, each piece's capacitance to the shield, and the crossing and the side-wall pairs (piece, piece, F).
 
     The shield capacitance is shared out by each piece's metal area over its
     distance to the shield and scaled to the model's oxide capacitance, and
@@ -314,10 +331,10 @@ def capacitances(pieces: list[Piece], model: Model, stack: Stack) -> tuple[np.nd
     shield = model.oxide_shield * weights / weights.sum()
     crossing = crossing_pairs(pieces)
     total = sum(area for _, _, area in crossing)
-    pairs = [(i, j, model.crossing * area / total) for i, j, area in crossing] if total > 0 else []
+    crossings = [(i, j, model.crossing * area / total) for i, j, area in crossing] if total > 0 else []
     per_um = _sidewall_per_um(model, stack)
-    pairs += [(i, j, per_um * length) for i, j, length in sidewall_pairs(pieces, model.coil.space_um)]
-    return shield, pairs
+    sidewalls = [(i, j, per_um * length) for i, j, length in sidewall_pairs(pieces, model.coil.space_um)]
+    return shield, crossings, sidewalls
 
 
 def ladder(model: Model, stack: Stack, sections: int = SECTIONS) -> Ladder:
@@ -334,18 +351,11 @@ def ladder(model: Model, stack: Stack, sections: int = SECTIONS) -> Ladder:
         return min(int(np.searchsorted(bounds, position + NEAR_UM, side="right") - 1), sections - 1)
 
     # SERIES BRANCHES
-    squares = {layer: np.zeros(sections) for layer in LAYERS}
-    via_arrays = np.zeros(sections)
-    members: list[list[mutual.Segment]] = [[] for _ in range(sections)]
-    for piece in coarse:
-        k = section_of(piece.middle_um) if piece.end_um > piece.start_um else section_of(piece.start_um)
-        members[k].append(piece.segment)
-        if piece.layer == "TopVia2":
-            via_arrays[k] += 1
-        else:
-            squares[piece.layer][k] += (piece.end_um - piece.start_um) / piece.segment.width_um
-    for layer, position in _corners(path):
-        squares[layer][section_of(position)] -= 1 - CORNER_SQUARES
+    owner = np.array([section_of(piece.middle_um) for piece in coarse])
+    members = [[piece.segment for piece, k in zip(coarse, owner) if k == section] for section in range(sections)]
+    piece_squares, piece_vias = _squares(coarse, path)
+    squares = {layer: np.bincount(owner, piece_squares[layer], sections) for layer in LAYERS}
+    via_arrays = np.bincount(owner, piece_vias, sections)
     for layer in LAYERS:
         if not math.isclose(squares[layer].sum(), model.squares(layer), rel_tol=1e-9):
             raise WindingError(f"{geometry.where}: the sections hold {squares[layer].sum():.6g} squares of {layer}, "
@@ -354,12 +364,13 @@ def ladder(model: Model, stack: Stack, sections: int = SECTIONS) -> Ladder:
     partial = np.array([[mutual.filament_self(members[i]) if i == j else mutual.filament_mutual(members[i], members[j])
                          for j in range(sections)] for i in range(sections)])
     partial *= model.inductance / partial.sum()
-    length_share = np.array([sum(p.end_um - p.start_um for p in coarse if section_of(p.middle_um) == k
-                                 and p.layer != "TopVia2") for k in range(sections)]) / length
+    metal = np.array([piece.end_um - piece.start_um for piece in coarse])
+    length_share = np.bincount(owner, metal, sections) / length
 
     # CAPACITANCE AT THE NODES
     fine = split(path, np.linspace(0.0, length, SEGMENTED_PIECES + 1)[1:-1])
-    piece_shield, piece_pairs = capacitances(fine, model, stack)
+    piece_shield, crossings, sidewalls = capacitances(fine, model, stack)
+    piece_pairs = crossings + sidewalls
     shield = np.zeros(sections + 1)
     for piece, value in zip(fine, piece_shield):
         for node, weight in _spread(piece.middle_um, length, sections):
@@ -377,7 +388,8 @@ def ladder(model: Model, stack: Stack, sections: int = SECTIONS) -> Ladder:
     pairs = tuple((a, b, float(matrix[a, b])) for a in range(sections + 1) for b in range(a + 1, sections + 1)
                   if matrix[a, b] > 0)
 
-    result = Ladder(squares, via_arrays, partial, length_share, shield, pairs, model, dropped)
+    result = Ladder(squares, via_arrays, partial, length_share, shield, pairs, model, dropped,
+                    sum(value for _, _, value in sidewalls))
     if np.linalg.eigvalsh(result.inductance()).min() <= 0:
         raise WindingError(f"{geometry.where}: the sections' inductance matrix outside the skin ladders is not "
                            "positive definite")
@@ -385,31 +397,6 @@ def ladder(model: Model, stack: Stack, sections: int = SECTIONS) -> Ladder:
 
 
 # SEGMENTED SECOND CALCULATION
-def partial_matrix(segments: list[mutual.Segment]) -> np.ndarray:
-    """H, the partial inductance of every pair of straight segments, each with itself at its cross-section's GMD."""
-    filaments = mutual._filaments(segments)
-    count = len(segments)
-    matrix = np.zeros((count, count))
-    for axis in range(3):
-        members = np.flatnonzero(filaments.axis == axis)
-        if members.size == 0:
-            continue
-        across = [k for k in range(3) if k != axis]
-        gap = filaments.position[members][:, None, across] - filaments.position[members][None, :, across]
-        distance = np.sqrt((gap**2).sum(axis=2))
-        same = members[:, None] == members[None, :]
-        distance = np.where(same, filaments.gmd[members][:, None], distance)
-        length = filaments.length[members]
-        offset = filaments.low[members][None, :] - filaments.low[members][:, None]
-        overlap = np.minimum(length[:, None], offset + length[None, :]) - np.maximum(0.0, offset)
-        if np.any((distance <= mutual.COLLINEAR_UM) & (overlap > mutual.COLLINEAR_UM)):
-            raise WindingError("segments: two pieces lie on one line and overlap")
-        sign = filaments.sign[members][:, None] * filaments.sign[members][None, :]
-        block = sign * mutual._second_difference(length[:, None], length[None, :], offset, distance)
-        matrix[np.ix_(members, members)] = block * mutual.HENRY_PER_UM
-    return matrix
-
-
 @dataclass(frozen=True)
 class Segmented:
     """The coil cut into about SEGMENTED_PIECES straight pieces, as a second calculation of the ladder.
@@ -463,30 +450,20 @@ def segmented(model: Model, stack: Stack, sidewall: float = 1.0, pieces: int = S
     count = len(cut)
 
     # INDUCTANCE AND RESISTANCE OF EACH PIECE
-    partial = partial_matrix([piece.segment for piece in cut])
+    partial = mutual.partial_matrix([piece.segment for piece in cut])
     partial *= model.inductance / partial.sum()
-    squares = np.array([(p.end_um - p.start_um) / p.segment.width_um for p in cut])
-    vias = np.array([1.0 if p.layer == "TopVia2" else 0.0 for p in cut])
-    corners = _corners(path)
-    resistance = {}
-    for corner in CORNERS:
-        sheet = np.array([getattr(model.sheet[p.layer], corner) if p.layer in LAYERS else 0.0 for p in cut])
-        values = squares * sheet + vias * model.via_ohm / model.path.cuts
-        for layer, position in corners:
-            owner = next(k for k, p in enumerate(cut) if p.layer == layer and p.start_um >= position - NEAR_UM)
-            values[owner] -= (1 - CORNER_SQUARES) * getattr(model.sheet[layer], corner)
-        resistance[corner] = values
+    squares, vias = _squares(cut, path)
+    resistance = {corner: sum(getattr(model.sheet[layer], corner) * squares[layer] for layer in LAYERS)
+                  + vias * model.via_ohm / model.path.cuts for corner in CORNERS}
     length_share = np.array([(p.end_um - p.start_um) / length for p in cut])
 
     # CAPACITANCE AT THE PIECES' ENDS
-    shield, pairs = capacitances(cut, model, stack)
-    crossing = {(i, j) for i, j, _ in crossing_pairs(cut)}
+    shield, crossings, sidewalls = capacitances(cut, model, stack)
     capacitance = np.zeros((count + 1, count + 1))
     for k, value in enumerate(shield):
         capacitance[k, k] += value / 2
         capacitance[k + 1, k + 1] += value / 2
-    for i, j, value in pairs:
-        scale = 1.0 if (i, j) in crossing else sidewall
+    for i, j, value, scale in [(*pair, 1.0) for pair in crossings] + [(*pair, sidewall) for pair in sidewalls]:
         for a in (i, i + 1):
             for b in (j, j + 1):
                 if a == b:

@@ -373,3 +373,35 @@ def test_feed_goal_bounds(figures, misses):
 @pytest.mark.parametrize("value, misses", [(0.969, 1), (0.97, 0), (1.19, 0), (1.191, 1)])
 def test_spiral_goal_bounds(value, misses):
     assert len(goal_misses("spiral_sp", {"l_1ghz_nh": value})) == misses
+
+
+# GARBLED SECTIONS
+@pytest.mark.parametrize("change, message", [
+    (lambda s: replace(s, shield=s.shield[:-1]), "feed.sections.shield: has shape"),
+    (lambda s: replace(s, resistance=np.where(np.arange(s.count) == 2, -0.1, s.resistance)),
+     "feed.sections.resistance: holds a negative value"),
+    (lambda s: replace(s, skin_resistance=np.where(np.arange(s.count) == 3, 0.0, s.skin_resistance)),
+     "feed.sections: a skin ladder needs both its Rx and its Lx"),
+    (lambda s: replace(s, inductance=s.inductance - np.eye(s.count) * np.diag(s.inductance).max()),
+     "feed.sections.inductance: is not positive definite"),
+    (lambda s: replace(s, inductance=s.inductance + np.triu(np.full((s.count, s.count), 1e-12), 1)),
+     "feed.sections.inductance: is not symmetric"),
+    (lambda s: replace(s, pairs=((3, 3, 1e-15),)), "feed.sections.pairs: (3, 3, 1e-15) is not two nodes"),
+    (lambda s: replace(s, pairs=((0, s.count + 1, 1e-15),)), "is not two nodes and a capacitance"),
+    (lambda s: replace(s, shield=np.full(s.count + 1, np.nan)), "feed.sections.shield: holds a value that is not"),
+])
+def test_garbled_sections_are_refused(ladders, change, message):
+    with pytest.raises(SectionError, match=re.escape(message)):
+        change(ladders["feed"].at()).check("feed")
+
+
+def test_skin_ladders_all_left_out_are_accepted(ladders):
+    sections = ladders["feed"].at()
+    replace(sections, skin_resistance=np.zeros(sections.count), skin_inductance=np.zeros(sections.count)).check("feed")
+
+
+def test_one_section_without_a_skin_ladder_is_accepted(ladders):
+    sections = ladders["feed"].at()
+    none = np.arange(sections.count) == 3
+    replace(sections, skin_resistance=np.where(none, 0.0, sections.skin_resistance),
+            skin_inductance=np.where(none, 0.0, sections.skin_inductance)).check("feed")
