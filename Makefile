@@ -97,15 +97,17 @@ build/gds/%.gds: layout/%.tcl build/record/twa_record.tcl $(wildcard layout/*.tc
 	cp build/layout/$*/$*.gds $@
 
 # A spiral's own extracted netlist: the coil as one device from a pin-only
-# view. The coil's model holds its capacitance to the shield along its
-# ladder, so the netlist only notes Magic's total from the drawn view.
-build/own_extract/%_spiral.spice: build/gds/%_spiral.gds layout/%_spiral_extract.tcl layout/%_spiral_cap.tcl
+# view, called with cshield=0 so that its model leaves out its capacitance
+# to the shield, and Magic's total from the drawn view written as
+# capacitors at the ladder's nodes, in the model's proportions.
+build/own_extract/%_spiral.spice: build/gds/%_spiral.gds layout/%_spiral_extract.tcl layout/%_spiral_cap.tcl \
+    models/spiral.lib
 	rm -rf build/layout/$*_spiral_extract build/layout/$*_spiral_cap
 	mkdir -p build/layout/$*_spiral_extract build/layout/$*_spiral_cap build/own_extract
 	cd build/layout/$*_spiral_extract && LL_RECORD=../../record/twa_record.tcl \
 	    magic -dnull -noconsole -rcfile $(MAGIC_RC) ../../../layout/$*_spiral_extract.tcl >magic.out 2>&1 \
 	    || { tail -20 magic.out; exit 1; }
-	cd build/layout/$*_spiral_cap && \
+	cd build/layout/$*_spiral_cap && LL_MODEL=../../../models/spiral.lib \
 	    magic -dnull -noconsole -rcfile $(MAGIC_RC) ../../../layout/$*_spiral_cap.tcl >magic.out 2>&1 \
 	    || { tail -20 magic.out; exit 1; }
 	cp build/layout/$*_spiral_cap/$*_spiral.spice $@

@@ -521,11 +521,10 @@ Feed spiral
 ``feed_spiral`` is drawn by the same generator as the line spiral, from
 ``spiral.feed`` in the sizing record, over the same patterned shield, and
 it is extracted the same way (``build/own_extract/feed_spiral.spice``):
-the coil as the inductor2 device, whose ladder holds the capacitance to
-the shield. drc and lvs pass in ``signoff run``, and the coil check and
-the layout check run on it in ``make coils`` and ``make layouts``. The pex
-item and the feed's rows are open in ``signoff/pending`` (section Ladder
-of sections). The bench ``benches/feed_sp.sp``
+the coil as the inductor2 device, with Magic's capacitance to the shield
+written at the nodes of its ladder (section Ladder of sections). drc, lvs
+and pex pass in ``signoff run``, and the coil check and the layout check
+run on it in ``make coils`` and ``make layouts``. The bench ``benches/feed_sp.sp``
 prints the series branch's L, R and Q at 1 and 5 GHz, the self-resonance of
 the one port with LB grounded, its lowest abs(Z) from 1 to 8 GHz and the
 DC resistance. Stretch rows record them, and goals hold the inductance to
@@ -702,21 +701,44 @@ tool's at 1, 5 and 7 GHz and at DC within 1e-4 for both coils, the first
 cut's coil and a 2-turn coil of 20 um, each with a file written for its
 record where it is not the record's.
 
-The project's own extraction of a coil now puts no capacitance at its pins,
-because the ladder holds it, and the netlist only notes Magic's total from
-the drawn view. ``test_signed_off_netlist_holds_magics_capacitance_once``
-runs each coil's netlist with the model file at 10 MHz, LA and LB driven
-together, and holds the capacitance to VSS within 10% of Magic's total. It
-finds 42.6 fF against Magic's 41.0 fF and 193.5 fF against 184.0 fF, and
-the same netlist with Magic's halves put back at the pins fails it.
+Extraction
+~~~~~~~~~~
 
-signoff counts only the capacitors written in an own netlist, so it reads
-0 fF for both coils, takes neither netlist as an extraction and runs
-neither coil's bench. The two pex items and the coils' goals are open as
-``tool:`` rows in ``signoff/pending``. ``test_coil_benches_on_the_signed_off_netlists``
-runs ``benches/spiral_sp.sp`` and ``benches/feed_sp.sp`` on the netlists
-at tt, ss and ff, with the kit's corner sections as signoff loads them, and
-holds the goals (the feed's inductance excepted, above).
+Magic's flat extraction of a drawn coil gives one total from the coil to
+VSS (41.0 fF for the line coil and 184.0 fF for the feed), because the
+coil's own metal shorts LA to LB. The project's own extraction
+(``spiral::own_netlist`` in ``layout/spiral.tcl``) writes that total into
+the netlist once, as follows:
+
+- The coil is the inductor2 device of the pin-only extraction view, called
+  with ``cshield=0``. The model then leaves its own capacitors to the
+  shield out of the ladder and keeps the crossings and the side walls,
+  which a flat extraction can't see.
+- Magic's total is written as nine capacitors to VSS at the ladder's nodes,
+  in the proportions of the capacitors left out, which the script reads
+  from the model file after checking that its ladder is of the extracted
+  coil's w, s, d and nr_r.
+- An inner node is named as ngspice flattens the device, so
+  ``Xinductor2_0.n1`` is the ladder's n1.
+
+The capacitance to the shield therefore comes from the layout, and signoff
+takes both netlists in pex (40.99 and 184.0 fF of wiring) and runs the
+coils' benches on them at tt, ss and ff. ngspice keeps a capacitor whose
+node the ladder lacks on a node of its own and gives no warning, so the
+tests run each netlist:
+
+- At 10 MHz, with LA and LB driven together, each netlist holds Magic's
+  total within 1% (40.99 and 184.02 fF). Without ``cshield=0`` it holds
+  83.6 and 377.5 fF, and fails.
+- With LB grounded, each netlist's impedance at 1, 5 and 8 GHz equals the
+  tool's ladder with its capacitance to the shield scaled to Magic's
+  total within 1e-3 (9e-7 and 6e-7 found). The feed's netlist with
+  Magic's total split between its two pins misses by 248% at its worst
+  point, and with the inner nodes misnamed by 253%.
+
+With Magic's total in place of the plates' 193.5 fF, the feed's ladder
+resonates at 6.08 GHz instead of 5.94 GHz, and reads 25.7 - j551.3 ohm at
+8 GHz instead of 21.7 - j494.1 ohm.
 
 Segmented calculation
 ~~~~~~~~~~~~~~~~~~~~~
@@ -888,14 +910,24 @@ Checks
      - ``test_ladder_against_segmented_calculation``,
        ``test_pi_section_misses_the_segmented_feed``
    * - each coil's capacitance to VSS in the signed-off netlist against
-       Magic's total, and with Magic's put back at the pins
-     - 10%
+       Magic's total, and with the model's own put back (cshield=1)
+     - 1%
      - ``test_signed_off_netlist_holds_magics_capacitance_once``
-   * - the coils' benches on the signed-off netlists at tt, ss and ff
-       against the goals of ``signoff/twa.toml`` (the feed's inductance a
-       listed miss)
-     - the goals
-     - ``test_coil_benches_on_the_signed_off_netlists``
+   * - the signed-off netlist's capacitors against the shares of the
+       tool's ladder, both coils
+     - 1e-5
+     - ``test_signed_off_netlist_shares_magics_capacitance_as_the_ladder``
+   * - the signed-off netlist's impedance at 1, 5 and 8 GHz against the
+       tool's ladder with Magic's total, both coils; the feed with Magic's
+       total at its pins or with misnamed nodes fails by 10 times the bound
+     - 1e-3
+     - ``test_signed_off_netlist_against_the_ladder``,
+       ``test_feed_netlist_placed_otherwise_misses_the_ladder``
+   * - the own netlist's writer refuses a model file with another coil's
+       ladder, none, no capacitors to VSS or a garbled value, and a
+       missing one
+     - Magic exits with 1
+     - ``test_own_netlist_refuses_a_model_file_without_the_coils_ladder``
    * - skin ladder's Lx at most mu0 l / (8 pi) of the drawn path, five
        coils
      - 1e-12

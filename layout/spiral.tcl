@@ -271,11 +271,46 @@ proc spiral::extraction_view {key name} {
     ext2spice -o $name.spice
 }
 
+# The capacitors to VSS of the model file's ladder for the coil of key,
+# as a list of node and value in F. The ladder's .param on the geometry must
+# be that of the extracted device, whose parameters are in um.
+proc spiral::ladder_shield {model_file key device} {
+    set handle [open $model_file]
+    set text [read $handle]
+    close $handle
+
+    set number {([0-9.]+)}
+    set pattern [string map [list @key@ $key @n@ $number] \
+        {\n\.param coil_@key@ = \{abs\(turns - @n@\) < 0\.5 && abs\(width - @n@\) < 1e-3 && abs\(space - @n@\) < 1e-3 && abs\(d_in - @n@\) < 1e-3\}}]
+    if {![regexp $pattern $text -> turns width space inner]} {
+        error "$model_file holds no ladder for the $key spiral"
+    }
+    foreach {name wanted} [list nr_r $turns w $width s $space d $inner] {
+        if {![dict exists $device $name] || abs([dict get $device $name] - $wanted) > 1e-3} {
+            error "$model_file: the $key spiral's ladder is for $name = $wanted, and the extracted coil has [dict get $device]"
+        }
+    }
+
+    set shield {}
+    foreach {-> node value} [regexp -all -inline -line "^C${key}\[0-9\]+ (\\S+) VSS (\\S+)\$" $text] {
+        if {![string is double -strict $value] || $value <= 0} {
+            error "$model_file: the $key spiral's capacitor at $node has the value $value"
+        }
+        lappend shield $node $value
+    }
+    if {[llength $shield] == 0} {
+        error "$model_file: the $key spiral's ladder has no capacitors to VSS"
+    }
+    return $shield
+}
+
 # Magic finds the coil's capacitance to the shield in a flat extraction of
-# the drawn view, where the coil's own metal shorts LA to LB. That
-# capacitance is split half to each end and added to the netlist of the
-# extraction view, which the model of the coil leaves it to.
-proc spiral::own_netlist {name} {
+# the drawn view, where the coil's own metal shorts LA to LB, so it gives
+# one total. The extraction view's coil is called with cshield=0, which
+# leaves the model's own capacitance to the shield out, and Magic's total
+# is written at the ladder's nodes in the proportions of the capacitors
+# left out.
+proc spiral::own_netlist {key name model_file} {
     gds read ../$name/$name.gds
     load $name
     select top cell
@@ -308,15 +343,40 @@ proc spiral::own_netlist {name} {
         error "no capacitance from the coil to VSS in the drawn view"
     }
 
-    # The coil's model holds its capacitance to the shield along its ladder,
-    # so none is put at the pins, where it would be held twice.
+    # coil device of the extraction view
     set handle [open ../${name}_extract/$name.spice]
     set netlist [read $handle]
     close $handle
-    set note "* Magic's flat extraction of the drawn view: [format %.4f $total] fF from the coil to VSS, held by the coil's model"
-    if {[regsub {\n\.ends} $netlist "\n$note\n.ends" netlist] != 1} {
-        error "the extraction view's netlist has no .ends"
+    set calls [regexp -all -inline -line {^(X\S+) LA LB VSS inductor2 (.*)$} $netlist]
+    if {[llength $calls] != 3} {
+        error "the extraction view's netlist has not one inductor2 from LA to LB"
     }
+    lassign $calls call instance parameters
+    set device {}
+    foreach parameter $parameters {
+        if {![regexp {^(\w+)=([0-9.]+)u?$} $parameter -> field value]} {
+            error "unread parameter of the extracted coil: $parameter"
+        }
+        dict set device $field $value
+    }
+    set shield [ladder_shield $model_file $key $device]
+
+    # Magic's total along the ladder
+    set sum 0.0
+    foreach {node value} $shield {
+        set sum [expr {$sum + $value}]
+    }
+    set lines [list "$call cshield=0" \
+        "* Magic's flat extraction of the drawn view: [format %.4f $total] fF from the coil to VSS, at the ladder's nodes" \
+        "* $instance.n1 is the ladder's node n1 inside the coil, as ngspice names it"]
+    set index 0
+    foreach {node value} $shield {
+        set net [expr {$node in {LA LB} ? $node : "$instance.$node"}]
+        lappend lines [format "Cshield%d %s VSS %.6ff" $index $net [expr {$total * $value / $sum}]]
+        incr index
+    }
+    set at [string first $call $netlist]
+    set netlist [string replace $netlist $at [expr {$at + [string length $call] - 1}] [join $lines "\n"]]
     set handle [open $name.spice w]
     puts -nonewline $handle $netlist
     close $handle

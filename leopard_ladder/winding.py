@@ -493,7 +493,8 @@ def spice_block(key: str, ladder: Ladder) -> list[str]:
 
     The totals (l_total, r_tm2 and r_tm1 at the corner, r_skin and l_skin)
     are the subcircuit's own closed forms, and the sections' parts of them
-    are this ladder's.
+    are this ladder's. The capacitors to the shield stand in a second .if,
+    which a call with cshield=0 leaves out.
     """
     count = ladder.sections
     fraction = {layer: ladder.squares[layer] / ladder.squares[layer].sum() for layer in LAYERS}
@@ -521,9 +522,13 @@ def spice_block(key: str, ladder: Ladder) -> list[str]:
         for j in range(i + 1, count):
             lines.append(f"K{key}{i + 1}_{j + 1} L{key}{i + 1} L{key}{j + 1} "
                          f"{{l_total * {_number(part[i, j])} / sqrt({main(i)} * {main(j)})}}")
-    for k, value in enumerate(ladder.shield):
-        lines.append(f"C{key}{k} {nodes[k]} VSS {_number(value)}")
     for a, b, value in ladder.pairs:
         lines.append(f"C{key}{a}_{b} {nodes[a]} {nodes[b]} {_number(value)}")
+    lines.append(".endif")
+
+    # capacitance to the shield, which an extracted netlist writes itself
+    lines.append(f".if (coil_{key} && cshield > 0.5)")
+    for k, value in enumerate(ladder.shield):
+        lines.append(f"C{key}{k} {nodes[k]} VSS {_number(value)}")
     lines.append(".endif")
     return lines

@@ -214,12 +214,22 @@ def test_coils_table_that_no_coil_uses_is_refused(tmp_path):
 
 
 # CAPACITANCE TO VSS IN THE SIGNED-OFF NETLIST
-# The own extraction of a coil puts no capacitance at its pins, and the
-# coil's model holds it along the ladder, so the netlist with the model must
-# hold Magic's total once. The model takes the shield as a plane without
-# fringe, which puts it 5% above Magic's extraction of the slotted shield.
-CAPACITANCE_BOUND = 0.10
+# The own extraction of a coil calls it with cshield=0, which leaves the
+# model's capacitance to the shield out, and writes Magic's total from the
+# drawn view at the ladder's nodes in the model's proportions. ngspice
+# keeps a capacitor whose node names no node of the ladder, on a node of its
+# own, and runs without a word, so the runs below check that every one of
+# them lands on the ladder.
+CAPACITANCE_BOUND = 0.01
 MAGIC_NOTE = re.compile(r"^\* Magic's flat extraction of the drawn view: ([0-9.]+) fF from the coil to VSS", re.M)
+SHIELD_CAPACITOR = re.compile(r"^C\S* (\S+) VSS ([0-9.eE+-]+)f$", re.M)
+
+
+def own_netlist(cell: str) -> str:
+    own = ROOT / "build" / "own_extract" / f"{cell}.spice"
+    if not own.is_file():
+        pytest.fail(f"{own} is missing; run make")
+    return own.read_text()
 
 
 def magic_total_ff(cell: str) -> float:
@@ -233,6 +243,19 @@ def magic_total_ff(cell: str) -> float:
     if total <= 0:
         pytest.fail(f"{drawn} holds no capacitance")
     return total
+
+
+def shield_capacitors(text: str) -> dict[str, float]:
+    """fF at each node of the coil's ladder, in the ladder's order from LA to LB."""
+    device = re.search(r"^(X\S+) LA LB VSS inductor2 .*\bcshield=0$", text, re.M)
+    if device is None:
+        pytest.fail("the netlist has no inductor2 from LA to LB with cshield=0")
+    nodes = ["LA", *(f"{device.group(1)}.n{k}" for k in range(1, winding.SECTIONS)), "LB"]
+    found = SHIELD_CAPACITOR.findall(text)
+    if sorted(node for node, _ in found) != sorted(nodes):
+        pytest.fail(f"the netlist's capacitors to VSS are on {[node for node, _ in found]}, not on {nodes}")
+    values = dict(found)
+    return {node: float(values[node]) for node in nodes}
 
 
 def netlist_capacitance_ff(netlist: str, cell: str, work: Path) -> float:
@@ -264,115 +287,113 @@ def capacitance_misses(held_ff: float, magic_ff: float) -> list[str]:
 
 @pytest.mark.parametrize("cell", ["line_spiral", "feed_spiral"])
 def test_signed_off_netlist_holds_magics_capacitance_once(tmp_path, cell):
-    own = ROOT / "build" / "own_extract" / f"{cell}.spice"
-    if not own.is_file():
-        pytest.fail(f"{own} is missing; run make")
-    text = own.read_text()
-    assert not re.search(r"^C", text, re.M | re.I), "the own extraction puts capacitance at the pins"
+    text = own_netlist(cell)
     magic = magic_total_ff(cell)
-    noted = [float(value) for value in MAGIC_NOTE.findall(text)]
-    assert noted == [pytest.approx(magic, abs=1e-3)]
-    held = netlist_capacitance_ff(text, cell, tmp_path)
-    key = "line" if cell == "line_spiral" else "feed"
-    assert held == pytest.approx(model_of(key).oxide_shield * 1e15, rel=1e-4)
+    assert [float(value) for value in MAGIC_NOTE.findall(text)] == [pytest.approx(magic, abs=1e-3)]
+    assert sum(shield_capacitors(text).values()) == pytest.approx(magic, rel=1e-6, abs=0)
+    held = netlist_capacitance_ff(text, cell, tmp_path / "own")
     assert capacitance_misses(held, magic) == []
 
-    # with Magic's capacitance put back at the pins, it is held twice
-    twice = text.replace("\n.ends", f"\nCa LA VSS {magic / 2}f\nCb LB VSS {magic / 2}f\n.ends")
-    doubled = netlist_capacitance_ff(twice, cell, tmp_path / "twice")
-    assert capacitance_misses(doubled, magic) != []
+    # with the model's own capacitance to the shield, it is held twice
+    twice = text.replace(" cshield=0", "")
+    assert capacitance_misses(netlist_capacitance_ff(twice, cell, tmp_path / "twice"), magic) != []
 
 
 @pytest.mark.parametrize("held, magic, misses", [
-    (110.1, 100.0, 1), (109.9, 100.0, 0), (90.1, 100.0, 0), (89.9, 100.0, 1), (0.0, 100.0, 1),
+    (101.1, 100.0, 1), (100.9, 100.0, 0), (99.1, 100.0, 0), (98.9, 100.0, 1), (0.0, 100.0, 1),
     (float("nan"), 100.0, 1),
 ])
 def test_capacitance_bound(held, magic, misses):
     assert len(capacitance_misses(held, magic)) == misses
 
 
-# THE COILS' BENCHES ON THE SIGNED-OFF NETLISTS
-# signoff takes no own netlist that holds under half of Magic's capacitance
-# as an extraction, and the coils' netlists hold theirs in the model, so it
-# runs neither bench. This runs them as signoff would, with the kit's corner
-# sections, the model file and the own netlist, and holds the goals of
-# signoff/twa.toml.
-BENCH_GOALS = {
-    "spiral_sp": ("line_spiral", {"l_1ghz_nh": (0.97, 1.19)}),
-    "feed_sp": ("feed_spiral", {"l_1ghz_nh": (9.1, None), "z_band_min_ohm": (56.0, None), "r_dc_ohm": (None, 6.5)}),
-}
-BENCH_FIGURES = {
-    "spiral_sp": ("l_1ghz_nh", "r_1ghz_ohm", "r_7ghz_ohm", "q_5ghz"),
-    "feed_sp": ("r_dc_ohm", "l_1ghz_nh", "r_1ghz_ohm", "q_1ghz", "l_5ghz_nh", "r_5ghz_ohm", "q_5ghz", "srf_ghz",
-                "z_band_min_ohm"),
-}
+@pytest.mark.parametrize("cell, key", [("line_spiral", "line"), ("feed_spiral", "feed")])
+def test_signed_off_netlist_shares_magics_capacitance_as_the_ladder(ladders, cell, key):
+    held = np.array(list(shield_capacitors(own_netlist(cell)).values()))
+    shield = ladders[key].shield
+    np.testing.assert_allclose(held / held.sum(), shield / shield.sum(), rtol=1e-5)
 
 
-def bench_figures(bench: str, corner: str, work: Path) -> dict[str, float]:
-    from leopard_ladder import cell
-
-    cell_name, _ = BENCH_GOALS[bench]
-    own = ROOT / "build" / "own_extract" / f"{cell_name}.spice"
-    if not own.is_file():
-        pytest.fail(f"{own} is missing; run make")
-    kit = cell.default_kit()
-    entry = cell.corner(corner)
-    header = [f".lib {kit.models / library} {getattr(entry, kind)}" for library, kind in cell.LIBRARIES]
-    deck = (ROOT / "benches" / f"{bench}.sp").read_text().split("\n", 1)[1]
-    text = "\n".join([f"* {bench} at {corner}, 27 C, on the own extracted netlist", *header, ".temp 27",
-                      f".include {ROOT / 'models' / 'spiral.lib'}", own.read_text().strip(), deck])
-    return kit_decks.figures(text, work / f"{bench}_{corner}", BENCH_FIGURES[bench], timeout_s=120)
+def test_shield_capacitors_refuse_a_missing_node():
+    text = own_netlist("feed_spiral")
+    with pytest.raises(pytest.fail.Exception, match="not on"):
+        shield_capacitors(re.sub(r"^Cshield3 .*\n", "", text, flags=re.M))
+    with pytest.raises(pytest.fail.Exception, match="cshield=0"):
+        shield_capacitors(text.replace(" cshield=0", ""))
 
 
-def goal_misses(bench: str, figures: dict[str, float]) -> list[str]:
-    misses = []
-    for name, (low, high) in BENCH_GOALS[bench][1].items():
-        value = figures[name]
-        if not math.isfinite(value) or (low is not None and value < low) or (high is not None and value > high):
-            misses.append(f"{bench}.{name} = {value:g} outside {low} to {high}")
-    return misses
+# The signed-off netlist at typical metal, LB grounded, against the tool's
+# ladder with its capacitance to the shield scaled to Magic's total. The
+# feed's self-resonance lies at 6.08 GHz, so 5 and 8 GHz show where the
+# capacitance sits. Magic's total at the two pins, or a capacitor on a
+# node that the ladder does not have, misses by far more than the bound.
+IMPEDANCE_POINTS = (1e9, 5e9, 8e9)
+NETLIST_BOUND = 1e-3
 
 
-# The ladder's capacitance in the middle of the winding lowers -1 / Y12, which
-# the bench reads as the series inductance, by about omega^2 L1 L2 C. The feed
-# drawn for 9.12 nH by the closed form reads 9.047 nH at 1 GHz, under its
-# goal of 9.1 nH, and the sizing search re-sizes the feed.
-FEED_INDUCTANCE_MISS = ("the feed reads 9.047 nH at 1 GHz as a ladder, under the goal of 9.1 nH; the sizing "
-                        "search re-sizes it")
+def netlist_impedance(netlist: str, cell: str, work: Path) -> np.ndarray:
+    """ohm at LA with LB grounded, at IMPEDANCE_POINTS."""
+    names = tuple(f"{part}{k}" for k in range(len(IMPEDANCE_POINTS)) for part in ("re", "im"))
+    lines = [f"* {cell} impedance with LB grounded", ".lib cornerRES.lib res_typ",
+             f".include {ROOT / 'models' / 'spiral.lib'}", netlist.strip(), f"X1 la 0 0 {cell}",
+             "Vin la 0 dc 0 ac 1", ".control", "ac lin 8 1e9 8e9", "let z = -1 / vin#branch"]
+    for k, frequency in enumerate(IMPEDANCE_POINTS):
+        point = round(frequency / 1e9) - 1
+        lines += [f"let re{k} = real(z[{point}])", f"let im{k} = imag(z[{point}])",
+                  f"echo re{k} = $&re{k}", f"echo im{k} = $&im{k}"]
+    figures = kit_decks.figures("\n".join([*lines, ".endc", ".end"]) + "\n", work, names)
+    return np.array([complex(figures[f"re{k}"], figures[f"im{k}"]) for k in range(len(IMPEDANCE_POINTS))])
 
 
-@pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
-@pytest.mark.parametrize("bench", ["spiral_sp", "feed_sp"])
-def test_coil_benches_on_the_signed_off_netlists(tmp_path, bench, corner):
-    figures = bench_figures(bench, corner, tmp_path)
-    print(bench, corner, " ".join(f"{name}={value:.6g}" for name, value in figures.items()))
-    misses = goal_misses(bench, figures)
-    if bench == "feed_sp":
-        misses = [miss for miss in misses if not miss.startswith("feed_sp.l_1ghz_nh ")]
-    assert misses == []
+def impedance_miss(netlist: np.ndarray, ladder: np.ndarray) -> float:
+    return float(np.max(np.abs(netlist - ladder) / np.abs(ladder)))
 
 
-@pytest.mark.xfail(strict=True, raises=AssertionError, reason=FEED_INDUCTANCE_MISS)
-def test_feed_inductance_goal_on_the_signed_off_netlist(tmp_path):
-    figures = bench_figures("feed_sp", "tt", tmp_path)
-    assert figures["l_1ghz_nh"] == pytest.approx(9.047, abs=0.001)
-    assert figures["l_1ghz_nh"] >= 9.1
+def ladder_with_magics_capacitance(ladders, key: str, cell: str) -> np.ndarray:
+    ladder = ladders[key]
+    scaled = replace(ladder, shield=ladder.shield * magic_total_ff(cell) * 1e-15 / ladder.shield.sum())
+    return scaled.impedance(IMPEDANCE_POINTS)
 
 
-@pytest.mark.parametrize("figures, misses", [
-    ({"l_1ghz_nh": 9.1, "z_band_min_ohm": 56.0, "r_dc_ohm": 6.5}, 0),
-    ({"l_1ghz_nh": 9.099, "z_band_min_ohm": 56.0, "r_dc_ohm": 6.5}, 1),
-    ({"l_1ghz_nh": 9.1, "z_band_min_ohm": 55.99, "r_dc_ohm": 6.5}, 1),
-    ({"l_1ghz_nh": 9.1, "z_band_min_ohm": 56.0, "r_dc_ohm": 6.501}, 1),
-    ({"l_1ghz_nh": float("nan"), "z_band_min_ohm": 56.0, "r_dc_ohm": 6.5}, 1),
+@pytest.mark.parametrize("cell, key", [("line_spiral", "line"), ("feed_spiral", "feed")])
+def test_signed_off_netlist_against_the_ladder(ladders, tmp_path, cell, key):
+    tool = ladder_with_magics_capacitance(ladders, key, cell)
+    assert impedance_miss(netlist_impedance(own_netlist(cell), cell, tmp_path), tool) < NETLIST_BOUND
+
+
+def test_feed_figures_with_magics_capacitance(ladders):
+    """The feed's self-resonance and impedance at 8 GHz as the Spiral model note gives them."""
+    ladder = ladders["feed"]
+    scaled = replace(ladder, shield=ladder.shield * magic_total_ff("feed_spiral") * 1e-15 / ladder.shield.sum())
+    assert scaled.self_resonance() / 1e9 == pytest.approx(6.08, abs=0.01)
+    assert abs(scaled.impedance(8e9)[0]) == pytest.approx(551.9, abs=0.5)
+
+
+def pins_only(text: str) -> str:
+    capacitors = shield_capacitors(text)
+    half = sum(capacitors.values()) / 2
+    text = SHIELD_CAPACITOR.sub("", text)
+    return text.replace("\n.ends", f"\nCa LA VSS {half}f\nCb LB VSS {half}f\n.ends")
+
+
+@pytest.mark.parametrize("change", [
+    pytest.param(pins_only, id="pins_only"),
+    pytest.param(lambda text: text.replace("Xinductor2_0.n", "Xinductor2_0.m"), id="nodes_misnamed"),
 ])
-def test_feed_goal_bounds(figures, misses):
-    assert len(goal_misses("feed_sp", figures)) == misses
+def test_feed_netlist_placed_otherwise_misses_the_ladder(ladders, tmp_path, change):
+    text = own_netlist("feed_spiral")
+    changed = change(text)
+    assert changed != text
+    tool = ladder_with_magics_capacitance(ladders, "feed", "feed_spiral")
+    assert impedance_miss(netlist_impedance(changed, "feed_spiral", tmp_path), tool) > 10 * NETLIST_BOUND
 
 
-@pytest.mark.parametrize("value, misses", [(0.969, 1), (0.97, 0), (1.19, 0), (1.191, 1)])
-def test_spiral_goal_bounds(value, misses):
-    assert len(goal_misses("spiral_sp", {"l_1ghz_nh": value})) == misses
+@pytest.mark.parametrize("first, second, miss", [
+    ([100 + 0j, 50j], [100 + 0j, 50j], 0.0), ([100.2 + 0j, 50j], [100 + 0j, 50j], 0.002),
+    ([100 + 0j, 50.1j], [100 + 0j, 50j], 0.002), ([100 + 0j, 50j], [100 + 0j, 50.1j], 0.1 / 50.1),
+])
+def test_impedance_miss_takes_the_worst_point(first, second, miss):
+    assert impedance_miss(np.array(first), np.array(second)) == pytest.approx(miss, rel=1e-9)
 
 
 # GARBLED SECTIONS
