@@ -1,6 +1,8 @@
 """Prints the figures of the Spiral model note's section on the coils' ladders."""
 
+import re
 import sys
+from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
@@ -14,6 +16,9 @@ CASES = {"pi section": ROOT / "tests" / "cases" / "amplifier_touchstone_cell_pi.
          "ladder": ROOT / "tests" / "cases" / "amplifier_touchstone_cell.toml"}
 CELL_SETS = {"schematic": ROOT / "tests" / "cases" / "cell", "extracted": ROOT / "tests" / "cases" / "cell_extracted"}
 SIDEWALLS = (0.0, 1.0, 2.0)
+OWN_NETLISTS = {"line": ROOT / "build" / "own_extract" / "line_spiral.spice",
+                "feed": ROOT / "build" / "own_extract" / "feed_spiral.spice"}
+MAGIC_NOTE = re.compile(r"^\* Magic's flat extraction of the drawn view: ([0-9.]+) fF from the coil to VSS", re.M)
 
 
 def series_resonance(impedance) -> tuple[float, float]:
@@ -50,6 +55,36 @@ def coil_table() -> None:
                   f"{at_sixteen.imag:+8.1f}j  lowest {low_ohm:6.1f} ohm at {low_ghz:.2f} GHz")
 
 
+# The coil benches' figures from each ladder with its capacitance to the
+# shield scaled to Magic's total, as the own extracted netlist holds it
+def extracted_table() -> None:
+    layers = stack.load(str(STACK))
+    sizing_record = record.load(RECORD)
+    band = np.linspace(1e9, 8e9, 141)
+    points = np.array([1e9, 5e9, 7e9])
+    print("\n# the benches' figures from the ladders with Magic's capacitance to the shield")
+    for key, netlist in OWN_NETLISTS.items():
+        if not netlist.is_file():
+            raise SystemExit(f"{netlist} is missing; run make")
+        noted = MAGIC_NOTE.findall(netlist.read_text())
+        if len(noted) != 1:
+            raise SystemExit(f"{netlist} has not one note of Magic's capacitance")
+        ladder = winding.ladder(spiral.model(spiral.Coil.from_record(sizing_record, key), layers), layers)
+        ladder = replace(ladder, shield=ladder.shield * float(noted[0]) * 1e-15 / ladder.shield.sum())
+        print(f"{key}: Magic's {float(noted[0]):.2f} fF")
+        for corner in spiral.CORNERS:
+            admittance = ladder.admittance(points, corner)
+            series = -1 / admittance[:, 0, 1]
+            at_five = 1 / admittance[1, 0, 0]
+            print(f"  {corner:<8} L(1) {series[0].imag / (2 * np.pi * 1e9) * 1e9:.4f} nH"
+                  f"  R(1) {series[0].real:.4f} ohm  Q(1) {series[0].imag / series[0].real:.3f}"
+                  f"  L(5) {series[1].imag / (2 * np.pi * 5e9) * 1e9:.4f} nH  R(7) {series[2].real:.4f} ohm"
+                  f"  Q(5), far end grounded {at_five.imag / at_five.real:.3f}"
+                  f"  srf {ladder.self_resonance(corner) / 1e9:.4f} GHz"
+                  f"  lowest abs(Z), 1 to 8 GHz {np.abs(ladder.impedance(band, corner)).min():.3f} ohm"
+                  f"  R(DC) {ladder.resistance(corner).sum():.4f} ohm")
+
+
 def network_table() -> None:
     print("\n# S22 at 8 GHz and the worst S22 from 1 to 8 GHz of the four-stage case, every corner and supply")
     for label, folder in CELL_SETS.items():
@@ -71,6 +106,7 @@ def network_table() -> None:
 
 def main() -> None:
     coil_table()
+    extracted_table()
     network_table()
 
 
