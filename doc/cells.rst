@@ -1314,14 +1314,16 @@ The sized coil's runs are ``signoff sim signoff/twa.toml spiral_sp
 --corner tt,ss,ff`` at b6d0b74 on the project's own extracted netlist as
 it was then (the coil's model as a pi section plus Magic's capacitance from
 the coil and jumpers to the shield, 41.0 fF in all, at its pins). The
-coil's model is now a ladder that holds that capacitance itself (Spiral
-model note, section Ladder of sections), and on it the same bench gives
-1.080 nH at 1 GHz, 2.45, 2.80 and 2.11 ohm at 7 GHz and a Q at 5 GHz of
-15.89, 13.62 and 19.08 at tt, ss and ff (``tests/test_winding.py -k
-benches`` at 158085d). ``signoff`` runs only the record's coil, so the first
-cut's column comes from the spiral figures script at 55dc79b. It draws and
-extracts the first cut's coil with the spiral model test's helper (31.0 fF
-to the shield) and runs ``benches/spiral_sp.sp`` on it with the same model
+coil's model is now a ladder, and the own netlist writes Magic's 41.0 fF at
+the ladder's nodes (Spiral model note, section Ladder of sections). On it
+the same bench gives 1.0799 nH at 1 GHz, 2.4573, 2.7993 and 2.1153 ohm at
+7 GHz and a Q at 5 GHz of 15.902, 13.627 and 19.088 at tt, ss and ff
+(``signoff sim signoff/twa.toml spiral_sp --corner tt,ss,ff`` at 64d0614).
+The tool's ladder with Magic's capacitance gives the same figures to the
+digits printed (``tools/ladder_figures.py`` at d01d73f). ``signoff`` runs
+only the record's coil, so the first cut's column comes from the spiral
+figures script at 55dc79b. It draws and extracts the first cut's coil with
+the spiral model test's helper (31.0 fF to the shield) and runs ``benches/spiral_sp.sp`` on it with the same model
 file and resistor corners. On the sized coil the script gives the signoff
 figures to the six digits that signoff prints.
 

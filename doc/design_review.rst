@@ -521,16 +521,14 @@ PR1 and PR4) belong to the next repair and are not listed yet.
        two pins (92 fF at each end of the feed), so the signed-off netlist
        held the pi section whatever the model said, or the capacitance
        twice if the ladder added its own.
-     - The ladder holds the capacitance, the own extraction of the coils
-       puts none at the pins, and the total is held once.
-     - ``test_signed_off_netlist_holds_magics_capacitance_once`` runs each
-       coil's netlist with the model file and finds 42.6 and 193.5 fF
-       against Magic's 41.0 and 184.0 fF (bound 10%); the same netlist with
-       Magic's halves put back at the pins fails it. signoff counts only
-       the capacitors written in the netlist, so its pex item and the
-       coils' benches are open as ``tool:`` rows in ``signoff/pending``,
-       and ``test_coil_benches_on_the_signed_off_netlists`` runs the
-       benches in its place.
+     - The ladder carries the capacitance. The own extraction calls the
+       coil with cshield=0 and writes Magic's total at the ladder's nodes
+       in the model's proportions, so it is held once and signoff takes
+       the netlist (Spiral model note, section Extraction).
+     - signoff's pex and coil benches at tt, ss and ff.
+       ``test_signed_off_netlist_against_the_ladder`` holds each netlist to
+       the tool's ladder with Magic's total within 1e-3; Magic's total at
+       the feed's pins misses by 248%.
    * - PR3
      - medium
      - The filament sums give 8.60 nH for the feed against 9.12 nH by
@@ -541,9 +539,9 @@ PR1 and PR4) belong to the next repair and are not listed yet.
      - ``test_inductance_is_the_closed_form_shared_by_the_filament_sums``,
        and ``test_ladder_against_pi_at_1ghz`` within 2% (1.4% for the feed,
        59.10 against 59.96 ohm). The feed's bench on the ladder reads
-       9.047 nH at 1 GHz by -1 / Y12, under its goal of 9.1 nH, because the
-       capacitance along the winding lowers -1 / Y12. That is kept as a
-       strict expected failure and a pending row, for the sizing search.
+       9.052 nH at 1 GHz by -1 / Y12, under its goal of 9.1 nH, because the
+       capacitance along the winding lowers -1 / Y12. The goal's row stays
+       open in ``signoff/pending``, for the sizing search.
    * - PR5
      - low
      - The plan quoted the terminations as 51.7 to 56.5 ohm, tt to ss

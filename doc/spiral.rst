@@ -603,54 +603,71 @@ The figures agree where they should and differ for these reasons:
   check counts 4.967 ohm on the drawn path, of which 0.016 ohm is the
   leads that the model leaves out (0.3%).
 
-With the ladder the same bench, run on the signed-off netlist by
-``tests/test_winding.py -k benches`` at 158085d, gives:
+With the ladder, and with Magic's capacitance to the shield written at its
+nodes (section Ladder of sections), signoff runs the same bench on the
+signed-off netlist. The bench's figures are from ``signoff sim
+signoff/twa.toml feed_sp --corner tt,ss,ff`` at 64d0614. The tool's are
+of the feed's ladder with its capacitance to the shield scaled to Magic's
+total, at typical metal (``tools/ladder_figures.py`` at d01d73f).
 
 .. list-table::
    :header-rows: 1
 
    * - figure
-     - tt
-     - ss
-     - ff
+     - tool, typical metal
+     - bench tt
+     - bench ss
+     - bench ff
    * - L at 1 GHz, -1 / Y12 (nH)
-     - 9.047
-     - 9.047
-     - 9.047
+     - 9.0517
+     - 9.0517
+     - 9.0521
+     - 9.0515
    * - R at 1 GHz, -1 / Y12 (ohm)
-     - 5.046
-     - 6.412
-     - 3.681
+     - 5.0519
+     - 5.0519
+     - 6.4191
+     - 3.6846
    * - Q at 1 GHz, -1 / Y12
-     - 11.26
-     - 8.87
-     - 15.44
+     - 11.258
+     - 11.258
+     - 8.8604
+     - 15.435
    * - L at 5 GHz, -1 / Y12 (nH)
-     - 7.450
-     - 7.451
-     - 7.449
+     - 7.5492
+     - 7.5492
+     - 7.5497
+     - 7.5487
    * - self-resonance (GHz)
-     - 5.940
-     - 5.940
-     - 5.940
+     - 6.0754
+     - 6.0752
+     - 6.0747
+     - 6.0757
    * - lowest abs(Z) from 1 to 8 GHz (ohm)
-     - 59.10
-     - 59.24
-     - 58.99
+     - 59.027
+     - 59.027
+     - 59.171
+     - 58.917
    * - R at DC (ohm)
-     - 4.951
-     - 6.339
-     - 3.563
+     - 4.9513
+     - 4.9513
+     - 6.3391
+     - 3.5635
 
-The ladder's capacitance in the middle of the winding lowers -1 / Y12 by
-about omega^2 L1 L2 C, so the bench now reads the feed's series inductance
-at 1 GHz as 9.047 nH, under the goal of 9.1 nH, although the coil's
-inductance is still the closed form's 9.12 nH. The spiral sizing judges the
-feed by its pi section, which does not show this. The miss is kept as a
-strict expected failure, and the sizing search must pick the feed by its
-ladder. The band impedance and the DC resistance hold their goals.
+The tool and the bench agree to the digits that signoff prints, except the
+self-resonance, which the bench interpolates on its 50 MHz grid. The
+script's figures at maximum and minimum metal equal the bench's at ss and
+ff in the same way, and so do its line coil figures (Cells note, section
+Line spiral). The ladder's capacitance in the middle of the winding lowers
+-1 / Y12 by about omega^2 L1 L2 C, so the bench reads the feed's series
+inductance at 1 GHz as 9.052 nH, under the goal of 9.1 nH, although the
+coil's inductance is still the closed form's 9.12 nH. The spiral sizing
+judges the feed by its pi section, which does not show this. The goal's
+row stays open in ``signoff/pending``, and the sizing search must pick the
+feed by its ladder. The band impedance and the DC resistance hold their
+goals.
 
-The feed's self-resonance at 5.9 GHz lies inside the band. Above it the
+The feed's self-resonance at 6.08 GHz lies inside the band. Above it the
 feed is capacitive, and its impedance stays above 56 ohm up to 8 GHz. The
 output node sees its capacitance at the top of the band, which moves S22
 near 8 GHz (section Ladder of sections).
@@ -725,7 +742,8 @@ The capacitance to the shield therefore comes from the layout, and signoff
 takes both netlists in pex (40.99 and 184.0 fF of wiring) and runs the
 coils' benches on them at tt, ss and ff. ngspice keeps a capacitor whose
 node the ladder lacks on a node of its own and gives no warning, so the
-tests run each netlist:
+tests run each netlist (figures from the helpers of
+``tests/test_winding.py`` run at 64d0614):
 
 - At 10 MHz, with LA and LB driven together, each netlist holds Magic's
   total within 1% (40.99 and 184.02 fF). Without ``cshield=0`` it holds
@@ -738,7 +756,10 @@ tests run each netlist:
 
 With Magic's total in place of the plates' 193.5 fF, the feed's ladder
 resonates at 6.08 GHz instead of 5.94 GHz, and reads 25.7 - j551.3 ohm at
-8 GHz instead of 21.7 - j494.1 ohm.
+8 GHz instead of 21.7 - j494.1 ohm (``test_feed_figures_with_magics_capacitance``).
+The tool's amplifier cases keep the plates' capacitance, 5% above the
+extracted feed's, so their S22 near 8 GHz is of a feed that resonates
+2% lower than the signed-off one.
 
 Segmented calculation
 ~~~~~~~~~~~~~~~~~~~~~

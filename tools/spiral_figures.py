@@ -73,22 +73,22 @@ def feed_table() -> None:
 
 
 # BENCH ON THE EXTRACTED COILS
-def bench_deck(netlist: str, corner: str) -> str:
+def bench_deck(netlist: str, corner: str, model_file: Path) -> str:
     entry = cell.corner(corner)
     header = [f".lib {KIT.models / library} {getattr(entry, kind)}" for library, kind in cell.LIBRARIES]
-    return "\n".join([f"* spiral_sp at {corner}, 27 C", *header, ".temp 27", f".include {MODEL_FILE}",
+    return "\n".join([f"* spiral_sp at {corner}, 27 C", *header, ".temp 27", f".include {model_file}",
                       netlist.strip(), BENCH.read_text()])
 
 
-def bench(label: str, netlist: Path, work: Path) -> None:
+def bench(label: str, netlist: Path, work: Path, model_file: Path = MODEL_FILE) -> None:
     text = netlist.read_text()
     shield = [float(value) for value in re.findall(r"^\* Magic.s flat extraction of the drawn view: ([0-9.]+) fF from the coil to VSS", text, re.M)]
     device = re.search(r"^X\S+ LA LB VSS inductor2 (.+)$", text, re.M)
     if len(shield) != 1 or device is None:
         raise SystemExit(f"{netlist}: no inductor2 from LA to LB or not one note of Magic's capacitance to VSS")
-    print(f"{label}: {device.group(1)}, Magic's capacitance to VSS {shield[0]:.2f} fF, held by the model's ladder")
+    print(f"{label}: {device.group(1)}, Magic's capacitance to VSS {shield[0]:.2f} fF, at the ladder's nodes")
     for corner in CORNERS:
-        output = ngspice.run(bench_deck(text, corner), work / f"{label.replace(' ', '_')}_{corner}", timeout_s=120,
+        output = ngspice.run(bench_deck(text, corner, model_file), work / f"{label.replace(' ', '_')}_{corner}", timeout_s=120,
                              spiceinit=KIT.spiceinit, pdk=KIT.name, pdk_root=KIT.root).output
         figures = dict(re.findall(r"^(l_1ghz_nh|r_1ghz_ohm|r_7ghz_ohm|q_5ghz) = ([-0-9.eE+]+)$", output, re.M))
         if len(figures) != 4:
@@ -106,7 +106,8 @@ def main() -> None:
     bench("sized coil", BUILT, work)
     drawn = work / "first_cut"
     drawn.mkdir()
-    bench("first cut", spiral_test.extract_first_cut(drawn), work)
+    # the first cut's coil is not the record's, so its ladder is in a model file of its own
+    bench("first cut", spiral_test.extract_first_cut(drawn), work, drawn / "model" / "spiral.lib")
     print(f"\nruns in {work}")
 
 

@@ -86,7 +86,7 @@ The figures below come from two runs of `.ci/run` at a5b356a in fresh clones of 
 | `make test` (the tool's tests, coil check, layout check and the whole signoff run) | 255 | 258 |
 | `.ci/run`, whole | 307 | 311 |
 
-The tool's tests took 75 s and 67 s at 46d871d. Most of the rise is the nine-case runs of the four-stage case with its coils as ladders, whose network of 267 unknowns goes to LAPACK's batched solve. The step took longer on 8 cores than on 2 in these runs, and the cause was not looked into. The coils' benches run in the tool's tests, not in signoff, while signoff's pex items for the coils are open (`signoff/pending`).
+The tool's tests took 75 s and 67 s at 46d871d. Most of the rise is the nine-case runs of the four-stage case with its coils as ladders, whose network of 267 unknowns goes to LAPACK's batched solve. The step took longer on 8 cores than on 2 in these runs, and the cause was not looked into.
 
 On a machine that lacks make, patch or poppler-utils, `.ci/run` first runs `apt-get update`, whose time is not in the table.
 
