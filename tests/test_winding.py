@@ -349,22 +349,20 @@ def impedance_miss(netlist: np.ndarray, ladder: np.ndarray) -> float:
     return float(np.max(np.abs(netlist - ladder) / np.abs(ladder)))
 
 
-def ladder_with_magics_capacitance(ladders, key: str, cell: str) -> np.ndarray:
+def ladder_with_magics_capacitance(ladders, key: str, cell: str) -> winding.Ladder:
     ladder = ladders[key]
-    scaled = replace(ladder, shield=ladder.shield * magic_total_ff(cell) * 1e-15 / ladder.shield.sum())
-    return scaled.impedance(IMPEDANCE_POINTS)
+    return replace(ladder, shield=ladder.shield * magic_total_ff(cell) * 1e-15 / ladder.shield.sum())
 
 
 @pytest.mark.parametrize("cell, key", [("line_spiral", "line"), ("feed_spiral", "feed")])
 def test_signed_off_netlist_against_the_ladder(ladders, tmp_path, cell, key):
-    tool = ladder_with_magics_capacitance(ladders, key, cell)
+    tool = ladder_with_magics_capacitance(ladders, key, cell).impedance(IMPEDANCE_POINTS)
     assert impedance_miss(netlist_impedance(own_netlist(cell), cell, tmp_path), tool) < NETLIST_BOUND
 
 
 def test_feed_figures_with_magics_capacitance(ladders):
     """The feed's self-resonance and impedance at 8 GHz as the Spiral model note gives them."""
-    ladder = ladders["feed"]
-    scaled = replace(ladder, shield=ladder.shield * magic_total_ff("feed_spiral") * 1e-15 / ladder.shield.sum())
+    scaled = ladder_with_magics_capacitance(ladders, "feed", "feed_spiral")
     assert scaled.self_resonance() / 1e9 == pytest.approx(6.08, abs=0.01)
     assert abs(scaled.impedance(8e9)[0]) == pytest.approx(551.9, abs=0.5)
 
@@ -384,7 +382,7 @@ def test_feed_netlist_placed_otherwise_misses_the_ladder(ladders, tmp_path, chan
     text = own_netlist("feed_spiral")
     changed = change(text)
     assert changed != text
-    tool = ladder_with_magics_capacitance(ladders, "feed", "feed_spiral")
+    tool = ladder_with_magics_capacitance(ladders, "feed", "feed_spiral").impedance(IMPEDANCE_POINTS)
     assert impedance_miss(netlist_impedance(changed, "feed_spiral", tmp_path), tool) > 10 * NETLIST_BOUND
 
 
