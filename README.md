@@ -71,22 +71,22 @@ The Design review note lists the findings of the plan's reviews and what covers 
 
 ### Time of each step
 
-The figures below come from two runs of `.ci/run` at a5b356a in fresh clones of main with an empty HOME, on this project's machine (8 cores, 24 GiB). One run had all 8 cores, and the other was held to cores 0 and 1 with `taskset -c 0,1`, which stands in for a machine of 2 cores. signoff runs its groups side by side, so the whole run takes less than their sum. The eight cells are the gain cell, the replica bias, the line and feed spirals, both terminations and both DC blocks.
+The figures below come from two runs of `.ci/run` at 7ea984e in fresh clones of main with an empty HOME, on this project's machine (8 cores, 24 GiB). One run had all 8 cores, and the other was held to cores 0 and 1 with `taskset -c 0,1`, which stands in for a machine of 2 cores. signoff runs its groups side by side, so the whole run takes less than their sum. The eight cells are the gain cell, the replica bias, the line and feed spirals, both terminations and both DC blocks.
 
 | step | 8 cores (s) | 2 cores (s) |
 |---|---|---|
-| installs (apt: nothing to install; pip into .venv) | 44 | 45 |
-| views, netlists and layouts from source | 8 | 8 |
-| the tool's tests (pytest, with the cell runs, the ngspice checks, the kit's LVS deck on drawn coils and the nine-case runs with the coils as ladders) | 177 | 147 |
-| signoff drc | 13 | 24 |
-| signoff lvs | 8 | 25 |
-| signoff pex | 5 | 27 |
-| signoff spec (cell, replica and termination benches at tt, ss and ff, 30 mismatch samples of the replica) | 14 | 42 |
-| signoff faults (eight, each rebuilding what it touches) | 51 | 57 |
-| `make test` (the tool's tests, coil check, layout check and the whole signoff run) | 255 | 258 |
-| `.ci/run`, whole | 307 | 311 |
+| installs (apt: nothing to install; pip into .venv) | 32 | 31 |
+| views, netlists and layouts from source | 6 | 7 |
+| the tool's tests (pytest, with the cell runs, the ngspice checks, the kit's LVS deck on drawn coils and the nine-case runs with the coils as ladders) | 109 | 145 |
+| signoff drc | 8 | 18 |
+| signoff lvs | 4 | 26 |
+| signoff pex | 4 | 29 |
+| signoff spec (cell, replica, coil and termination benches at tt, ss and ff, 30 mismatch samples of the replica) | 9 | 42 |
+| signoff faults (eight, each rebuilding what it touches) | 36 | 61 |
+| `make test` (the tool's tests, coil check, layout check and the whole signoff run) | 163 | 257 |
+| `.ci/run`, whole | 201 | 295 |
 
-The tool's tests took 75 s and 67 s at 46d871d. Most of the rise is the nine-case runs of the four-stage case with its coils as ladders, whose network of 267 unknowns goes to LAPACK's batched solve. The step took longer on 8 cores than on 2 in these runs, and the cause was not looked into.
+The tool's tests took 75 s and 67 s at 46d871d. Most of the rise is the nine-case runs of the four-stage case with its coils as ladders, whose network of 267 unknowns goes to LAPACK's batched solve.
 
 On a machine that lacks make, patch or poppler-utils, `.ci/run` first runs `apt-get update`, whose time is not in the table.
 
